@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------------
+# bench_support.py   shared paths and runs of the bench tests
+# ----------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BENCH = ROOT / "bench"
+
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from lynkor import ngspice  # noqa: E402
+
+
+def run_bench(name, netlist, folder, params=None, figures=()):
+    """A bench deck on a stand-in netlist at 2 V and 27 C, with its post step where it has one."""
+    post = f"{sys.executable} bench/measure.py {name}" if name in ("ac", "stress") else None
+    deck = ngspice.compose(BENCH / f"{name}.sp", netlist, vdd=2.0, temp=27, params=params)
+    return ngspice.run(deck, folder, figures, post=post, timeout=300)
+
+
+def run_measure(kind, folder):
+    """measure.py as the post step runs it, as (exit code, stdout, stderr)."""
+    done = subprocess.run([sys.executable, str(BENCH / "measure.py"), kind, str(folder)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout, done.stderr

@@ -1,0 +1,38 @@
+* ----------------------------------------------------------------------------
+* standin_stress.spice   stand-in readout_amp with set collector voltages
+* ----------------------------------------------------------------------------
+
+* Every net that the stress bench probes is tied to VSS, except A1, the
+* collector of the first device in its list, and NQ in XBIAS, the collector
+* of the last. Dividers put them at vce_first and vce_last when VCC is 2 V.
+.subckt readout_amp INP INN OUTP OUTN VCC VSS
+
+* First device in the list
+RA1TOP   VCC   A1     {(2 - vce_first)*1e5}
+RA1BOT   A1    VSS    {vce_first*1e5}
+
+* Nets at rest
+RA2      A2    VSS    10k
+RTAIL    TAIL  VSS    10k
+RC3      C3    VSS    10k
+RC4      C4    VSS    10k
+RVBN     VBN   VSS    10k
+RINP     INP   VSS    10k
+RINN     INN   VSS    10k
+ROUTP    OUTP  VSS    10k
+ROUTN    OUTN  VSS    10k
+
+XBIAS    VCC   VSS    VBN   bias_standin
+.ends
+
+.subckt bias_standin VCC VSS VBN
+
+* Last device in the list
+RNQTOP   VCC   NQ     {(2 - vce_last)*1e5}
+RNQBOT   NQ    VSS    {vce_last*1e5}
+
+* Nets at rest
+RNA      NA    VSS    10k
+RNC      NC    VSS    10k
+RNE      NE    VSS    10k
+.ends
