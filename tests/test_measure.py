@@ -114,20 +114,16 @@ def test_garbled_ac_file_fails(tmp_path):
     assert_undecided(*run_measure("ac", tmp_path), ["gain_db", "upper_edge_hz"])
 
 
-def test_short_ac_row_fails(tmp_path):
+@pytest.mark.parametrize("index, line, figures", [
+    (50,  " 1.77827941e+04 1.0e+01",          ["gain_db"]),
+    (200, " 1.00000000e+08 nan -2.0e+01",     ["gain_db"]),
+])
+def test_damaged_ac_row_fails(tmp_path, index, line, figures):
     write_ac(tmp_path)
     lines = (tmp_path / "ac.txt").read_text().splitlines()
-    lines[50] = " 1.77827941e+04 1.0e+01"
+    lines[index] = line
     (tmp_path / "ac.txt").write_text("\n".join(lines) + "\n")
-    assert_undecided(*run_measure("ac", tmp_path), ["gain_db"])
-
-
-def test_nan_in_ac_file_fails(tmp_path):
-    write_ac(tmp_path)
-    lines = (tmp_path / "ac.txt").read_text().splitlines()
-    lines[200] = " 1.00000000e+08 nan -2.0e+01"
-    (tmp_path / "ac.txt").write_text("\n".join(lines) + "\n")
-    assert_undecided(*run_measure("ac", tmp_path), ["gain_db"])
+    assert_undecided(*run_measure("ac", tmp_path), figures)
 
 
 def test_missing_s11_column_fails(tmp_path):
