@@ -16,12 +16,16 @@ export KLAYOUT_PATH
 
 DESIGN   := design/readout_amp
 SIZES    := $(DESIGN)/sizes.json
+INCLUDE  := $(DESIGN)/bias_prediction.inc
+SIZED    := build/readout_amp/sizes.json
+SIZED_INCLUDE := build/readout_amp/bias_prediction.inc
+EXTRACTED := build/signoff/readout_amp/netlists/readout_amp.spice
 SCHEMAS  := $(DESIGN)/readout_amp.sch $(DESIGN)/ptat_bias.sch
 NETLIST  := build/readout_amp/readout_amp.spice
 GDS      := build/readout_amp/readout_amp.gds
 CONFIG   := signoff/readout_amp.toml
 
-.PHONY: all venv size netlist layout signoff pending test datasheet clean
+.PHONY: all venv size adopt annotate netlist layout wiring signoff pending test clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -35,26 +39,43 @@ all: size netlist layout signoff pending
 
 venv: $(VENV)/.done
 
+# The project folder goes on the environment's path, and bin/lynkor runs the
+# package from it, so the tool needs no build step.
 $(VENV)/.done: requirements.txt
 	$(PYTHON_SYSTEM) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -c 'import site, sys; open(site.getsitepackages()[0] + "/lynkor.pth", "w").write(sys.argv[1] + "\n")' "$(CURDIR)"
+	printf '#!/bin/sh\nexec "$$(dirname "$$0")/python" -m lynkor "$$@"\n' > $(VENV)/bin/lynkor
+	chmod +x $(VENV)/bin/lynkor
 	touch $@
 
 # ----------------------------------------------------------------------------
 # Steps
 # ----------------------------------------------------------------------------
 
-# sizes.json is written by hand until the sizing tool lands, so this step
-# only writes its values into the schematics
+# The sizing writes into build/ and the committed sizes stay as they are, so
+# that sign-off can compare the two. make adopt takes a new sizing over.
 size: venv
+	mkdir -p build/readout_amp
+	$(VENV)/bin/lynkor size $(DESIGN)/targets.toml --output $(SIZED) --include $(SIZED_INCLUDE)
+
+adopt:
+	cp $(SIZED) $(SIZES)
+	cp $(SIZED_INCLUDE) $(INCLUDE)
+
+annotate: venv
 	$(PYTHON) -m lynkor.annotate $(SIZES) $(SCHEMAS)
 
-netlist: size
+netlist: annotate
 	bash $(DESIGN)/netlist.sh $(NETLIST)
 
 layout: venv
 	mkdir -p build/readout_amp
 	klayout -zz -rd out=$(GDS) -rd sizes=$(SIZES) -r $(DESIGN)/layout.py
+
+# Wiring capacitance of the last extraction becomes a committed input of the sizing
+wiring: venv
+	$(PYTHON) -m lynkor.wiring $(EXTRACTED) $(DESIGN)/wiring.json
 
 signoff:
 	signoff run $(CONFIG)

@@ -99,3 +99,62 @@ so in the last column.
      - Values corrected in the plan, bottom plates on the base side.
      - The layout places the bottom plates on the base side. The second method
        for the VCE figure is not written yet.
+
+2 Second review cases
+=====================
+
+A second review of the plan raised the two cases in the following table. The
+figures come from the decks ``tests/cases/startup_dc.sp`` (an operating point
+and a sweep of VCC from 0 V to 2.21 V in 10 mV steps) and
+``tests/cases/startup_ramp.sp`` (VCC from 0 V to vdd in 10 ms, held for 2 ms,
+gmin of 1e-15 S), run on the schematic netlist through the project's ngspice
+runner. The reference current is the collector current of XQA in ptat_bias,
+which is 10.61 uA at the typical operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 8 34 18 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Run and finding
+     - Fix
+     - Covered by
+   * - S1
+     - INP and INN rest at the output level, because Rf runs from each output
+       to its input pad outside C1 and C2. A detector connected directly to
+       an input would carry a DC current from the output through Rf.
+     - serious
+     - The operating point of the sweep deck gives INP and OUTP at 0.74 V at
+       typical and from 0.46 V (fast_hot_low) to 0.99 V (slow_cold_high) over
+       the nine corners. The low end lies below the 0.5 V that the port table
+       of the architecture plan (Section 1.1) gives.
+     - The port tables of the architecture plan and of the datasheet (Section
+       1.1) give the DC level and require an off-chip DC block on each input
+       and output.
+     - The port table of the datasheet. No test reads it.
+   * - S2
+     - The 1 us supply ramp of the start-up bench can start the delta-VBE
+       reference through capacitive coupling alone, so a dead start-up path
+       would pass.
+     - serious
+     - The sweep gives 7.45, 7.48 and 7.50 uA at 1.8, 2.0 and 2.2 V at
+       slow_cold_low and 9.11, 9.14 and 9.18 uA at fast_cold_low, and the
+       10 ms ramp ends at the same 7.45 uA and 9.11 uA. On a copy with the
+       drain of MNST cut, the sweep also reaches 7.45 uA at 1.8 V at
+       slow_cold_low, because Newton leaves the zero-current branch between
+       0.97 V and 0.98 V, so the sweep cannot see a dead start-up path. The
+       ramp holds that copy at 0.36 pA after the ramp at slow_cold_low. At
+       fast_cold_low the copy comes on at 10.4 ms, after the ramp, where the
+       run stops with a time step too small, and at typical it comes on at
+       1.17 V during the ramp. With ngspice's default gmin of
+       1e-12 S the copy comes on at 1.54 V during the ramp at slow_cold_low.
+     - No circuit change. For the start-up bench the rule is recorded that
+       bias_ok is 1 only when both the 1 us and the 10 ms ramp pass, each
+       judged after the ramp ends. Its 10 ms ramp sees a dead start-up path
+       only with gmin lowered and at slow_cold_low.
+     - ``tests/test_startup_dc.py``, the DC sweep at slow_cold_low and
+       fast_cold_low against half the typical current. Its planted case with
+       MNST's drain cut is a listed miss for the reason in this row. The
+       start-up bench is not built yet.

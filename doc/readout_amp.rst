@@ -22,6 +22,48 @@ The layout is drawn by the generator from the kit's PCells and is shown in
 readout_amp_layout.png beside this document. Its bounding box is 263.8 um by
 199.1 um (52,528 um2).
 
+1.1 Ports
+---------
+
+The ports are listed in the following table. The DC levels are those of the
+operating point in the deck ``tests/cases/startup_dc.sp`` on the schematic
+netlist. At typical it was run as
+
+``python -m lynkor.ngspice tests/cases/startup_dc.sp --netlist build/readout_amp/readout_amp.spice --folder build/startup_dc``
+
+and through the same runner at the other eight corners of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 34 38
+
+   * - Port
+     - Direction
+     - DC level
+     - Connection
+   * - INP, INN
+     - input
+     - 0.74 V at typical, 0.46 V (fast_hot_low) to 0.99 V (slow_cold_high)
+     - 50 ohm per side through an off-chip DC block
+   * - OUTP, OUTN
+     - output
+     - equal to the inputs
+     - 50 ohm per side through an off-chip DC block
+   * - VCC
+     - supply
+     - 2.0 V nominal, 1.8 V to 2.2 V
+     - 
+   * - VSS
+     - ground
+     - 0 V
+     - substrate and ground
+
+Rf runs from each output to its input pad outside C1 and C2, so INP rests at
+the level of OUTN and INN at the level of OUTP. A source with a DC path to
+ground, such as a detector connected directly, would draw a DC current from
+the output through Rf. Each input must therefore be connected through an
+off-chip DC block.
+
 2 Results
 =========
 

@@ -440,7 +440,19 @@ class Row:
 # Coupling capacitors
 # ----------------------------------------------------------------------------
 
-CAP_PITCH = 65.2      # Metal5 bottom plates of neighbours abut
+TOPMETAL_SPACE = 1.64    # TM1.b
+
+
+def cap_pitch(name):
+    """Unit pitch that keeps neighbouring top plates one TopMetal1 space apart."""
+    spec = size(name)
+    core = pcell("cmim", {"w": um(spec["w_um"]), "l": um(spec["l_um"])})
+    plate = shapes_of(core, "TopMetal1")
+    width = max(b.right for b in plate) - min(b.left for b in plate)
+    return grid(max(spec["w_um"] + 1.2, width + TOPMETAL_SPACE + 0.06))
+
+
+CAP_PITCH = cap_pitch("C1_1")
 BLOCK_GAP = 3.0       # Metal5 space between the two coupling blocks
 
 
@@ -453,6 +465,9 @@ def coupling_block(top, left, bottom, names):
         top.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans(x, y)))
     side = size(names[0])["w_um"]
     x0, y0 = left + 0.6, bottom + 0.6
+
+    # one Metal5 sheet joins the four bottom plates
+    box(top, "Metal5", left, bottom, left + CAP_PITCH + side + 1.2, bottom + CAP_PITCH + side + 1.2)
     for k in range(2):
         across = x0 + k * CAP_PITCH
         up = y0 + k * CAP_PITCH
@@ -571,7 +586,11 @@ def build():
 
     # coupling and feedback capacitors
     band = channels[2].top + 1.0
-    caps_bottom = band + 14.0
+
+    # The input bar sits on the top edge of the feedback capacitor's bottom
+    # plate, so everything above it moves up with a larger CF.
+    lift = max(0.0, max(size(name)["w_um"] for name in ("CF1", "CF2")) - 5.0)
+    caps_bottom = band + 14.0 + lift
     coupling_block(top, 0.0, caps_bottom, ["C1_3", "C1_4", "C1_1", "C1_2"])
     coupling_block(top, 2 * CAP_PITCH + BLOCK_GAP, caps_bottom, ["C2_3", "C2_4", "C2_1", "C2_2"])
 
@@ -593,17 +612,17 @@ def build():
 
         # input bar joined to the bottom plate of the feedback cap
         x1, x2 = mx(5.0, 125.0)
-        box(top, "Metal5", x1, band + 9.0, x2, band + 11.0)
-        landings[top_net] = (band + 10.0, x1 + 1.0, x2 - 1.0)
+        box(top, "Metal5", x1, band + lift + 9.0, x2, band + lift + 11.0)
+        landings[top_net] = (band + lift + 10.0, x1 + 1.0, x2 - 1.0)
         for finger in (20.0, 100.0):
             f1, f2 = mx(finger, finger + 3.0)
-            box(top, "TopMetal1", f1, band + 9.3, f2, caps_bottom + 2.1)
-            topvias(top, (f1 + f2) / 2, band + 10.0, 2)
+            box(top, "TopMetal1", f1, band + lift + 9.3, f2, caps_bottom + 2.1)
+            topvias(top, (f1 + f2) / 2, band + lift + 10.0, 2)
 
         # tab below the bottom plates
         x1, x2 = mx(0.0, 2 * CAP_PITCH)
-        box(top, "Metal5", x1, band + 12.0, x2, caps_bottom + 0.2)
-        landings[plate_net] = (band + 13.0, x1 + 1.0, x2 - 1.0)
+        box(top, "Metal5", x1, band + lift + 12.0, x2, caps_bottom + 0.2)
+        landings[plate_net] = (band + lift + 13.0, x1 + 1.0, x2 - 1.0)
 
     # trunks between channels and to the capacitor band
     nets = sorted(set(n for c in channels for n in c.tracks) | set(landings))

@@ -136,12 +136,12 @@ N -300 430 -280 430 {lab=VBB}
 C {sg13g2_pr/npn13G2.sym} -480 0 0 0 {name=Q1A
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 }
 C {sg13g2_pr/npn13G2.sym} -240 0 0 0 {name=Q1B
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 }
 C {lab_pin.sym} -520 0 0 0 {name=p1 sig_type=std_logic lab=B1}
 C {lab_pin.sym} -440 0 0 1 {name=p2 sig_type=std_logic lab=VSS}
@@ -153,7 +153,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=23e-6
+l=18.65e-6
 b=0
 }
 C {lab_pin.sym} -460 -210 0 0 {name=p5 sig_type=std_logic lab=VCC}
@@ -161,9 +161,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -240 -160 0 0 {name=MP1
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=46.75u
+w=58.8u
 l=1u
-ng=8
+ng=10
 }
 C {lab_pin.sym} -220 -210 0 1 {name=p6 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -280 -160 0 0 {name=p7 sig_type=std_logic lab=VBP}
@@ -189,7 +189,7 @@ C {lab_pin.sym} -740 -145 0 0 {name=p12 sig_type=std_logic lab=C3}
 C {sg13g2_pr/npn13G2.sym} -700 60 0 1 {name=Q5
 model=npn13G2
 spiceprefix=X
-Nx=6
+Nx=4
 }
 C {lab_pin.sym} -660 60 0 1 {name=p13 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -720 110 0 0 {name=p14 sig_type=std_logic lab=VSS}
@@ -201,15 +201,15 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=2e-6
+l=1.94e-6
 b=0
 }
 C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=CF1
 model=cap_cmim
 spiceprefix=X
 m=1
-w=5e-6
-l=5e-6
+w=9.5e-6
+l=9.5e-6
 }
 C {lab_pin.sym} -740 -460 0 1 {name=p17 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -1060 -340 0 0 {name=p18 sig_type=std_logic lab=INP}
@@ -217,29 +217,29 @@ C {sg13g2_pr/cap_cmim.sym} -1620 0 0 0 {name=C1_1
 model=cap_cmim
 spiceprefix=X
 m=1
-w=64e-6
-l=64e-6
+w=72.98e-6
+l=72.98e-6
 }
 C {sg13g2_pr/cap_cmim.sym} -1440 0 0 0 {name=C1_2
 model=cap_cmim
 spiceprefix=X
 m=1
-w=64e-6
-l=64e-6
+w=72.98e-6
+l=72.98e-6
 }
 C {sg13g2_pr/cap_cmim.sym} -1260 0 0 0 {name=C1_3
 model=cap_cmim
 spiceprefix=X
 m=1
-w=64e-6
-l=64e-6
+w=72.98e-6
+l=72.98e-6
 }
 C {sg13g2_pr/cap_cmim.sym} -1080 0 0 0 {name=C1_4
 model=cap_cmim
 spiceprefix=X
 m=1
-w=64e-6
-l=64e-6
+w=72.98e-6
+l=72.98e-6
 }
 C {ipin.sym} -1700 -70 0 0 {name=p19 lab=INP}
 C {lab_pin.sym} -900 70 0 1 {name=p20 sig_type=std_logic lab=B1}
@@ -256,12 +256,12 @@ C {lab_pin.sym} -960 -50 0 0 {name=p21 sig_type=std_logic lab=VBB}
 C {sg13g2_pr/npn13G2.sym} 480 0 0 1 {name=Q2A
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 }
 C {sg13g2_pr/npn13G2.sym} 240 0 0 1 {name=Q2B
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 }
 C {lab_pin.sym} 520 0 0 1 {name=p22 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 440 0 0 0 {name=p23 sig_type=std_logic lab=VSS}
@@ -273,7 +273,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=23e-6
+l=18.65e-6
 b=0
 }
 C {lab_pin.sym} 460 -210 0 1 {name=p26 sig_type=std_logic lab=VCC}
@@ -281,9 +281,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 240 -160 0 1 {name=MP2
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=46.75u
+w=58.8u
 l=1u
-ng=8
+ng=10
 }
 C {lab_pin.sym} 220 -210 0 0 {name=p27 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 280 -160 0 1 {name=p28 sig_type=std_logic lab=VBP}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 740 -145 0 1 {name=p33 sig_type=std_logic lab=C4}
 C {sg13g2_pr/npn13G2.sym} 700 60 0 0 {name=Q6
 model=npn13G2
 spiceprefix=X
-Nx=6
+Nx=4
 }
 C {lab_pin.sym} 660 60 0 0 {name=p34 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 110 0 1 {name=p35 sig_type=std_logic lab=VSS}
@@ -321,15 +321,15 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=2e-6
+l=1.94e-6
 b=0
 }
 C {sg13g2_pr/cap_cmim.sym} 800 -400 0 1 {name=CF2
 model=cap_cmim
 spiceprefix=X
 m=1
-w=5e-6
-l=5e-6
+w=9.5e-6
+l=9.5e-6
 }
 C {lab_pin.sym} 740 -460 0 0 {name=p38 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1060 -340 0 1 {name=p39 sig_type=std_logic lab=INN}
@@ -337,29 +337,29 @@ C {sg13g2_pr/cap_cmim.sym} 1620 0 0 1 {name=C2_1
 model=cap_cmim
 spiceprefix=X
 m=1
-w=64e-6
-l=64e-6
+w=72.98e-6
+l=72.98e-6
 }
 C {sg13g2_pr/cap_cmim.sym} 1440 0 0 1 {name=C2_2
 model=cap_cmim
 spiceprefix=X
 m=1
-w=64e-6
-l=64e-6
+w=72.98e-6
+l=72.98e-6
 }
 C {sg13g2_pr/cap_cmim.sym} 1260 0 0 1 {name=C2_3
 model=cap_cmim
 spiceprefix=X
 m=1
-w=64e-6
-l=64e-6
+w=72.98e-6
+l=72.98e-6
 }
 C {sg13g2_pr/cap_cmim.sym} 1080 0 0 1 {name=C2_4
 model=cap_cmim
 spiceprefix=X
 m=1
-w=64e-6
-l=64e-6
+w=72.98e-6
+l=72.98e-6
 }
 C {ipin.sym} 1700 -70 0 1 {name=p40 lab=INN}
 C {lab_pin.sym} 900 70 0 0 {name=p41 sig_type=std_logic lab=B2}

@@ -1,0 +1,442 @@
+# ----------------------------------------------------------------------------
+# design.py   readout_amp topology, corners and evaluation by relations
+# ----------------------------------------------------------------------------
+
+import bisect
+import dataclasses
+import math
+import tomllib
+from pathlib import Path
+
+from lynkor import relations as rel
+
+DELTA_VBE_RATIO = 8
+PAIR_DEVICES    = 2        # Q1A and Q1B on each side
+SQUARE_SIDE_MAX = 80.0     # um, largest cap_cmim side the generator draws
+FINGER_MAX_UM   = 6.0
+GRID_UM         = 0.01
+NX_RANGE        = range(1, 11)
+
+PROCESS_OF = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+
+
+class DesignError(RuntimeError):
+    pass
+
+
+class Infeasible(DesignError):
+    """A target that no candidate meets, with the constraint and corner that bind."""
+
+    def __init__(self, constraint, corner, detail):
+        super().__init__(f"{constraint} at {corner}: {detail}")
+        self.constraint, self.corner, self.detail = constraint, corner, detail
+
+
+# ----------------------------------------------------------------------------
+# Drawing grid
+# ----------------------------------------------------------------------------
+
+def grid(value):
+    return round(round(value / GRID_UM) * GRID_UM, 6)
+
+
+def mos_width(ratio, reference_um):
+    """Width and fingers of a mirror device, fingers on the grid and at most FINGER_MAX_UM wide."""
+    width = ratio * reference_um
+    fingers = max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))
+    finger = grid(width / fingers)
+    if finger < 0.3:
+        raise DesignError(f"a mirror finger of {finger} um is narrower than the kit allows")
+    return round(finger * fingers, 6), fingers
+
+
+def drawn_ratio(ratio, reference_um):
+    """A width ratio moved to the nearest width that can be drawn."""
+    return mos_width(ratio, reference_um)[0] / reference_um
+
+
+# ----------------------------------------------------------------------------
+# Corners and limits
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def key(self):
+        return f"{self.temp:g}"
+
+
+def load_limits(path):
+    """Corners and binding rows of the locked limits file."""
+    path = Path(path)
+    try:
+        document = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: limits file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    corners = []
+    for entry in document.get("corner", []):
+        process = PROCESS_OF.get(entry.get("process"))
+        if process is None:
+            raise DesignError(f"{path}: corner {entry.get('name')} has an unknown process {entry.get('process')!r}")
+        for model in ("res", "cap", "hbt"):
+            if entry.get(model, process) != process:
+                raise DesignError(f"{path}: corner {entry['name']} mixes {model} {entry[model]} with {entry['process']}")
+        corners.append(Corner(entry["name"], process, float(entry["vdd"]), float(entry["temp"])))
+    if not corners:
+        raise DesignError(f"{path}: no corner")
+    rows = {spec["name"]: spec for spec in document.get("spec", [])}
+    for needed in ("gain", "upper_edge", "input_match", "power", "breakdown"):
+        if needed not in rows:
+            raise DesignError(f"{path}: no [[spec]] row named {needed}")
+    return corners, rows
+
+
+# ----------------------------------------------------------------------------
+# Device table access
+# ----------------------------------------------------------------------------
+
+class Table:
+    def __init__(self, data):
+        self.data = data
+
+    def process(self, corner):
+        return self.data["processes"][corner.process]
+
+    def npn(self, corner, nx, current):
+        """Small-signal data of one npn13G2 at a collector current, log-interpolated."""
+        if nx not in self.data["nx"]:
+            raise DesignError(f"the device table has no npn13G2 with Nx={nx}")
+        rows = self.process(corner)["npn"][corner.key][str(nx)]
+        currents = [row["ic"] for row in rows]
+        if not currents[0] * 0.999 <= current <= currents[-1] * 1.001:
+            raise DesignError(f"{current * 1e6:.1f} uA in Nx={nx} lies outside the device table "
+                              f"({currents[0] * 1e6:.1f} to {currents[-1] * 1e6:.1f} uA)")
+        index = min(max(bisect.bisect_left(currents, current), 1), len(currents) - 1)
+        low, high = rows[index - 1], rows[index]
+        share = math.log(current / low["ic"]) / math.log(high["ic"] / low["ic"])
+        result = {}
+        for name in low:
+            if name in ("vbe",):
+                result[name] = low[name] + share * (high[name] - low[name])
+            else:
+                result[name] = math.exp(math.log(abs(low[name])) + share *
+                                        (math.log(abs(high[name])) - math.log(abs(low[name]))))
+        result["cbeo"] = self.data["overlap"]["cbeo"][str(nx)]
+        result["cbco"] = self.data["overlap"]["cbco"][str(nx)]
+        return result
+
+    def resistor(self, corner, kind, width_um, length_um):
+        entry = self.process(corner)[kind][corner.key]
+        return (entry["ohm_per_square"] * length_um + entry["end_ohm_um"]) / width_um
+
+    def resistor_length(self, corner, kind, width_um, ohm):
+        entry = self.process(corner)[kind][corner.key]
+        return (ohm * width_um - entry["end_ohm_um"]) / entry["ohm_per_square"]
+
+    def mim(self, corner, width_um, length_um):
+        entry = self.process(corner)["cmim"][corner.key]
+        return entry["f_per_um2"] * width_um * length_um + entry["f_per_um"] * 2 * (width_um + length_um)
+
+    def mim_side(self, corner, farad):
+        entry = self.process(corner)["cmim"][corner.key]
+        area, perimeter = entry["f_per_um2"], 4 * entry["f_per_um"]
+        return (-perimeter + math.sqrt(perimeter * perimeter + 4 * area * farad)) / (2 * area)
+
+    def pmos(self, corner):
+        return self.process(corner)["pmos"][corner.key]
+
+    def pmos_point(self, corner, vsd):
+        """Mirror accuracy, saturation voltage and drain capacitance per um at a drain voltage."""
+        entry = self.pmos(corner)
+        points = entry["points"]
+        vsd = min(max(vsd, points[0]["vsd"]), points[-1]["vsd"])
+        index = min(max(bisect.bisect_left([p["vsd"] for p in points], vsd), 1), len(points) - 1)
+        low, high = points[index - 1], points[index]
+        share = (vsd - low["vsd"]) / (high["vsd"] - low["vsd"])
+        mix = {name: low[name] + share * (high[name] - low[name]) for name in ("id", "vdss", "cdrain_per_um")}
+        mix["accuracy"] = mix["id"] / (entry["reference_a"] * entry["width_ratio"])
+        return mix
+
+
+# ----------------------------------------------------------------------------
+# Sized values
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Sizing:
+    """Every sized value of readout_amp, in the units that the relations use."""
+    nx_pair: int            # Nx of each of Q1A, Q1B (and Q2A, Q2B)
+    nx_follower: int        # Q3, Q4
+    nx_tail: int            # Q7
+    nx_load: int            # Q5, Q6
+    mirror_ratio: float     # MPC width over MPB width
+    bleed_ratio: float      # MP1 width over MPB width
+    collector_um: float     # RA length
+    feedback_um: float      # RF length
+    feedback_side_um: float     # CF side, 0 for none
+    coupling_side_um: float     # side of each coupling unit
+
+    def key(self):
+        return (self.nx_pair, self.nx_follower, self.nx_tail, self.nx_load, round(self.mirror_ratio, 6))
+
+
+def load_fixed(path):
+    """Device sizes that the sizing keeps, from a committed file."""
+    path = Path(path)
+    try:
+        document = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    needed = {"ptat_bias": {"MPA", "MPB", "QA", "RCAS", "RP", "QD", "MPV", "RV", "QV", "MPSU", "MNSU", "MNST"},
+              "readout_amp": {"RB", "RC", "RA", "RF", "MP", "CF", "coupling"}}
+    for cell, names in needed.items():
+        entries = document.get(cell)
+        if not isinstance(entries, dict):
+            raise DesignError(f"{path}: no [{cell}] table")
+        missing = sorted(names - set(entries))
+        if missing:
+            raise DesignError(f"{path}: [{cell}] lacks {', '.join(missing)}")
+    return document
+
+
+# ----------------------------------------------------------------------------
+# Block at one corner
+# ----------------------------------------------------------------------------
+
+class Block:
+    """readout_amp under one sizing, evaluated by the relations at any corner."""
+
+    def __init__(self, sizing, fixed, table, targets, wiring, corrections=None):
+        self.sizing, self.fixed, self.table = sizing, fixed, table
+        self.targets, self.wiring = targets, wiring
+        self.corrections = corrections or {}
+        self.memory = {}
+
+    def correction(self, corner, name, default):
+        return self.corrections.get(corner.process, {}).get(name, default)
+
+    def remember(self, kind, corner, compute):
+        key = (kind, corner.name)
+        if key not in self.memory:
+            self.memory[key] = compute()
+        return self.memory[key]
+
+    def geometry(self, name):
+        for cell in ("readout_amp", "ptat_bias"):
+            if name in self.fixed[cell]:
+                return self.fixed[cell][name]
+        raise DesignError(f"no fixed size for {name}")
+
+    # resistors at a corner
+    def resistance(self, corner, name, length_um=None):
+        entry = self.geometry(name)
+        return self.table.resistor(corner, entry["model"], entry["w_um"], length_um or entry["l_um"])
+
+    def collector_ohm(self, corner):
+        return self.resistance(corner, "RA", self.sizing.collector_um)
+
+    def feedback_ohm(self, corner):
+        return self.resistance(corner, "RF", self.sizing.feedback_um)
+
+    def feedback_f(self, corner):
+        side = self.sizing.feedback_side_um
+        return self.table.mim(corner, side, side) if side > 0 else 0.0
+
+    def coupling_f(self, corner):
+        side = self.sizing.coupling_side_um
+        return self.fixed["readout_amp"]["coupling"]["units"] * self.table.mim(corner, side, side)
+
+    # ------------------------------------------------------------------------
+    # Bias
+    # ------------------------------------------------------------------------
+
+    def currents(self, corner):
+        """Branch currents in A: reference, mirror, tail, pair, follower, bleeder, VBB branch, supply."""
+        return self.remember("currents", corner, lambda: self.compute_currents(corner))
+
+    def compute_currents(self, corner):
+        s = self.sizing
+        vt = rel.thermal_voltage(corner.temp)
+        reference = vt * math.log(DELTA_VBE_RATIO) / self.resistance(corner, "RP")
+        reference *= self.correction(corner, "reference", 1.0)
+        mirror = reference * s.mirror_ratio
+
+        # The sinks' base currents come out of QD's collector current
+        nx_diode = self.geometry("QD")["Nx"]
+        beta = self.table.npn(corner, nx_diode, mirror * 0.98)["beta"]
+        diode = mirror / (1.0 + (nx_diode + s.nx_tail + 2 * s.nx_load) / (nx_diode * beta))
+        tail = diode * s.nx_tail / nx_diode * self.correction(corner, "tail", 1.0)
+        follower = diode * s.nx_load / nx_diode * self.correction(corner, "follower", 1.0)
+        pair_beta = self.table.npn(corner, s.nx_pair, tail / 2 / PAIR_DEVICES)["beta"]
+        pair = tail / 2 * pair_beta / (pair_beta + 1.0)
+
+        vbb_ratio = self.geometry("MPV")["w_um"] / self.geometry("MPB")["w_um"]
+        branch = reference * vbb_ratio
+        bleed_ratio = s.bleed_ratio
+        bleeder = reference * bleed_ratio
+        supply = reference * (2.0 + s.mirror_ratio + vbb_ratio) + 2 * pair + 2 * follower + tail / 2 / pair_beta * 2
+        supply += self.correction(corner, "supply_a", 0.0)
+        return {"reference": reference, "mirror": mirror, "diode": diode, "tail": tail, "pair": pair,
+                "follower": follower, "bleeder": bleeder, "branch": branch, "supply": supply,
+                "pair_beta": pair_beta}
+
+    def power(self, corner):
+        return corner.vdd * self.currents(corner)["supply"]
+
+    # ------------------------------------------------------------------------
+    # DC window
+    # ------------------------------------------------------------------------
+
+    def nodes(self, corner):
+        """Node voltages and device voltages at a corner."""
+        return self.remember("nodes", corner, lambda: self.compute_nodes(corner))
+
+    def compute_nodes(self, corner):
+        s, i = self.sizing, self.currents(corner)
+        vcc = corner.vdd
+        follower = self.table.npn(corner, s.nx_follower, i["follower"])
+        pair = self.table.npn(corner, s.nx_pair, i["pair"] / PAIR_DEVICES)
+        qv = self.table.npn(corner, self.geometry("QV")["Nx"], max(i["branch"] - 2 * i["pair"] / i["pair_beta"], 1e-6))
+        qd = self.table.npn(corner, self.geometry("QD")["Nx"], i["diode"])
+        qa = self.table.npn(corner, self.geometry("QA")["Nx"], i["reference"])
+
+        base_current = i["pair"] / i["pair_beta"]
+        vbb = qv["vbe"] + (i["branch"] - 2 * base_current) * self.resistance(corner, "RV")
+        base = vbb - base_current * self.resistance(corner, "RB")
+        tail = base - pair["vbe"]
+        collector_current = i["pair"] + i["follower"] / (follower["beta"] + 1.0) - i["bleeder"]
+        collector = vcc - collector_current * self.collector_ohm(corner)
+        output = collector - follower["vbe"]
+        follower_collector = vcc - i["follower"] * self.resistance(corner, "RC")
+
+        vsg = self.table.pmos(corner)["vsg"]
+        vbp = vcc - vsg
+        nc = vbp - i["reference"] * self.resistance(corner, "RCAS")
+        ne = i["reference"] * self.resistance(corner, "RP")
+        return {
+            "vbb": vbb, "base": base, "tail": tail, "collector": collector, "output": output,
+            "collector_current": collector_current,
+            "vce": {"Q1": collector - tail, "Q7": tail, "Q3": follower_collector - output, "Q5": output,
+                    "QA": qa["vbe"], "QB": nc - ne, "QD": qd["vbe"], "QV": qv["vbe"]},
+            "sinks": {"Q7": tail, "Q5": output, "Q1": collector - tail, "Q3": follower_collector - output},
+            "bleeder_vsd": vcc - collector,
+            "mpv_vsd": vcc - vbb,
+        }
+
+    def window(self, corner, vce_max, sink_min, bleeder_margin):
+        """The first DC window rule this corner breaks, or None."""
+        n = self.nodes(corner)
+        for device, vce in n["vce"].items():
+            if vce > vce_max:
+                return "breakdown", f"{device} VCE {vce:.3f} V above {vce_max:g} V"
+        for device, vce in n["sinks"].items():
+            if vce < sink_min:
+                return "saturation", f"{device} VCE {vce:.3f} V below {sink_min:g} V"
+        vdss = self.table.pmos_point(corner, n["bleeder_vsd"])["vdss"]
+        if n["bleeder_vsd"] < vdss + bleeder_margin:
+            return "bleeder", f"MP1 VSD {n['bleeder_vsd']:.3f} V below {vdss + bleeder_margin:.3f} V"
+        if n["mpv_vsd"] < vdss + bleeder_margin:
+            return "vbb", f"MPV VSD {n['mpv_vsd']:.3f} V below {vdss + bleeder_margin:.3f} V"
+        return None
+
+    # ------------------------------------------------------------------------
+    # Small signal
+    # ------------------------------------------------------------------------
+
+    def small_signal(self, corner):
+        """Element values of the half circuit and the relations' figures at a corner."""
+        return self.remember("small_signal", corner, lambda: self.compute_small_signal(corner))
+
+    def compute_small_signal(self, corner):
+        s, i, t = self.sizing, self.currents(corner), self.targets
+        n = self.nodes(corner)
+        pair = self.table.npn(corner, s.nx_pair, i["pair"] / PAIR_DEVICES)
+        follower = self.table.npn(corner, s.nx_follower, i["follower"])
+        load = self.table.npn(corner, s.nx_load, i["follower"])
+        rs, rl = t["fixture"]["source_ohm"], t["fixture"]["load_ohm"]
+
+        collector = self.collector_ohm(corner)
+        feedback = self.feedback_ohm(corner)
+        gm = PAIR_DEVICES * pair["gm"] * 1.0
+        base_ohm = rel.parallel(self.resistance(corner, "RB"), pair["rin"] / PAIR_DEVICES)
+        input_g = self.correction(corner, "input_g", 0.0)
+        shunt_ohm = 1.0 / (1.0 / base_ohm + input_g)
+        load_ohm = rel.parallel(rl, feedback)
+        follower_in = (follower["beta"] + 1.0) * (follower["zout"] + load_ohm)
+        collector_eff = rel.parallel(collector, follower_in)
+        output_ohm = rel.follower_output(follower["zout"], collector_eff, follower["beta"])
+        g_ef = rel.follower_gain(load_ohm, output_ohm)
+        gain = rel.open_loop_gain(gm, collector_eff, g_ef)
+        sdd21 = rel.closed_loop_gain(gain, feedback, rs, shunt_ohm)
+        zin = rel.input_impedance(feedback, gain, shunt_ohm)
+
+        # collector node capacitance
+        bleeder_width = s.bleed_ratio * self.geometry("MPB")["w_um"]
+        bleeder = self.table.pmos_point(corner, n["bleeder_vsd"])
+        wiring = self.wiring
+        pair_c = PAIR_DEVICES * (pair["cbc"] + pair["cbep"] + pair["cbcp"] + pair["cbco"])
+        follower_bc = follower["cbc"] + follower["cbep"] + follower["cbco"]
+        follower_be = follower["cbe"] + follower["cbeo"]
+        fixed_a = pair_c + follower_bc + bleeder["cdrain_per_um"] * bleeder_width + wiring["collector"] * 1e-15
+        fixed_a += self.correction(corner, "collector_f", 0.0)
+        collector_f = fixed_a + follower_be * (1.0 - g_ef)
+        feedback_f = self.feedback_f(corner)
+        edge_relation = rel.closed_loop_edge(collector_eff, collector_f, gain, feedback, feedback_f)
+
+        pad = t["fixture"]["pad_f"]
+        coupling = self.coupling_f(corner)
+        follower_gm = 1.0 / follower["zout"]
+        elements = {
+            "source_ohm": rs, "load_ohm": rl, "block_f": 1e-6,
+            "input_f": pad + wiring["input"] * 1e-15,
+            "input_g": input_g,
+            "coupling_f": coupling,
+            "base_ohm": base_ohm,
+            "base_f": PAIR_DEVICES * (pair["cbe"] + pair["cbeo"]) / (1.0 + pair["gm"] * 28.5 / s.nx_pair)
+                      + wiring["base"] * 1e-15,
+            "miller_f": PAIR_DEVICES * (pair["cbc"] + pair["cbep"] + pair["cbco"]),
+            "gm": gm,
+            "collector_ohm": collector,
+            "collector_f": fixed_a - PAIR_DEVICES * (pair["cbc"] + pair["cbep"] + pair["cbco"]),
+            "follower_gm": follower_gm,
+            "follower_g": follower_gm / follower["beta"],
+            "follower_f": follower_be,
+            "feedback_ohm": feedback, "feedback_f": feedback_f,
+            "output_f": pad + wiring["output"] * 1e-15 + load["cbc"] + load["cbep"] + load["cbcp"] + load["cbco"],
+        }
+        return {
+            "gm": gm, "collector_ohm": collector, "collector_eff": collector_eff, "feedback_ohm": feedback,
+            "feedback_f": feedback_f, "follower_gain": g_ef, "output_ohm": output_ohm, "gain": gain,
+            "sdd21_db": rel.db(sdd21 * self.correction(corner, "gain", 1.0)), "zin": zin,
+            "collector_f": collector_f, "edge_relation_hz": edge_relation,
+            "device_f": pair_c + follower_bc + follower_be * (1.0 - g_ef),
+            "overlap_f": PAIR_DEVICES * pair["cbco"] + follower["cbco"], "follower_cbeo": follower["cbeo"],
+            "base_ohm": base_ohm, "shunt_ohm": shunt_ohm, "elements": elements,
+            "lower_edge_hz": rel.lower_edge(coupling, base_ohm) * self.correction(corner, "lower_edge", 1.0),
+        }
+
+    def upper_edge(self, corner):
+        """Closed-loop upper edge of the half circuit at a corner."""
+        return self.remember("upper_edge", corner, lambda: rel.upper_edge(self.small_signal(corner)["elements"])
+                             * self.correction(corner, "edge", 1.0))
+
+    def input_impedance(self, corner, frequency, elements=None):
+        """Zin of the half circuit at one frequency."""
+        elements = elements or self.small_signal(corner)["elements"]
+        return rel.half_circuit(frequency, elements)[1]
+
+    def s11_db(self, corner, frequencies, elements=None):
+        """Worst |Sdd11| of the half circuit over a set of frequencies, with the last simulation's offset."""
+        elements = elements or self.small_signal(corner)["elements"]
+        source = self.targets["fixture"]["source_ohm"]
+        worst = max(rel.s11_db(rel.half_circuit(f, elements)[1], source) for f in frequencies)
+        return worst + self.correction(corner, "s11_db", 0.0)

@@ -1,0 +1,269 @@
+# ----------------------------------------------------------------------------
+# search.py   least-current sizing of readout_amp by the relations
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+from lynkor import relations as rel
+from lynkor.design import Block, DesignError, Infeasible, Sizing, drawn_ratio
+
+PAIR_NX      = range(1, 5)
+FOLLOWER_NX  = range(1, 5)
+TAIL_NX      = (8,)
+LOAD_NX      = range(2, 11)
+PAIR_UA      = [60.0 + 5.0 * k for k in range(49)]      # IC1 at typical, 60 to 300 uA
+BLEED_STEPS  = [0.025 * k for k in range(33)]           # bleeder share of IC1 at typical
+CF_SIDES_UM  = [2.0 + 0.5 * k for k in range(77)]       # 2 to 40 um
+GAIN_STEPS   = 8
+GAIN_TOLERANCE_DB = 0.002
+
+
+@dataclasses.dataclass
+class Problem:
+    """What the search holds every candidate to."""
+    table: object
+    fixed: dict
+    targets: dict
+    wiring: dict
+    corners: list
+    rows: dict
+    corrections: dict = dataclasses.field(default_factory=dict)
+    combinations: list = None
+
+    def narrowed(self, sizing):
+        """The same problem with only the device choices of one sizing."""
+        return dataclasses.replace(self, combinations=[(sizing.nx_pair, sizing.nx_follower, sizing.nx_tail,
+                                                        sizing.nx_load)])
+
+    @property
+    def typical(self):
+        return next(c for c in self.corners if c.process == "typ")
+
+    def block(self, sizing):
+        return Block(sizing, self.fixed, self.table, self.targets, self.wiring, self.corrections)
+
+
+class Rejection:
+    """The reason that stopped the candidate which got furthest and came closest there."""
+
+    ORDER = ["model", "power", "upper_edge_bound", "window", "gain", "input_match", "upper_edge"]
+
+    def __init__(self):
+        self.best = None
+
+    def note(self, stage, corner, detail, current, score):
+        rank = (self.ORDER.index(stage), score, -current)
+        if self.best is None or rank > self.best[0]:
+            self.best = (rank, stage, corner, detail)
+
+    def error(self):
+        if self.best is None:
+            return Infeasible("search", "every corner", "no candidate was evaluated")
+        _, stage, corner, detail = self.best
+        return Infeasible(stage.replace("_bound", ""), corner, detail)
+
+
+# ----------------------------------------------------------------------------
+# Steps of one candidate
+# ----------------------------------------------------------------------------
+
+def mirror_ratio(problem, pair_ua, nx_tail):
+    block = problem.block(Sizing(1, 1, nx_tail, 1, 1.0, 0.0, 10.0, 2.0, 0.0, 10.0))
+    reference = block.currents(problem.typical)["reference"]
+    return drawn_ratio(2 * pair_ua * 1e-6 / (reference * nx_tail), problem.fixed["ptat_bias"]["MPB"]["w_um"])
+
+
+def centre_gain(problem, sizing):
+    """RA and RF lengths that give the target gain and a match at typical."""
+    typical, t = problem.typical, problem.targets
+    rs = t["fixture"]["source_ohm"]
+    for _ in range(GAIN_STEPS):
+        block = problem.block(sizing)
+        ss = block.small_signal(typical)
+        error_db = t["gain"]["target_db"] - ss["sdd21_db"]
+        feedback = rel.feedback_for_match(rs, ss["gain"], ss["shunt_ohm"])
+        sizing.feedback_um = problem.table.resistor_length(typical, "rppd", block.geometry("RF")["w_um"], feedback)
+        ohm = ss["collector_ohm"] * 10 ** (error_db / 20)
+        sizing.collector_um = problem.table.resistor_length(typical, "rppd", block.geometry("RA")["w_um"], ohm)
+        if sizing.collector_um <= 0.5 or sizing.feedback_um <= 0.5:
+            raise DesignError(f"RA {ohm:.0f} ohm or Rf {feedback:.0f} ohm is shorter than a resistor can be drawn")
+        if abs(error_db) < GAIN_TOLERANCE_DB:
+            break
+    return sizing
+
+
+def choose_bleed(problem, sizing, pair_a, reference_a):
+    """The least bleed that keeps the DC window at every corner, or the rule that breaks."""
+    t, rows = problem.targets, problem.rows
+    vce_max = rows["breakdown"]["max"]
+    failure = None
+    for share in BLEED_STEPS:
+        sizing.bleed_ratio = drawn_ratio(share * pair_a / reference_a, problem.fixed["ptat_bias"]["MPB"]["w_um"]) \
+            if share > 0 else 0.0
+        block = problem.block(sizing)
+        failure = None
+        for corner in problem.corners:
+            broken = block.window(corner, vce_max, t["window"]["sink_vce_min_v"], t["window"]["bleeder_margin_v"])
+            if broken:
+                failure = (corner.name, *broken)
+                break
+        if failure is None:
+            return sizing, None
+    return sizing, failure
+
+
+def match_frequencies(targets):
+    """Points from a hundredth of the match frequency up to it, where the worst |Sdd11| is sought."""
+    top = targets["input_match"]["frequency_hz"]
+    return [top * 10 ** (-k / 8) for k in range(16, -1, -1)]
+
+
+def choose_feedback_capacitor(problem, sizing):
+    """The smallest CF that meets the input match target at every corner."""
+    t = problem.targets
+    frequencies, limit = match_frequencies(t), t["input_match"]["target_db"]
+    block = problem.block(sizing)
+    elements = {corner.name: dict(block.small_signal(corner)["elements"]) for corner in problem.corners}
+    worst = None
+    for side in CF_SIDES_UM:
+        sizing.feedback_side_um = side
+        worst = None
+        for corner in problem.corners:
+            elements[corner.name]["feedback_f"] = problem.table.mim(corner, side, side)
+            value = block.s11_db(corner, frequencies, elements[corner.name])
+            if worst is None or value > worst[0]:
+                worst = (value, corner.name)
+            if value > limit:
+                break
+        if worst[0] <= limit:
+            return sizing, None
+    return sizing, worst
+
+
+def evaluate(problem, sizing, rejection, current):
+    """Complete one candidate in place; True when it meets every target."""
+    t, rows = problem.targets, problem.rows
+    block = problem.block(sizing)
+
+    # power
+    for corner in problem.corners:
+        power = block.power(corner) * 1e3
+        if power > t["power"]["target_mw"]:
+            rejection.note("power", corner.name, f"{power:.2f} mW above {t['power']['target_mw']:g} mW", current,
+                           -power)
+            return False
+
+    # gain and match at typical
+    try:
+        centre_gain(problem, sizing)
+    except DesignError as error:
+        rejection.note("model", problem.typical.name, str(error), current, 0.0)
+        return False
+
+    # upper edge with neither bleeder nor CF bounds the edge
+    sizing.feedback_side_um = 0.0
+    sizing.bleed_ratio = 0.0
+    bound = problem.block(sizing)
+    for corner in problem.corners:
+        edge = bound.upper_edge(corner)
+        if edge < t["upper_edge"]["target_hz"]:
+            rejection.note("upper_edge_bound", corner.name,
+                           f"{edge / 1e9:.3f} GHz below {t['upper_edge']['target_hz'] / 1e9:g} GHz "
+                           f"before bleeder and CF", current, edge / t["upper_edge"]["target_hz"])
+            return False
+
+    # DC window
+    currents = bound.currents(problem.typical)
+    sizing, failure = choose_bleed(problem, sizing, currents["pair"], currents["reference"])
+    if failure:
+        corner, rule, detail = failure
+        rejection.note("window", corner, f"{rule}: {detail}", current, 0.0)
+        return False
+    block = problem.block(sizing)
+
+    # gain at every corner
+    low = rows["gain"]["min"] + t["gain"]["margin_db"]
+    high = rows["gain"]["max"] - t["gain"]["margin_db"]
+    for corner in problem.corners:
+        gain = block.small_signal(corner)["sdd21_db"]
+        if not low <= gain <= high:
+            rejection.note("gain", corner.name, f"{gain:.2f} dB outside {low:g} to {high:g} dB", current,
+                           -max(low - gain, gain - high))
+            return False
+
+    # feedback capacitor for the match, then the edge with it
+    sizing, worst = choose_feedback_capacitor(problem, sizing)
+    if worst:
+        rejection.note("input_match", worst[1], f"{worst[0]:.2f} dB above {t['input_match']['target_db']:g} dB "
+                       f"with CF of {CF_SIDES_UM[-1]:g} um", current, -worst[0])
+        return False
+    block = problem.block(sizing)
+    for corner in problem.corners:
+        edge = block.upper_edge(corner)
+        if edge < t["upper_edge"]["target_hz"]:
+            rejection.note("upper_edge", corner.name,
+                           f"{edge / 1e9:.3f} GHz below {t['upper_edge']['target_hz'] / 1e9:g} GHz "
+                           f"with CF of {sizing.feedback_side_um:g} um", current, edge / t["upper_edge"]["target_hz"])
+            return False
+    return True
+
+
+def coupling_side(problem, sizing):
+    """Coupling unit side for the lower edge target at every corner, capped by the largest unit."""
+    t = problem.targets
+    unit = problem.fixed["readout_amp"]["coupling"]
+    largest = problem.table.mim_side(problem.typical, unit["unit_max_f"])
+    needed = 0.0
+    for corner in problem.corners:
+        sizing.coupling_side_um = largest
+        ss = problem.block(sizing).small_signal(corner)
+        correction = problem.corrections.get(corner.process, {}).get("lower_edge", 1.0)
+        farad = rel.coupling_for_lower_edge(t["lower_edge"]["target_hz"] / correction, ss["base_ohm"])
+        needed = max(needed, problem.table.mim_side(corner, farad / unit["units"]))
+    sizing.coupling_side_um = min(needed, largest)
+    return sizing
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def search(problem, prefer=None):
+    """The candidate of least typical supply current that meets every target.
+
+    With prefer, the devices of an earlier round are tried first, so that a
+    round corrects the continuous values of the same circuit where it can.
+    """
+    if prefer is not None:
+        try:
+            return search(problem.narrowed(prefer))
+        except Infeasible:
+            pass
+    rejection = Rejection()
+    combinations = problem.combinations or [(p, f, tail, load) for p in PAIR_NX for f in FOLLOWER_NX
+                                            for tail in TAIL_NX for load in LOAD_NX]
+    best = None
+    for nx_pair, nx_follower, nx_tail, nx_load in combinations:
+        for pair_ua in PAIR_UA:
+            ratio = mirror_ratio(problem, pair_ua, nx_tail)
+            sizing = Sizing(nx_pair, nx_follower, nx_tail, nx_load, ratio, 0.0, 20.0, 2.0, 0.0, 60.0)
+            try:
+                block = problem.block(sizing)
+                current = block.currents(problem.typical)["supply"]
+            except DesignError as error:
+                rejection.note("model", problem.typical.name, str(error), 0.0, 0.0)
+                continue
+            if best is not None and current >= best[0]:
+                break
+            try:
+                met = evaluate(problem, sizing, rejection, current)
+            except DesignError as error:
+                rejection.note("model", problem.typical.name, str(error), current, 0.0)
+                met = False
+            if met:
+                best = (current, sizing)
+                break
+    if best is None:
+        raise rejection.error()
+    return coupling_side(problem, best[1])
