@@ -12,7 +12,7 @@ from pathlib import Path
 
 from lynkor import devices, targets as targets_module, verify
 from lynkor import relations as rel
-from lynkor.design import DesignError, Table, load_fixed, load_limits
+from lynkor.design import DesignError, Sizing, Table, load_fixed, load_limits
 from lynkor.search import Problem, match_frequencies, search
 
 ROOT            = verify.ROOT
@@ -57,6 +57,30 @@ def relative(path):
         return str(Path(path).resolve().relative_to(ROOT))
     except ValueError:
         return str(path)
+
+
+def problem_for(targets_path, root=ROOT, log=print):
+    """The sizing problem from the committed inputs, with an empty set of corrections."""
+    root = Path(root)
+    try:
+        targets = targets_module.load(targets_path)
+    except targets_module.TargetsError as error:
+        raise SizeError(str(error)) from None
+    corners, rows = load_limits(root / LIMITS)
+    fixed = load_fixed(root / FIXED)
+    wiring = load_wiring(root / WIRING)
+    table_data, _ = devices.load_or_build(root / CACHE, log=log)
+    return Problem(Table(table_data), fixed, targets, wiring, corners, rows), table_data
+
+
+def committed(sizes_path, targets_path, root=ROOT, corrected=True):
+    """The problem and sizing of a sizes.json, with the corrections its last round used."""
+    document = json.loads(Path(sizes_path).read_text())
+    problem, _ = problem_for(targets_path, root, log=lambda line: None)
+    last = document["rounds"][-1]
+    if corrected:
+        problem.corrections = json.loads(json.dumps(last["corrections"]))
+    return problem, Sizing(**last["sizing"])
 
 
 # ----------------------------------------------------------------------------
@@ -139,15 +163,9 @@ def compare(simulated, predicted):
 def size(targets_path, output, include, root=ROOT, log=print):
     started = time.monotonic()
     root = Path(root)
-    try:
-        targets = targets_module.load(targets_path)
-    except targets_module.TargetsError as error:
-        raise SizeError(str(error)) from None
-    corners, rows = load_limits(root / LIMITS)
-    fixed = load_fixed(root / FIXED)
-    wiring = load_wiring(root / WIRING)
-    table_data, table_path = devices.load_or_build(root / CACHE, log=log)
-    problem = Problem(Table(table_data), fixed, targets, wiring, corners, rows)
+    problem, table_data = problem_for(targets_path, root, log)
+    targets, corners, rows, fixed, wiring = (problem.targets, problem.corners, problem.rows, problem.fixed,
+                                             problem.wiring)
     short = targets_module.against_limits(targets, rows)
     for line in short:
         log(f"lynkor: note: {line}")
