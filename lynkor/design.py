@@ -12,10 +12,9 @@ from lynkor import relations as rel
 
 DELTA_VBE_RATIO = 8
 PAIR_DEVICES    = 2        # Q1A and Q1B on each side
-SQUARE_SIDE_MAX = 80.0     # um, largest cap_cmim side the generator draws
 FINGER_MAX_UM   = 6.0
 GRID_UM         = 0.01
-NX_RANGE        = range(1, 11)
+EMITTER_OHM     = 28.5     # npn13G2 emitter resistance at Nx = 1
 
 PROCESS_OF = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
@@ -182,9 +181,6 @@ class Sizing:
     feedback_um: float      # RF length
     feedback_side_um: float     # CF side, 0 for none
     coupling_side_um: float     # side of each coupling unit
-
-    def key(self):
-        return (self.nx_pair, self.nx_follower, self.nx_tail, self.nx_load, round(self.mirror_ratio, 6))
 
 
 def load_fixed(path):
@@ -401,7 +397,8 @@ class Block:
             "input_g": input_g,
             "coupling_f": coupling,
             "base_ohm": base_ohm,
-            "base_f": PAIR_DEVICES * (pair["cbe"] + pair["cbeo"]) / (1.0 + pair["gm"] * 28.5 / s.nx_pair)
+            "base_f": PAIR_DEVICES * (pair["cbe"] + pair["cbeo"]) * rel.effective_gm(pair["gm"], EMITTER_OHM / s.nx_pair)
+                      / pair["gm"]
                       + wiring["base"] * 1e-15,
             "miller_f": PAIR_DEVICES * (pair["cbc"] + pair["cbep"] + pair["cbco"]),
             "gm": gm,

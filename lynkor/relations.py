@@ -2,7 +2,6 @@
 # relations.py   sizing relations of the shunt-feedback stage
 # ----------------------------------------------------------------------------
 
-import cmath
 import math
 
 BOLTZMANN = 1.380649e-23
@@ -164,7 +163,3 @@ def reflection(impedance, reference_ohm):
 
 def s11_db(impedance, reference_ohm):
     return 20.0 * math.log10(max(abs(reflection(impedance, reference_ohm)), 1e-12))
-
-
-def phase(value):
-    return cmath.phase(value)

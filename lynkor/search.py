@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
-import math
 
 from lynkor import relations as rel
 from lynkor.design import Block, DesignError, Infeasible, Sizing, drawn_ratio

@@ -265,6 +265,7 @@ def sizes_document(targets_path, problem, block, sizing, history, runs, table_da
             "rf_ohm": rounded(small["feedback_ohm"]),
             "cf_ff": rounded(small["feedback_f"] * 1e15),
             "ca_ff": rounded(small["collector_f"] * 1e15),
+            "open_loop_pole_hz": rounded(rel.open_loop_pole(small["collector_eff"], small["collector_f"])),
             "coupling_pf": rounded(block.coupling_f(typical) * 1e12),
             "supply_ma": rounded(currents["supply"] * 1e3),
         },

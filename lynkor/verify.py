@@ -2,7 +2,6 @@
 # verify.py   sized instances, netlists and verification runs
 # ----------------------------------------------------------------------------
 
-import cmath
 import importlib.util
 import math
 import shutil
@@ -126,7 +125,7 @@ def netlist(cell_sizes, folder, design=DESIGN):
     try:
         for schematic in ("readout_amp.sch", "ptat_bias.sch"):
             path = views / schematic
-            text, new_text, _, _ = annotate.annotate_file(path, cell_sizes)
+            _, new_text, _, _ = annotate.annotate_file(path, cell_sizes)
             path.write_text(new_text)
     except annotate.AnnotateError as error:
         raise DesignError(f"annotate: {error}") from None
@@ -188,12 +187,3 @@ def simulate_corners(netlist_path, corners, folder, wiring):
 
 def impedance(pair):
     return complex(pair[0], pair[1])
-
-
-def admittance_error(simulated, predicted):
-    error = 1.0 / impedance(simulated) - 1.0 / predicted
-    return [error.real, error.imag]
-
-
-def phase_of(value):
-    return math.degrees(cmath.phase(value))
