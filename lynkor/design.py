@@ -261,9 +261,7 @@ class Block:
 
     def compute_currents(self, corner):
         s = self.sizing
-        vt = rel.thermal_voltage(corner.temp)
-        reference = vt * math.log(DELTA_VBE_RATIO) / self.resistance(corner, "RP")
-        reference *= self.correction(corner, "reference", 1.0)
+        reference = self.delta_vbe_current(corner) * self.correction(corner, "reference", 1.0)
         mirror = reference * s.mirror_ratio
 
         # The sinks' base currents come out of QD's collector current
@@ -284,6 +282,22 @@ class Block:
         return {"reference": reference, "mirror": mirror, "diode": diode, "tail": tail, "pair": pair,
                 "follower": follower, "bleeder": bleeder, "branch": branch, "supply": supply,
                 "pair_beta": pair_beta}
+
+    def delta_vbe_current(self, corner):
+        """Current that sets the delta-VBE of QA against the QB devices across RP.
+
+        It starts from VT ln(N) / RP and takes the VBE of both sides from the
+        device table, so that the model's ideality and high-level effects count.
+        """
+        rp = self.resistance(corner, "RP")
+        single = self.geometry("QA")["Nx"]
+        count = self.geometry("QB")["count"]
+        current = rel.thermal_voltage(corner.temp) * math.log(DELTA_VBE_RATIO) / rp
+        for _ in range(20):
+            delta = (self.table.npn(corner, single, current)["vbe"]
+                     - self.table.npn(corner, self.geometry("QB")["Nx"], current / count)["vbe"])
+            current = 0.5 * current + 0.5 * delta / rp
+        return current
 
     def power(self, corner):
         return corner.vdd * self.currents(corner)["supply"]

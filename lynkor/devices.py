@@ -11,7 +11,7 @@ from pathlib import Path
 
 from lynkor import ngspice
 
-TABLE_VERSION = 3
+TABLE_VERSION = 4
 
 # ----------------------------------------------------------------------------
 # Grid of the table
@@ -25,7 +25,7 @@ PROCESSES = {
 }
 TEMPERATURES  = (-40.0, 27.0, 125.0)
 NX_VALUES     = (1, 2, 3, 4, 5, 6, 8, 10)
-DENSITIES_UA  = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+DENSITIES_UA  = (0.5, 1.0, 2.5, 5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 FREQUENCY     = 10e6
 
 # Bias of the measured devices

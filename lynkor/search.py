@@ -133,7 +133,8 @@ def choose_feedback_capacitor(problem, sizing):
             value = block.s11_db(corner, frequencies, elements[corner.name])
             if worst is None or value > worst[0]:
                 worst = (value, corner.name)
-            if value > limit:
+            # the last side goes on through every corner, so that the worst is named
+            if value > limit and side != CF_SIDES_UM[-1]:
                 break
         if worst[0] <= limit:
             return sizing, None

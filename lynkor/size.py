@@ -112,9 +112,14 @@ def predict(block, corner, frequencies):
 def update_corrections(problem, sizing, corner, simulated, predicted, frequencies):
     """Carry this corner's simulation errors into the relations of its process."""
     entry = problem.corrections.setdefault(corner.process, {})
+
+    # Each current is held against a prediction that already carries the
+    # corrections before it, so that no error is counted twice.
     for name in ("reference", "tail", "follower"):
-        entry[name] = entry.get(name, 1.0) * simulated[f"{name}_a"] / predicted[f"{name}_a"]
-    entry["supply_a"] = entry.get("supply_a", 0.0) + simulated["supply_a"] - predicted["supply_a"]
+        again = problem.block(sizing).currents(corner)[name]
+        entry[name] = entry.get(name, 1.0) * simulated[f"{name}_a"] / again
+    again = problem.block(sizing).currents(corner)["supply"]
+    entry["supply_a"] = entry.get("supply_a", 0.0) + simulated["supply_a"] - again
     entry["lower_edge"] = entry.get("lower_edge", 1.0) * simulated["lower_edge_hz"] / predicted["lower_edge_hz"]
 
     # input conductance at the reference frequency

@@ -62,6 +62,8 @@ def box(cell, layer, x1, y1, x2, y2):
 
 
 def square(cell, layer, x, y, side):
+    # A centre off the grid would round the two edges apart and change the side
+    x, y = grid(x), grid(y)
     box(cell, layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
@@ -423,7 +425,8 @@ class Row:
 
     def transforms(self):
         for device, x, offset, rotate, _ in self.items:
-            yield device, pya.DCplxTrans(1, 180 if rotate else 0, False, x, self.y + offset), rotate
+            # placements on the grid, so that a device's vias meet the routing's
+            yield device, pya.DCplxTrans(1, 180 if rotate else 0, False, grid(x), grid(self.y + offset)), rotate
 
     def terminals(self):
         for device, trans, rotate in self.transforms():
@@ -581,7 +584,9 @@ def build():
             if y2 - y1 < 0.5:
                 y2 = y1 + 0.5
             box(top, "Metal3", s.x - WIRE / 2, y1, s.x + WIRE / 2, y2)
-            square(top, "Via2", s.x, y, VIA)
+            # Two stubs of one net that overlap on Metal3 share the first one's via
+            if not any(abs(s.x - x) < WIRE for x in channel.tracks[s.net][1]):
+                square(top, "Via2", s.x, y, VIA)
             channel.tracks[s.net][1].append(s.x)
 
     # coupling and feedback capacitors

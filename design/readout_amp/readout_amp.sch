@@ -153,7 +153,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=18.65e-6
+l=18.02e-6
 b=0
 }
 C {lab_pin.sym} -460 -210 0 0 {name=p5 sig_type=std_logic lab=VCC}
@@ -161,7 +161,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -240 -160 0 0 {name=MP1
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=58.8u
+w=58.3u
 l=1u
 ng=10
 }
@@ -172,7 +172,7 @@ C {lab_pin.sym} -580 -80 0 0 {name=p9 sig_type=std_logic lab=A1}
 C {sg13g2_pr/npn13G2.sym} -700 -100 0 1 {name=Q3
 model=npn13G2
 spiceprefix=X
-Nx=2
+Nx=3
 }
 C {lab_pin.sym} -740 -100 0 0 {name=p10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} -720 -190 0 0 {name=RC3
@@ -201,15 +201,15 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=1.94e-6
+l=1.84e-6
 b=0
 }
 C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=CF1
 model=cap_cmim
 spiceprefix=X
 m=1
-w=9.5e-6
-l=9.5e-6
+w=9e-6
+l=9e-6
 }
 C {lab_pin.sym} -740 -460 0 1 {name=p17 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -1060 -340 0 0 {name=p18 sig_type=std_logic lab=INP}
@@ -273,7 +273,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=18.65e-6
+l=18.02e-6
 b=0
 }
 C {lab_pin.sym} 460 -210 0 1 {name=p26 sig_type=std_logic lab=VCC}
@@ -281,7 +281,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 240 -160 0 1 {name=MP2
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=58.8u
+w=58.3u
 l=1u
 ng=10
 }
@@ -292,7 +292,7 @@ C {lab_pin.sym} 580 -80 0 1 {name=p30 sig_type=std_logic lab=A2}
 C {sg13g2_pr/npn13G2.sym} 700 -100 0 0 {name=Q4
 model=npn13G2
 spiceprefix=X
-Nx=2
+Nx=3
 }
 C {lab_pin.sym} 740 -100 0 1 {name=p31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 720 -190 0 1 {name=RC4
@@ -321,15 +321,15 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=1.94e-6
+l=1.84e-6
 b=0
 }
 C {sg13g2_pr/cap_cmim.sym} 800 -400 0 1 {name=CF2
 model=cap_cmim
 spiceprefix=X
 m=1
-w=9.5e-6
-l=9.5e-6
+w=9e-6
+l=9e-6
 }
 C {lab_pin.sym} 740 -460 0 0 {name=p38 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1060 -340 0 1 {name=p39 sig_type=std_logic lab=INN}

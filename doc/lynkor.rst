@@ -1,0 +1,259 @@
+.. ----------------------------------------------------------------------------
+.. lynkor.rst   the lynkor sizing tool and the committed sizing
+.. ----------------------------------------------------------------------------
+
+====================
+lynkor sizing tool
+====================
+
+1 Design
+========
+
+lynkor sizes readout_amp from its design targets. It characterises the kit's
+devices once into a cached table, searches the sizing of least supply current
+by the relations of the shunt-feedback stage, and then checks the chosen point
+in a few ngspice rounds, each of which carries the errors it found back into
+the relations. It writes ``design/readout_amp/sizes.json``, which the
+schematic annotation and the layout generator read, and
+``design/readout_amp/bias_prediction.inc`` with the predicted bias currents
+at every corner for the start-up bench. Both files are generated and name
+their generator.
+
+The tool is started as ``lynkor size design/readout_amp/targets.toml`` (also
+``python -m lynkor size``). ``make size`` writes into ``build/readout_amp/``,
+``make adopt`` takes that sizing over into ``design/readout_amp/``, and
+``make wiring`` writes the wiring capacitance of the last sign-off extraction
+into ``design/readout_amp/wiring.json``. Sign-off compares the committed
+sizes.json and include with the ones that CI sizes again.
+
+1.1 Inputs
+----------
+
+The tool reads only committed files, listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - File
+     - Holds
+   * - ``design/readout_amp/targets.toml``
+     - Gain at typical, upper and lower edge, input match, power, the DC
+       window rules, the fixture and the supply and temperature ranges, each
+       with its margin to the specification's limit
+   * - ``signoff/readout_amp.limits.toml``
+     - The nine corners and the limits of the binding rows
+   * - ``design/readout_amp/fixed.toml``
+     - Device sizes that the sizing keeps (the bias core, RB, RC3 and RC4)
+       and the drawing rules of the sized devices
+   * - ``design/readout_amp/wiring.json``
+     - Wiring capacitance of the collector, base, input and output nodes,
+       the mean of both halves
+   * - the kit's models
+     - npn13G2, rppd, rhigh, cap_cmim and sg13_hv_pmos
+
+A missing or malformed file, an unknown section or key, a failed ngspice run
+and an unparsed or missing figure stop the tool with an error. A target that
+keeps less than its margin to the limit is printed as a note and listed in
+sizes.json under ``short_of_limits``.
+
+2 Device table
+==============
+
+Three decks, one for each process corner (typ, wcs and bcs, with the MOS,
+resistor, capacitor and HBT models paired as the specification's corners
+pair them), measure every device at -40, 27 and 125 C with self-heating on.
+The table is cached under ``build/lynkor/`` and keyed by the checksums of the
+model files and of the table code. The quantities are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Device
+     - Quantities
+   * - npn13G2, Nx of 1 to 10, 5 to 320 uA per Nx
+     - VBE, IC, IB, terminal transconductance and beta at 10 MHz, base
+       input resistance, follower output resistance from an ideal source,
+       cbe, cbc, cbep and cbcp from the operating point, CBEO and CBCO from
+       the model
+   * - sg13_hv_pmos, L of 1 um
+     - VSG of a diode at 10 uA, copy current, saturation voltage and drain
+       capacitance per um at 0.30, 0.45 and 0.60 V
+   * - rppd and rhigh
+     - sheet and end resistance
+   * - cap_cmim
+     - area and perimeter capacitance
+
+3 Relations
+===========
+
+The relations of the following table are evaluated at every corner. gm is
+the terminal transconductance of the table, which holds the emitter and base
+resistance and self-heating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Quantity
+     - Relation
+   * - Currents
+     - IREF = VT ln(8) / RP, mirrored to the tail, the follower sinks, the
+       bleeders and VBB, less the sinks' base currents
+   * - Follower
+     - G_EF = RL' / (RL' + Rout), Rout = Zout + RA' / (beta + 1),
+       RL' = 50 ohm parallel Rf
+   * - Gain
+     - A = gm RA' G_EF, RA' = RA parallel the follower's input resistance,
+       Sdd21 = 2 A / (1 + Rs / Rb + Rs (1 + A) / Rf)
+   * - Input impedance
+     - Zin = 1 / ((1 + A) / Rf + 1 / Rb), Rf = (1 + A) / (1 / Rs - 1 / Rb)
+   * - Collector node
+     - CA = pair cbc, cbep, cbcp and CBCO, follower cbc, cbep and CBCO,
+       follower cbe and CBEO times (1 - G_EF), bleeder drain and wiring
+   * - Upper edge
+     - first -3 dB point of a four-node half circuit (input, base, collector,
+       output) with the fixture, the pads and the wiring; the closed form
+       1 / (2 pi f) = RA CA (2 + A) / (2 (1 + A)) + Rf Cf / 2 is reported
+       beside it
+   * - Input match
+     - worst |Sdd11| of the half circuit from 10 MHz to 1 GHz
+   * - Lower edge
+     - 0.55 / (2 pi C1 (RB parallel r-pi))
+   * - Power
+     - VCC times the supply current at every corner
+
+The DC window holds at every corner: no npn13G2 above the breakdown row's
+1.6 V VCE, every sink, the pair and the follower at 0.30 V VCE or more, and
+the bleeder and MPV 50 mV or more above their saturation voltage.
+
+4 Procedure
+===========
+
+The search walks every combination of the pair's Nx (1 to 4 for each of Q1A
+and Q1B), the follower's Nx (1 to 4) and the follower sinks' Nx (2 to 10, with
+Q7 at Nx 8), and for each one IC1 upward from 60 uA in 5 uA steps. At each
+point RA is set for the gain target at typical and Rf for a match, the bleed
+is the least that holds the DC window, CF the smallest that meets the input
+match target, and C1 the smallest unit (at most 8 pF) for the lower edge. The
+first point that meets every target is the least current of its
+combination, and the least over all combinations is taken. An unreachable
+target stops the tool with the constraint and the corner that bound the
+candidate which came closest.
+
+Each round netlists the chosen point from annotated copies of the schematics
+and simulates the operating point and the mixed-mode AC of the fixture, with
+the committed wiring added on each node, at typical, slow_hot_low and
+fast_cold_high. For each process it then corrects the reference, tail and
+follower currents and the supply current from the operating point, the input
+conductance from the simulated Zin at 10 MHz, CA from the operating point's
+capacitances, and the gain, upper edge and input match from their simulated
+values, and solves again, first with the same devices. The tool stops when
+the gain lies within 0.2 dB and the upper edge within 10% of their
+predictions at all three corners and the simulated figures meet the targets,
+after at most three rounds (nine runs), and fails with the last errors
+otherwise.
+
+5 Committed sizing
+==================
+
+The committed sizing was made by ``make size`` on the committed inputs and
+taken over with ``make adopt``. Its targets are 20 dB at typical, an upper
+edge of 0.6 GHz and an input match of -6 dB at every corner, and 3.6 mW. The
+upper edge and input match targets lie below the specification's limits,
+because the collector node of the present layout carries about 26 fF of
+wiring, and with it no sizing within the power target reaches 1 GHz and
+-10 dB together. A search with the limits as targets stops on the upper edge.
+The chosen point is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Value
+     - Devices
+   * - IC1 at typical
+     - 0.250 mA
+     - Q1A, Q1B at Nx 2, Q7 at Nx 8, MPC 29.45 um
+   * - IEF at typical
+     - 0.251 mA
+     - Q3, Q4 at Nx 2, Q5, Q6 at Nx 4
+   * - Bleed
+     - 50%
+     - MP1, MP2 58.8 um by 1 um
+   * - RA
+     - 4.86 kohm
+     - rppd 1 um by 18.65 um
+   * - Rf
+     - 569 ohm
+     - rppd 1 um by 1.94 um
+   * - Cf
+     - 137 fF
+     - cap_cmim 9.5 um by 9.5 um
+   * - CA
+     - 66.4 fF
+     - open-loop pole 0.51 GHz
+   * - Coupling
+     - 32.0 pF per side
+     - four cap_cmim of 72.98 um
+   * - Supply current at typical
+     - 1.13 mA
+     -
+
+The sizing took two rounds and six ngspice runs beyond the device table,
+whose three runs were cached. The following table gives, for each round, the
+prediction at each verified corner against the verification run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 23 23
+
+   * - Round
+     - Corner
+     - Gain (dB), predicted / run
+     - Upper edge (GHz), predicted / run
+     - Worst Sdd11 (dB), predicted / run
+   * - 1
+     - typical
+     - 19.97 / 20.24
+     - 0.755 / 0.774
+     - -8.34 / -8.61
+   * - 1
+     - slow_hot_low
+     - 18.83 / 19.53
+     - 0.607 / 0.611
+     - -6.30 / -6.58
+   * - 1
+     - fast_cold_high
+     - 20.31 / 20.37
+     - 0.945 / 0.993
+     - -10.38 / -10.64
+   * - 2
+     - typical
+     - 19.98 / 19.95
+     - 0.768 / 0.776
+     - -8.20 / -8.27
+   * - 2
+     - slow_hot_low
+     - 19.21 / 19.18
+     - 0.609 / 0.617
+     - -6.20 / -6.28
+   * - 2
+     - fast_cold_high
+     - 20.17 / 20.14
+     - 0.979 / 0.988
+     - -10.43 / -10.44
+
+The relations alone miss the gain at slow_hot_low by 0.7 dB in the first
+round. The rest of the first round's errors lie within 0.3 dB and 5%.
+
+6 Not done
+==========
+
+The comparison of the tool's run count with a blind optimiser on the same
+benches has not been run. The bleeder's length is not a sizing variable yet,
+and neither is the count of coupling units, so the lower edge target is not
+met at the hot corners with the largest unit.

@@ -1,0 +1,417 @@
+# ----------------------------------------------------------------------------
+# test_size_units.py   lynkor parts on small inputs
+# ----------------------------------------------------------------------------
+
+import copy
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from bench_support import CASES, ROOT
+from lynkor import design, devices, relations, search, size, targets, wiring
+
+TARGETS = ROOT / "design" / "readout_amp" / "targets.toml"
+SIZES   = ROOT / "design" / "readout_amp" / "sizes.json"
+WIRING  = CASES / "wiring_extracted.spice"
+
+VCE_MAX         = 1.6
+SINK_MIN        = 0.30
+BLEEDER_MARGIN  = 0.05
+STEP_V          = 0.01
+
+LOW_CURRENT  = (2, 3, 8, 4)
+HIGH_CURRENT = (3, 3, 8, 4)
+SHORT_LIST   = [(2, 2, 8, 4), (1, 2, 8, 4)]
+
+
+def quiet(line):
+    pass
+
+
+def run_lynkor(arguments, home, module="lynkor"):
+    done = subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120, env=dict(os.environ, HOME=str(home)))
+    return done.returncode, done.stdout, done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Sizing problem
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def problem():
+    devices.load_or_build(ROOT / size.CACHE, log=quiet)
+    return size.problem_for(TARGETS, ROOT, log=quiet)[0]
+
+
+@pytest.fixture(scope="session")
+def committed(problem):
+    return size.committed(SIZES, TARGETS, ROOT)
+
+
+@pytest.fixture(scope="session")
+def alone(problem):
+    """Sizing and supply current that each combination finds on its own, or the reason it finds none."""
+    result = {}
+    for combination in (LOW_CURRENT, HIGH_CURRENT):
+        try:
+            found = search.search(dataclasses.replace(problem, combinations=[combination]))
+        except design.Infeasible as error:
+            result[combination] = (None, None, str(error))
+            continue
+        result[combination] = (found, problem.block(found).currents(problem.typical)["supply"], None)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Targets file
+# ----------------------------------------------------------------------------
+
+def edited(pattern, replacement):
+    def edit(text):
+        text, count = re.subn(pattern, replacement, text, count=1, flags=re.M)
+        assert count == 1, pattern
+        return text
+    return edit
+
+
+FAULTS = {
+    "empty":           (lambda text: "", "targets file is empty"),
+    "garbled":         (edited(r"^\[supply\]$", "[supply"), "not valid TOML"),
+    "unknown section": (lambda text: text + "\n[noise]\nfigure_db = 3.0\n", "unknown section noise"),
+    "unknown key":     (edited(r"^\[fixture\]$", "[fixture]\npad_count = 4"), "[fixture] has unknown key pad_count"),
+    "missing key":     (edited(r"^sink_vce_min_v\s*=.*\n", ""), "[window] lacks sink_vce_min_v"),
+    "string number":   (edited(r"^target_mw\s*=.*$", 'target_mw = "3.6"'), "[power] target_mw must be a number"),
+}
+
+
+def test_missing_targets_file_is_named(tmp_path):
+    path = tmp_path / "targets.toml"
+    with pytest.raises(targets.TargetsError) as caught:
+        targets.load(path)
+    assert str(path) in str(caught.value)
+    assert "targets file not found" in str(caught.value)
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_faulty_targets_file_is_refused(fault, tmp_path):
+    edit, words = FAULTS[fault]
+    path = tmp_path / "targets.toml"
+    path.write_text(edit(TARGETS.read_text()))
+    with pytest.raises(targets.TargetsError) as caught:
+        targets.load(path)
+    assert str(path) in str(caught.value)
+    assert words in str(caught.value)
+
+
+# Limits chosen so that the committed targets keep every margin
+ROWS = {"gain": {"min": 18.5, "max": 21.5}, "upper_edge": {"min": 0.5e9}, "input_match": {"max": -4.0},
+        "power": {"max": 4.0}, "lower_edge": {"max": 120.0e3}}
+
+
+def test_committed_targets_keep_their_margins():
+    assert targets.against_limits(targets.load(TARGETS), ROWS) == []
+
+
+@pytest.mark.parametrize("gain_db, reported", [(21.21, True), (21.19, False), (18.79, True), (18.81, False)])
+def test_gain_target_past_its_margin_is_reported(gain_db, reported):
+    t = targets.load(TARGETS)
+    t["gain"]["target_db"], t["gain"]["margin_db"] = gain_db, 0.3
+    problems = targets.against_limits(t, ROWS)
+    assert bool(problems) == reported
+    assert all(line.startswith("gain target") for line in problems)
+
+
+@pytest.mark.parametrize("step, reported", [(0.001, True), (-0.001, False)])
+def test_power_target_past_its_margin_is_reported(step, reported):
+    t = targets.load(TARGETS)
+    t["power"]["margin"] = 0.1
+    t["power"]["target_mw"] = ROWS["power"]["max"] * (1 - 0.1) + step
+    problems = targets.against_limits(t, ROWS)
+    assert bool(problems) == reported
+    assert all(line.startswith("power target") for line in problems)
+
+
+# ----------------------------------------------------------------------------
+# DC window
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def window(committed, monkeypatch):
+    """Window of the committed sizing at typical on node voltages that a test sets."""
+    problem, sizing = committed
+    block = problem.block(sizing)
+    corner = problem.typical
+    nodes = copy.deepcopy(block.nodes(corner))
+    monkeypatch.setattr(block, "nodes", lambda at: nodes)
+
+    def check():
+        return block.window(corner, VCE_MAX, SINK_MIN, BLEEDER_MARGIN)
+    return check, nodes, block, corner
+
+
+def test_committed_nodes_keep_the_window(window):
+    check, _, _, _ = window
+    assert check() is None
+
+
+@pytest.mark.parametrize("vce, rule", [(VCE_MAX + STEP_V, "breakdown"), (VCE_MAX - STEP_V, None)])
+def test_breakdown_edge(window, vce, rule):
+    check, nodes, _, _ = window
+    nodes["vce"]["Q1"] = nodes["sinks"]["Q1"] = vce
+    broken = check()
+    assert (broken and broken[0]) == rule
+    if rule:
+        assert "Q1" in broken[1]
+
+
+@pytest.mark.parametrize("device", ["Q7", "Q5"])
+@pytest.mark.parametrize("vce, rule", [(SINK_MIN - STEP_V, "saturation"), (SINK_MIN + STEP_V, None)])
+def test_sink_saturation_edge(window, device, vce, rule):
+    check, nodes, _, _ = window
+    nodes["vce"][device] = nodes["sinks"][device] = vce
+    broken = check()
+    assert (broken and broken[0]) == rule
+    if rule:
+        assert device in broken[1]
+
+
+@pytest.mark.parametrize("step, rule", [(-0.005, "bleeder"), (0.005, None)])
+def test_bleeder_edge(window, step, rule):
+    check, nodes, block, corner = window
+
+    # vdss moves with the drain voltage, so the edge is found where both agree
+    edge = nodes["bleeder_vsd"]
+    for _ in range(40):
+        edge = block.table.pmos_point(corner, edge)["vdss"] + BLEEDER_MARGIN
+    nodes["bleeder_vsd"] = edge + step
+    nodes["collector"] = corner.vdd - nodes["bleeder_vsd"]
+    broken = check()
+    assert (broken and broken[0]) == rule
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def test_chosen_combinations_are_feasible_alone(alone):
+    for combination, (_, _, reason) in alone.items():
+        assert reason is None, f"{combination}: {reason}"
+    assert alone[LOW_CURRENT][1] < alone[HIGH_CURRENT][1]
+
+
+@pytest.mark.parametrize("combinations", [[LOW_CURRENT, HIGH_CURRENT], [HIGH_CURRENT, LOW_CURRENT]])
+def test_least_current_is_chosen_in_either_order(problem, alone, combinations):
+    found = search.search(dataclasses.replace(problem, combinations=combinations))
+    assert alone[LOW_CURRENT][0] is not None
+    assert found == alone[LOW_CURRENT][0]
+
+
+@pytest.mark.parametrize("scores", [(-3.0, -1.0), (-1.0, -3.0)])
+def test_rejection_keeps_the_better_score(scores):
+    rejection = search.Rejection()
+    for number, score in enumerate(scores):
+        rejection.note("gain", f"corner{number}", f"score {score:g}", 1e-3, score)
+    error = rejection.error()
+    assert error.constraint == "gain"
+    assert error.detail == "score -1"
+
+
+@pytest.mark.parametrize("currents", [(1.2e-3, 1.1e-3), (1.1e-3, 1.2e-3)])
+def test_rejection_keeps_the_lower_current_on_equal_scores(currents):
+    rejection = search.Rejection()
+    for current in currents:
+        rejection.note("power", "typical", f"{current * 1e3:g} mA", current, -4.1)
+    assert rejection.error().detail == "1.1 mA"
+
+
+def test_rejection_keeps_the_further_stage():
+    rejection = search.Rejection()
+    rejection.note("input_match", "typical", "match", 1e-3, -20.0)
+    rejection.note("power", "typical", "power", 1e-3, 0.0)
+    assert rejection.error().constraint == "input_match"
+
+
+@pytest.mark.parametrize("order", [
+    pytest.param(("fast_cold_high", "slow_hot_low"), id="worst first"),
+    pytest.param(("slow_hot_low", "fast_cold_high"), id="worst last"),
+])
+def test_unmet_match_names_the_worst_corner(committed, monkeypatch, order):
+    problem, sizing = committed
+    figures = {"slow_hot_low": -3.0, "fast_cold_high": -1.0}
+    corners = [next(c for c in problem.corners if c.name == name) for name in order]
+    monkeypatch.setattr(design.Block, "s11_db", lambda self, corner, frequencies, elements=None: figures[corner.name])
+    narrowed = dataclasses.replace(problem, corners=corners)
+    _, worst = search.choose_feedback_capacitor(narrowed, dataclasses.replace(sizing))
+    assert worst == (-1.0, "fast_cold_high")
+
+
+# ----------------------------------------------------------------------------
+# Infeasible targets
+# ----------------------------------------------------------------------------
+
+def test_unreachable_gain_names_constraint_and_corner(problem):
+    t = copy.deepcopy(problem.targets)
+    t["gain"]["target_db"] = 30.0
+    t["upper_edge"]["target_hz"] = 1e9
+    t["power"]["target_mw"] = 4.0
+    with pytest.raises(design.Infeasible) as caught:
+        search.search(dataclasses.replace(problem, targets=t, combinations=SHORT_LIST))
+    error = caught.value
+    assert error.constraint in {stage.replace("_bound", "") for stage in search.Rejection.ORDER}
+    assert error.corner in {corner.name for corner in problem.corners}
+    assert error.constraint in str(error) and error.corner in str(error)
+
+
+def garble(path):
+    path.write_text(TARGETS.read_text().replace("[supply]", "[supply"))
+
+
+@pytest.mark.parametrize("prepare, reason", [(None, "targets file not found"), (garble, "not valid TOML")])
+def test_size_command_refuses_bad_targets(tmp_path, prepare, reason):
+    path = tmp_path / "targets.toml"
+    if prepare:
+        prepare(path)
+    output, include = tmp_path / "sizes.json", tmp_path / "bias_prediction.inc"
+    code, _, error = run_lynkor(["size", str(path), "--output", str(output), "--include", str(include)], tmp_path)
+    assert code != 0
+    assert "lynkor size: error:" in error and reason in error
+    assert not output.exists() and not include.exists()
+
+
+# ----------------------------------------------------------------------------
+# Relations
+# ----------------------------------------------------------------------------
+
+SOURCE_OHM = 50.0
+LOAD_OHM   = 50.0
+SHUNT_OHM  = 2000.0
+
+
+@pytest.mark.parametrize("gain", [5.0, 14.5, 40.0])
+def test_matched_closed_loop_gain_is_the_open_loop_gain(gain):
+    feedback = relations.feedback_for_match(SOURCE_OHM, gain)
+    assert relations.closed_loop_gain(gain, feedback, SOURCE_OHM) == pytest.approx(gain, rel=1e-12)
+
+
+@pytest.mark.parametrize("gain", [5.0, 14.5, 40.0])
+@pytest.mark.parametrize("shunt", [500.0, SHUNT_OHM, math.inf])
+def test_matched_feedback_gives_the_source_impedance(gain, shunt):
+    feedback = relations.feedback_for_match(SOURCE_OHM, gain, shunt)
+    assert relations.input_impedance(feedback, gain, shunt) == pytest.approx(SOURCE_OHM, rel=1e-12)
+
+
+def test_closed_loop_edge_without_feedback_capacitor():
+    collector, capacitance, gain = 4862.0, 66e-15, 14.5
+    expected = 1.0 / (2 * math.pi * collector * capacitance * (2 + gain) / (2 * (1 + gain)))
+    edge = relations.closed_loop_edge(collector, capacitance, gain, 568.5, 0.0)
+    assert edge == pytest.approx(expected, rel=1e-12)
+
+
+# Half circuit with a near-ideal follower and no capacitance of note
+GM        = 0.0096
+COLLECTOR = 4862.0
+FOLLOWER  = 0.0096
+TINY_F    = 1e-24
+
+
+def open_loop(feedback):
+    load = relations.parallel(LOAD_OHM, feedback)
+    return relations.open_loop_gain(GM, COLLECTOR, relations.follower_gain(load, 1.0 / FOLLOWER))
+
+
+def elements(feedback, collector_f=TINY_F):
+    return {
+        "source_ohm": SOURCE_OHM, "load_ohm": LOAD_OHM, "block_f": 1.0,
+        "input_f": TINY_F, "input_g": 0.0, "coupling_f": 1.0,
+        "base_ohm": SHUNT_OHM, "base_f": TINY_F, "miller_f": TINY_F,
+        "gm": GM, "collector_ohm": COLLECTOR, "collector_f": collector_f,
+        "follower_gm": FOLLOWER, "follower_g": 0.0, "follower_f": TINY_F,
+        "feedback_ohm": feedback, "feedback_f": 0.0, "output_f": TINY_F,
+    }
+
+
+def matched_feedback():
+    feedback = 500.0
+    for _ in range(20):
+        feedback = relations.feedback_for_match(SOURCE_OHM, open_loop(feedback), SHUNT_OHM)
+    return feedback
+
+
+@pytest.mark.parametrize("feedback", [568.5, 1200.0])
+def test_half_circuit_reproduces_the_closed_form_gain(feedback):
+    sdd21, zin = relations.half_circuit(10e6, elements(feedback))
+    gain = open_loop(feedback)
+    expected = relations.closed_loop_gain(gain, feedback, SOURCE_OHM, SHUNT_OHM)
+    assert relations.db(sdd21) == pytest.approx(relations.db(expected), abs=0.05)
+    assert abs(zin) == pytest.approx(relations.input_impedance(feedback, gain, SHUNT_OHM), rel=0.01)
+
+
+@pytest.mark.parametrize("collector_f", [20e-15, 66e-15, 200e-15])
+def test_single_pole_upper_edge_follows_the_closed_loop_relation(collector_f):
+    feedback = matched_feedback()
+    edge = relations.upper_edge(elements(feedback, collector_f))
+    expected = relations.closed_loop_edge(COLLECTOR, collector_f, open_loop(feedback), feedback, 0.0)
+    assert edge == pytest.approx(expected, rel=0.03)
+
+
+# ----------------------------------------------------------------------------
+# Wiring
+# ----------------------------------------------------------------------------
+
+def test_wiring_means_over_the_halves():
+    assert wiring.wiring(WIRING.read_text()) == {"collector": 13.0, "base": 6.0, "input": 32.0, "output": 21.5,
+                                                 "tail": 8.0}
+
+
+@pytest.mark.parametrize("fault, words", [
+    (lambda text: text.replace("C4 b2 VSS 7f", "C4 b2 VSS"), "unparsed capacitor line"),
+    (lambda text: text.replace("C4 b2 VSS 7f", "C4 b2 VSS 7 f"), "unparsed capacitor line"),
+    (lambda text: text.replace("C4 b2 VSS 7f", "C4 b2 VSS seven"), "is not a number"),
+    (lambda text: text.replace("C10 tail VSS 8e-15\n", ""), "no wiring capacitance on tail"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("C")), "no wiring capacitor"),
+])
+def test_faulty_extraction_is_refused(fault, words):
+    text = fault(WIRING.read_text())
+    assert text != WIRING.read_text()
+    with pytest.raises(wiring.WiringError, match=words):
+        wiring.wiring(text, "case")
+
+
+def test_wiring_command_refuses_a_missing_netlist(tmp_path):
+    output = tmp_path / "wiring.json"
+    code, _, error = run_lynkor([str(tmp_path / "MISSING.spice"), str(output)], tmp_path, module="lynkor.wiring")
+    assert code != 0
+    assert "wiring: error:" in error and "not found" in error
+    assert not output.exists()
+
+
+# ----------------------------------------------------------------------------
+# Device table
+# ----------------------------------------------------------------------------
+
+def test_parse_names_a_missing_figure():
+    figures = {name: 1.0 for step in range(len(devices.TEMPERATURES)) for name in devices.expected_names(step)}
+    absent = devices.expected_names(1)[7]
+    del figures[absent]
+    with pytest.raises(devices.DeviceError) as caught:
+        devices.parse(figures, "typ")
+    assert absent in str(caught.value)
+
+
+def test_checksum_refuses_a_missing_kit(tmp_path):
+    with pytest.raises(devices.DeviceError, match="is missing"):
+        devices.checksum(pdk_root=tmp_path / "nokit")
+
+
+def test_mim_coefficients_from_two_plates():
+    area, perimeter = 1.5e-15, 0.09e-15
+    values = [area * side * side + perimeter * 4 * side for _, side, _ in devices.CMIM_PAIR]
+    found = devices.mim_coefficients(values)
+    assert found["f_per_um2"] == pytest.approx(area, rel=1e-9)
+    assert found["f_per_um"] == pytest.approx(perimeter, rel=1e-9)

@@ -2,7 +2,7 @@
 
 readout_amp is a fully differential, inductorless shunt-feedback amplifier on IHP SG13G2 for the readout of superconducting nanowire single-photon detectors. It runs from one 2.0 V supply (1.8 V to 2.2 V) and holds its gain from -40 C to 125 C because every bias current is PTAT, mirrored from one delta-VBE reference.
 
-lynkor is the Python sizing tool that goes with it. It turns a target gain, band edges, input match and supply into the bias currents, RA, Rf, Cf and the coupling capacitors, and writes `design/readout_amp/sizes.json`, which the schematic and the layout generator read. In this first cut sizes.json holds the hand-calculated starting point and the sizing tool is not built yet.
+lynkor is the Python sizing tool that goes with it. It turns a target gain, band edges, input match and supply into the bias currents, RA, Rf, Cf, the bleeders, the device sizes and the coupling capacitors, and writes `design/readout_amp/sizes.json`, which the schematic and the layout generator read. It evaluates its relations on a cached table of the kit's devices and checks the result in at most three ngspice rounds of three runs each. `doc/lynkor.rst` describes it.
 
 ## 1 Quick start
 
@@ -10,10 +10,10 @@ A new user types two commands on a fresh clone.
 
 | Command | Does |
 |---|---|
-| `make` | sets up the virtual environment, writes the sizes into the schematics, netlists them, draws the layout, runs sign-off and prints the open list |
-| `make test` | sets up the virtual environment and runs the unit tests and the bench measurement tests |
+| `make` | sets up the virtual environment, sizes the block, writes the committed sizes into the schematics, netlists them, draws the layout, runs sign-off and prints the open list |
+| `make test` | sets up the virtual environment and runs the unit tests, the bench measurement tests and the sizing tool's tests |
 
-The single steps are `make size`, `make netlist`, `make layout`, `make signoff` and `make pending`. Everything is built into `build/`.
+The single steps are `make size`, `make netlist`, `make layout`, `make signoff` and `make pending`. Everything is built into `build/`. `make size` (the same as `build/venv/bin/lynkor size design/readout_amp/targets.toml --output build/readout_amp/sizes.json --include build/readout_amp/bias_prediction.inc`) sizes into `build/readout_amp/`, and sign-off fails while that differs from the committed sizing. After a change of the targets or of the design, `make adopt` takes the new sizing over into `design/readout_amp/`. `make wiring` writes the wiring capacitance of the last sign-off extraction into `design/readout_amp/wiring.json`, a committed input of the sizing.
 
 ## 2 Tools
 
@@ -40,8 +40,8 @@ The repository is laid out as in the following table.
 
 | Path | Holds |
 |---|---|
-| `lynkor/` | the sizing tool, the annotate step and the ngspice runner |
-| `design/readout_amp/` | targets, sizes, xschem schematics, the netlist script and the layout generator |
+| `lynkor/` | the sizing tool, the annotate step, the wiring step and the ngspice runner |
+| `design/readout_amp/` | targets, fixed sizes, wiring, the generated sizes and bias prediction, xschem schematics, the netlist script and the layout generator |
 | `bench/` | ngspice benches and their measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `tests/` | unit tests, small test circuits (`cases/`) and planted faults (`faults/`) |
