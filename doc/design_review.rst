@@ -30,24 +30,27 @@ so in the last column.
      - Effective transconductance gm1 / (1 + gm1 RE), the follower's full
        output resistance, a device table per Nx, temperature and corner, and
        rounds that correct RA, Rf, Cf and CA from simulation.
-     - Not written yet. The sizing tool and its test of predicted gain and Zin
-       against an ngspice AC run (0.3 dB, 5 ohm) come with the sizing tool.
+     - ``tests/test_size_methods.py`` holds the relations' gain and Zin at
+       typical against an ngspice AC run of the committed sizing (0.3 dB,
+       5 ohm), and every sizing round holds them at three corners.
    * - R2
      - The power worst case is fast_hot_high with res bcs, where the first
        starting point reached 4.1 to 4.4 mW.
      - serious
      - Power evaluated at fast_hot_high, a new starting point of 0.92 mA at
        typical with 10% margin.
-     - The power row at all nine corners in every sign-off run. The tool test
-       of predicted power against the op bench (3%) is not written yet.
+     - The power row at all nine corners in every sign-off run, and
+       ``tests/test_size_methods.py``, which holds the predicted power at
+       fast_hot_high against the op bench (3%).
    * - R3
      - Rf Cf at the collector pole cut the closed-loop edge to the open-loop
        pole (0.87 to 0.90 GHz at slow_hot).
      - serious
      - Closed-loop edge relation, Cf as the smallest value that meets S11 at
        1 GHz, overlap capacitances in CA.
-     - The upper_edge row at all nine corners. The tool test of the predicted
-       edge at two Cf values (10%) is not written yet.
+     - The upper_edge row at all nine corners, and
+       ``tests/test_size_methods.py``, which holds the predicted edge at two Cf
+       values against ngspice (10%).
    * - R4
      - The start-up row could not settle with 1 uF blocks and could not see a
        reference latched at zero current.
@@ -76,8 +79,8 @@ so in the last column.
      - The sizing depended on an extraction that only build/ holds.
      - serious
      - Wiring capacitance as a committed input, written by an explicit step.
-     - Not written yet. The rebuilt check of sizes.json comes with the sizing
-       tool.
+     - The rebuilt check of sizes.json and the bias prediction in every
+       sign-off run, after CI has sized again from the committed inputs.
    * - R8
      - Pending rows for stretch figures make sign-off fail.
      - minor
@@ -89,8 +92,9 @@ so in the last column.
      - minor
      - Device table with self-heating on, Nx sized, the effect noted in the
        datasheet.
-     - The flatness row at all nine corners. The device table comes with the
-       sizing tool.
+     - The flatness row at all nine corners. The device table measures the
+       transconductance at 10 MHz with self-heating on. The datasheet note on
+       the effect is not written yet.
    * - R10
      - MIM bottom plate of 4.8 fF per pF, the closed-loop lower edge at 0.55
        times the coupling corner, safe-operating-area warnings that print only
@@ -126,10 +130,11 @@ which is 10.61 uA at the typical operating point.
        to its input pad outside C1 and C2. A detector connected directly to
        an input would carry a DC current from the output through Rf.
      - serious
-     - The operating point of the sweep deck gives INP and OUTP at 0.74 V at
-       typical and from 0.46 V (fast_hot_low) to 0.99 V (slow_cold_high) over
-       the nine corners. The low end lies below the 0.5 V that the port table
-       of the architecture plan (Section 1.1) gives.
+     - The operating point of the sweep deck on the committed sizing gives
+       INP and OUTP at 0.63 V at typical and from 0.31 V (fast_hot_low) to
+       0.90 V (slow_cold_high) over the nine corners. The low end lies below
+       the 0.5 V that the port table of the architecture plan (Section 1.1)
+       gives.
      - The port tables of the architecture plan and of the datasheet (Section
        1.1) give the DC level and require an off-chip DC block on each input
        and output.

@@ -176,31 +176,31 @@ The chosen point is given in the following table.
      - Value
      - Devices
    * - IC1 at typical
-     - 0.250 mA
-     - Q1A, Q1B at Nx 2, Q7 at Nx 8, MPC 29.45 um
+     - 0.247 mA
+     - Q1A, Q1B at Nx 2, Q7 at Nx 8, MPC 30.06 um
    * - IEF at typical
-     - 0.251 mA
-     - Q3, Q4 at Nx 2, Q5, Q6 at Nx 4
+     - 0.249 mA
+     - Q3, Q4 at Nx 3, Q5, Q6 at Nx 4
    * - Bleed
      - 50%
-     - MP1, MP2 58.8 um by 1 um
+     - MP1, MP2 58.3 um by 1 um
    * - RA
-     - 4.86 kohm
-     - rppd 1 um by 18.65 um
+     - 4.70 kohm
+     - rppd 1 um by 18.02 um
    * - Rf
-     - 569 ohm
-     - rppd 1 um by 1.94 um
+     - 543 ohm
+     - rppd 1 um by 1.84 um
    * - Cf
-     - 137 fF
-     - cap_cmim 9.5 um by 9.5 um
+     - 123 fF
+     - cap_cmim 9.0 um by 9.0 um
    * - CA
-     - 66.4 fF
-     - open-loop pole 0.51 GHz
+     - 70.6 fF
+     - open-loop pole 0.50 GHz
    * - Coupling
      - 32.0 pF per side
      - four cap_cmim of 72.98 um
    * - Supply current at typical
-     - 1.13 mA
+     - 1.10 mA
      -
 
 The sizing took two rounds and six ngspice runs beyond the device table,
@@ -218,37 +218,82 @@ prediction at each verified corner against the verification run.
      - Worst Sdd11 (dB), predicted / run
    * - 1
      - typical
-     - 19.97 / 20.24
-     - 0.755 / 0.774
-     - -8.34 / -8.61
+     - 19.98 / 20.02
+     - 0.764 / 0.762
+     - -7.88 / -7.72
    * - 1
      - slow_hot_low
-     - 18.83 / 19.53
-     - 0.607 / 0.611
-     - -6.30 / -6.58
+     - 18.96 / 19.30
+     - 0.612 / 0.599
+     - -6.02 / -5.91
    * - 1
      - fast_cold_high
-     - 20.31 / 20.37
-     - 0.945 / 0.993
-     - -10.38 / -10.64
+     - 20.23 / 20.16
+     - 0.955 / 0.979
+     - -9.72 / -9.65
    * - 2
      - typical
-     - 19.98 / 19.95
-     - 0.768 / 0.776
-     - -8.20 / -8.27
+     - 19.96 / 19.99
+     - 0.785 / 0.787
+     - -7.98 / -8.02
    * - 2
      - slow_hot_low
-     - 19.21 / 19.18
-     - 0.609 / 0.617
-     - -6.20 / -6.28
+     - 19.26 / 19.28
+     - 0.617 / 0.618
+     - -6.10 / -6.12
    * - 2
      - fast_cold_high
-     - 20.17 / 20.14
-     - 0.979 / 0.988
-     - -10.43 / -10.44
+     - 20.09 / 20.13
+     - 1.009 / 1.013
+     - -9.97 / -10.00
 
-The relations alone miss the gain at slow_hot_low by 0.7 dB in the first
-round. The rest of the first round's errors lie within 0.3 dB and 5%.
+The relations alone miss the gain at slow_hot_low by 0.34 dB in the first
+round, and the upper edge there lies 2% under its target in the run, so a
+second round was needed. The other errors of the first round lie within
+0.1 dB and 3%. On this machine ``make size`` took 101 s with the device
+table cached, most of it in the two searches.
+
+The second methods of ``tests/test_size_methods.py`` hold the tool's
+predictions for the committed sizing against ngspice runs of the netlisted
+schematic with the committed wiring. The following table gives their figures
+from one run of the same comparisons on the committed sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Predicted
+     - Run
+     - Tolerance
+   * - Gain at typical, relations alone
+     - 19.92 dB
+     - 19.99 dB
+     - 0.3 dB
+   * - Zin at 10 MHz at typical, relations alone
+     - 49.5 ohm
+     - 48.8 ohm
+     - 5 ohm
+   * - Upper edge at typical, CF of 9 um, half circuit
+     - 0.787 GHz
+     - 0.787 GHz
+     - 10%
+   * - Upper edge at typical, CF of 3 um, half circuit
+     - 0.906 GHz
+     - 0.905 GHz
+     - 10%
+   * - The same two edges, closed form
+     - 0.754 and 0.877 GHz
+     - 0.787 and 0.905 GHz
+     - 10%
+   * - Power at fast_hot_high, sizes.json against the op bench
+     - 3.579 mW
+     - 3.614 mW
+     - 3%
+   * - Tail current at -40 C and 125 C, typical process
+     - 388 and 647 uA
+     - 387 and 654 uA
+     - 3%
 
 6 Not done
 ==========

@@ -1,10 +1,10 @@
 .. ----------------------------------------------------------------------------
-.. readout_amp.rst   readout_amp results of the first cut
+.. readout_amp.rst   readout_amp datasheet and sign-off results
 .. ----------------------------------------------------------------------------
 
-==========================
-readout_amp first results
-==========================
+=====================
+readout_amp results
+=====================
 
 1 Design
 ========
@@ -15,19 +15,20 @@ common-emitter stage with a PMOS bleeder around its collector load, a
 DC-coupled emitter follower and an Rf parallel Cf feedback network back to the
 input pad. The input pad is coupled to the base through an array of cap_cmim
 units. Every current is mirrored from one delta-VBE reference, so every current
-is PTAT. This first cut uses the hand-calculated starting point (IC1 0.17 mA,
-IEF 0.26 mA, 55% bleed, RA 5.9 kohm, Rf 590 ohm, 25 pF per side).
+is PTAT. The sizes come from the lynkor sizing tool (lynkor.rst beside this
+document): IC1 0.247 mA, IEF 0.249 mA, 50% bleed, RA 4.70 kohm, Rf 543 ohm,
+Cf 123 fF and 32 pF per side, for 1.10 mA at typical.
 
 The layout is drawn by the generator from the kit's PCells and is shown in
-readout_amp_layout.png beside this document. Its bounding box is 263.8 um by
-199.1 um (52,528 um2).
+readout_amp_layout.png beside this document. Its bounding box is 302.1 um by
+221.7 um (66,971 um2).
 
 1.1 Ports
 ---------
 
 The ports are listed in the following table. The DC levels are those of the
 operating point in the deck ``tests/cases/startup_dc.sp`` on the schematic
-netlist. At typical it was run as
+netlist of the committed sizing. At typical it was run as
 
 ``python -m lynkor.ngspice tests/cases/startup_dc.sp --netlist build/readout_amp/readout_amp.spice --folder build/startup_dc``
 
@@ -43,7 +44,7 @@ and through the same runner at the other eight corners of the specification.
      - Connection
    * - INP, INN
      - input
-     - 0.74 V at typical, 0.46 V (fast_hot_low) to 0.99 V (slow_cold_high)
+     - 0.63 V at typical, 0.31 V (fast_hot_low) to 0.90 V (slow_cold_high)
      - 50 ohm per side through an off-chip DC block
    * - OUTP, OUTN
      - output
@@ -68,10 +69,10 @@ off-chip DC block.
 =========
 
 The following table holds the figures of one whole sign-off run
-(``signoff run signoff/readout_amp.toml``) on the extracted layout of the first
-cut, at the nine corners of the specification. The mismatch row holds 30
-fixed-seed samples at typical. A row that is missed stands in the pending list
-with its cause.
+(``signoff run signoff/readout_amp.toml``) on the extracted layout of the
+committed sizing, at the nine corners of the specification. The mismatch row
+holds 30 fixed-seed samples at typical. A row that is missed stands in the
+pending list with its cause.
 
 .. list-table::
    :header-rows: 1
@@ -84,54 +85,61 @@ with its cause.
      - Status
    * - gain
      - 18.5 to 21.5 dB
-     - 18.34 dB
+     - 19.29 dB (19.99 dB at typical)
      - slow_hot_low
-     - missed
+     - met
    * - upper_edge
      - at least 1.0 GHz
-     - 0.667 GHz
+     - 0.622 GHz
      - slow_hot_low
      - missed
    * - input_match
      - at most -10 dB
-     - -3.66 dB
+     - -6.37 dB
      - slow_hot_low
      - missed
    * - flatness
      - at most 1.0 dB
-     - 0.221 dB
+     - 0.124 dB
      - fast_cold_high
      - met
    * - power
      - at most 4.0 mW
-     - 3.16 mW
+     - 3.61 mW
      - fast_hot_high
      - met
    * - breakdown
      - at most 1.6 V
-     - 1.705 V
+     - 1.721 V
      - fast_cold_high
      - missed
    * - area
      - at most 100,000 um2
-     - 52,528 um2
+     - 66,971 um2
      - layout
      - met
    * - gain_mismatch
      - 18.5 to 21.5 dB
-     - 15.80 dB
-     - typical sample 15
+     - 15.76 dB
+     - typical sample 30
      - missed
    * - overshoot
      - at most 10%
      - not measured
-     - 
+     -
      - bench not built
    * - startup
      - 1
      - not measured
-     - 
+     -
      - bench not built
+
+The upper edge lies between 0.622 GHz (slow_hot_low) and 1.024 GHz
+(fast_cold_high), and Sdd11 between -6.37 dB and -10.37 dB. The sizing held
+them to its interim targets of 0.6 GHz and -6 dB, because the collector node
+of the present layout carries about 26 fF of wiring. The breakdown figure
+comes from the power-up run. The mismatch samples spread from 15.76 dB to
+22.00 dB, 5 of 30 outside the limits.
 
 3 Stretch figures
 =================
@@ -150,18 +158,15 @@ same run are given in the following table.
      - Status
    * - lower_edge
      - at most 120 kHz
-     - 147.6 kHz
-     - slow_hot_high
-     - missed (69.5 kHz to 147.6 kHz over the corners)
+     - 124.6 kHz
+     - slow_hot_low
+     - missed (56.2 kHz to 124.6 kHz over the corners)
    * - noise_figure
      - at most 6 dB
      - not measured
-     - 
+     -
      - bench not built
 
-At typical the extracted block gives 19.40 dB of gain, a lower edge of
-97.7 kHz, an upper edge of 0.842 GHz and an Sdd11 of -4.83 dB at 1 GHz. The
-schematic gives 19.44 dB, 1.30 GHz and -7.33 dB at the same corner
-(``signoff sim signoff/readout_amp.toml ac --corner typical --schematic``), so
-the extracted wiring and bottom-plate capacitance cost about a third of the
-upper edge.
+Each coupling capacitor is four units of the largest cap_cmim the kit allows
+(8 pF), so the lower edge target of the sizing (108 kHz) is met at the cold
+corners and missed at the hot ones, where beta and RB are lowest.
