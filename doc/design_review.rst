@@ -93,8 +93,8 @@ so in the last column.
      - Device table with self-heating on, Nx sized, the effect noted in the
        datasheet.
      - The flatness row at all nine corners. The device table measures the
-       transconductance at 10 MHz with self-heating on. The datasheet note on
-       the effect is not written yet.
+       transconductance at 10 MHz with self-heating on, and the datasheet
+       notes the effect with the flatness figure of the sign-off run.
    * - R10
      - MIM bottom plate of 4.8 fF per pF, the closed-loop lower edge at 0.55
        times the coupling corner, safe-operating-area warnings that print only

@@ -205,7 +205,7 @@ The chosen point is given in the following table.
 
 The sizing took two rounds and six ngspice runs beyond the device table,
 whose three runs were cached. The following table gives, for each round, the
-prediction at each verified corner against the verification run.
+prediction at each simulated corner against the run.
 
 .. list-table::
    :header-rows: 1

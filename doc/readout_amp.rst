@@ -141,6 +141,13 @@ of the present layout carries about 26 fF of wiring. The breakdown figure
 comes from the power-up run. The mismatch samples spread from 15.76 dB to
 22.00 dB, 5 of 30 outside the limits.
 
+Every npn13G2 is simulated with self-heating on, in the benches and in the
+sizing's device table, whose transconductance is read at the 10 MHz reference
+frequency. The thermal pole of the devices lies near 30 MHz, so the response
+between 10 MHz and a few hundred MHz rises slightly above its 10 MHz value.
+That rise is part of the flatness figure, whose worst value in the same run is
+0.124 dB at fast_cold_high.
+
 3 Stretch figures
 =================
 

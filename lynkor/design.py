@@ -18,6 +18,9 @@ EMITTER_OHM     = 28.5     # npn13G2 emitter resistance at Nx = 1
 
 PROCESS_OF = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
+# Largest voltage across any two terminals of each MOS device kind
+MOS_RATING_V = {"sg13_hv_pmos": 3.3, "sg13_hv_nmos": 3.3, "sg13_lv_pmos": 1.2, "sg13_lv_nmos": 1.2}
+
 
 class DesignError(RuntimeError):
     pass
@@ -70,15 +73,19 @@ class Corner:
         return f"{self.temp:g}"
 
 
-def load_limits(path):
-    """Corners and binding rows of the locked limits file."""
+def read_toml(path, what):
     path = Path(path)
     try:
-        document = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise DesignError(f"{path}: limits file not found") from None
+        raise DesignError(f"{path}: {what} not found") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+
+def load_limits(path):
+    """Corners and binding rows of the locked limits file."""
+    document = read_toml(path, "limits file")
     corners = []
     for entry in document.get("corner", []):
         process = PROCESS_OF.get(entry.get("process"))
@@ -185,13 +192,7 @@ class Sizing:
 
 def load_fixed(path):
     """Device sizes that the sizing keeps, from a committed file."""
-    path = Path(path)
-    try:
-        document = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    document = read_toml(path, "file")
     needed = {"ptat_bias": {"MPA", "MPB", "QA", "RCAS", "RP", "QD", "MPV", "RV", "QV", "MPSU", "MNSU", "MNST"},
               "readout_amp": {"RB", "RC", "RA", "RF", "MP", "CF", "coupling"}}
     for cell, names in needed.items():
@@ -351,6 +352,12 @@ class Block:
         for device, vce in n["sinks"].items():
             if vce < sink_min:
                 return "saturation", f"{device} VCE {vce:.3f} V below {sink_min:g} V"
+        # No node of the block lies outside the supply, so the supply bounds every MOS voltage
+        for cell in ("ptat_bias", "readout_amp"):
+            for name, entry in self.fixed[cell].items():
+                model = entry.get("model", "")
+                if model.startswith("sg13_") and corner.vdd > MOS_RATING_V.get(model, 0.0):
+                    return "rating", f"{name} ({model}) sees up to {corner.vdd:g} V, rated {MOS_RATING_V.get(model, 0.0):g} V"
         vdss = self.table.pmos_point(corner, n["bleeder_vsd"])["vdss"]
         if n["bleeder_vsd"] < vdss + bleeder_margin:
             return "bleeder", f"MP1 VSD {n['bleeder_vsd']:.3f} V below {vdss + bleeder_margin:.3f} V"

@@ -67,32 +67,29 @@ def deck_text(process):
     corner = PROCESSES[process]
     lines = [f"* lynkor device table, {process} corner", *ngspice.model_lines(corner), ""]
 
+    points = [(npn_name(nx, index), nx, density * nx * 1e-6)
+              for nx in NX_VALUES for index, density in enumerate(DENSITIES_UA)]
+
     # common emitter: the emitter is held by a current source and shorted to ground in AC
     lines.append("VMINUS minus 0 -2")
-    for nx in NX_VALUES:
-        for index, density in enumerate(DENSITIES_UA):
-            name = npn_name(nx, index)
-            current = density * nx * 1e-6
-            lines += [
-                f"VB{name} b{name} 0 dc 0 ac 1",
-                f"VC{name} c{name} 0 dc {CE_COLLECTOR_V}",
-                f"XQ{name} c{name} b{name} e{name} 0 npn13G2 Nx={nx}",
-                f"IE{name} e{name} minus dc {current:.6g}",
-                f"CE{name} e{name} 0 1",
-                f".nodeset v(e{name})=-0.8",
-            ]
+    for name, nx, current in points:
+        lines += [
+            f"VB{name} b{name} 0 dc 0 ac 1",
+            f"VC{name} c{name} 0 dc {CE_COLLECTOR_V}",
+            f"XQ{name} c{name} b{name} e{name} 0 npn13G2 Nx={nx}",
+            f"IE{name} e{name} minus dc {current:.6g}",
+            f"CE{name} e{name} 0 1",
+            f".nodeset v(e{name})=-0.8",
+        ]
 
     # emitter follower fed from an ideal base source, AC current into the emitter
     lines += [f"VFB fb 0 dc {FOLLOWER_BASE_V}", f"VFC fc 0 dc {FOLLOWER_VCC}"]
-    for nx in NX_VALUES:
-        for index, density in enumerate(DENSITIES_UA):
-            name = npn_name(nx, index)
-            current = density * nx * 1e-6
-            lines += [
-                f"XF{name} fc fb f{name} 0 npn13G2 Nx={nx}",
-                f"IF{name} f{name} 0 dc {current:.6g} ac 1",
-                f".nodeset v(f{name})={FOLLOWER_BASE_V - 0.8:g}",
-            ]
+    for name, nx, current in points:
+        lines += [
+            f"XF{name} fc fb f{name} 0 npn13G2 Nx={nx}",
+            f"IF{name} f{name} 0 dc {current:.6g} ac 1",
+            f".nodeset v(f{name})={FOLLOWER_BASE_V - 0.8:g}",
+        ]
 
     # PMOS mirror: a diode at the reference current and copies at three drain
     # voltages. The gate line is shorted in AC because the two bleeders drive it
@@ -290,16 +287,24 @@ def models_folder(pdk_root=ngspice.PDK_ROOT):
     return Path(pdk_root, ngspice.KIT, "libs.tech/ngspice/models")
 
 
-def checksum(pdk_root=ngspice.PDK_ROOT):
+def model_checksum(pdk_root=ngspice.PDK_ROOT):
+    """Checksum of the kit's model files that the table measures."""
     digest = hashlib.sha256()
-    digest.update(f"table {TABLE_VERSION}".encode())
-    digest.update(Path(__file__).read_bytes())
     for name in MODEL_FILES:
         path = models_folder(pdk_root) / name
         if not path.is_file():
             raise DeviceError(f"the kit's model file {path} is missing")
         digest.update(name.encode())
         digest.update(path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def checksum(pdk_root=ngspice.PDK_ROOT):
+    """Cache key of the table: the models and the code that measures them."""
+    digest = hashlib.sha256()
+    digest.update(f"table {TABLE_VERSION}".encode())
+    digest.update(Path(__file__).read_bytes())
+    digest.update(model_checksum(pdk_root).encode())
     return digest.hexdigest()[:16]
 
 
@@ -316,6 +321,7 @@ def characterise(folder, pdk_root=ngspice.PDK_ROOT, workers=3):
     return {
         "version": TABLE_VERSION,
         "checksum": checksum(pdk_root),
+        "models": model_checksum(pdk_root),
         "temperatures": list(TEMPERATURES),
         "nx": list(NX_VALUES),
         "densities_ua": list(DENSITIES_UA),

@@ -165,13 +165,8 @@ def evaluate(problem, sizing, rejection, current):
     sizing.feedback_side_um = 0.0
     sizing.bleed_ratio = 0.0
     bound = problem.block(sizing)
-    for corner in problem.corners:
-        edge = bound.upper_edge(corner)
-        if edge < t["upper_edge"]["target_hz"]:
-            rejection.note("upper_edge_bound", corner.name,
-                           f"{edge / 1e9:.3f} GHz below {t['upper_edge']['target_hz'] / 1e9:g} GHz "
-                           f"before bleeder and CF", current, edge / t["upper_edge"]["target_hz"])
-            return False
+    if not edge_met(problem, bound, rejection, "upper_edge_bound", "before bleeder and CF", current):
+        return False
 
     # DC window
     currents = bound.currents(problem.typical)
@@ -198,13 +193,18 @@ def evaluate(problem, sizing, rejection, current):
         rejection.note("input_match", worst[1], f"{worst[0]:.2f} dB above {t['input_match']['target_db']:g} dB "
                        f"with CF of {CF_SIDES_UM[-1]:g} um", current, -worst[0])
         return False
-    block = problem.block(sizing)
+    return edge_met(problem, problem.block(sizing), rejection, "upper_edge",
+                    f"with CF of {sizing.feedback_side_um:g} um", current)
+
+
+def edge_met(problem, block, rejection, stage, condition, current):
+    """True when the upper edge meets its target at every corner, else the first miss is noted."""
+    target = problem.targets["upper_edge"]["target_hz"]
     for corner in problem.corners:
         edge = block.upper_edge(corner)
-        if edge < t["upper_edge"]["target_hz"]:
-            rejection.note("upper_edge", corner.name,
-                           f"{edge / 1e9:.3f} GHz below {t['upper_edge']['target_hz'] / 1e9:g} GHz "
-                           f"with CF of {sizing.feedback_side_um:g} um", current, edge / t["upper_edge"]["target_hz"])
+        if edge < target:
+            rejection.note(stage, corner.name, f"{edge / 1e9:.3f} GHz below {target / 1e9:g} GHz {condition}",
+                           current, edge / target)
             return False
     return True
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# size.py   lynkor size: targets to sizes.json in verified rounds
+# size.py   lynkor size: targets to sizes.json in simulated rounds
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -205,7 +205,7 @@ def size(targets_path, output, include, root=ROOT, log=print):
             words = [f"{name} gain {e['gain_error_db']:+.2f} dB, edge {e['edge_error'] * 100:+.1f}%"
                      for name, e in errors.items()]
             words += [f"{name} misses its targets ({', '.join(m)})" for name, m in missed.items() if m]
-            raise SizeError(f"no verified sizing after {ROUNDS} rounds: " + "; ".join(words))
+            raise SizeError(f"no sizing held against its runs after {ROUNDS} rounds: " + "; ".join(words))
         for corner in checked:
             update_corrections(problem, sizing, corner, simulated[corner.name], predicted[corner.name], frequencies)
 
@@ -256,7 +256,7 @@ def sizes_document(targets_path, problem, block, sizing, history, runs, table_da
     return {
         "generator": "lynkor size (python -m lynkor size design/readout_amp/targets.toml); generated, do not edit",
         "inputs": [relative(targets_path), LIMITS, FIXED, WIRING, "the kit's npn13G2, rppd, rhigh, cap_cmim and "
-                   f"sg13_hv_pmos models (device table {table_data['checksum']})"],
+                   f"sg13_hv_pmos models (checksum {table_data['models']})"],
         "ngspice_runs": {"verification": runs, "device_table": 3, "rounds": len(history)},
         "short_of_limits": short,
         "operating_point": {

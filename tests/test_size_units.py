@@ -195,6 +195,15 @@ def test_bleeder_edge(window, step, rule):
     assert (broken and broken[0]) == rule
 
 
+@pytest.mark.parametrize("rating, rule", [(2.0 - STEP_V, "rating"), (2.0 + STEP_V, None)])
+def test_mos_rating_edge(window, monkeypatch, rating, rule):
+    check, _, _, corner = window
+    assert corner.vdd == 2.0
+    monkeypatch.setitem(design.MOS_RATING_V, "sg13_hv_pmos", rating)
+    broken = check()
+    assert (broken and broken[0]) == rule
+
+
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
