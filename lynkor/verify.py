@@ -9,7 +9,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from lynkor import annotate, ngspice
+from lynkor import annotate, devices, ngspice
 from lynkor.design import DesignError, grid, mos_width
 
 ROOT        = Path(__file__).resolve().parent.parent
@@ -18,9 +18,7 @@ DECK        = Path(__file__).resolve().parent / "decks" / "verify.sp"
 VIEWS       = ("readout_amp.sch", "ptat_bias.sch", "readout_amp.sym", "ptat_bias.sym", "netlist.sh")
 OP_FIGURES  = ("supply_a", "reference_a", "tail_a", "pair_a", "follower_a", "collector_v", "tail_v",
                "output_v", "pair_cbc", "pair_cbep", "pair_cbcp", "follower_cbc", "follower_cbep", "follower_cbe")
-MODELS      = {"typ": ngspice.Corner("mos_tt", "res_typ", "cap_typ", "hbt_typ"),
-               "wcs": ngspice.Corner("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs"),
-               "bcs": ngspice.Corner("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs")}
+MODELS      = devices.PROCESSES
 
 
 def load_measure():
