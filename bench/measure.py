@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# measure.py   figures of the ac and stress benches
+# measure.py   figures of the readout_amp benches
 # ----------------------------------------------------------------------------
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,21 @@ AC_FILE      = "ac.txt"
 AC_FIGURES   = ("gain_db", "upper_edge_hz", "s11_worst_db", "peaking_db", "lower_edge_hz")
 STRESS_RUNS  = {"op1": "operating point", "tran1": "step", "tran2": "power-up"}
 VCE_PREFIX   = "vce_"
+
+STEP_FILE    = "step.txt"
+STEP_PEAK    = (1e-9, 4e-9)
+STEP_FINAL   = (4e-9, 6e-9)
+
+# Start-up runs and the two times each is judged at, 20 us and 40 us after
+# the supply ramp starts to rise for the fast run and after it ends for the
+# slow one
+STARTUP_RUNS = {"fast": (20e-6, 40e-6), "slow": (10.02e-3, 10.04e-3)}
+STARTUP_SHARE = 0.5
+STARTUP_DRIFT = 0.01
+
+# Devices probed by the start-up bench and their entry in the prediction
+STARTUP_DEVICES = {"ic_q7": "ic_q7", "ic_q5": "ic_q5", "ic_q6": "ic_q5", "ic_qa": "ic_qa"}
+PREDICTION   = "design/readout_amp/bias_prediction.inc"
 
 # Sweep points may sit a rounding error away from a window edge
 EDGE_SLACK   = 1e-6
@@ -121,6 +137,68 @@ def check_sweep(frequencies, path):
         raise Undecided(f"{path} has a frequency of {frequencies[0]:g} Hz")
 
 
+def value_at(times, values, time):
+    """Value at a time, linear between sample points."""
+    if not times[0] <= time <= times[-1]:
+        raise Undecided(f"{time:g} s is outside the run, {times[0]:g} to {times[-1]:g} s")
+    index = 1
+    while index < len(times) - 1 and times[index] < time:
+        index += 1
+    low, high = index - 1, index
+    share = (time - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def mean_over(times, values, start, stop):
+    """Trapezoidal mean of a waveform from start to stop."""
+    points = [(start, value_at(times, values, start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points += [(stop, value_at(times, values, stop))]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def check_times(times, path):
+    if len(times) < 2:
+        raise Undecided(f"{path} holds fewer than two time points")
+    if any(high <= low for low, high in zip(times, times[1:])):
+        raise Undecided(f"{path} has times that do not rise")
+
+
+# ----------------------------------------------------------------------------
+# Prediction include
+# ----------------------------------------------------------------------------
+
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+def read_prediction(path):
+    """{name: value} of the .param lines of the sizing's bias prediction."""
+    path = Path(path)
+    if not path.is_file():
+        raise Undecided(f"{path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.strip()
+        if not words or words.startswith("*"):
+            continue
+        if not words.lower().startswith(".param"):
+            raise Undecided(f"{path} line {number} is not a .param line")
+        body = words[len(".param"):]
+        pairs = PARAMETER.findall(body)
+        if not pairs or PARAMETER.sub("", body).strip():
+            raise Undecided(f"{path} line {number} cannot be read")
+        for name, text in pairs:
+            try:
+                value = float(text)
+            except ValueError:
+                raise Undecided(f"{path} line {number} gives {name} the value {text}") from None
+            if not math.isfinite(value) or value <= 0:
+                raise Undecided(f"{path} line {number} gives {name} the value {text}")
+            found[name.lower()] = value
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
@@ -183,13 +261,62 @@ def measure_stress(folder):
     return {"vce_max_v": value}, f"largest VCE is on {device} in the {label} run"
 
 
+def measure_step(folder):
+    """Overshoot of the differential load voltage, or the reason it can't be had."""
+    path = Path(folder) / STEP_FILE
+    try:
+        table = read_table(path)
+        times = column(table, "time", path)
+        check_times(times, path)
+        output = column(table, "vout", path)
+        final = mean_over(times, output, *STEP_FINAL)
+        if final == 0:
+            raise Undecided(f"{path} settles at exactly 0 V, so the swing has no sign")
+        sign = 1.0 if final > 0 else -1.0
+        window = [sign * value for t, value in zip(times, output) if STEP_PEAK[0] <= t <= STEP_PEAK[1]]
+        window += [sign * value_at(times, output, t) for t in STEP_PEAK]
+        overshoot = 100 * (max(window) - sign * final) / (sign * final)
+    except Undecided as error:
+        return {"overshoot_pct": error}, ""
+    return {"overshoot_pct": max(0.0, overshoot)}, f"settled swing {final * 1e3:.4g} mV, peak {overshoot:+.2f}% from it"
+
+
+def measure_startup(folder, corner, prediction_path):
+    """1 when every probed current reaches and holds its prediction in both runs."""
+    try:
+        if not corner:
+            raise Undecided("SIGNOFF_CORNER is not set, so the prediction can't be picked")
+        prediction = read_prediction(prediction_path)
+        failures = []
+        for run, (early, late) in STARTUP_RUNS.items():
+            path = Path(folder) / f"startup_{run}.txt"
+            table = read_table(path)
+            times = column(table, "time", path)
+            check_times(times, path)
+            for device, entry in STARTUP_DEVICES.items():
+                key = f"{entry}_{corner}".lower()
+                if key not in prediction:
+                    raise Undecided(f"{prediction_path} has no {key}")
+                current = column(table, device, path)
+                first, second = value_at(times, current, early), value_at(times, current, late)
+                if first <= STARTUP_SHARE * prediction[key]:
+                    failures.append(f"{device} in the {run} run is {first / prediction[key]:.1%} of its prediction")
+                elif abs(second - first) >= STARTUP_DRIFT * abs(first):
+                    failures.append(f"{device} in the {run} run moves {(second - first) / first:+.2%}")
+    except Undecided as error:
+        return {"bias_ok": error}, ""
+    if failures:
+        return {"bias_ok": 0}, "; ".join(failures)
+    return {"bias_ok": 1}, "every probed current holds its prediction in both runs"
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("ac", "stress"):
-        print("usage: measure.py ac|stress [FOLDER]", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in ("ac", "stress", "step", "startup"):
+        print("usage: measure.py ac|stress|step|startup [FOLDER]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -198,8 +325,13 @@ def main(argv):
 
     if argv[1] == "ac":
         figures, note = measure_ac(folder), ""
-    else:
+    elif argv[1] == "stress":
         figures, note = measure_stress(folder)
+    elif argv[1] == "step":
+        figures, note = measure_step(folder)
+    else:
+        prediction = os.environ.get("LYNKOR_PREDICTION", PREDICTION)
+        figures, note = measure_startup(folder, os.environ.get("SIGNOFF_CORNER"), prediction)
 
     undecided = 0
     for name, value in figures.items():

@@ -57,8 +57,13 @@ so in the last column.
      - serious
      - 1 nF blocks in the start-up bench, currents held against the sizing's
        prediction at 20 us and 40 us.
-     - Not written yet. The start-up bench and its planted case with the
-       start-up branch cut are open rows in the pending list.
+     - The startup row (``bench/startup.sp``) at all nine corners in every
+       sign-off run. ``tests/test_step_startup.py`` runs the bench on a
+       stand-in whose currents are set against a prediction: each of the
+       four devices at 49% reads 0, a drift of 1.1% in 20 us reads 0, and
+       52% and 0.9% read 1. It also runs the bench on the schematic netlist
+       at slow_cold_low, where the design reads 1 and a copy with the drain
+       of MNST cut reads 0.
    * - R5
      - The followers reached 1.80 to 1.85 V VCE at power-up with discharged
        output blocks.
@@ -162,4 +167,10 @@ which is 10.61 uA at the typical operating point.
      - ``tests/test_startup_dc.py``, the DC sweep at slow_cold_low and
        fast_cold_low against half the typical current. Its planted case with
        MNST's drain cut is a listed miss for the reason in this row. The
-       start-up bench is not built yet.
+       start-up bench runs both ramps with gmin of 1e-15 S. On the copy with
+       MNST's drain cut (schematic netlist, one run a corner) it reads 0 at
+       slow_cold_low, slow_cold_high and fast_cold_low and 1 at the four hot
+       corners, where leakage starts the reference. At typical and
+       fast_cold_high the 10 ms ramp of that copy stopped with a time step
+       too small when the reference came on during the ramp. The test of
+       R4 holds the copy at slow_cold_low.

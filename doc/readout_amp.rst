@@ -125,14 +125,14 @@ pending list with its cause.
      - missed
    * - overshoot
      - at most 10%
-     - not measured
-     -
-     - bench not built
+     - 0.32%
+     - fast_hot_low
+     - met
    * - startup
      - 1
-     - not measured
-     -
-     - bench not built
+     - 1 at every corner
+     - all nine corners
+     - met
 
 The upper edge lies between 0.622 GHz (slow_hot_low) and 1.024 GHz
 (fast_cold_high), and Sdd11 between -6.37 dB and -10.37 dB. The sizing held
@@ -140,6 +140,14 @@ them to its interim targets of 0.6 GHz and -6 dB, because the collector node
 of the present layout carries about 26 fF of wiring. The breakdown figure
 comes from the power-up run. The mismatch samples spread from 15.76 dB to
 22.00 dB, 5 of 30 outside the limits.
+
+The 2 mV step settles without ringing. Its overshoot is 0 at the cold corners
+and at typical, where the output still rises slowly after 4 ns, and at most
+0.32% at the hot ones. The start-up bench ramps VCC from 0 V in 1 us and in
+10 ms with 1 nF DC blocks and gmin lowered to 1e-15 S. At every corner the
+collector currents of Q7, Q5, Q6 and QA lie within 2.4% of the sizing's
+prediction 20 us after the fast ramp starts and 20 us after the slow ramp
+ends, and move by less than 0.07% in the following 20 us.
 
 Every npn13G2 is simulated with self-heating on, in the benches and in the
 sizing's device table, whose transconductance is read at the 10 MHz reference

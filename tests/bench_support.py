@@ -18,7 +18,7 @@ from lynkor import ngspice  # noqa: E402
 
 def run_bench(name, netlist, folder, params=None, figures=()):
     """A bench deck on a stand-in netlist at 2 V and 27 C, with its post step where it has one."""
-    post = f"{sys.executable} bench/measure.py {name}" if name in ("ac", "stress") else None
+    post = f"{sys.executable} bench/measure.py {name}" if name in ("ac", "stress", "step", "startup") else None
     deck = ngspice.compose(BENCH / f"{name}.sp", netlist, vdd=2.0, temp=27, params=params)
     return ngspice.run(deck, folder, figures, post=post, timeout=300)
 

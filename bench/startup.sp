@@ -1,0 +1,90 @@
+* readout_amp start-up bench
+* ----------------------------------------------------------------------------
+* startup.sp   bias currents after a fast and a slow supply ramp
+* ----------------------------------------------------------------------------
+
+* The supply ramps from 0 V in ramp seconds. The first run takes 1 us and
+* the second 10 ms, and both are judged 20 us and 40 us after the ramp ends.
+.param ramp=1u
+
+* Junction leakage through the default gmin of 1e-12 S starts the reference
+* on its own above about 1.4 V at -40 C. A real die leaks far less, so gmin
+* is lowered to keep the start-up path the only way out of zero current.
+.option gmin=1e-15
+
+* The power-up stops on a time step too small in the VBIC devices at 125 C
+* with trapezoidal integration and the default reltol, so it runs with gear
+* and a tighter reltol.
+.option method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+XDUT  INP  INN  OUTP  OUTN  VCC  VSS  readout_amp
+
+* ----------------------------------------------------------------------------
+* Supply
+* ----------------------------------------------------------------------------
+VCC  VCC  0  dc 0  pwl(0 0 {ramp} {vdd} {ramp + 40u} {vdd})
+VSS  VSS  0  0
+
+* ----------------------------------------------------------------------------
+* Balanced 50 ohm source
+* ----------------------------------------------------------------------------
+* The DC blocks are 1 nF in this bench alone, so the fixture settles in
+* about 1 us and the currents can be judged at 20 us.
+VEP  EP   0    0
+VEN  EN   0    0
+RSP  EP   SP   50
+RSN  EN   SN   50
+CSP  SP   INP  1n
+CSN  SN   INN  1n
+
+* ----------------------------------------------------------------------------
+* Pads
+* ----------------------------------------------------------------------------
+CPP  INP   0  50f
+CPN  INN   0  50f
+COPP OUTP  0  50f
+COPN OUTN  0  50f
+
+* ----------------------------------------------------------------------------
+* 50 ohm load
+* ----------------------------------------------------------------------------
+CLP  OUTP  LP  1n
+CLN  OUTN  LN  1n
+RLP  LP    0   50
+RLN  LN    0   50
+
+* ----------------------------------------------------------------------------
+* Analyses
+* ----------------------------------------------------------------------------
+.control
+* The extracted netlist is flat, so the reference device QA of XBIAS is the
+* instance XBIAS_XQA of readout_amp itself. On the schematic netlist the
+* same device is xbias.xqa.
+save @q.xdut.xq7.qnpn13g2[ic] @q.xdut.xq5.qnpn13g2[ic] @q.xdut.xq6.qnpn13g2[ic]
++ @q.xdut.xbias_xqa.qnpn13g2[ic]
+
+* Fast ramp, from all nodes at 0 V
+tran 10n 41u 0 100n uic
+let ic_q7 = @q.xdut.xq7.qnpn13g2[ic]
+let ic_q5 = @q.xdut.xq5.qnpn13g2[ic]
+let ic_q6 = @q.xdut.xq6.qnpn13g2[ic]
+let ic_qa = @q.xdut.xbias_xqa.qnpn13g2[ic]
+set wr_vecnames
+set wr_singlescale
+wrdata startup_fast.txt ic_q7 ic_q5 ic_q6 ic_qa
+
+* Slow ramp
+alterparam ramp=10m
+reset
+tran 1u 10.041m 0 10u uic
+let ic_q7 = @q.xdut.xq7.qnpn13g2[ic]
+let ic_q5 = @q.xdut.xq5.qnpn13g2[ic]
+let ic_q6 = @q.xdut.xq6.qnpn13g2[ic]
+let ic_qa = @q.xdut.xbias_xqa.qnpn13g2[ic]
+wrdata startup_slow.txt ic_q7 ic_q5 ic_q6 ic_qa
+.endc
+
+.end
