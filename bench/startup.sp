@@ -3,8 +3,9 @@
 * startup.sp   bias currents after a fast and a slow supply ramp
 * ----------------------------------------------------------------------------
 
-* The supply ramps from 0 V in ramp seconds. The first run takes 1 us and
-* the second 10 ms, and both are judged 20 us and 40 us after the ramp ends.
+* The supply ramps from 0 V in ramp seconds. The fast run takes 1 us and is
+* judged at 20 us and 40 us. The slow run takes 10 ms and is judged 20 us and
+* 40 us after its ramp ends.
 .param ramp=1u
 
 * Junction leakage through the default gmin of 1e-12 S starts the reference
