@@ -106,8 +106,12 @@ so in the last column.
        with warn=1.
      - minor
      - Values corrected in the plan, bottom plates on the base side.
-     - The layout places the bottom plates on the base side. The second method
-       for the VCE figure is not written yet.
+     - The layout places the bottom plates on the base side.
+       ``tests/test_second_methods_bench.py`` runs the stress bench with
+       warn=1 on a stand-in with npn13G2 devices held at 1.65 V and 1.55 V
+       and on the schematic netlist at fast_cold_high (1.720 V). The
+       warnings name exactly the devices whose VCE exceeds 1.6 V, and their
+       largest value equals the figure within 0.1 mV.
 
 2 Second review cases
 =====================
@@ -174,3 +178,33 @@ which is 10.61 uA at the typical operating point.
        fast_cold_high the 10 ms ramp of that copy stopped with a time step
        too small when the reference came on during the ramp. The test of
        R4 holds the copy at slow_cold_low.
+
+3 Second methods of the bench figures
+=====================================
+
+Two bench figures that sign-off does not compute a second way are compared
+with ngspice's own analyses in ``tests/test_second_methods_bench.py`` on the
+schematic netlist. The following table holds the pairs and the figures of
+one run of that module.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Figure
+     - Second method
+     - Result
+   * - Sdd11 of the ac bench
+     - ngspice's sp analysis with a 50 ohm port on each input and the
+       mixed-mode Sdd11 (S11 - S12 - S21 + S22) / 2, same fixture, at
+       500 MHz and typical
+     - -15.754 dB from both, a difference under 1e-5 dB against a tolerance
+       of 0.5 dB. At 500 MHz a factor of 2 either way in Zd moves Sdd11 by
+       more than 4 dB, which the module checks on every run.
+   * - stress.vce_max_v
+     - ngspice's safe-operating-area warnings with warn=1 against the
+       model's vce_max of 1.6 V
+     - The stand-in at 1.65 V warns on the devices held there and at
+       1.55 V warns on none. At fast_cold_high the design reads 1.720 V on
+       the four input-pair devices in the power-up run, and the warnings
+       name the same four devices with the same largest value.

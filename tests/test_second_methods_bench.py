@@ -22,15 +22,19 @@ BREAKDOWN_LIMIT    = 1.6
 VCE_TOLERANCE_V    = 1e-4
 MAX_WARNINGS       = 100000
 
-# name: (process, vdd, temp, above the breakdown limit)
-STRESS_CASES = {
-    "fast_cold_high": ("bcs", 2.2, -40, True),
-    "fast_hot_high":  ("bcs", 2.2, 125, True),
-    "fast_cold_low":  ("bcs", 1.8, -40, False),
+# Stand-in cases as (vce_first, vce_last): the devices above the limit
+STANDIN_CASES = {
+    (1.65, 1.41): {"xq1a", "xq1b"},
+    (1.41, 1.65): {"xbias_xqv"},
+    (1.55, 1.41): set(),
 }
 
+# Design corner: ff with every part at bcs, 2.2 V and -40 C, where the
+# power-up has run closest to the limit
+DESIGN_CORNER = ("bcs", 2.2, -40)
+
 VCE_WARNING = re.compile(
-    r"Instance: q\.xdut\.(\S+)\.qnpn13g2 Model: \S+ Time: (\S+) \|Vce\|=(\S+) has exceeded Vce_max=(\S+)")
+    r"Instance: q\.xdut\.(\S+)\.qnpn13g2 Model: \S+ (?:Time: (\S+) )?\|Vce\|=(\S+) has exceeded Vce_max=(\S+)")
 DEVICE_NOTE = re.compile(r"largest VCE is on (\S+) in the")
 
 
@@ -139,18 +143,12 @@ def vce_warnings(log):
     return found
 
 
-@pytest.fixture(scope="module", params=list(STRESS_CASES))
-def stress_case(request, netlist, tmp_path_factory):
-    name = request.param
-    process, vdd, temp, above = STRESS_CASES[name]
-    folder = tmp_path_factory.mktemp(f"stress_{name}")
-    figures = ngspice.run(stress_deck(netlist, process, vdd, temp), folder, ["vce_max_v"],
-                          post=f"{sys.executable} bench/measure.py stress", timeout=300)
+def stress_run(deck, folder):
+    """Figure, named device, per-device peaks and warnings of one stress run."""
+    figures = ngspice.run(deck, folder, ["vce_max_v"], post=f"{sys.executable} bench/measure.py stress", timeout=300)
     note = DEVICE_NOTE.search((folder / ngspice.POST_LOG_NAME).read_text())
     assert note, f"measure.py named no device in {folder / ngspice.POST_LOG_NAME}"
     return {
-        "name":     name,
-        "above":    above,
         "vce_max":  figures["vce_max_v"],
         "device":   note[1],
         "peaks":    bench_peaks(folder),
@@ -158,22 +156,31 @@ def stress_case(request, netlist, tmp_path_factory):
     }
 
 
-def test_case_lies_on_its_side_of_the_breakdown_limit(stress_case):
-    assert (stress_case["vce_max"] > BREAKDOWN_LIMIT) == stress_case["above"], (
-        f"{stress_case['name']} reads {stress_case['vce_max']:.4f} V, so it no longer covers its side of the limit")
-
-
-def test_vce_warnings_name_exactly_the_devices_above_the_limit(stress_case):
-    warned = {device for device, _, _ in stress_case["warnings"]}
-    above = {device for device, peak in stress_case["peaks"].items() if peak > BREAKDOWN_LIMIT}
+def assert_warnings_agree(case):
+    warned = {device for device, _, _ in case["warnings"]}
+    above = {device for device, peak in case["peaks"].items() if peak > BREAKDOWN_LIMIT}
     assert warned == above
-    assert all(limit == BREAKDOWN_LIMIT for _, _, limit in stress_case["warnings"])
-    assert bool(warned) == (stress_case["vce_max"] > BREAKDOWN_LIMIT)
+    assert all(limit == BREAKDOWN_LIMIT for _, _, limit in case["warnings"])
+    assert bool(warned) == (case["vce_max"] > BREAKDOWN_LIMIT)
+    if warned:
+        largest = max(vce for _, vce, _ in case["warnings"])
+        assert largest == pytest.approx(case["vce_max"], abs=VCE_TOLERANCE_V)
+        at_largest = {device for device, vce, _ in case["warnings"] if vce >= largest - VCE_TOLERANCE_V}
+        assert case["device"] in at_largest
 
 
-@pytest.mark.parametrize("stress_case", [name for name, case in STRESS_CASES.items() if case[3]], indirect=True)
-def test_largest_warned_vce_is_the_bench_figure(stress_case):
-    largest = max(vce for _, vce, _ in stress_case["warnings"])
-    assert largest == pytest.approx(stress_case["vce_max"], abs=VCE_TOLERANCE_V)
-    at_largest = {device for device, vce, _ in stress_case["warnings"] if vce >= largest - VCE_TOLERANCE_V}
-    assert stress_case["device"] in at_largest
+@pytest.mark.parametrize("voltages", list(STANDIN_CASES), ids=lambda pair: f"{pair[0]}V-{pair[1]}V")
+def test_vce_warnings_on_the_standin(voltages, tmp_path):
+    first, last = voltages
+    deck = ngspice.compose(BENCH / "stress.sp", CASES / "standin_stress.spice", vdd=2.0, temp=27,
+                           params={"vce_first": first, "vce_last": last})
+    title, _, body = deck.partition("\n")
+    case = stress_run(f"{title}\n.option warn=1 maxwarns={MAX_WARNINGS}\n{body}", tmp_path)
+    assert case["vce_max"] == pytest.approx(max(first, last), abs=5e-3)
+    assert {device for device, _, _ in case["warnings"]} == STANDIN_CASES[voltages]
+    assert_warnings_agree(case)
+
+
+def test_vce_warnings_on_the_design(netlist, tmp_path):
+    case = stress_run(stress_deck(netlist, *DESIGN_CORNER), tmp_path)
+    assert_warnings_agree(case)
