@@ -69,9 +69,12 @@ annotate: venv
 netlist: annotate
 	bash $(DESIGN)/netlist.sh $(NETLIST)
 
+# The kit's PCell library writes files of fixed names into the temporary
+# folder while KLayout starts, so two layouts drawn at once, as planted faults
+# are, remove each other's files. Each tree draws with a folder of its own.
 layout: venv
-	mkdir -p build/readout_amp
-	klayout -zz -rd out=$(GDS) -rd sizes=$(SIZES) -r $(DESIGN)/layout.py
+	mkdir -p build/readout_amp build/tmp
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -rd out=$(GDS) -rd sizes=$(SIZES) -r $(DESIGN)/layout.py
 
 # Wiring capacitance of the last extraction becomes a committed input of the sizing
 wiring: venv
