@@ -185,3 +185,44 @@ same run are given in the following table.
 Each coupling capacitor is four units of the largest cap_cmim the kit allows
 (8 pF), so the lower edge target of the sizing (108 kHz) is met at the cold
 corners and missed at the hot ones, where beta and RB are lowest.
+
+4 Planted faults
+================
+
+Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a
+copy of the project, rebuilds with ``make netlist layout`` and judges on its
+row alone. The following table holds the figures of the same sign-off run. A
+fault on the input_match row cannot count while that row fails on the design,
+so it stands in the pending list with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 14 36
+
+   * - Fault
+     - Change
+     - Row
+     - Result
+   * - rf_doubled_gain
+     - RF1 and RF2 drawn 3.95 um long, 1085 ohm in place of 543 ohm
+     - gain
+     - caught, 21.68 dB to 23.11 dB, every corner above 21.5 dB
+   * - rf_doubled_input_match
+     - the same patch
+     - input_match
+     - cannot count, worst Sdd11 -4.81 dB at slow_hot_low
+   * - cf_removed
+     - CF1 and CF2 removed from schematic and layout
+     - input_match
+     - cannot count, worst Sdd11 -3.93 dB at slow_hot_low
+   * - bias_constant
+     - RP drawn as seven rsil segments and an rppd of 2.3 um in the emitter
+       of QA, so the reference current is flat over temperature
+     - gain
+     - caught, 16.29 dB at slow_hot_low and 18.26 dB at fast_hot_low,
+       6 of 9 corners outside
+
+``tests/test_faults.py`` applies each patch to a copy of the design. On the
+copy with the flat reference the collector current of QA is 10.62, 10.60 and
+10.61 uA at -40, 27 and 125 C (typical, schematic netlist), against 8.23,
+10.61 and 14.02 uA for the delta-VBE reference.
