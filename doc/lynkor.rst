@@ -85,6 +85,18 @@ table.
      - sheet and end resistance
    * - cap_cmim
      - area and perimeter capacitance
+   * - mismatch structures, typical models with mismatch, 27 C
+     - relative spread of the collector current of 200 npn13G2 instances at
+       Nx 1, 4 and 8 at one VBE, of the drain current of 200 hv PMOS of 5 by
+       1 um and 20 by 1 um at 1.0 V VSG, and of the current of 200 rppd of 1
+       by 20 um and 2 by 40 um, from one operating point with seed 1
+
+The kit draws the area of every npn13G2 instance with a spread of 10%
+whatever its Nx, so the table holds 9.7%, 10.2% and 10.4% at Nx 1, 4 and 8.
+The PMOS spread follows the inverse square root of the area (1.12% at 5 um2
+and 0.63% at 20 um2), and so does the rppd spread (0.42% at 20 um2 and 0.18%
+at 80 um2). Figures are from the table that ``make size`` built for the
+committed sizing.
 
 3 Relations
 ===========
@@ -124,6 +136,16 @@ resistance and self-heating.
      - 0.55 / (2 pi C1 (RB parallel r-pi))
    * - Power
      - VCC times the supply current at every corner
+
+The gain spread over mismatch is predicted at typical from each device's
+own current error. An error in QA, QB, MPA or MPB moves the reference by the
+error times VT over the delta-VBE, and the reference, the mirror into QD and
+each sink move the gain by the relations' sensitivity of the 10 MHz gain to
+that current. A device of one half moves the differential gain by half of
+that. npn13G2 instances that share every net count as one instance, because
+the extraction merges them into one device with the sum of their Nx. The
+total is the root sum of squares, and the sizing notes it against the
+budget of the targets file (0.35 dB), naming the largest share.
 
 The DC window holds at every corner: no npn13G2 above the breakdown row's
 1.6 V VCE, every sink, the pair and the follower at 0.30 V VCE or more, and
@@ -294,6 +316,44 @@ from one run of the same comparisons on the committed sizing.
      - 388 and 647 uA
      - 387 and 654 uA
      - 3%
+
+The predicted gain spread of the committed sizing is 0.967 dB, above its
+budget of 0.35 dB, and ``make size`` notes it among the targets short of the
+limits. The shares of the largest devices are given in the following table,
+from sizes.json.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Device
+     - Share
+     - Chain
+   * - QD
+     - 0.696 dB
+     - single instance, sets the tail and both sinks
+   * - Q7
+     - 0.430 dB
+     - single instance, the tail
+   * - QA and QB
+     - 0.325 dB each
+     - delta-VBE, QB's eight instances merged into one
+   * - Q5 and Q6
+     - 0.133 dB each
+     - follower sinks
+   * - MPB
+     - 0.120 dB
+     - reference loop and the mirror into QD
+
+``tests/test_matching.py`` holds the prediction against 30 mismatch samples
+of the ac bench at typical (seeds 1 to 30) on the schematic netlist with
+parallel npn13G2 instances merged as the extraction merges them. In one run
+of that test the samples spread by 1.096 dB against the predicted 0.967 dB,
+within the factor of 1.5 it allows. The 30 samples of the sign-off run on the
+extracted netlist spread by 1.350 dB, 1.40 times the prediction. The
+relations leave out the bleeder's output resistance, which grows in weight
+when a low tail current lifts the collector node towards the bleeder's
+saturation, so the prediction reads low.
 
 6 Not done
 ==========

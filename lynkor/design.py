@@ -218,6 +218,17 @@ class Block:
         self.corrections = corrections or {}
         self.memory = {}
 
+    def with_scale(self, corner, name, factor):
+        """The same block with one correction of a corner's process scaled."""
+        corrections = {process: dict(values) for process, values in self.corrections.items()}
+        entry = corrections.setdefault(corner.process, {})
+        entry[name] = entry.get(name, 1.0) * factor
+        return Block(self.sizing, self.fixed, self.table, self.targets, self.wiring, corrections)
+
+    def with_sizing(self, **changes):
+        return Block(dataclasses.replace(self.sizing, **changes), self.fixed, self.table, self.targets,
+                     self.wiring, self.corrections)
+
     def correction(self, corner, name, default):
         return self.corrections.get(corner.process, {}).get(name, default)
 

@@ -9,9 +9,9 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from lynkor import ngspice
+from lynkor import matching, ngspice
 
-TABLE_VERSION = 4
+TABLE_VERSION = 5
 
 # ----------------------------------------------------------------------------
 # Grid of the table
@@ -45,7 +45,7 @@ CMIM_PAIR  = (("cmim_small", 10.0, 10.0), ("cmim_large", 40.0, 40.0))
 
 MODEL_FILES = ("cornerHBT.lib", "sg13g2_hbt_mod.lib", "cornerRES.lib", "resistors_mod.lib",
                "cornerCAP.lib", "capacitors_mod.lib", "cornerMOShv.lib", "sg13g2_moshv_mod.lib",
-               "sg13g2_moshv_parm.lib")
+               "sg13g2_moshv_parm.lib", *matching.MODEL_FILES)
 
 NPN_QUANTITIES = ("vbe", "ic", "ib", "gm", "beta", "rin", "zout", "cbe", "cbc", "cbep", "cbcp")
 
@@ -318,6 +318,7 @@ def characterise(folder, pdk_root=ngspice.PDK_ROOT, workers=3):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(pool.map(one, PROCESSES))
+        mismatch = matching.characterise(folder / "mismatch", pdk_root)
     return {
         "version": TABLE_VERSION,
         "checksum": checksum(pdk_root),
@@ -328,7 +329,8 @@ def characterise(folder, pdk_root=ngspice.PDK_ROOT, workers=3):
         "frequency_hz": FREQUENCY,
         "overlap": overlap_capacitances(models_folder(pdk_root)),
         "processes": results,
-        "runs": len(PROCESSES),
+        "mismatch": mismatch,
+        "runs": len(PROCESSES) + 1,
     }
 
 

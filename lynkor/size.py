@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from lynkor import devices, targets as targets_module, verify
+from lynkor import devices, matching, targets as targets_module, verify
 from lynkor import relations as rel
 from lynkor.design import DesignError, Sizing, Table, load_fixed, load_limits
 from lynkor.search import Problem, match_frequencies, search
@@ -210,7 +210,13 @@ def size(targets_path, output, include, root=ROOT, log=print):
             update_corrections(problem, sizing, corner, simulated[corner.name], predicted[corner.name], frequencies)
 
     block = problem.block(sizing)
-    document = sizes_document(targets_path, problem, block, sizing, history, runs, table_data, short, frequencies, root)
+    shares = matching.contributors(block, problem.typical, table_data.get("mismatch"))
+    over = matching.check_budget(shares, targets["matching"]["gain_sigma_db"])
+    if over:
+        log(f"lynkor: note: {over}")
+        short = [*short, over]
+    document = sizes_document(targets_path, problem, block, sizing, history, runs, table_data, short, frequencies, root,
+                              shares)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(json.dumps(document, indent=2) + "\n")
     Path(include).write_text(bias_include(problem, block))
@@ -244,7 +250,8 @@ def rounded(value, digits=4):
     return value
 
 
-def sizes_document(targets_path, problem, block, sizing, history, runs, table_data, short, frequencies, root):
+def sizes_document(targets_path, problem, block, sizing, history, runs, table_data, short, frequencies, root,
+                   shares=()):
     typical = problem.typical
     currents = block.currents(typical)
     small = block.small_signal(typical)
@@ -256,8 +263,8 @@ def sizes_document(targets_path, problem, block, sizing, history, runs, table_da
     return {
         "generator": "lynkor size (python -m lynkor size design/readout_amp/targets.toml); generated, do not edit",
         "inputs": [relative(targets_path), LIMITS, FIXED, WIRING, "the kit's npn13G2, rppd, rhigh, cap_cmim and "
-                   f"sg13_hv_pmos models (checksum {table_data['models']})"],
-        "ngspice_runs": {"verification": runs, "device_table": 3, "rounds": len(history)},
+                   f"sg13_hv_pmos models and their mismatch models (checksum {table_data['models']})"],
+        "ngspice_runs": {"verification": runs, "device_table": len(devices.PROCESSES) + 1, "rounds": len(history)},
         "short_of_limits": short,
         "operating_point": {
             "ic1_ma": rounded(currents["pair"] * 1e3),
@@ -275,8 +282,22 @@ def sizes_document(targets_path, problem, block, sizing, history, runs, table_da
             "supply_ma": rounded(currents["supply"] * 1e3),
         },
         "predicted": corners,
+        "gain_spread": gain_spread(shares, problem.targets),
         "rounds": history,
         "cells": {cell: verify.ordered(entries) for cell, entries in verify.cells(sizing, problem.fixed).items()},
+    }
+
+
+def gain_spread(shares, targets):
+    """Predicted 1-sigma of the gain at typical and each device's share, largest first."""
+    if not shares:
+        return {}
+    total, largest = matching.spread(shares)
+    return {
+        "sigma_db": rounded(total),
+        "budget_db": targets["matching"]["gain_sigma_db"],
+        "largest": largest.name,
+        "shares_db": {item.name: rounded(item.sigma_db) for item in sorted(shares, key=lambda i: -i.sigma_db)},
     }
 
 

@@ -17,6 +17,7 @@ SCHEMA = {
     "fixture":     {"source_ohm": (float, True), "load_ohm": (float, True), "pad_f": (float, True)},
     "supply":      {"nominal_v": (float, True), "min_v": (float, True), "max_v": (float, True)},
     "temperature": {"min_c": (float, True), "max_c": (float, True)},
+    "matching":    {"gain_sigma_db": (float, True)},
 }
 
 
@@ -72,7 +73,8 @@ def load(path):
 
 def check(path, t):
     positive = [("upper_edge", "target_hz"), ("lower_edge", "target_hz"), ("power", "target_mw"),
-                ("fixture", "source_ohm"), ("fixture", "load_ohm"), ("input_match", "frequency_hz")]
+                ("fixture", "source_ohm"), ("fixture", "load_ohm"), ("input_match", "frequency_hz"),
+                ("matching", "gain_sigma_db")]
     for section, key in positive:
         if not t[section][key] > 0:
             raise TargetsError(f"{path}: [{section}] {key} must be positive")

@@ -1,0 +1,247 @@
+# ----------------------------------------------------------------------------
+# matching.py   mismatch data and the predicted gain spread
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import statistics
+
+from lynkor import ngspice
+from lynkor import relations as rel
+
+# ----------------------------------------------------------------------------
+# Measured structures
+# ----------------------------------------------------------------------------
+
+# Each structure is repeated as many instances in one deck. The kit draws the
+# mismatch of every instance on its own, so one operating point gives the
+# spread of a whole population.
+INSTANCES   = 200
+SEED        = 1
+TEMPERATURE = 27.0
+
+NPN_NX      = (1, 4, 8)
+NPN_VBE     = 0.78
+PMOS_SIZES  = ((5.0, 1.0, 1), (20.0, 1.0, 2))
+PMOS_VSG    = 1.0
+RPPD_SIZES  = ((1.0, 20.0), (2.0, 40.0))
+RPPD_V      = 1.0
+
+MISMATCH_CORNER = ngspice.Corner("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch")
+MODEL_FILES = ("sg13g2_hbt_mod_mismatch.lib", "sg13g2_moshv_mod_mismatch.lib", "resistors_mod_mismatch.lib")
+
+
+class MatchingError(RuntimeError):
+    pass
+
+
+def structures():
+    """(kind, label, instance line, probe source line) for every structure."""
+    found = []
+    for nx in NPN_NX:
+        for k in range(INSTANCES):
+            name = f"n{nx}_{k}"
+            found.append(("npn", str(nx), f"XQ{name} c{name} nb 0 0 npn13G2 Nx={nx}", f"V{name} nc c{name} 0"))
+    for width, length, fingers in PMOS_SIZES:
+        label = f"{width:g}x{length:g}"
+        for k in range(INSTANCES):
+            name = f"p{int(width)}_{k}"
+            found.append(("pmos", label,
+                          f"XM{name} 0 pg d{name} pv sg13_hv_pmos w={width:g}u l={length:g}u ng={fingers}",
+                          f"V{name} ps d{name} 0"))
+    for width, length in RPPD_SIZES:
+        label = f"{width:g}x{length:g}"
+        for k in range(INSTANCES):
+            name = f"r{int(width)}_{k}"
+            found.append(("rppd", label, f"XR{name} t{name} 0 0 rppd w={width:g}e-6 l={length:g}e-6 b=0",
+                          f"V{name} rv t{name} 0"))
+    return found
+
+
+def figure_name(probe):
+    return f"current_{probe[1:]}"
+
+
+def deck_text():
+    lines = ["* lynkor mismatch structures", *ngspice.model_lines(MISMATCH_CORNER),
+             f".option seed={SEED}", f".temp {TEMPERATURE:g}",
+             f"VNB nb 0 {NPN_VBE:g}", "VNC nc 0 1.0",
+             f"VPS ps 0 {PMOS_VSG:g}", f"VPV pv 0 {PMOS_VSG:g}", "VPG pg 0 0",
+             f"VRV rv 0 {RPPD_V:g}"]
+    probes = []
+    for _, _, instance, source in structures():
+        lines += [instance, source]
+        probes.append(source.split()[0].lower())
+    lines += [".control", "op"]
+    lines += [f"let {figure_name(probe)} = i({probe})" for probe in probes]
+    for start in range(0, len(probes), 50):
+        lines.append("print " + " ".join(figure_name(probe) for probe in probes[start:start + 50]))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+# ----------------------------------------------------------------------------
+# Data
+# ----------------------------------------------------------------------------
+
+def relative_sigma(values, what):
+    if len(values) < 2:
+        raise MatchingError(f"{what}: fewer than two instances")
+    mean = statistics.fmean(values)
+    if not mean > 0:
+        raise MatchingError(f"{what}: mean current {mean:g} A is not positive")
+    return statistics.stdev(values) / mean
+
+
+def parse(figures):
+    """Relative current spread of every structure from the printed probe currents."""
+    currents = {}
+    for kind, label, _, source in structures():
+        key = figure_name(source.split()[0].lower())
+        if key not in figures:
+            raise MatchingError(f"the mismatch run printed no {key}")
+        value = abs(figures[key])
+        if not math.isfinite(value) or value == 0:
+            raise MatchingError(f"the mismatch run gave {key} = {figures[key]}")
+        currents.setdefault(kind, {}).setdefault(label, []).append(value)
+    table = {"instances": INSTANCES, "seed": SEED, "npn": {}, "pmos": {}, "rppd": {}}
+    for kind, labels in currents.items():
+        for label, values in labels.items():
+            table[kind][label] = {"sigma": relative_sigma(values, f"{kind} {label}"),
+                                  "mean_a": statistics.fmean(values)}
+    return table
+
+
+def characterise(folder, pdk_root=ngspice.PDK_ROOT):
+    figures = ngspice.run(deck_text(), folder, pdk_root=pdk_root, timeout=600)
+    return parse(figures)
+
+
+def checked(data):
+    """The mismatch part of a device table, with every entry it needs."""
+    if not isinstance(data, dict):
+        raise MatchingError("the device table has no mismatch data")
+    needed = {"npn": [str(nx) for nx in NPN_NX],
+              "pmos": [f"{w:g}x{l:g}" for w, l, _ in PMOS_SIZES],
+              "rppd": [f"{w:g}x{l:g}" for w, l in RPPD_SIZES]}
+    for kind, labels in needed.items():
+        entries = data.get(kind)
+        if not isinstance(entries, dict):
+            raise MatchingError(f"the mismatch data has no {kind} entries")
+        for label in labels:
+            sigma = entries.get(label, {}).get("sigma") if isinstance(entries.get(label), dict) else None
+            if not isinstance(sigma, (int, float)) or not math.isfinite(sigma) or not 0 < sigma < 1:
+                raise MatchingError(f"the mismatch data of {kind} {label} is missing or not a spread")
+    return data
+
+# ----------------------------------------------------------------------------
+# Spread of one device
+# ----------------------------------------------------------------------------
+
+def area_coefficient(entries, sizes):
+    """Relative spread times the square root of the area, averaged over the measured sizes."""
+    values = [entries[f"{size[0]:g}x{size[1]:g}"]["sigma"] * math.sqrt(size[0] * size[1]) for size in sizes]
+    return statistics.fmean(values)
+
+
+def npn_sigma(data, instances):
+    """Spread of the current of a group of separate npn13G2 instances at one VBE.
+
+    The kit draws the area of each instance whatever its Nx, so only separate
+    instances average, and instances that share every net count as one,
+    because the extraction merges them.
+    """
+    per_instance = statistics.fmean(data["npn"][str(nx)]["sigma"] for nx in NPN_NX)
+    return per_instance / math.sqrt(instances)
+
+
+def pmos_sigma(data, width_um, length_um):
+    """Spread of the drain current of an hv PMOS at the mirrors' gate voltage."""
+    return area_coefficient(data["pmos"], PMOS_SIZES) / math.sqrt(width_um * length_um)
+
+
+def rppd_sigma(data, width_um, length_um):
+    return area_coefficient(data["rppd"], RPPD_SIZES) / math.sqrt(width_um * length_um)
+
+# ----------------------------------------------------------------------------
+# Gain spread
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Contributor:
+    name: str
+    sigma_db: float
+
+
+def sensitivities(block, corner, step=0.02):
+    """Change of the 10 MHz gain in dB per unit relative change of each current and resistor."""
+    base = block.small_signal(corner)["sdd21_db"]
+    result = {}
+    for name in ("tail", "follower", "reference"):
+        changed = block.with_scale(corner, name, 1.0 + step)
+        result[name] = (changed.small_signal(corner)["sdd21_db"] - base) / math.log(1.0 + step)
+    for name, field in (("collector", "collector_um"), ("feedback", "feedback_um")):
+        changed = block.with_sizing(**{field: getattr(block.sizing, field) * (1.0 + step)})
+        before = getattr(block, f"{name}_ohm")(corner)
+        after = getattr(changed, f"{name}_ohm")(corner)
+        result[name] = (changed.small_signal(corner)["sdd21_db"] - base) / math.log(after / before)
+    return result
+
+
+def contributors(block, corner, data, merged=True):
+    """Every device's share of the 10 MHz gain spread, as 1-sigma in dB.
+
+    Each device's own current error enters the gain through the chain it sits
+    in. The delta-VBE loop passes its devices' errors on scaled by VT over the
+    delta-VBE. A device of one half moves the differential gain by half.
+    """
+    data = checked(data)
+    s = sensitivities(block, corner)
+    fixed, sizing = block.fixed["ptat_bias"], block.sizing
+    mpb_width = fixed["MPB"]["w_um"]
+    delta_vbe = block.currents(corner)["reference"] * block.resistance(corner, "RP")
+    loop = rel.thermal_voltage(corner.temp) / delta_vbe
+
+    # Gain per relative error of the reference current, of the mirror into
+    # QD and of each sink
+    everything = s["reference"]
+    mirrored = s["tail"] + s["follower"]
+    qb_instances = 1 if merged else fixed["QB"]["count"]
+
+    shares = {
+        "QA":  everything * loop * npn_sigma(data, 1),
+        "QB":  everything * loop * npn_sigma(data, qb_instances),
+        "MPA": everything * loop * pmos_sigma(data, fixed["MPA"]["w_um"], fixed["MPA"]["l_um"]),
+        "MPB": (everything * loop + mirrored) * pmos_sigma(data, mpb_width, fixed["MPB"]["l_um"]),
+        "RP":  everything * rppd_sigma(data, fixed["RP"]["w_um"], fixed["RP"]["l_um"]),
+        "MPC": mirrored * pmos_sigma(data, sizing.mirror_ratio * mpb_width, fixed["MPB"]["l_um"]),
+        "QD":  mirrored * npn_sigma(data, 1),
+        "Q7":  s["tail"] * npn_sigma(data, 1),
+        "Q5":  s["follower"] / 2 * npn_sigma(data, 1),
+        "Q6":  s["follower"] / 2 * npn_sigma(data, 1),
+        "RA1": s["collector"] / 2 * rppd_sigma(data, block.geometry("RA")["w_um"], sizing.collector_um),
+        "RA2": s["collector"] / 2 * rppd_sigma(data, block.geometry("RA")["w_um"], sizing.collector_um),
+        "RF1": s["feedback"] / 2 * rppd_sigma(data, block.geometry("RF")["w_um"], sizing.feedback_um),
+        "RF2": s["feedback"] / 2 * rppd_sigma(data, block.geometry("RF")["w_um"], sizing.feedback_um),
+    }
+    return [Contributor(name, abs(value)) for name, value in shares.items()]
+
+
+def spread(found):
+    """Total 1-sigma of the gain and the largest contributor."""
+    if not found:
+        raise MatchingError("no contributors to the gain spread")
+    for item in found:
+        if not math.isfinite(item.sigma_db) or item.sigma_db < 0:
+            raise MatchingError(f"{item.name} has a gain spread of {item.sigma_db}")
+    total = math.sqrt(sum(item.sigma_db ** 2 for item in found))
+    largest = max(found, key=lambda item: item.sigma_db)
+    return total, largest
+
+
+def check_budget(found, budget_db):
+    """None when the gain spread fits its budget, else the reason naming the largest contributor."""
+    total, largest = spread(found)
+    if total <= budget_db:
+        return None
+    return (f"gain sigma {total:.3f} dB is above the budget of {budget_db:g} dB; the largest share is "
+            f"{largest.name} with {largest.sigma_db:.3f} dB")
