@@ -93,10 +93,10 @@ table.
 
 The kit draws the area of every npn13G2 instance with a spread of 10%
 whatever its Nx, so the table holds 9.7%, 10.2% and 10.4% at Nx 1, 4 and 8.
-The PMOS spread follows the inverse square root of the area (1.12% at 5 um2
-and 0.63% at 20 um2), and so does the rppd spread (0.42% at 20 um2 and 0.18%
-at 80 um2). Figures are from the table that ``make size`` built for the
-committed sizing.
+The PMOS and rppd spreads roughly follow the inverse square root of the
+area (1.12% at 5 um2 and 0.63% at 20 um2 for the PMOS, 0.42% at 20 um2 and
+0.18% at 80 um2 for rppd). Figures are from the table that ``make size``
+built for the committed sizing.
 
 3 Relations
 ===========
