@@ -25,7 +25,7 @@ NETLIST  := build/readout_amp/readout_amp.spice
 GDS      := build/readout_amp/readout_amp.gds
 CONFIG   := signoff/readout_amp.toml
 
-.PHONY: all venv size adopt annotate netlist layout wiring signoff pending test clean
+.PHONY: all venv size adopt annotate netlist layout wiring signoff pending mismatch-share test clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -86,6 +86,12 @@ signoff:
 pending:
 	@echo "signoff/pending (open items):"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "  none"
+
+# Share of each device group in the gain spread over mismatch, after a sign-off
+# run, on the extracted netlist and then on the schematic one
+mismatch-share: venv
+	$(PYTHON) -m lynkor.mismatch_share --netlist $(EXTRACTED) --name extracted
+	$(PYTHON) -m lynkor.mismatch_share --netlist $(NETLIST) --name schematic --no-reference
 
 # ----------------------------------------------------------------------------
 # Tests
