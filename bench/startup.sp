@@ -68,7 +68,9 @@ save @q.xdut.xq7.qnpn13g2[ic] @q.xdut.xq5.qnpn13g2[ic] @q.xdut.xq6.qnpn13g2[ic]
 + @q.xdut.xbias_xqa.qnpn13g2[ic]
 
 * Fast ramp, from all nodes at 0 V
-tran 10n 41u 0 100n uic
+* A time step of at most 20 ns keeps the integrator from stepping over the
+* moment the side transistors hand the tail current over to the pair.
+tran 10n 41u 0 20n uic
 let ic_q7 = @q.xdut.xq7.qnpn13g2[ic]
 let ic_q5 = @q.xdut.xq5.qnpn13g2[ic]
 let ic_q6 = @q.xdut.xq6.qnpn13g2[ic]

@@ -52,7 +52,7 @@ RLN  LN    0   50
 * Saved nets
 * ----------------------------------------------------------------------------
 .save v(outp) v(outn) v(vss) v(xdut.a1) v(xdut.a2) v(xdut.tail) v(xdut.c3) v(xdut.c4)
-+ v(xdut.vbn) v(xdut.xbias.na) v(xdut.xbias.nc) v(xdut.xbias.ne) v(xdut.xbias.nq)
++ v(xdut.vbn) v(xdut.xbias.na) v(xdut.xbias.nc) v(xdut.xbias.ne) v(xdut.xbias.nq) v(xdut.xbias.nw)
 
 * ----------------------------------------------------------------------------
 * Analyses
@@ -83,6 +83,8 @@ foreach run op1 tran1 tran2
   let vce_xq1b       = v(xdut.a1)       - v(xdut.tail)
   let vce_xq2a       = v(xdut.a2)       - v(xdut.tail)
   let vce_xq2b       = v(xdut.a2)       - v(xdut.tail)
+  let vce_xqs1       = v(xdut.a1)       - v(xdut.tail)
+  let vce_xqs2       = v(xdut.a2)       - v(xdut.tail)
   let vce_xq7        = v(xdut.tail)     - v(vss)
   let vce_xq3        = v(xdut.c3)       - v(outn)
   let vce_xq4        = v(xdut.c4)       - v(outp)
@@ -99,6 +101,7 @@ foreach run op1 tran1 tran2
   let vce_xbias_xqb8 = v(xdut.xbias.nc) - v(xdut.xbias.ne)
   let vce_xbias_xqd  = v(xdut.vbn)      - v(vss)
   let vce_xbias_xqv  = v(xdut.xbias.nq) - v(vss)
+  let vce_xbias_xqw  = v(xdut.xbias.nw) - v(vss)
 
   set wr_vecnames
   set wr_singlescale

@@ -208,3 +208,106 @@ one run of that module.
        1.55 V warns on none. At fast_cold_high the design reads 1.720 V on
        the four input-pair devices in the power-up run, and the warnings
        name the same four devices with the same largest value.
+
+4 Faults of the first sign-off
+==============================
+
+Two circuit faults were found when the sign-off run of the first cut was
+read. The following table holds them with their failing case, severity, fix
+and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 34 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The gain_mismatch row gave 15.76 dB to 22.00 dB over the 30 samples at
+       typical (5 outside 18.5 to 21.5 dB), with the tail current
+       explaining 94% of the gain variance.
+     - serious
+     - Not fixed yet. ``make mismatch-share`` shows that the kit draws a
+       10% area error for every npn13G2 instance whatever its Nx and that
+       the extraction merges parallel instances, so the single-instance
+       mirror from QD to Q7 and the delta-VBE pair carry 80% of the
+       variance. lynkor now measures the kit's mismatch into its device
+       table and predicts the gain sigma (0.966 dB for the committed
+       sizing, against a budget of 0.35 dB). The reference and the mirrors
+       are not yet redesigned.
+     - The gain_mismatch row in every sign-off run, still pending.
+       ``tests/test_matching.py`` holds the predicted sigma against 30
+       samples of the ac bench, and ``tests/test_mismatch_share.py`` the
+       share arithmetic.
+   * - G2
+     - The breakdown row gave 1.721 V on Q1A at fast_cold_high during the
+       1 us power-up, because the pair's bases lag their bias by the RB C1
+       time constant (about 1.6 us) while the collectors sit near VCC.
+     - serious
+     - Side transistors QS1 and QS2 (npn13G2, Nx 1) from each collector
+       node to the tail, with their base on VBW, a bias that MPW, RW and QW
+       make 0.1 V to 0.2 V under VBB without a coupling capacitor to
+       charge. They carry the tail current while the bases lag and 0.1% to
+       2.5% of it at the operating point.
+     - The breakdown row at all nine corners, 1.489 V at fast_hot_high
+       after extraction, and the start-up bench's 1 us and 10 ms ramps.
+
+5 Review of the side transistors
+================================
+
+The side transistors changed the topology, so they were reviewed once
+against the specification and the changed part of the plan, with
+schematic netlists before and after the change, before the change was
+merged. The reviewer worked the power-up at ramps of 0.2 us to 10 us with
+both fixtures, the operating point at 1.8 V, the step, start-up with gmin
+of 1e-15 S and 30 mismatch samples. The following table holds the two
+findings. The reviewed version had MPW at 5 um and RW at 140 um. The
+drawn version has MPW at 10 um and RW at 65 um, which gives VBW the same
+offset from VBB with RW beside RV in the same row, and its figures below
+come from the sign-off run of the drawn version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A supply ramp of 0.2 us with the 1 uF blocks takes Q3 and Q4 to
+       1.681 V at slow_cold_high and above 1.6 V at typical,
+       slow_cold_low, slow_hot_high and fast_hot_high. The start-up pulls
+       VBP low within 10 ns near 1.6 V, Q7 sinks 2.3 times its current,
+       all of it through QS1 and QS2 while the bases lag, so A1 and A2
+       fall to 0.49 V and the followers turn off with their outputs held
+       low by the blocks. Before the change the same ramp reached 1.679 V
+       on the pair at slow_cold_high and 1.605 V at fast_hot_high.
+     - serious
+     - Not fixed. Capacitance on VBW or VBN, a weaker MNST and collector
+       resistors in QS1 and QS2 each moved the failure to another device
+       or fixture. The specification's ramp is 1 us, where the worst
+       device reads 1.489 V after extraction.
+     - No bench runs ramps shorter than 1 us. The case stands in the
+       pending list.
+   * - V2
+     - The upper edge falls by 4% to 5% and Sdd11 rises by 0.6 dB at every
+       corner, because QS1 and QS2 add about 2 fF to 4 fF to each collector
+       node. Both rows already failed.
+     - serious
+     - Accepted for the breakdown row. The sizing's interim targets moved
+       to 0.56 GHz for the upper edge and to 3.68 mW (8% under the
+       limit) for the power, and the sizing models the side transistors'
+       capacitance and current share.
+     - The upper_edge and input_match rows, pending with 0.569 GHz and
+       -6.36 dB at slow_hot_low.
+
+The review found no fault at the operating point (Q7 keeps at least 0.344 V
+VCE at slow_cold_low, and VBB less VBW lies between 0.107 V and 0.189 V),
+on the 2 mV step (overshoot at most 0.96% before and after), in start-up
+(bias_ok of 1 at every corner on both ramps) or over 30 mismatch samples
+(the gain sigma moved from 1.2860 dB to 1.2863 dB).

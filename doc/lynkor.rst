@@ -183,12 +183,15 @@ otherwise.
 
 The committed sizing was made by ``make size`` on the committed inputs and
 taken over with ``make adopt``. Its targets are 20 dB at typical, an upper
-edge of 0.6 GHz and an input match of -6 dB at every corner, and 3.6 mW. The
-upper edge and input match targets lie below the specification's limits,
-because the collector node of the present layout carries about 26 fF of
-wiring, and with it no sizing within the power target reaches 1 GHz and
--10 dB together. A search with the limits as targets stops on the upper edge.
-The chosen point is given in the following table.
+edge of 0.56 GHz and an input match of -6 dB at every corner, and 3.68 mW
+(8% under the power limit). The upper edge and input match targets lie below
+the specification's limits, because the collector node of the present
+layout carries about 29 fF of wiring and the side transistors QS1 and QS2
+add 2 fF to 3 fF, and with them no sizing within the power target reaches
+1 GHz and -10 dB together. A search with the limits as targets stops on the
+upper edge. The side transistors' capacitance is taken at the lowest current
+of the device table, and their share of the tail current follows from
+VB1 less VBW. The chosen point is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -207,26 +210,29 @@ The chosen point is given in the following table.
      - 50%
      - MP1, MP2 58.3 um by 1 um
    * - RA
-     - 4.70 kohm
-     - rppd 1 um by 18.02 um
+     - 4.71 kohm
+     - rppd 1 um by 18.06 um
    * - Rf
      - 543 ohm
      - rppd 1 um by 1.84 um
    * - Cf
-     - 123 fF
-     - cap_cmim 9.0 um by 9.0 um
+     - 152 fF
+     - cap_cmim 10.0 um by 10.0 um
    * - CA
-     - 70.6 fF
-     - open-loop pole 0.50 GHz
+     - 73.1 fF
+     - open-loop pole 0.48 GHz
    * - Coupling
      - 32.0 pF per side
      - four cap_cmim of 72.98 um
+   * - Side transistors
+     - 0.1% to 2.1% of the tail current
+     - QS1, QS2 at Nx 1, VBW from MPW 10 um, RW 65 um, QW
    * - Supply current at typical
-     - 1.10 mA
+     - 1.12 mA
      -
 
 The sizing took two rounds and six ngspice runs beyond the device table,
-whose three runs were cached. The following table gives, for each round, the
+whose four runs were cached. The following table gives, for each round, the
 prediction at each simulated corner against the run.
 
 .. list-table::
@@ -241,38 +247,38 @@ prediction at each simulated corner against the run.
    * - 1
      - typical
      - 19.98 / 20.02
-     - 0.764 / 0.762
-     - -7.88 / -7.72
+     - 0.699 / 0.696
+     - -8.10 / -7.92
    * - 1
      - slow_hot_low
-     - 18.96 / 19.30
-     - 0.612 / 0.599
-     - -6.02 / -5.91
+     - 18.90 / 19.22
+     - 0.561 / 0.546
+     - -6.15 / -5.98
    * - 1
      - fast_cold_high
-     - 20.23 / 20.16
-     - 0.955 / 0.979
-     - -9.72 / -9.65
+     - 20.24 / 20.17
+     - 0.871 / 0.892
+     - -10.00 / -9.92
    * - 2
      - typical
      - 19.96 / 19.99
-     - 0.785 / 0.787
-     - -7.98 / -8.02
+     - 0.716 / 0.718
+     - -8.20 / -8.22
    * - 2
      - slow_hot_low
-     - 19.26 / 19.28
-     - 0.617 / 0.618
-     - -6.10 / -6.12
+     - 19.17 / 19.19
+     - 0.562 / 0.563
+     - -6.17 / -6.18
    * - 2
      - fast_cold_high
-     - 20.09 / 20.13
-     - 1.009 / 1.013
-     - -9.97 / -10.00
+     - 20.10 / 20.13
+     - 0.918 / 0.921
+     - -10.26 / -10.30
 
-The relations alone miss the gain at slow_hot_low by 0.34 dB in the first
-round, and the upper edge there lies 2% under its target in the run, so a
+The relations alone miss the gain at slow_hot_low by 0.32 dB in the first
+round, and the upper edge there lies 2.5% under its target in the run, so a
 second round was needed. The other errors of the first round lie within
-0.1 dB and 3%. On this machine ``make size`` took 101 s with the device
+0.1 dB and 3%. On this machine ``make size`` took 102 s with the device
 table cached, most of it in the two searches.
 
 The second methods of ``tests/test_size_methods.py`` hold the tool's
@@ -293,31 +299,31 @@ from one run of the same comparisons on the committed sizing.
      - 19.99 dB
      - 0.3 dB
    * - Zin at 10 MHz at typical, relations alone
-     - 49.5 ohm
+     - 49.4 ohm
      - 48.8 ohm
      - 5 ohm
-   * - Upper edge at typical, CF of 9 um, half circuit
-     - 0.787 GHz
-     - 0.787 GHz
+   * - Upper edge at typical, CF of 10 um, half circuit
+     - 0.719 GHz
+     - 0.718 GHz
      - 10%
    * - Upper edge at typical, CF of 3 um, half circuit
-     - 0.906 GHz
-     - 0.905 GHz
+     - 0.848 GHz
+     - 0.845 GHz
      - 10%
    * - The same two edges, closed form
-     - 0.754 and 0.877 GHz
-     - 0.787 and 0.905 GHz
+     - 0.688 and 0.821 GHz
+     - 0.718 and 0.845 GHz
      - 10%
    * - Power at fast_hot_high, sizes.json against the op bench
-     - 3.579 mW
-     - 3.614 mW
+     - 3.648 mW
+     - 3.682 mW
      - 3%
    * - Tail current at -40 C and 125 C, typical process
      - 388 and 647 uA
      - 387 and 654 uA
      - 3%
 
-The predicted gain spread of the committed sizing is 0.967 dB, above its
+The predicted gain spread of the committed sizing is 0.966 dB, above its
 budget of 0.35 dB, and ``make size`` notes it among the targets short of the
 limits. The shares of the largest devices are given in the following table,
 from sizes.json.
@@ -330,13 +336,13 @@ from sizes.json.
      - Share
      - Chain
    * - QD
-     - 0.696 dB
+     - 0.694 dB
      - single instance, sets the tail and both sinks
    * - Q7
-     - 0.430 dB
+     - 0.429 dB
      - single instance, the tail
    * - QA and QB
-     - 0.325 dB each
+     - 0.326 dB each
      - delta-VBE, QB's eight instances merged into one
    * - Q5 and Q6
      - 0.133 dB each
@@ -348,12 +354,14 @@ from sizes.json.
 ``tests/test_matching.py`` holds the prediction against 30 mismatch samples
 of the ac bench at typical (seeds 1 to 30) on the schematic netlist with
 parallel npn13G2 instances merged as the extraction merges them. In one run
-of that test the samples spread by 1.096 dB against the predicted 0.967 dB,
-within the factor of 1.5 it allows. The 30 samples of the sign-off run on the
-extracted netlist spread by 1.350 dB, 1.40 times the prediction. The
-relations leave out the bleeder's output resistance, which grows in weight
-when a low tail current lifts the collector node towards the bleeder's
-saturation, so the prediction reads low.
+of that test the samples spread by 1.096 dB against the predicted 0.966 dB,
+within the factor of 1.5 it allows. The 30 samples of the last sign-off run
+on the extracted netlist spread by 1.464 dB, 1.52 times the prediction and
+just outside that factor. The sign-off run of the sizing before the side
+transistors gave 1.350 dB, and a sigma from 30 samples is known to about
+13%. The relations leave out the bleeder's output resistance, which grows in
+weight when a low tail current lifts the collector node towards the
+bleeder's saturation, so the prediction reads low.
 
 6 Not done
 ==========

@@ -72,6 +72,13 @@ of 82%.
 4 Results
 =========
 
+The runs of this section were made on the sizing before the side
+transistors QS1 and QS2 and their bias VBW were added, which is the sizing
+whose sign-off gave the 15.76 dB quoted in Section 1. The command now also
+has a group for QS1, QS2, MPW, RW and QW, which has not been run. Over the
+same 30 seeds on the schematic netlist the side transistors moved the gain
+by 0.005 dB to 0.031 dB and its sigma from 1.2860 dB to 1.2863 dB.
+
 4.1 Extracted netlist
 ---------------------
 

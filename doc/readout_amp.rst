@@ -15,13 +15,16 @@ common-emitter stage with a PMOS bleeder around its collector load, a
 DC-coupled emitter follower and an Rf parallel Cf feedback network back to the
 input pad. The input pad is coupled to the base through an array of cap_cmim
 units. Every current is mirrored from one delta-VBE reference, so every current
-is PTAT. The sizes come from the lynkor sizing tool (lynkor.rst beside this
-document): IC1 0.247 mA, IEF 0.249 mA, 50% bleed, RA 4.70 kohm, Rf 543 ohm,
-Cf 123 fF and 32 pF per side, for 1.10 mA at typical.
+is PTAT. A side transistor from each collector node to the tail (QS1, QS2),
+biased from VBW 0.1 V to 0.2 V under the pair's bases, carries the tail
+current while the bases charge at power-up and stays nearly off at the
+operating point. The sizes come from the lynkor sizing tool (lynkor.rst
+beside this document): IC1 0.247 mA, IEF 0.249 mA, 50% bleed, RA 4.71 kohm,
+Rf 543 ohm, Cf 152 fF and 32 pF per side, for 1.12 mA at typical.
 
 The layout is drawn by the generator from the kit's PCells and is shown in
 readout_amp_layout.png beside this document. Its bounding box is 302.1 um by
-221.7 um (66,971 um2).
+224.5 um (67,817 um2).
 
 1.1 Ports
 ---------
@@ -44,7 +47,7 @@ and through the same runner at the other eight corners of the specification.
      - Connection
    * - INP, INN
      - input
-     - 0.63 V at typical, 0.31 V (fast_hot_low) to 0.90 V (slow_cold_high)
+     - 0.62 V at typical, 0.30 V (fast_hot_low) to 0.90 V (slow_cold_high)
      - 50 ohm per side through an off-chip DC block
    * - OUTP, OUTN
      - output
@@ -85,47 +88,47 @@ pending list with its cause.
      - Status
    * - gain
      - 18.5 to 21.5 dB
-     - 19.29 dB (19.99 dB at typical)
+     - 19.20 dB (19.99 dB at typical)
      - slow_hot_low
      - met
    * - upper_edge
      - at least 1.0 GHz
-     - 0.622 GHz
+     - 0.569 GHz
      - slow_hot_low
      - missed
    * - input_match
      - at most -10 dB
-     - -6.37 dB
+     - -6.36 dB
      - slow_hot_low
      - missed
    * - flatness
      - at most 1.0 dB
-     - 0.124 dB
+     - 0.118 dB
      - fast_cold_high
      - met
    * - power
      - at most 4.0 mW
-     - 3.61 mW
+     - 3.68 mW
      - fast_hot_high
      - met
    * - breakdown
      - at most 1.6 V
-     - 1.721 V
-     - fast_cold_high
-     - missed
+     - 1.489 V
+     - fast_hot_high
+     - met
    * - area
      - at most 100,000 um2
-     - 66,971 um2
+     - 67,817 um2
      - layout
      - met
    * - gain_mismatch
      - 18.5 to 21.5 dB
-     - 15.76 dB
-     - typical sample 30
+     - 15.12 dB
+     - typical sample 4
      - missed
    * - overshoot
      - at most 10%
-     - 0.32%
+     - 0.30%
      - fast_hot_low
      - met
    * - startup
@@ -134,27 +137,30 @@ pending list with its cause.
      - all nine corners
      - met
 
-The upper edge lies between 0.622 GHz (slow_hot_low) and 1.024 GHz
-(fast_cold_high), and Sdd11 between -6.37 dB and -10.37 dB. The sizing held
-them to its interim targets of 0.6 GHz and -6 dB, because the collector node
-of the present layout carries about 26 fF of wiring. The breakdown figure
-comes from the power-up run. The mismatch samples spread from 15.76 dB to
-22.00 dB, 5 of 30 outside the limits.
+The upper edge lies between 0.569 GHz (slow_hot_low) and 0.937 GHz
+(fast_cold_high), and Sdd11 between -6.36 dB and -10.52 dB. The sizing held
+them to its interim targets of 0.56 GHz and -6 dB, because the collector node
+of the present layout carries about 29 fF of wiring and the side transistors
+add 2 fF to 3 fF more. The breakdown figure comes from the power-up run,
+where the side transistors keep the pair's collectors near their operating
+level while the bases charge. The mismatch samples spread from 15.12 dB to
+21.87 dB, 8 of 30 outside the limits, with a sigma of 1.46 dB. The causes of
+the spread are given in the document on the gain spread by device group.
 
 The 2 mV step settles without ringing. Its overshoot is 0 at the cold corners
 and at typical, where the output still rises slowly after 4 ns, and at most
-0.32% at the hot ones. The start-up bench ramps VCC from 0 V in 1 us and in
+0.30% at the hot ones. The start-up bench ramps VCC from 0 V in 1 us and in
 10 ms with 1 nF DC blocks and gmin lowered to 1e-15 S. At every corner the
 collector currents of Q7, Q5, Q6 and QA lie within 2.4% of the sizing's
 prediction 20 us after the fast ramp starts and 20 us after the slow ramp
-ends, and move by less than 0.07% in the following 20 us.
+ends, and move by less than 0.04% in the following 20 us.
 
 Every npn13G2 is simulated with self-heating on, in the benches and in the
 sizing's device table, whose transconductance is read at the 10 MHz reference
 frequency. The thermal pole of the devices lies near 30 MHz, so the response
 between 10 MHz and a few hundred MHz rises slightly above its 10 MHz value.
 That rise is part of the flatness figure, whose worst value in the same run is
-0.124 dB at fast_cold_high.
+0.118 dB at fast_cold_high.
 
 3 Stretch figures
 =================
@@ -173,9 +179,9 @@ same run are given in the following table.
      - Status
    * - lower_edge
      - at most 120 kHz
-     - 124.6 kHz
+     - 123.9 kHz
      - slow_hot_low
-     - missed (56.2 kHz to 124.6 kHz over the corners)
+     - missed (56.1 kHz to 123.9 kHz over the corners)
    * - noise_figure
      - at most 6 dB
      - not measured
@@ -206,20 +212,20 @@ so it stands in the pending list with its figure.
    * - rf_doubled_gain
      - RF1 and RF2 drawn 3.95 um long, 1085 ohm in place of 543 ohm
      - gain
-     - caught, 21.68 dB to 23.11 dB, every corner above 21.5 dB
+     - caught, 21.57 dB to 23.12 dB, every corner above 21.5 dB
    * - rf_doubled_input_match
      - the same patch
      - input_match
-     - cannot count, worst Sdd11 -4.81 dB at slow_hot_low
+     - cannot count, worst Sdd11 -4.91 dB at slow_hot_low
    * - cf_removed
      - CF1 and CF2 removed from schematic and layout
      - input_match
-     - cannot count, worst Sdd11 -3.93 dB at slow_hot_low
+     - cannot count, worst Sdd11 -3.57 dB at slow_hot_low
    * - bias_constant
      - RP drawn as seven rsil segments and an rppd of 2.3 um in the emitter
        of QA, so the reference current is flat over temperature
      - gain
-     - caught, 16.29 dB at slow_hot_low and 18.26 dB at fast_hot_low,
+     - caught, 16.10 dB at slow_hot_low and 18.25 dB at fast_hot_low,
        6 of 9 corners outside
 
 ``tests/test_faults.py`` applies each patch to a copy of the design. On the

@@ -193,8 +193,9 @@ class Sizing:
 def load_fixed(path):
     """Device sizes that the sizing keeps, from a committed file."""
     document = read_toml(path, "file")
-    needed = {"ptat_bias": {"MPA", "MPB", "QA", "RCAS", "RP", "QD", "MPV", "RV", "QV", "MPSU", "MNSU", "MNST"},
-              "readout_amp": {"RB", "RC", "RA", "RF", "MP", "CF", "coupling"}}
+    needed = {"ptat_bias": {"MPA", "MPB", "QA", "RCAS", "RP", "QD", "MPV", "RV", "QV", "MPSU", "MNSU", "MNST",
+                            "MPW", "RW", "QW"},
+              "readout_amp": {"RB", "RC", "RA", "RF", "MP", "CF", "coupling", "QS"}}
     for cell, names in needed.items():
         entries = document.get(cell)
         if not isinstance(entries, dict):
@@ -287,13 +288,16 @@ class Block:
 
         vbb_ratio = self.geometry("MPV")["w_um"] / self.geometry("MPB")["w_um"]
         branch = reference * vbb_ratio
+        side_ratio = self.geometry("MPW")["w_um"] / self.geometry("MPB")["w_um"]
+        side_bias = reference * side_ratio
         bleed_ratio = s.bleed_ratio
         bleeder = reference * bleed_ratio
-        supply = reference * (2.0 + s.mirror_ratio + vbb_ratio) + 2 * pair + 2 * follower + tail / 2 / pair_beta * 2
+        supply = reference * (2.0 + s.mirror_ratio + vbb_ratio + side_ratio) + 2 * pair + 2 * follower
+        supply += tail / 2 / pair_beta * 2
         supply += self.correction(corner, "supply_a", 0.0)
         return {"reference": reference, "mirror": mirror, "diode": diode, "tail": tail, "pair": pair,
-                "follower": follower, "bleeder": bleeder, "branch": branch, "supply": supply,
-                "pair_beta": pair_beta}
+                "follower": follower, "bleeder": bleeder, "branch": branch, "side_bias": side_bias,
+                "supply": supply, "pair_beta": pair_beta}
 
     def delta_vbe_current(self, corner):
         """Current that sets the delta-VBE of QA against the QB devices across RP.
@@ -335,6 +339,14 @@ class Block:
         vbb = qv["vbe"] + (i["branch"] - 2 * base_current) * self.resistance(corner, "RV")
         base = vbb - base_current * self.resistance(corner, "RB")
         tail = base - pair["vbe"]
+
+        # QS1 and QS2 sit one VBW under the pair's bases, so each carries a
+        # share exp(-(base - VBW) / VT) per Nx unit of its side's current
+        qw = self.table.npn(corner, self.geometry("QW")["Nx"], i["side_bias"])
+        vbw = qw["vbe"] + i["side_bias"] * self.resistance(corner, "RW")
+        units = self.geometry("QS")["Nx"] / (PAIR_DEVICES * s.nx_pair)
+        side_share = units * math.exp(-(base - vbw) / rel.thermal_voltage(corner.temp))
+        side_share = side_share / (1.0 + side_share)
         collector_current = i["pair"] + i["follower"] / (follower["beta"] + 1.0) - i["bleeder"]
         collector = vcc - collector_current * self.collector_ohm(corner)
         output = collector - follower["vbe"]
@@ -346,9 +358,10 @@ class Block:
         ne = i["reference"] * self.resistance(corner, "RP")
         return {
             "vbb": vbb, "base": base, "tail": tail, "collector": collector, "output": output,
+            "vbw": vbw, "side_share": side_share,
             "collector_current": collector_current,
-            "vce": {"Q1": collector - tail, "Q7": tail, "Q3": follower_collector - output, "Q5": output,
-                    "QA": qa["vbe"], "QB": nc - ne, "QD": qd["vbe"], "QV": qv["vbe"]},
+            "vce": {"Q1": collector - tail, "QS": collector - tail, "Q7": tail, "Q3": follower_collector - output,
+                    "Q5": output, "QA": qa["vbe"], "QB": nc - ne, "QD": qd["vbe"], "QV": qv["vbe"], "QW": qw["vbe"]},
             "sinks": {"Q7": tail, "Q5": output, "Q1": collector - tail, "Q3": follower_collector - output},
             "bleeder_vsd": vcc - collector,
             "mpv_vsd": vcc - vbb,
@@ -387,7 +400,7 @@ class Block:
     def compute_small_signal(self, corner):
         s, i, t = self.sizing, self.currents(corner), self.targets
         n = self.nodes(corner)
-        pair = self.table.npn(corner, s.nx_pair, i["pair"] / PAIR_DEVICES)
+        pair = self.table.npn(corner, s.nx_pair, i["pair"] * (1.0 - n["side_share"]) / PAIR_DEVICES)
         follower = self.table.npn(corner, s.nx_follower, i["follower"])
         load = self.table.npn(corner, s.nx_load, i["follower"])
         rs, rl = t["fixture"]["source_ohm"], t["fixture"]["load_ohm"]
@@ -412,9 +425,11 @@ class Block:
         bleeder = self.table.pmos_point(corner, n["bleeder_vsd"])
         wiring = self.wiring
         pair_c = PAIR_DEVICES * (pair["cbc"] + pair["cbep"] + pair["cbcp"] + pair["cbco"])
+        side_c = self.side_capacitance(corner, i["pair"] * n["side_share"])
         follower_bc = follower["cbc"] + follower["cbep"] + follower["cbco"]
         follower_be = follower["cbe"] + follower["cbeo"]
-        fixed_a = pair_c + follower_bc + bleeder["cdrain_per_um"] * bleeder_width + wiring["collector"] * 1e-15
+        fixed_a = pair_c + side_c + follower_bc + bleeder["cdrain_per_um"] * bleeder_width
+        fixed_a += wiring["collector"] * 1e-15
         fixed_a += self.correction(corner, "collector_f", 0.0)
         collector_f = fixed_a + follower_be * (1.0 - g_ef)
         feedback_f = self.feedback_f(corner)
@@ -447,11 +462,23 @@ class Block:
             "feedback_f": feedback_f, "follower_gain": g_ef, "output_ohm": output_ohm, "gain": gain,
             "sdd21_db": rel.db(sdd21 * self.correction(corner, "gain", 1.0)), "zin": zin,
             "collector_f": collector_f, "edge_relation_hz": edge_relation,
-            "device_f": pair_c + follower_bc + follower_be * (1.0 - g_ef),
+            "device_f": pair_c + side_c + follower_bc + follower_be * (1.0 - g_ef),
             "overlap_f": PAIR_DEVICES * pair["cbco"] + follower["cbco"], "follower_cbeo": follower["cbeo"],
             "base_ohm": base_ohm, "shunt_ohm": shunt_ohm, "elements": elements,
             "lower_edge_hz": rel.lower_edge(coupling, base_ohm) * self.correction(corner, "lower_edge", 1.0),
         }
+
+    def side_capacitance(self, corner, current):
+        """Collector-side capacitance of QS1 or QS2, which rests nearly off.
+
+        Its current lies below the device table at most corners, where the
+        junction capacitances no longer change with current, so the lowest
+        entry of the table stands in for it.
+        """
+        nx = self.geometry("QS")["Nx"]
+        rows = self.table.process(corner)["npn"][corner.key][str(nx)]
+        side = self.table.npn(corner, nx, min(max(current, rows[0]["ic"]), rows[-1]["ic"]))
+        return side["cbc"] + side["cbcp"] + side["cbco"]
 
     def upper_edge(self, corner):
         """Closed-loop upper edge of the half circuit at a corner."""

@@ -124,6 +124,13 @@ GROUPS = (
         role("RV",   "rppd",         "vbb xbias_nq vss"),
         role("QV",   "npn13g2",      "xbias_nq xbias_nq vss vss"),
     )),
+    Group("side", "side transistors and VBW", "QS1, QS2, MPW, RW, QW", (
+        role("QS1",  "npn13g2",      "a1 vbw tail vss"),
+        role("QS2",  "npn13g2",      "a2 vbw tail vss"),
+        role("MPW",  "sg13_hv_pmos", "vbw vbp vcc vcc"),
+        role("RW",   "rppd",         "vbw xbias_nw vss"),
+        role("QW",   "npn13g2",      "xbias_nw xbias_nw vss vss"),
+    )),
     Group("startup", "start-up", "MPSU, MNSU, MNST", (
         role("MPSU", "sg13_hv_pmos", "xbias_su vss vcc vcc"),
         role("MNSU", "sg13_hv_nmos", "xbias_su vbb vss vss"),

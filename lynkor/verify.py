@@ -69,7 +69,7 @@ def cells(sizing, fixed):
         ptat[f"QB{k}"] = entry(bias["QB"])
     ptat["RP"] = entry(bias["RP"])
     ptat["MPC"] = entry(bias["MPB"], w_um=mirror_w, ng=mirror_ng)
-    for name in ("QD", "MPV", "RV", "QV", "MPSU", "MNSU", "MNST"):
+    for name in ("QD", "MPV", "RV", "QV", "MPSU", "MNSU", "MNST", "MPW", "RW", "QW"):
         ptat[name] = entry(bias[name])
 
     block = {}
@@ -87,6 +87,8 @@ def cells(sizing, fixed):
         block[name] = entry(amp["RA"], l_um=sizing.collector_um)
     for name in ("MP1", "MP2"):
         block[name] = entry(amp["MP"], w_um=bleed_w, ng=bleed_ng)
+    for name in ("QS1", "QS2"):
+        block[name] = entry(amp["QS"])
     for name in ("RC3", "RC4"):
         block[name] = entry(amp["RC"])
     for name in ("Q3", "Q4"):

@@ -24,7 +24,7 @@ MAX_WARNINGS       = 100000
 
 # Stand-in cases as (vce_first, vce_last): the devices above the limit
 STANDIN_CASES = {
-    (1.65, 1.41): {"xq1a", "xq1b"},
+    (1.65, 1.41): {"xq1a", "xq1b", "xqs1"},
     (1.41, 1.65): {"xbias_xqv"},
     (1.55, 1.41): set(),
 }

@@ -360,6 +360,9 @@ def devices():
     found["RCAS"]  = resistor("RCAS", "rppd", ("NC", "VBP"), (True, True))
     found["RP"]    = resistor("RP", "rppd", ("VSS", "NE"), (True, True))
     found["RV"]    = resistor("RV", "rppd", ("NQ", "VBB"), (True, True))
+    found["QW"]    = npn("QW", ("NW", "NW", "VSS"), {"C": False, "E": False}, diode=True)
+    found["MPW"]   = mos("MPW", "pmosHV", ("VBW", "VBP", "VCC"))
+    found["RW"]    = resistor("RW", "rppd", ("NW", "VBW"), (True, True))
 
     # readout_amp
     found["Q1A"] = npn("Q1A", ("A1", "B1", "TAIL"), {"C": True, "B": False, "E": False})
@@ -367,6 +370,8 @@ def devices():
     found["Q2A"] = npn("Q2A", ("A2", "B2", "TAIL"), {"C": True, "B": False, "E": False})
     found["Q2B"] = npn("Q2B", ("A2", "B2", "TAIL"), {"C": True, "B": False, "E": False})
     found["Q7"]  = npn("Q7", ("TAIL", "VBN", "VSS"), {"C": False, "B": True, "E": False})
+    found["QS1"] = npn("QS1", ("A1", "VBW", "TAIL"), {"C": True, "B": False, "E": False})
+    found["QS2"] = npn("QS2", ("A2", "VBW", "TAIL"), {"C": True, "B": False, "E": False})
     found["Q3"]  = npn("Q3", ("C3", "A1", "OUTN"), {"C": True, "B": True, "E": False})
     found["Q4"]  = npn("Q4", ("C4", "A2", "OUTP"), {"C": True, "B": True, "E": False})
     found["Q5"]  = npn("Q5", ("OUTN", "VBN", "VSS"), {"C": False, "B": True, "E": False})
@@ -529,18 +534,18 @@ def build():
 
     # device rows
     row_r = Row("R", "centre")
-    row_r.pack([d["RP"], d["RCAS"]], 2.0, 2.0)
+    row_r.pack([d["RP"], d["RCAS"], d["RW"]], 2.0, 2.0)
     amp_r = [d["RB1"], d["RF1"], d["RF2"], d["RB2"]]
     row_r.pack(amp_r, centre - row_r.width_of(amp_r, 2.0) / 2, 2.0)
     row_r.add(d["RV"], width - 2.0 - d["RV"].bbox().width())
 
     row_n = Row("N", "origin")
-    row_n.pack([d["QV"], d["QD"], d["ARRAY"], d["MNSU"], d["MNST"]], 2.0, 1.5)
-    amp_n = [d[n] for n in ("Q5", "Q3", "Q1A", "Q2A", "Q7", "Q2B", "Q1B", "Q4", "Q6")]
+    row_n.pack([d["QV"], d["QW"], d["QD"], d["ARRAY"], d["MNSU"], d["MNST"]], 2.0, 1.5)
+    amp_n = [d[n] for n in ("Q5", "Q3", "QS1", "Q1A", "Q2A", "Q7", "Q2B", "Q1B", "QS2", "Q4", "Q6")]
     row_n.pack(amp_n, centre - row_n.width_of(amp_n, gap) / 2, gap)
 
     row_p = Row("P", "bottom")
-    row_p.pack([(d[n], True) for n in ("MPSU", "MPV", "MPC", "MPB", "MPA")], 2.0, 2.0)
+    row_p.pack([(d[n], True) for n in ("MPSU", "MPV", "MPC", "MPB", "MPA", "MPW")], 2.0, 2.0)
     amp_p = [(d["RC3"], False), (d["RA1"], False), (d["MP1"], True),
              (d["MP2"], True), (d["RA2"], False), (d["RC4"], False)]
     row_p.pack(amp_p, centre - row_p.width_of(amp_p, 2.0) / 2, 2.0)

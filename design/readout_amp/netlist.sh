@@ -13,7 +13,7 @@ output=$(realpath -m "${1:-$root/build/readout_amp/readout_amp.spice}")
 rcfile=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
 
 top_header=".subckt readout_amp INP INN OUTP OUTN VCC VSS"
-bias_header=".subckt ptat_bias VCC VSS VBP VBN VBB"
+bias_header=".subckt ptat_bias VCC VSS VBP VBN VBB VBW"
 
 fail() {
     echo "netlist: $*" >&2

@@ -307,3 +307,36 @@ C {iopin.sym} -300 -360 0 0 {name=p53 lab=VSS}
 C {opin.sym} -300 -320 0 0 {name=p54 lab=VBP}
 C {opin.sym} -300 -280 0 0 {name=p55 lab=VBN}
 C {opin.sym} -300 -240 0 0 {name=p56 lab=VBB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -200 0 0 {name=MPW
+model=sg13_hv_pmos
+spiceprefix=X
+m=1
+w=10u
+l=1u
+ng=2
+}
+C {lab_pin.sym} 3020 -230 0 0 {name=p57 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3020 -200 0 1 {name=p58 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 2980 -200 0 0 {name=p59 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 3020 -170 0 1 {name=p60 sig_type=std_logic lab=VBW}
+C {sg13g2_pr/rppd.sym} 3020 -90 0 0 {name=RW
+model=rppd
+spiceprefix=X
+body=VSS
+m=1
+w=1e-6
+l=65e-6
+b=0
+}
+C {lab_pin.sym} 3020 -120 0 1 {name=p61 sig_type=std_logic lab=VBW}
+C {lab_pin.sym} 3020 -60 0 1 {name=p62 sig_type=std_logic lab=NW}
+C {sg13g2_pr/npn13G2.sym} 3000 60 0 0 {name=QW
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 3020 30 0 1 {name=p63 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 2980 60 0 0 {name=p64 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 3020 90 0 0 {name=p65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 60 0 1 {name=p66 sig_type=std_logic lab=VSS}
+C {opin.sym} -300 -200 0 0 {name=p67 lab=VBW}

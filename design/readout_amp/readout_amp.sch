@@ -153,7 +153,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=18.02e-6
+l=18.06e-6
 b=0
 }
 C {lab_pin.sym} -460 -210 0 0 {name=p5 sig_type=std_logic lab=VCC}
@@ -208,8 +208,8 @@ C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=CF1
 model=cap_cmim
 spiceprefix=X
 m=1
-w=9e-6
-l=9e-6
+w=10e-6
+l=10e-6
 }
 C {lab_pin.sym} -740 -460 0 1 {name=p17 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -1060 -340 0 0 {name=p18 sig_type=std_logic lab=INP}
@@ -273,7 +273,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=18.02e-6
+l=18.06e-6
 b=0
 }
 C {lab_pin.sym} 460 -210 0 1 {name=p26 sig_type=std_logic lab=VCC}
@@ -328,8 +328,8 @@ C {sg13g2_pr/cap_cmim.sym} 800 -400 0 1 {name=CF2
 model=cap_cmim
 spiceprefix=X
 m=1
-w=9e-6
-l=9e-6
+w=10e-6
+l=10e-6
 }
 C {lab_pin.sym} 740 -460 0 0 {name=p38 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1060 -340 0 1 {name=p39 sig_type=std_logic lab=INN}
@@ -390,3 +390,22 @@ C {lab_pin.sym} -280 400 0 1 {name=p50 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -280 430 0 1 {name=p51 sig_type=std_logic lab=VBB}
 C {iopin.sym} -1680 -560 0 0 {name=p52 lab=VCC}
 C {iopin.sym} -1680 -520 0 0 {name=p53 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -480 700 0 0 {name=QS1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} -460 670 0 1 {name=p54 sig_type=std_logic lab=A1}
+C {lab_pin.sym} -500 700 0 0 {name=p55 sig_type=std_logic lab=VBW}
+C {lab_pin.sym} -460 730 0 1 {name=p56 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -460 700 0 1 {name=p57 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 480 700 0 0 {name=QS2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 500 670 0 1 {name=p58 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 460 700 0 0 {name=p59 sig_type=std_logic lab=VBW}
+C {lab_pin.sym} 500 730 0 1 {name=p60 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 500 700 0 1 {name=p61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -300 450 0 1 {name=p62 sig_type=std_logic lab=VBW}

@@ -4,7 +4,8 @@
 
 * Every net that the stress bench probes is tied to VSS, except A1, the
 * collector of the first device in its list, and NQ in XBIAS, the collector
-* of the last. Dividers put them at vce_first and vce_last when VCC is 2 V.
+* of XQV near its end. Dividers put them at vce_first and vce_last when VCC
+* is 2 V.
 * npn13G2 devices with their base on their emitter sit across both, so
 * that ngspice's safe-operating-area check sees the same VCE.
 .subckt readout_amp INP INN OUTP OUTN VCC VSS
@@ -14,6 +15,7 @@ RA1TOP   VCC   A1     {(2 - vce_first)*1e5}
 RA1BOT   A1    VSS    {vce_first*1e5}
 XQ1A     A1    TAIL   TAIL   VSS   npn13G2 Nx=1
 XQ1B     A1    TAIL   TAIL   VSS   npn13G2 Nx=1
+XQS1     A1    TAIL   TAIL   VSS   npn13G2 Nx=1
 
 * Nets at rest
 RA2      A2    VSS    10k
@@ -31,7 +33,7 @@ XBIAS    VCC   VSS    VBN   bias_standin
 
 .subckt bias_standin VCC VSS VBN
 
-* Last device in the list
+* Device near the end of the list
 RNQTOP   VCC   NQ     {(2 - vce_last)*1e5}
 RNQBOT   NQ    VSS    {vce_last*1e5}
 XQV      NQ    VSS    VSS    VSS   npn13G2 Nx=1
@@ -40,4 +42,5 @@ XQV      NQ    VSS    VSS    VSS   npn13G2 Nx=1
 RNA      NA    VSS    10k
 RNC      NC    VSS    10k
 RNE      NE    VSS    10k
+RNW      NW    VSS    10k
 .ends
