@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "bench"
+NETLIST_SCRIPT = ROOT / "design" / "readout_amp" / "netlist.sh"
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -28,3 +29,10 @@ def run_measure(kind, folder):
     done = subprocess.run([sys.executable, str(BENCH / "measure.py"), kind, str(folder)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     return done.returncode, done.stdout, done.stderr
+
+
+def netlist_schematic(output):
+    """The committed schematics, netlisted by the design's own script into output."""
+    done = subprocess.run(["bash", str(NETLIST_SCRIPT), str(output)], capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return output

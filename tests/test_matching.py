@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from bench_support import BENCH, ROOT, ngspice
+from bench_support import BENCH, ROOT, netlist_schematic, ngspice
 from lynkor import matching, size
 
 SIZES   = ROOT / "design" / "readout_amp" / "sizes.json"
@@ -157,10 +157,7 @@ def test_merging_follows_the_extraction():
 def sampled(tmp_path_factory):
     """Gain at 10 MHz of 30 mismatch samples at typical, on the merged schematic netlist."""
     folder = tmp_path_factory.mktemp("samples")
-    schematic = folder / "schematic.spice"
-    done = __import__("subprocess").run(["bash", str(ROOT / "design/readout_amp/netlist.sh"), str(schematic)],
-                                        capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
+    schematic = netlist_schematic(folder / "schematic.spice")
     netlist = folder / "merged.spice"
     netlist.write_text(merged(schematic.read_text()))
     corner = matching.MISMATCH_CORNER

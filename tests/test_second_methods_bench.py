@@ -5,15 +5,13 @@
 import importlib.util
 import math
 import re
-import subprocess
 import sys
 
 import pytest
 
-from bench_support import BENCH, CASES, ROOT, ngspice, run_bench
+from bench_support import BENCH, CASES, netlist_schematic, ngspice, run_bench
 from lynkor import devices
 
-NETLIST = ROOT / "design" / "readout_amp" / "netlist.sh"
 SP_DECK = CASES / "sdd11_sp.sp"
 
 SDD11_TOLERANCE_DB = 0.5
@@ -53,11 +51,7 @@ measure = load_measure()
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    output = tmp_path_factory.mktemp("netlist") / "readout_amp.spice"
-    result = subprocess.run(["bash", str(NETLIST), str(output)],
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return output
+    return netlist_schematic(tmp_path_factory.mktemp("netlist") / "readout_amp.spice")
 
 # ----------------------------------------------------------------------------
 # Sdd11 against the sp analysis

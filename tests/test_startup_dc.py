@@ -3,14 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 
 import pytest
 
-from bench_support import CASES, ROOT, ngspice
+from bench_support import CASES, netlist_schematic, ngspice
 
 DECK    = CASES / "startup_dc.sp"
-NETLIST = ROOT / "design" / "readout_amp" / "netlist.sh"
 
 SLOW = ngspice.Corner(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs")
 FAST = ngspice.Corner(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs")
@@ -30,11 +28,7 @@ FIGURES = ["iref_op", "iref_1v8", "iref_2v0", "iref_2v2"]
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    output = tmp_path_factory.mktemp("netlist") / "readout_amp.spice"
-    result = subprocess.run(["bash", str(NETLIST), str(output)],
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return output
+    return netlist_schematic(tmp_path_factory.mktemp("netlist") / "readout_amp.spice")
 
 
 @pytest.fixture(scope="module")

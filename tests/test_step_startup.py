@@ -4,18 +4,16 @@
 
 import math
 import re
-import subprocess
 
 import pytest
 
-from bench_support import BENCH, CASES, ROOT, ngspice, run_bench, run_measure
+from bench_support import BENCH, CASES, netlist_schematic, ngspice, run_bench, run_measure
 
 OVERSHOOT_LIMIT = 10.0
 
 STEP_STANDIN     = CASES / "standin_step.spice"
 STARTUP_STANDIN  = CASES / "standin_startup.spice"
 STANDIN_PREDICTION = CASES / "startup_prediction.inc"
-NETLIST          = ROOT / "design" / "readout_amp" / "netlist.sh"
 
 # Damping of the stand-in for 10.5% and 9.5% overshoot on the bench's
 # 100 ps ramp at 1.5 GHz, from overshoot() below
@@ -285,10 +283,7 @@ SLOW_COLD_LOW = (ngspice.Corner(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt=
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    output = tmp_path_factory.mktemp("netlist") / "readout_amp.spice"
-    result = subprocess.run(["bash", str(NETLIST), str(output)], capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return output
+    return netlist_schematic(tmp_path_factory.mktemp("netlist") / "readout_amp.spice")
 
 
 @pytest.fixture(scope="module")
