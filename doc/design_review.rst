@@ -267,8 +267,7 @@ of 1e-15 S and 30 mismatch samples. The following table holds the two
 findings. The reviewed version had MPW at 5 um and RW at 140 um. The
 drawn version has MPW at 10 um and RW at 65 um, which gives VBW a similar
 offset from VBB (0.1 V to 0.2 V) with RW in the same row as RV, and its
-figures below
-come from the sign-off run of the drawn version.
+figures below come from the sign-off run of the drawn version.
 
 .. list-table::
    :header-rows: 1
