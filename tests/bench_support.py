@@ -36,3 +36,18 @@ def netlist_schematic(output):
     done = subprocess.run(["bash", str(NETLIST_SCRIPT), str(output)], capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     return output
+
+
+def connectivity(text):
+    """{cell: (ports, [(instance, nets, model)])} from rows 'cell instance model net ...'."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 3 or words[0].startswith("#"):
+            continue
+        ports, instances = found.setdefault(words[0], ([], []))
+        if words[1] == ".ports":
+            ports.extend(words[3:])
+        else:
+            instances.append((words[1], words[3:], words[2]))
+    return found

@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from bench_support import CASES
+from bench_support import CASES, connectivity
 from lynkor import mismatch_share as share
 from lynkor.mismatch_share import Group, ShareError, role
 
@@ -19,19 +19,10 @@ CONNECTIVITY = CASES / "readout_amp_connectivity.txt"
 
 def netlist_of_connectivity():
     """The connectivity table of the schematic as a two-cell netlist."""
-    cells = {}
-    for line in CONNECTIVITY.read_text().splitlines():
-        words = line.split()
-        if len(words) < 3 or words[0].startswith("#"):
-            continue
-        ports, rows = cells.setdefault(words[0], ([], []))
-        if words[1] == ".ports":
-            ports.extend(words[3:])
-        else:
-            rows.append(f"{words[1]} {' '.join(words[3:])} {words[2]}")
     text = []
-    for cell, (ports, rows) in cells.items():
-        text += [f".subckt {cell} {' '.join(ports)}", *rows, ".ends"]
+    for cell, (ports, rows) in connectivity(CONNECTIVITY.read_text()).items():
+        lines = [f"{instance} {' '.join(nets)} {model}" for instance, nets, model in rows]
+        text += [f".subckt {cell} {' '.join(ports)}", *lines, ".ends"]
     return "\n".join(text) + "\n"
 
 

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from bench_support import BENCH, CASES, ROOT
+from bench_support import BENCH, CASES, ROOT, connectivity
 
 NETLIST      = ROOT / "build" / "readout_amp" / "readout_amp.spice"
 CONNECTIVITY = CASES / "readout_amp_connectivity.txt"
@@ -57,18 +57,8 @@ def subcircuits(text):
 
 
 def library_of_connectivity(text):
-    """{cell: (ports, [(instance, nodes, model)])} from rows 'cell instance model net ...'."""
-    found = {}
-    for line in text.splitlines():
-        words = line.lower().split()
-        if len(words) < 3 or words[0].startswith("#"):
-            continue
-        ports, instances = found.setdefault(words[0], ([], []))
-        if words[1] == ".ports":
-            ports.extend(words[3:])
-        else:
-            instances.append((words[1], words[3:], words[2]))
-    return found
+    """{cell: (ports, [(instance, nodes, model)])} of the connectivity table, in lower case."""
+    return connectivity(text.lower())
 
 
 def flatten(library):
