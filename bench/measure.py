@@ -30,8 +30,11 @@ STARTUP_RUNS = {"fast": (20e-6, 40e-6), "slow": (10.02e-3, 10.04e-3)}
 STARTUP_SHARE = 0.5
 STARTUP_DRIFT = 0.01
 
-# Devices probed by the start-up bench and their entry in the prediction
-STARTUP_DEVICES = {"ic_q7": "ic_q7", "ic_q5": "ic_q5", "ic_q6": "ic_q5", "ic_qa": "ic_qa"}
+# Currents judged by the start-up bench and their entry in the prediction.
+# The tail is the supply current less the followers' collector currents less
+# the prediction's rest, which holds every other branch.
+STARTUP_CURRENTS = {"ie_q3": "ie_q3", "ie_q4": "ie_q3", "ic_qa": "ic_qa", "tail": "tail"}
+STARTUP_COLUMNS  = ("ie_q3", "ie_q4", "ic_q3", "ic_q4", "ic_qa", "supply")
 PREDICTION   = "design/readout_amp/bias_prediction.inc"
 
 # Sweep points may sit a rounding error away from a window edge
@@ -281,33 +284,43 @@ def measure_step(folder):
     return {"overshoot_pct": max(0.0, overshoot)}, f"settled swing {final * 1e3:.4g} mV, peak {overshoot:+.2f}% from it"
 
 
+def startup_currents(table, path, rest):
+    """The judged currents of one start-up run, each as a list over time."""
+    columns = {name: column(table, name, path) for name in STARTUP_COLUMNS}
+    tail = [supply - first - second - rest
+            for supply, first, second in zip(columns["supply"], columns["ic_q3"], columns["ic_q4"])]
+    return {"ie_q3": columns["ie_q3"], "ie_q4": columns["ie_q4"], "ic_qa": columns["ic_qa"], "tail": tail}
+
+
 def measure_startup(folder, corner, prediction_path):
-    """1 when every probed current reaches and holds its prediction in both runs."""
+    """1 when every judged current reaches and holds its prediction in both runs."""
     try:
         if not corner:
             raise Undecided("SIGNOFF_CORNER is not set, so the prediction can't be picked")
         prediction = read_prediction(prediction_path)
+        needed = {entry for entry in STARTUP_CURRENTS.values()} | {"rest"}
+        for entry in sorted(needed):
+            if f"{entry}_{corner}".lower() not in prediction:
+                raise Undecided(f"{prediction_path} has no {entry}_{corner}".lower())
         failures = []
         for run, (early, late) in STARTUP_RUNS.items():
             path = Path(folder) / f"startup_{run}.txt"
             table = read_table(path)
             times = column(table, "time", path)
             check_times(times, path)
-            for device, entry in STARTUP_DEVICES.items():
-                key = f"{entry}_{corner}".lower()
-                if key not in prediction:
-                    raise Undecided(f"{prediction_path} has no {key}")
-                current = column(table, device, path)
-                first, second = value_at(times, current, early), value_at(times, current, late)
-                if first <= STARTUP_SHARE * prediction[key]:
-                    failures.append(f"{device} in the {run} run is {first / prediction[key]:.1%} of its prediction")
+            currents = startup_currents(table, path, prediction[f"rest_{corner}".lower()])
+            for name, entry in STARTUP_CURRENTS.items():
+                expected = prediction[f"{entry}_{corner}".lower()]
+                first, second = value_at(times, currents[name], early), value_at(times, currents[name], late)
+                if first <= STARTUP_SHARE * expected:
+                    failures.append(f"{name} in the {run} run is {first / expected:.1%} of its prediction")
                 elif abs(second - first) >= STARTUP_DRIFT * abs(first):
-                    failures.append(f"{device} in the {run} run moves {(second - first) / first:+.2%}")
+                    failures.append(f"{name} in the {run} run moves {(second - first) / first:+.2%}")
     except Undecided as error:
         return {"bias_ok": error}, ""
     if failures:
         return {"bias_ok": 0}, "; ".join(failures)
-    return {"bias_ok": 1}, "every probed current holds its prediction in both runs"
+    return {"bias_ok": 1}, "every judged current holds its prediction in both runs"
 
 
 # ----------------------------------------------------------------------------

@@ -63,31 +63,41 @@ RLN  LN    0   50
 .control
 * The extracted netlist is flat, so the reference device QA of XBIAS is the
 * instance XBIAS_XQA of readout_amp itself. On the schematic netlist the
-* same device is xbias.xqa.
-save @q.xdut.xq7.qnpn13g2[ic] @q.xdut.xq5.qnpn13g2[ic] @q.xdut.xq6.qnpn13g2[ic]
-+ @q.xdut.xbias_xqa.qnpn13g2[ic]
+* same device is xbias.xqa. The NMOS sinks are renumbered by the extraction,
+* so the follower currents are read as the emitter currents of Q3 and Q4 and
+* the tail from the supply current.
+save @q.xdut.xq3.qnpn13g2[ie] @q.xdut.xq4.qnpn13g2[ie] @q.xdut.xq3.qnpn13g2[ic]
++ @q.xdut.xq4.qnpn13g2[ic] @q.xdut.xbias_xqa.qnpn13g2[ic] i(vcc)
 
 * Fast ramp, from all nodes at 0 V
 * A time step of at most 20 ns keeps the integrator from stepping over the
 * moment the side transistors hand the tail current over to the pair.
 tran 10n 41u 0 20n uic
-let ic_q7 = @q.xdut.xq7.qnpn13g2[ic]
-let ic_q5 = @q.xdut.xq5.qnpn13g2[ic]
-let ic_q6 = @q.xdut.xq6.qnpn13g2[ic]
-let ic_qa = @q.xdut.xbias_xqa.qnpn13g2[ic]
+let ie_q3  = -@q.xdut.xq3.qnpn13g2[ie]
+let ie_q4  = -@q.xdut.xq4.qnpn13g2[ie]
+let ic_q3  = @q.xdut.xq3.qnpn13g2[ic]
+let ic_q4  = @q.xdut.xq4.qnpn13g2[ic]
+let ic_qa  = @q.xdut.xbias_xqa.qnpn13g2[ic]
+let supply = -i(vcc)
 set wr_vecnames
 set wr_singlescale
-wrdata startup_fast.txt ic_q7 ic_q5 ic_q6 ic_qa
+wrdata startup_fast.txt ie_q3 ie_q4 ic_q3 ic_q4 ic_qa supply
 
 * Slow ramp
+* The reset drops the save list, and a device current that is not saved
+* reads as its last value alone, so the list is given again.
 alterparam ramp=10m
 reset
+save @q.xdut.xq3.qnpn13g2[ie] @q.xdut.xq4.qnpn13g2[ie] @q.xdut.xq3.qnpn13g2[ic]
++ @q.xdut.xq4.qnpn13g2[ic] @q.xdut.xbias_xqa.qnpn13g2[ic] i(vcc)
 tran 1u 10.041m 0 10u uic
-let ic_q7 = @q.xdut.xq7.qnpn13g2[ic]
-let ic_q5 = @q.xdut.xq5.qnpn13g2[ic]
-let ic_q6 = @q.xdut.xq6.qnpn13g2[ic]
-let ic_qa = @q.xdut.xbias_xqa.qnpn13g2[ic]
-wrdata startup_slow.txt ic_q7 ic_q5 ic_q6 ic_qa
+let ie_q3  = -@q.xdut.xq3.qnpn13g2[ie]
+let ie_q4  = -@q.xdut.xq4.qnpn13g2[ie]
+let ic_q3  = @q.xdut.xq3.qnpn13g2[ic]
+let ic_q4  = @q.xdut.xq4.qnpn13g2[ic]
+let ic_qa  = @q.xdut.xbias_xqa.qnpn13g2[ic]
+let supply = -i(vcc)
+wrdata startup_slow.txt ie_q3 ie_q4 ic_q3 ic_q4 ic_qa supply
 .endc
 
 .end

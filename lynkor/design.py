@@ -10,7 +10,6 @@ from pathlib import Path
 
 from lynkor import relations as rel
 
-DELTA_VBE_RATIO = 8
 PAIR_DEVICES    = 2        # Q1A and Q1B on each side
 FINGER_MAX_UM   = 6.0
 GRID_UM         = 0.01
@@ -138,6 +137,15 @@ class Table:
         result["cbco"] = self.data["overlap"]["cbco"][str(nx)]
         return result
 
+    def vbe(self, corner, nx, current):
+        """VBE of one npn13G2, carried below the table along the slope of its two lowest rows."""
+        rows = self.process(corner)["npn"][corner.key][str(nx)]
+        if current >= rows[0]["ic"] * 0.999:
+            return self.npn(corner, nx, current)["vbe"]
+        low, high = rows[0], rows[1]
+        slope = (high["vbe"] - low["vbe"]) / math.log(high["ic"] / low["ic"])
+        return low["vbe"] + slope * math.log(current / low["ic"])
+
     def resistor(self, corner, kind, width_um, length_um):
         entry = self.process(corner)[kind][corner.key]
         return (entry["ohm_per_square"] * length_um + entry["end_ohm_um"]) / width_um
@@ -157,6 +165,18 @@ class Table:
 
     def pmos(self, corner):
         return self.process(corner)["pmos"][corner.key]
+
+    def nmos_point(self, corner, vds):
+        """Mirror accuracy, saturation voltage and drain capacitance per um of an NMOS sink at a drain voltage."""
+        entry = self.process(corner)["nmos"][corner.key]
+        points = entry["points"]
+        vds = min(max(vds, points[0]["vds"]), points[-1]["vds"])
+        index = min(max(bisect.bisect_left([p["vds"] for p in points], vds), 1), len(points) - 1)
+        low, high = points[index - 1], points[index]
+        share = (vds - low["vds"]) / (high["vds"] - low["vds"])
+        mix = {name: low[name] + share * (high[name] - low[name]) for name in ("id", "vdss", "cdrain_per_um")}
+        mix["accuracy"] = mix["id"] / entry["reference_a"]
+        return mix
 
     def pmos_point(self, corner, vsd):
         """Mirror accuracy, saturation voltage and drain capacitance per um at a drain voltage."""
@@ -180,8 +200,8 @@ class Sizing:
     """Every sized value of readout_amp, in the units that the relations use."""
     nx_pair: int            # Nx of each of Q1A, Q1B (and Q2A, Q2B)
     nx_follower: int        # Q3, Q4
-    nx_tail: int            # Q7
-    nx_load: int            # Q5, Q6
+    tail_fingers: int       # MN7
+    load_fingers: int       # MN5, MN6
     mirror_ratio: float     # MPC width over MPB width
     bleed_ratio: float      # MP1 width over MPB width
     collector_um: float     # RA length
@@ -193,9 +213,9 @@ class Sizing:
 def load_fixed(path):
     """Device sizes that the sizing keeps, from a committed file."""
     document = read_toml(path, "file")
-    needed = {"ptat_bias": {"MPA", "MPB", "QA", "RCAS", "RP", "QD", "MPV", "RV", "QV", "MPSU", "MNSU", "MNST",
-                            "MPW", "RW", "QW"},
-              "readout_amp": {"RB", "RC", "RA", "RF", "MP", "CF", "coupling", "QS"}}
+    needed = {"ptat_bias": {"MPA", "MPB", "QA", "QB", "RE", "RCAS", "RP", "MND", "MPV", "RV", "QV", "MPSU", "MNSU",
+                            "MNST", "MPW", "RW", "QW"},
+              "readout_amp": {"RB", "RC", "RA", "RF", "MP", "CF", "coupling", "QS", "SINK"}}
     for cell, names in needed.items():
         entries = document.get(cell)
         if not isinstance(entries, dict):
@@ -272,17 +292,38 @@ class Block:
         """Branch currents in A: reference, mirror, tail, pair, follower, bleeder, VBB branch, supply."""
         return self.remember("currents", corner, lambda: self.compute_currents(corner))
 
+    def sink(self, corner, vds):
+        """Operating data of the NMOS sinks at a drain voltage, from the table's mirror of the same geometry."""
+        entry = self.table.process(corner)["nmos"][corner.key]
+        diode, sink = self.geometry("MND"), self.geometry("SINK")
+        finger = diode["w_um"] / diode["ng"]
+        if abs(entry["length_um"] - diode["l_um"]) > 1e-9 or abs(entry["finger_um"] - finger) > 1e-9 \
+                or abs(sink["l_um"] - diode["l_um"]) > 1e-9 or abs(sink["finger_um"] - finger) > 1e-9:
+            raise DesignError(f"the NMOS sinks and MND must share the device table's geometry "
+                              f"({entry['finger_um']:g} um fingers, {entry['length_um']:g} um long)")
+        return self.table.nmos_point(corner, vds)
+
     def compute_currents(self, corner):
+        # The sinks' mirror accuracy depends on their drain voltages, which
+        # depend on the currents, so the two settle in two passes.
+        tail_vds, output_vds = 0.5, 0.6
+        for _ in range(2):
+            currents = self.branch_currents(corner, self.sink(corner, tail_vds)["accuracy"],
+                                            self.sink(corner, output_vds)["accuracy"])
+            nodes = self.node_voltages(corner, currents)
+            tail_vds, output_vds = nodes["tail"], nodes["output"]
+        return currents
+
+    def branch_currents(self, corner, tail_accuracy, load_accuracy):
         s = self.sizing
         reference = self.delta_vbe_current(corner) * self.correction(corner, "reference", 1.0)
         mirror = reference * s.mirror_ratio
 
-        # The sinks' base currents come out of QD's collector current
-        nx_diode = self.geometry("QD")["Nx"]
-        beta = self.table.npn(corner, nx_diode, mirror * 0.98)["beta"]
-        diode = mirror / (1.0 + (nx_diode + s.nx_tail + 2 * s.nx_load) / (nx_diode * beta))
-        tail = diode * s.nx_tail / nx_diode * self.correction(corner, "tail", 1.0)
-        follower = diode * s.nx_load / nx_diode * self.correction(corner, "follower", 1.0)
+        # MND carries MPC's current, and the sinks copy it by finger count
+        diode = mirror
+        diode_fingers = self.geometry("MND")["ng"]
+        tail = diode * s.tail_fingers / diode_fingers * tail_accuracy * self.correction(corner, "tail", 1.0)
+        follower = diode * s.load_fingers / diode_fingers * load_accuracy * self.correction(corner, "follower", 1.0)
         pair_beta = self.table.npn(corner, s.nx_pair, tail / 2 / PAIR_DEVICES)["beta"]
         pair = tail / 2 * pair_beta / (pair_beta + 1.0)
 
@@ -299,20 +340,26 @@ class Block:
                 "follower": follower, "bleeder": bleeder, "branch": branch, "side_bias": side_bias,
                 "supply": supply, "pair_beta": pair_beta}
 
-    def delta_vbe_current(self, corner):
-        """Current that sets the delta-VBE of QA against the QB devices across RP.
+    def delta_vbe_ratio(self):
+        qa, qb = self.geometry("QA"), self.geometry("QB")
+        return qb["Nx"] * qb["count"] / qa["Nx"]
 
-        It starts from VT ln(N) / RP and takes the VBE of both sides from the
+    def delta_vbe_current(self, corner):
+        return self.remember("delta_vbe", corner, lambda: self.compute_delta_vbe_current(corner))
+
+    def compute_delta_vbe_current(self, corner):
+        """Current that sets the delta-VBE of QA against the QB devices across RP and their ballasts.
+
+        It starts from VT ln(N) / R and takes the VBE of both sides from the
         device table, so that the model's ideality and high-level effects count.
         """
-        rp = self.resistance(corner, "RP")
-        single = self.geometry("QA")["Nx"]
         count = self.geometry("QB")["count"]
-        current = rel.thermal_voltage(corner.temp) * math.log(DELTA_VBE_RATIO) / rp
+        resistance = self.resistance(corner, "RP") + self.resistance(corner, "RE") / count
+        current = rel.thermal_voltage(corner.temp) * math.log(self.delta_vbe_ratio()) / resistance
         for _ in range(20):
-            delta = (self.table.npn(corner, single, current)["vbe"]
-                     - self.table.npn(corner, self.geometry("QB")["Nx"], current / count)["vbe"])
-            current = 0.5 * current + 0.5 * delta / rp
+            delta = (self.table.vbe(corner, self.geometry("QA")["Nx"], current)
+                     - self.table.vbe(corner, self.geometry("QB")["Nx"], current / count))
+            current = 0.5 * current + 0.5 * delta / resistance
         return current
 
     def power(self, corner):
@@ -324,15 +371,14 @@ class Block:
 
     def nodes(self, corner):
         """Node voltages and device voltages at a corner."""
-        return self.remember("nodes", corner, lambda: self.compute_nodes(corner))
+        return self.remember("nodes", corner, lambda: self.node_voltages(corner, self.currents(corner)))
 
-    def compute_nodes(self, corner):
-        s, i = self.sizing, self.currents(corner)
+    def node_voltages(self, corner, i):
+        s = self.sizing
         vcc = corner.vdd
         follower = self.table.npn(corner, s.nx_follower, i["follower"])
         pair = self.table.npn(corner, s.nx_pair, i["pair"] / PAIR_DEVICES)
         qv = self.table.npn(corner, self.geometry("QV")["Nx"], max(i["branch"] - 2 * i["pair"] / i["pair_beta"], 1e-6))
-        qd = self.table.npn(corner, self.geometry("QD")["Nx"], i["diode"])
         qa = self.table.npn(corner, self.geometry("QA")["Nx"], i["reference"])
 
         base_current = i["pair"] / i["pair_beta"]
@@ -354,20 +400,22 @@ class Block:
 
         vsg = self.table.pmos(corner)["vsg"]
         vbp = vcc - vsg
+        count = self.geometry("QB")["count"]
         nc = vbp - i["reference"] * self.resistance(corner, "RCAS")
-        ne = i["reference"] * self.resistance(corner, "RP")
+        ne = i["reference"] * self.resistance(corner, "RP") + i["reference"] / count * self.resistance(corner, "RE")
         return {
             "vbb": vbb, "base": base, "tail": tail, "collector": collector, "output": output,
             "vbw": vbw, "side_share": side_share,
             "collector_current": collector_current,
-            "vce": {"Q1": collector - tail, "QS": collector - tail, "Q7": tail, "Q3": follower_collector - output,
-                    "Q5": output, "QA": qa["vbe"], "QB": nc - ne, "QD": qd["vbe"], "QV": qv["vbe"], "QW": qw["vbe"]},
-            "sinks": {"Q7": tail, "Q5": output, "Q1": collector - tail, "Q3": follower_collector - output},
+            "vce": {"Q1": collector - tail, "QS": collector - tail, "Q3": follower_collector - output,
+                    "QA": qa["vbe"], "QB": nc - ne, "QV": qv["vbe"], "QW": qw["vbe"]},
+            "sinks": {"Q1": collector - tail, "Q3": follower_collector - output},
+            "mos_sinks": {"MN7": tail, "MN5": output},
             "bleeder_vsd": vcc - collector,
             "mpv_vsd": vcc - vbb,
         }
 
-    def window(self, corner, vce_max, sink_min, bleeder_margin):
+    def window(self, corner, vce_max, sink_min, bleeder_margin, sink_margin):
         """The first DC window rule this corner breaks, or None."""
         n = self.nodes(corner)
         for device, vce in n["vce"].items():
@@ -376,6 +424,10 @@ class Block:
         for device, vce in n["sinks"].items():
             if vce < sink_min:
                 return "saturation", f"{device} VCE {vce:.3f} V below {sink_min:g} V"
+        for device, vds in n["mos_sinks"].items():
+            needed = self.sink(corner, vds)["vdss"] + sink_margin
+            if vds < needed:
+                return "saturation", f"{device} VDS {vds:.3f} V below {needed:.3f} V"
         # No node of the block lies outside the supply, so the supply bounds every MOS voltage
         for cell in ("ptat_bias", "readout_amp"):
             for name, entry in self.fixed[cell].items():
@@ -402,7 +454,8 @@ class Block:
         n = self.nodes(corner)
         pair = self.table.npn(corner, s.nx_pair, i["pair"] * (1.0 - n["side_share"]) / PAIR_DEVICES)
         follower = self.table.npn(corner, s.nx_follower, i["follower"])
-        load = self.table.npn(corner, s.nx_load, i["follower"])
+        load_width = s.load_fingers * self.geometry("SINK")["finger_um"]
+        load_f = self.sink(corner, n["output"])["cdrain_per_um"] * load_width
         rs, rl = t["fixture"]["source_ohm"], t["fixture"]["load_ohm"]
 
         collector = self.collector_ohm(corner)
@@ -455,7 +508,7 @@ class Block:
             "follower_g": follower_gm / follower["beta"],
             "follower_f": follower_be,
             "feedback_ohm": feedback, "feedback_f": feedback_f,
-            "output_f": pad + wiring["output"] * 1e-15 + load["cbc"] + load["cbep"] + load["cbcp"] + load["cbco"],
+            "output_f": pad + wiring["output"] * 1e-15 + load_f,
         }
         return {
             "gm": gm, "collector_ohm": collector, "collector_eff": collector_eff, "feedback_ohm": feedback,

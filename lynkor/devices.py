@@ -11,7 +11,7 @@ from pathlib import Path
 
 from lynkor import matching, ngspice
 
-TABLE_VERSION = 5
+TABLE_VERSION = 6
 
 # ----------------------------------------------------------------------------
 # Grid of the table
@@ -37,6 +37,13 @@ PMOS_WIDTH_UM    = 10.0
 PMOS_FINGERS     = 2
 PMOS_DIODE_UA    = 10.0
 PMOS_DRAIN_V     = (0.3, 0.45, 0.6)
+
+# The NMOS sinks' own geometry, a diode of four fingers and copies of four
+NMOS_LENGTH_UM   = 2.0
+NMOS_FINGER_UM   = 5.25
+NMOS_FINGERS     = 4
+NMOS_DIODE_UA    = 63.0
+NMOS_DRAIN_V     = (0.2, 0.3, 0.4, 0.6, 0.9, 1.3)
 
 # Passive test structures as (name, w um, l um)
 RPPD_PAIR  = (("rppd_short", 1.0, 10.0), ("rppd_long", 1.0, 40.0))
@@ -160,6 +167,59 @@ def deck_text(process):
         lines += ["destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def nmos_deck_text(process):
+    """The NMOS sinks' mirror of one process corner at every temperature, in a deck of its own."""
+    corner = PROCESSES[process]
+    width = NMOS_FINGER_UM * NMOS_FINGERS
+    lines = [f"* lynkor NMOS sink mirror, {process} corner", *ngspice.model_lines(corner), "",
+             f"INSD 0 ng dc {NMOS_DIODE_UA * 1e-6:.6g}",
+             "CNG ng 0 1",
+             f"XND ng ng 0 0 sg13_hv_nmos w={width:g}u l={NMOS_LENGTH_UM:g}u ng={NMOS_FINGERS}"]
+    for index, drain in enumerate(NMOS_DRAIN_V):
+        lines += [f"VND{index} nd{index} 0 dc {drain:g} ac 1",
+                  f"XN{index} nd{index} ng 0 0 sg13_hv_nmos w={width:g}u l={NMOS_LENGTH_UM:g}u ng={NMOS_FINGERS}"]
+    omega = 2 * math.pi * FREQUENCY
+    lines += ["", ".control", "set noaskquit"]
+    for step, temp in enumerate(TEMPERATURES):
+        tag = f"t{step}"
+        lines += [f"option temp={temp:g}", "op", f"let {tag}_nmos_vgs = v(ng)"]
+        for index in range(len(NMOS_DRAIN_V)):
+            device = f"@n.xn{index}.nsg13_hv_nmos"
+            lines += [f"let {tag}_nmos{index}_id = -i(vnd{index})",
+                      f"let {tag}_nmos{index}_vdss = abs({device}[vdss])"]
+        lines += print_lines(lines)
+        lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+        for index in range(len(NMOS_DRAIN_V)):
+            lines += [f"let {tag}_nmos{index}_cdrain = imag(-i(vnd{index}))/{omega:.10g}"]
+        lines += print_lines(lines)
+        lines += ["destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_nmos(figures, process):
+    width = NMOS_FINGER_UM * NMOS_FINGERS
+    entry = {}
+    for step, temp in enumerate(TEMPERATURES):
+        tag = f"t{step}"
+        names = [f"{tag}_nmos_vgs"] + [f"{tag}_nmos{index}_{quantity}" for index in range(len(NMOS_DRAIN_V))
+                                       for quantity in ("id", "vdss", "cdrain")]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise DeviceError(f"{process}: the NMOS deck printed no {missing[0]} ({len(missing)} missing)")
+        points = [{"vds": drain,
+                   "id": abs(figures[f"{tag}_nmos{index}_id"]),
+                   "vdss": figures[f"{tag}_nmos{index}_vdss"],
+                   "cdrain_per_um": figures[f"{tag}_nmos{index}_cdrain"] / width}
+                  for index, drain in enumerate(NMOS_DRAIN_V)]
+        for point in points:
+            if not all(math.isfinite(value) and value > 0 for value in point.values()):
+                raise DeviceError(f"{process}: the NMOS mirror at {temp:g} C gives {point}")
+        entry[f"{temp:g}"] = {"vgs": figures[f"{tag}_nmos_vgs"], "reference_a": NMOS_DIODE_UA * 1e-6,
+                              "length_um": NMOS_LENGTH_UM, "finger_um": NMOS_FINGER_UM, "points": points}
+    return entry
 
 
 def print_lines(lines):
@@ -314,7 +374,10 @@ def characterise(folder, pdk_root=ngspice.PDK_ROOT, workers=3):
 
     def one(process):
         figures = ngspice.run(deck_text(process), folder / process, pdk_root=pdk_root, timeout=600)
-        return process, parse(figures, process)
+        entry = parse(figures, process)
+        figures = ngspice.run(nmos_deck_text(process), folder / f"{process}_nmos", pdk_root=pdk_root, timeout=600)
+        entry["nmos"] = parse_nmos(figures, process)
+        return process, entry
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(pool.map(one, PROCESSES))
@@ -330,7 +393,7 @@ def characterise(folder, pdk_root=ngspice.PDK_ROOT, workers=3):
         "overlap": overlap_capacitances(models_folder(pdk_root)),
         "processes": results,
         "mismatch": mismatch,
-        "runs": len(PROCESSES) + 1,
+        "runs": 2 * len(PROCESSES) + 1,
     }
 
 

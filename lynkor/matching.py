@@ -24,6 +24,8 @@ NPN_NX      = (1, 4, 8)
 NPN_VBE     = 0.78
 PMOS_SIZES  = ((5.0, 1.0, 1), (20.0, 1.0, 2))
 PMOS_VSG    = 1.0
+NMOS_SIZES  = ((5.25, 2.0, 1), (21.0, 2.0, 4))
+NMOS_VGS    = 0.93
 RPPD_SIZES  = ((1.0, 20.0), (2.0, 40.0))
 RPPD_V      = 1.0
 
@@ -49,6 +51,13 @@ def structures():
             found.append(("pmos", label,
                           f"XM{name} 0 pg d{name} pv sg13_hv_pmos w={width:g}u l={length:g}u ng={fingers}",
                           f"V{name} ps d{name} 0"))
+    for width, length, fingers in NMOS_SIZES:
+        label = f"{width:g}x{length:g}"
+        for k in range(INSTANCES):
+            name = f"m{int(width)}_{k}"
+            found.append(("nmos", label,
+                          f"XM{name} d{name} ng 0 0 sg13_hv_nmos w={width:g}u l={length:g}u ng={fingers}",
+                          f"V{name} nd d{name} 0"))
     for width, length in RPPD_SIZES:
         label = f"{width:g}x{length:g}"
         for k in range(INSTANCES):
@@ -67,6 +76,7 @@ def deck_text():
              f".option seed={SEED}", f".temp {TEMPERATURE:g}",
              f"VNB nb 0 {NPN_VBE:g}", "VNC nc 0 1.0",
              f"VPS ps 0 {PMOS_VSG:g}", f"VPV pv 0 {PMOS_VSG:g}", "VPG pg 0 0",
+             f"VNG ng 0 {NMOS_VGS:g}", "VND nd 0 1.0",
              f"VRV rv 0 {RPPD_V:g}"]
     probes = []
     for _, _, instance, source in structures():
@@ -103,7 +113,7 @@ def parse(figures):
         if not math.isfinite(value) or value == 0:
             raise MatchingError(f"the mismatch run gave {key} = {figures[key]}")
         currents.setdefault(kind, {}).setdefault(label, []).append(value)
-    table = {"instances": INSTANCES, "seed": SEED, "npn": {}, "pmos": {}, "rppd": {}}
+    table = {"instances": INSTANCES, "seed": SEED, "npn": {}, "pmos": {}, "nmos": {}, "rppd": {}}
     for kind, labels in currents.items():
         for label, values in labels.items():
             table[kind][label] = {"sigma": relative_sigma(values, f"{kind} {label}"),
@@ -122,6 +132,7 @@ def checked(data):
         raise MatchingError("the device table has no mismatch data")
     needed = {"npn": [str(nx) for nx in NPN_NX],
               "pmos": [f"{w:g}x{l:g}" for w, l, _ in PMOS_SIZES],
+              "nmos": [f"{w:g}x{l:g}" for w, l, _ in NMOS_SIZES],
               "rppd": [f"{w:g}x{l:g}" for w, l in RPPD_SIZES]}
     for kind, labels in needed.items():
         entries = data.get(kind)
@@ -159,6 +170,11 @@ def pmos_sigma(data, width_um, length_um):
     return area_coefficient(data["pmos"], PMOS_SIZES) / math.sqrt(width_um * length_um)
 
 
+def nmos_sigma(data, width_um, length_um):
+    """Spread of the drain current of an hv NMOS sink at the mirrors' gate voltage."""
+    return area_coefficient(data["nmos"], NMOS_SIZES) / math.sqrt(width_um * length_um)
+
+
 def rppd_sigma(data, width_um, length_um):
     return area_coefficient(data["rppd"], RPPD_SIZES) / math.sqrt(width_um * length_um)
 
@@ -187,37 +203,44 @@ def sensitivities(block, corner, step=0.02):
     return result
 
 
-def contributors(block, corner, data, merged=True):
+def contributors(block, corner, data):
     """Every device's share of the 10 MHz gain spread, as 1-sigma in dB.
 
     Each device's own current error enters the gain through the chain it sits
     in. The delta-VBE loop passes its devices' errors on scaled by VT over the
-    delta-VBE. A device of one half moves the differential gain by half.
+    delta-VBE. A device of one half moves the differential gain by half. Each
+    QB has its own ballast, so the eight are separate instances in both the
+    schematic and the extracted netlist.
     """
     data = checked(data)
     s = sensitivities(block, corner)
-    fixed, sizing = block.fixed["ptat_bias"], block.sizing
-    mpb_width = fixed["MPB"]["w_um"]
-    delta_vbe = block.currents(corner)["reference"] * block.resistance(corner, "RP")
+    fixed, sizing = block.fixed, block.sizing
+    bias, amp = fixed["ptat_bias"], fixed["readout_amp"]
+    mpb_width = bias["MPB"]["w_um"]
+    count = bias["QB"]["count"]
+    delta_vbe = block.currents(corner)["reference"] * (block.resistance(corner, "RP")
+                                                      + block.resistance(corner, "RE") / count)
     loop = rel.thermal_voltage(corner.temp) / delta_vbe
 
     # Gain per relative error of the reference current, of the mirror into
-    # QD and of each sink
+    # MND and of each sink
     everything = s["reference"]
     mirrored = s["tail"] + s["follower"]
-    qb_instances = 1 if merged else fixed["QB"]["count"]
+    sink_length = amp["SINK"]["l_um"]
+    tail_width = sizing.tail_fingers * amp["SINK"]["finger_um"]
+    load_width = sizing.load_fingers * amp["SINK"]["finger_um"]
 
     shares = {
         "QA":  everything * loop * npn_sigma(data, 1),
-        "QB":  everything * loop * npn_sigma(data, qb_instances),
-        "MPA": everything * loop * pmos_sigma(data, fixed["MPA"]["w_um"], fixed["MPA"]["l_um"]),
-        "MPB": (everything * loop + mirrored) * pmos_sigma(data, mpb_width, fixed["MPB"]["l_um"]),
-        "RP":  everything * rppd_sigma(data, fixed["RP"]["w_um"], fixed["RP"]["l_um"]),
-        "MPC": mirrored * pmos_sigma(data, sizing.mirror_ratio * mpb_width, fixed["MPB"]["l_um"]),
-        "QD":  mirrored * npn_sigma(data, 1),
-        "Q7":  s["tail"] * npn_sigma(data, 1),
-        "Q5":  s["follower"] / 2 * npn_sigma(data, 1),
-        "Q6":  s["follower"] / 2 * npn_sigma(data, 1),
+        "QB":  everything * loop * npn_sigma(data, count),
+        "MPA": everything * loop * pmos_sigma(data, bias["MPA"]["w_um"], bias["MPA"]["l_um"]),
+        "MPB": (everything * loop + mirrored) * pmos_sigma(data, mpb_width, bias["MPB"]["l_um"]),
+        "RP":  everything * rppd_sigma(data, bias["RP"]["w_um"], bias["RP"]["l_um"]),
+        "MPC": mirrored * pmos_sigma(data, sizing.mirror_ratio * mpb_width, bias["MPB"]["l_um"]),
+        "MND": mirrored * nmos_sigma(data, bias["MND"]["w_um"], bias["MND"]["l_um"]),
+        "MN7": s["tail"] * nmos_sigma(data, tail_width, sink_length),
+        "MN5": s["follower"] / 2 * nmos_sigma(data, load_width, sink_length),
+        "MN6": s["follower"] / 2 * nmos_sigma(data, load_width, sink_length),
         "RA1": s["collector"] / 2 * rppd_sigma(data, block.geometry("RA")["w_um"], sizing.collector_um),
         "RA2": s["collector"] / 2 * rppd_sigma(data, block.geometry("RA")["w_um"], sizing.collector_um),
         "RF1": s["feedback"] / 2 * rppd_sigma(data, block.geometry("RF")["w_um"], sizing.feedback_um),

@@ -28,8 +28,7 @@ SPEC_ROW    = "gain_mismatch"
 CORNER      = "typical"
 BENCH       = "ac"
 FIGURE      = "gain_db"
-TAIL        = "tail_ic"
-TAIL_PATH   = ("xq7",)
+SUPPLY      = "supply_a"
 WORKERS     = 4
 TIMEOUT     = 300.0
 
@@ -86,9 +85,10 @@ def role(name, model, nets):
 # extracted one, whose instances are renamed, split and merged, fall apart alike.
 # Nets of the bias cell carry the prefix the extraction gives them.
 GROUPS = (
-    Group("reference_core", "reference core", "QA, QB1 to QB8, RP, RCAS", (
+    Group("reference_core", "reference core", "QA, QB1 to QB8, RE1 to RE8, RP, RCAS", (
         role("QA",   "npn13g2",      "xbias_na xbias_na vss vss"),
-        role("QB",   "npn13g2",      "xbias_nc xbias_na xbias_ne vss"),
+        *(role(f"QB{k}", "npn13g2", f"xbias_nc xbias_na xbias_ne{k} vss") for k in range(1, 9)),
+        *(role(f"RE{k}", "rppd", f"xbias_ne{k} xbias_ne vss") for k in range(1, 9)),
         role("RP",   "rppd",         "xbias_ne vss vss"),
         role("RCAS", "rppd",         "vbp xbias_nc vss"),
     )),
@@ -96,16 +96,16 @@ GROUPS = (
         role("MPA",  "sg13_hv_pmos", "xbias_na vbp vcc vcc"),
         role("MPB",  "sg13_hv_pmos", "vbp vbp vcc vcc"),
     )),
-    Group("mirror_qd", "MPC and QD", "MPC, QD", (
+    Group("mirror_mnd", "MPC and MND", "MPC, MND", (
         role("MPC",  "sg13_hv_pmos", "vbn vbp vcc vcc"),
-        role("QD",   "npn13g2",      "vbn vbn vss vss"),
+        role("MND",  "sg13_hv_nmos", "vbn vbn vss vss"),
     )),
-    Group("tail", "tail source", "Q7", (
-        role("Q7",   "npn13g2",      "tail vbn vss vss"),
+    Group("tail", "tail source", "MN7", (
+        role("MN7",  "sg13_hv_nmos", "tail vbn vss vss"),
     )),
-    Group("follower_sinks", "follower sinks", "Q5, Q6", (
-        role("Q5",   "npn13g2",      "outn vbn vss vss"),
-        role("Q6",   "npn13g2",      "outp vbn vss vss"),
+    Group("follower_sinks", "follower sinks", "MN5, MN6", (
+        role("MN5",  "sg13_hv_nmos", "outn vbn vss vss"),
+        role("MN6",  "sg13_hv_nmos", "outp vbn vss vss"),
     )),
     Group("input_pair", "input pair", "Q1A, Q1B, Q2A, Q2B", (
         role("Q1",   "npn13g2",      "a1 b1 tail vss"),
@@ -426,8 +426,8 @@ def area_name(instance):
 
 
 def probe_lines(hbts):
-    """Operating point with the tail current and the area of every npn13G2."""
-    lines = ["op", f"let {TAIL} = @q.xdut.{'.'.join(TAIL_PATH)}.qnpn13g2[ic]", f"print {TAIL}"]
+    """Operating point with the supply current and the area of every npn13G2."""
+    lines = ["op", f"let {SUPPLY} = -i(vcc)", f"print {SUPPLY}"]
     for instance in hbts:
         lines += [f"let {area_name(instance)} = @q.xdut.{'.'.join(instance.path)}.qnpn13g2[area]",
                   f"print {area_name(instance)}"]
@@ -449,8 +449,8 @@ def compose(bench_text, netlist, seed, models, setting, hbts):
 
 
 def sample_figures(values, hbts, where):
-    """Gain, tail current and areas of one run, each present and finite."""
-    names = [FIGURE, TAIL, *(area_name(instance) for instance in hbts)]
+    """Gain, supply current and areas of one run, each present and finite."""
+    names = [FIGURE, SUPPLY, *(area_name(instance) for instance in hbts)]
     result = {}
     for name in names:
         value = values.get(name)
@@ -459,8 +459,8 @@ def sample_figures(values, hbts, where):
         if not math.isfinite(value):
             raise ShareError(f"{where}: {name} is {value}")
         result[name] = value
-    if result[TAIL] <= 0:
-        raise ShareError(f"{where}: the tail current is {result[TAIL]:g} A")
+    if result[SUPPLY] <= 0:
+        raise ShareError(f"{where}: the supply current is {result[SUPPLY]:g} A")
     return result
 
 
@@ -477,7 +477,7 @@ class Share:
     gain_sigma: float
     gain_low: float
     gain_high: float
-    tail_sigma_pct: float
+    supply_sigma_pct: float
 
 
 def spread(values):
@@ -492,10 +492,10 @@ def spread(values):
 
 def share_of(key, title, devices, instances, samples):
     gains = [sample[FIGURE] for sample in samples]
-    tails = [sample[TAIL] for sample in samples]
+    supplies = [sample[SUPPLY] for sample in samples]
     sigma, low, high = spread(gains)
-    tail_sigma, _, _ = spread(tails)
-    return Share(key, title, devices, instances, sigma, low, high, 100 * tail_sigma / statistics.fmean(tails))
+    supply_sigma, _, _ = spread(supplies)
+    return Share(key, title, devices, instances, sigma, low, high, 100 * supply_sigma / statistics.fmean(supplies))
 
 
 def largest(shares):
@@ -576,10 +576,10 @@ def table(shares):
     """The shares as an RST list table."""
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 34 14 18 12", "",
              "   * - Group", "     - Devices", "     - Gain sigma (dB)", "     - Gain range (dB)",
-             "     - Tail current sigma (%)"]
+             "     - Supply current sigma (%)"]
     for share in shares:
         lines += [f"   * - {share.title}", f"     - {share.devices}", f"     - {share.gain_sigma:.3f}",
-                  f"     - {share.gain_low:.2f} to {share.gain_high:.2f}", f"     - {share.tail_sigma_pct:.2f}"]
+                  f"     - {share.gain_low:.2f} to {share.gain_high:.2f}", f"     - {share.supply_sigma_pct:.2f}"]
     return "\n".join(lines)
 
 
@@ -605,8 +605,6 @@ def run_all(netlist, name, reference, switch, workers, groups=GROUPS):
     text = netlist.read_text(errors="replace")
     instances = instances_of(text)
     owned = assign(instances, groups)
-    if not any(instance.path == TAIL_PATH for instance in owned["tail"]):
-        raise ShareError(f"the tail probe needs Q7 as {'.'.join(TAIL_PATH).upper()} in {netlist}")
     hbts = [instance for instance in instances if instance.model == "npn13g2"]
     expected = read_reference(reference, setting.samples) if reference else None
 

@@ -9,8 +9,8 @@ from lynkor.design import Block, DesignError, Infeasible, Sizing, drawn_ratio
 
 PAIR_NX      = range(1, 5)
 FOLLOWER_NX  = range(1, 5)
-TAIL_NX      = (8,)
-LOAD_NX      = range(2, 11)
+TAIL_FINGERS = (32,)
+LOAD_FINGERS = range(8, 41, 4)
 PAIR_UA      = [60.0 + 5.0 * k for k in range(49)]      # IC1 at typical, 60 to 300 uA
 BLEED_STEPS  = [0.025 * k for k in range(33)]           # bleeder share of IC1 at typical
 CF_SIDES_UM  = [2.0 + 0.5 * k for k in range(77)]       # 2 to 40 um
@@ -32,8 +32,8 @@ class Problem:
 
     def narrowed(self, sizing):
         """The same problem with only the device choices of one sizing."""
-        return dataclasses.replace(self, combinations=[(sizing.nx_pair, sizing.nx_follower, sizing.nx_tail,
-                                                        sizing.nx_load)])
+        return dataclasses.replace(self, combinations=[(sizing.nx_pair, sizing.nx_follower, sizing.tail_fingers,
+                                                        sizing.load_fingers)])
 
     @property
     def typical(self):
@@ -67,10 +67,11 @@ class Rejection:
 # Steps of one candidate
 # ----------------------------------------------------------------------------
 
-def mirror_ratio(problem, pair_ua, nx_tail):
-    block = problem.block(Sizing(1, 1, nx_tail, 1, 1.0, 0.0, 10.0, 2.0, 0.0, 10.0))
-    reference = block.currents(problem.typical)["reference"]
-    return drawn_ratio(2 * pair_ua * 1e-6 / (reference * nx_tail), problem.fixed["ptat_bias"]["MPB"]["w_um"])
+def mirror_ratio(problem, pair_ua, tail_fingers):
+    """MPC's width ratio for a tail current, with the sinks' mirror accuracy at typical."""
+    block = problem.block(Sizing(1, 1, tail_fingers, 8, 1.0, 0.0, 10.0, 2.0, 0.0, 10.0))
+    tail = block.currents(problem.typical)["tail"]
+    return drawn_ratio(2 * pair_ua * 1e-6 / tail, problem.fixed["ptat_bias"]["MPB"]["w_um"])
 
 
 def centre_gain(problem, sizing):
@@ -103,7 +104,8 @@ def choose_bleed(problem, sizing, pair_a, reference_a):
         block = problem.block(sizing)
         failure = None
         for corner in problem.corners:
-            broken = block.window(corner, vce_max, t["window"]["sink_vce_min_v"], t["window"]["bleeder_margin_v"])
+            broken = block.window(corner, vce_max, t["window"]["sink_vce_min_v"], t["window"]["bleeder_margin_v"],
+                                  t["window"]["sink_vds_margin_v"])
             if broken:
                 failure = (corner.name, *broken)
                 break
@@ -168,14 +170,27 @@ def evaluate(problem, sizing, rejection, current):
     if not edge_met(problem, bound, rejection, "upper_edge_bound", "before bleeder and CF", current):
         return False
 
-    # DC window
-    currents = bound.currents(problem.typical)
-    sizing, failure = choose_bleed(problem, sizing, currents["pair"], currents["reference"])
-    if failure:
-        corner, rule, detail = failure
-        rejection.note("window", corner, f"{rule}: {detail}", current, 0.0)
-        return False
+    # DC window. The bleeder moves the output level and with it the follower
+    # sinks' current, so the gain is centred again at the chosen bleed.
+    for _ in range(2):
+        currents = problem.block(sizing).currents(problem.typical)
+        sizing, failure = choose_bleed(problem, sizing, currents["pair"], currents["reference"])
+        if failure:
+            corner, rule, detail = failure
+            rejection.note("window", corner, f"{rule}: {detail}", current, 0.0)
+            return False
+        try:
+            centre_gain(problem, sizing)
+        except DesignError as error:
+            rejection.note("model", problem.typical.name, str(error), current, 0.0)
+            return False
     block = problem.block(sizing)
+    for corner in problem.corners:
+        broken = block.window(corner, rows["breakdown"]["max"], t["window"]["sink_vce_min_v"],
+                              t["window"]["bleeder_margin_v"], t["window"]["sink_vds_margin_v"])
+        if broken:
+            rejection.note("window", corner.name, f"{broken[0]}: {broken[1]} once centred", current, 0.0)
+            return False
 
     # gain at every corner
     low = rows["gain"]["min"] + t["gain"]["margin_db"]
@@ -193,8 +208,20 @@ def evaluate(problem, sizing, rejection, current):
         rejection.note("input_match", worst[1], f"{worst[0]:.2f} dB above {t['input_match']['target_db']:g} dB "
                        f"with CF of {CF_SIDES_UM[-1]:g} um", current, -worst[0])
         return False
-    return edge_met(problem, problem.block(sizing), rejection, "upper_edge",
-                    f"with CF of {sizing.feedback_side_um:g} um", current)
+    if not edge_met(problem, problem.block(sizing), rejection, "upper_edge",
+                    f"with CF of {sizing.feedback_side_um:g} um", current):
+        return False
+
+    # The sinks' mirror accuracy follows the drain voltages that RA and the
+    # bleeder set, so the power is held once more on the finished candidate.
+    block = problem.block(sizing)
+    for corner in problem.corners:
+        power = block.power(corner) * 1e3
+        if power > t["power"]["target_mw"]:
+            rejection.note("power", corner.name, f"{power:.2f} mW above {t['power']['target_mw']:g} mW "
+                           "once sized", current, -power)
+            return False
+    return True
 
 
 def edge_met(problem, block, rejection, stage, condition, current):
@@ -242,12 +269,12 @@ def search(problem, prefer=None):
             pass
     rejection = Rejection()
     combinations = problem.combinations or [(p, f, tail, load) for p in PAIR_NX for f in FOLLOWER_NX
-                                            for tail in TAIL_NX for load in LOAD_NX]
+                                            for tail in TAIL_FINGERS for load in LOAD_FINGERS]
     best = None
-    for nx_pair, nx_follower, nx_tail, nx_load in combinations:
+    for nx_pair, nx_follower, tail_fingers, load_fingers in combinations:
         for pair_ua in PAIR_UA:
-            ratio = mirror_ratio(problem, pair_ua, nx_tail)
-            sizing = Sizing(nx_pair, nx_follower, nx_tail, nx_load, ratio, 0.0, 20.0, 2.0, 0.0, 60.0)
+            ratio = mirror_ratio(problem, pair_ua, tail_fingers)
+            sizing = Sizing(nx_pair, nx_follower, tail_fingers, load_fingers, ratio, 0.0, 20.0, 2.0, 0.0, 60.0)
             try:
                 block = problem.block(sizing)
                 current = block.currents(problem.typical)["supply"]

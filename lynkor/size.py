@@ -262,8 +262,8 @@ def sizes_document(targets_path, problem, block, sizing, history, runs, table_da
                                                                    "lower_edge_hz", "power_mw")}
     return {
         "generator": "lynkor size (python -m lynkor size design/readout_amp/targets.toml); generated, do not edit",
-        "inputs": [relative(targets_path), LIMITS, FIXED, WIRING, "the kit's npn13G2, rppd, rhigh, cap_cmim and "
-                   f"sg13_hv_pmos models and their mismatch models (checksum {table_data['models']})"],
+        "inputs": [relative(targets_path), LIMITS, FIXED, WIRING, "the kit's npn13G2, rppd, rhigh, cap_cmim, "
+                   f"sg13_hv_pmos and sg13_hv_nmos models and their mismatch models (checksum {table_data['models']})"],
         "ngspice_runs": {"verification": runs, "device_table": len(devices.PROCESSES) + 1, "rounds": len(history)},
         "short_of_limits": short,
         "operating_point": {
@@ -271,7 +271,7 @@ def sizes_document(targets_path, problem, block, sizing, history, runs, table_da
             "ief_ma": rounded(currents["follower"] * 1e3),
             "bleed": rounded(currents["bleeder"] / currents["pair"]),
             "iref_ua": rounded(currents["reference"] * 1e6),
-            "delta_vbe_ratio": 8,
+            "delta_vbe_ratio": rounded(block.delta_vbe_ratio()),
             "tail_v": rounded(block.nodes(typical)["tail"]),
             "ra_ohm": rounded(small["collector_ohm"]),
             "rf_ohm": rounded(small["feedback_ohm"]),
@@ -302,7 +302,13 @@ def gain_spread(shares, targets):
 
 
 def bias_include(problem, block):
-    """Predicted collector currents of the probed devices at every corner, for the start-up bench."""
+    """Predicted bias currents at every corner, for the start-up bench.
+
+    The bench reads the reference in QA, the follower currents as the
+    emitter currents of Q3 and Q4, and the tail as the supply current less
+    the followers' collector currents less every other branch, whose sum is
+    given here as the rest.
+    """
     lines = ["* ----------------------------------------------------------------------------",
              "* bias_prediction.inc   predicted bias currents of readout_amp per corner",
              "* ----------------------------------------------------------------------------",
@@ -310,8 +316,11 @@ def bias_include(problem, block):
              ""]
     for corner in problem.corners:
         i = block.currents(corner)
-        lines.append(f".param ic_q7_{corner.name} = {i['tail']:.4e}  ic_q5_{corner.name} = {i['follower']:.4e}  "
-                     f"ic_qa_{corner.name} = {i['reference']:.4e}")
+        beta = block.table.npn(corner, block.sizing.nx_follower, i["follower"])["beta"]
+        collector = i["follower"] * beta / (beta + 1.0)
+        rest = i["supply"] - i["tail"] - 2 * collector
+        lines.append(f".param tail_{corner.name} = {i['tail']:.4e}  ie_q3_{corner.name} = {i['follower']:.4e}  "
+                     f"ic_qa_{corner.name} = {i['reference']:.4e}  rest_{corner.name} = {rest:.4e}")
     return "\n".join(lines) + "\n"
 
 

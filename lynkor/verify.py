@@ -55,6 +55,10 @@ def entry(spec, **sized):
     return result
 
 
+def sink(spec, fingers):
+    return {"model": spec["model"], "w_um": round(spec["finger_um"] * fingers, 6), "l_um": spec["l_um"], "ng": fingers}
+
+
 def cells(sizing, fixed):
     """The cells section of sizes.json for a realised sizing."""
     bias, amp = fixed["ptat_bias"], fixed["readout_amp"]
@@ -67,9 +71,10 @@ def cells(sizing, fixed):
         ptat[name] = entry(bias[name])
     for k in range(1, bias["QB"]["count"] + 1):
         ptat[f"QB{k}"] = entry(bias["QB"])
+        ptat[f"RE{k}"] = entry(bias["RE"])
     ptat["RP"] = entry(bias["RP"])
     ptat["MPC"] = entry(bias["MPB"], w_um=mirror_w, ng=mirror_ng)
-    for name in ("QD", "MPV", "RV", "QV", "MPSU", "MNSU", "MNST", "MPW", "RW", "QW"):
+    for name in ("MND", "MPV", "RV", "QV", "MPSU", "MNSU", "MNST", "MPW", "RW", "QW"):
         ptat[name] = entry(bias[name])
 
     block = {}
@@ -82,7 +87,7 @@ def cells(sizing, fixed):
     block["RB2"] = entry(amp["RB"])
     for name in ("Q1A", "Q1B", "Q2A", "Q2B"):
         block[name] = {"model": "npn13G2", "Nx": sizing.nx_pair}
-    block["Q7"] = {"model": "npn13G2", "Nx": sizing.nx_tail}
+    block["MN7"] = sink(amp["SINK"], sizing.tail_fingers)
     for name in ("RA1", "RA2"):
         block[name] = entry(amp["RA"], l_um=sizing.collector_um)
     for name in ("MP1", "MP2"):
@@ -93,8 +98,8 @@ def cells(sizing, fixed):
         block[name] = entry(amp["RC"])
     for name in ("Q3", "Q4"):
         block[name] = {"model": "npn13G2", "Nx": sizing.nx_follower}
-    for name in ("Q5", "Q6"):
-        block[name] = {"model": "npn13G2", "Nx": sizing.nx_load}
+    for name in ("MN5", "MN6"):
+        block[name] = sink(amp["SINK"], sizing.load_fingers)
     for name in ("RF1", "RF2"):
         block[name] = entry(amp["RF"], l_um=sizing.feedback_um)
     side = sizing.feedback_side_um

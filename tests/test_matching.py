@@ -59,6 +59,7 @@ def test_garbled_shares_fail(values):
 def good_data():
     return {"npn": {str(nx): {"sigma": 0.1} for nx in matching.NPN_NX},
             "pmos": {f"{w:g}x{l:g}": {"sigma": 0.01} for w, l, _ in matching.PMOS_SIZES},
+            "nmos": {f"{w:g}x{l:g}": {"sigma": 0.01} for w, l, _ in matching.NMOS_SIZES},
             "rppd": {f"{w:g}x{l:g}": {"sigma": 0.004} for w, l in matching.RPPD_SIZES}}
 
 
@@ -70,6 +71,8 @@ def test_good_data_is_taken():
     lambda d: None,
     lambda d: d.pop("npn") and d,
     lambda d: d["pmos"].pop("5x1") and d,
+    lambda d: d.pop("nmos") and d,
+    lambda d: d["nmos"]["21x2"].update(sigma=-0.01) or d,
     lambda d: d["rppd"]["1x20"].update(sigma=float("nan")) or d,
     lambda d: d["npn"]["8"].update(sigma=1.5) or d,
     lambda d: d["npn"]["4"].update(sigma="0.1") or d,
@@ -111,6 +114,8 @@ def test_area_scaling_of_the_kit_data(committed):
     small, large = data["pmos"]["5x1"]["sigma"], data["pmos"]["20x1"]["sigma"]
     assert large / small == pytest.approx(0.5, rel=0.25)
     assert data["npn"]["8"]["sigma"] == pytest.approx(data["npn"]["1"]["sigma"], rel=0.2)
+    small, large = data["nmos"]["5.25x2"]["sigma"], data["nmos"]["21x2"]["sigma"]
+    assert large / small == pytest.approx(0.5, rel=0.25)
 
 # ----------------------------------------------------------------------------
 # Predicted spread against 30 samples

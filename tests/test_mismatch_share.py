@@ -76,10 +76,10 @@ def test_spread_with_a_garbled_figure_fails(value):
         share.spread([20.0, value, 21.0])
 
 
-def test_share_gives_the_tail_sigma_in_percent():
-    samples = [{"gain_db": 20.0, "tail_ic": 0.9e-3}, {"gain_db": 21.0, "tail_ic": 1.1e-3}]
-    result = share.share_of("tail", "tail source", "Q7", 1, samples)
-    assert result.tail_sigma_pct == pytest.approx(100 * math.sqrt(0.02e-6) / 1e-3)
+def test_share_gives_the_supply_sigma_in_percent():
+    samples = [{"gain_db": 20.0, "supply_a": 0.9e-3}, {"gain_db": 21.0, "supply_a": 1.1e-3}]
+    result = share.share_of("tail", "tail source", "MN7", 1, samples)
+    assert result.supply_sigma_pct == pytest.approx(100 * math.sqrt(0.02e-6) / 1e-3)
     assert (result.gain_low, result.gain_high) == (20.0, 21.0)
 
 
@@ -214,10 +214,10 @@ def test_a_bench_without_a_control_block_fails(tmp_path):
 
 def test_a_missing_or_garbled_run_figure_fails():
     hbts = [instance for instance in share.instances_of(SMALL) if instance.model == "npn13g2"]
-    good = {"gain_db": 20.0, "tail_ic": 5e-4, "area_xq1": 1.02}
+    good = {"gain_db": 20.0, "supply_a": 5e-4, "area_xq1": 1.02}
     assert share.sample_figures(good, hbts, "run") == good
     with pytest.raises(ShareError, match="area_xq1 was not printed"):
-        share.sample_figures({"gain_db": 20.0, "tail_ic": 5e-4}, hbts, "run")
+        share.sample_figures({"gain_db": 20.0, "supply_a": 5e-4}, hbts, "run")
     with pytest.raises(ShareError, match="gain_db is nan"):
         share.sample_figures({**good, "gain_db": math.nan}, hbts, "run")
 

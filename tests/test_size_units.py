@@ -22,6 +22,7 @@ WIRING  = CASES / "wiring_extracted.spice"
 VCE_MAX         = 1.6
 SINK_MIN        = 0.30
 BLEEDER_MARGIN  = 0.05
+SINK_MARGIN     = 0.05
 STEP_V          = 0.01
 
 LOW_CURRENT  = (2, 3, 8, 4)
@@ -151,7 +152,7 @@ def window(committed, monkeypatch):
     monkeypatch.setattr(block, "nodes", lambda at: nodes)
 
     def check():
-        return block.window(corner, VCE_MAX, SINK_MIN, BLEEDER_MARGIN)
+        return block.window(corner, VCE_MAX, SINK_MIN, BLEEDER_MARGIN, SINK_MARGIN)
     return check, nodes, block, corner
 
 
@@ -170,11 +171,27 @@ def test_breakdown_edge(window, vce, rule):
         assert "Q1" in broken[1]
 
 
-@pytest.mark.parametrize("device", ["Q7", "Q5"])
+@pytest.mark.parametrize("device", ["Q1", "Q3"])
 @pytest.mark.parametrize("vce, rule", [(SINK_MIN - STEP_V, "saturation"), (SINK_MIN + STEP_V, None)])
 def test_sink_saturation_edge(window, device, vce, rule):
     check, nodes, _, _ = window
     nodes["vce"][device] = nodes["sinks"][device] = vce
+    broken = check()
+    assert (broken and broken[0]) == rule
+    if rule:
+        assert device in broken[1]
+
+
+@pytest.mark.parametrize("device", ["MN7", "MN5"])
+@pytest.mark.parametrize("step, rule", [(-0.005, "saturation"), (0.005, None)])
+def test_mos_sink_saturation_edge(window, device, step, rule):
+    check, nodes, block, corner = window
+
+    # vdss moves with the drain voltage, so the edge is found where both agree
+    edge = nodes["mos_sinks"][device]
+    for _ in range(40):
+        edge = block.sink(corner, edge)["vdss"] + SINK_MARGIN
+    nodes["mos_sinks"][device] = edge + step
     broken = check()
     assert (broken and broken[0]) == rule
     if rule:

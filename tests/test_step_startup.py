@@ -177,7 +177,7 @@ def standin_prediction(monkeypatch):
 
 
 def startup(folder, **changes):
-    params = {"share_q7": 1, "share_q5": 1, "share_q6": 1, "share_qa": 1, "drift": 0} | changes
+    params = {"share_tail": 1, "share_q3": 1, "share_q4": 1, "share_qa": 1, "drift": 0, "drift_slow": 0} | changes
     return run_bench("startup", STARTUP_STANDIN, folder, params=params, figures=["bias_ok"])["bias_ok"]
 
 
@@ -185,35 +185,45 @@ def test_currents_at_their_prediction_read_one(standin_prediction, tmp_path):
     assert startup(tmp_path) == 1
 
 
-@pytest.mark.parametrize("device", ["q7", "q5", "q6", "qa"])
+@pytest.mark.parametrize("device", ["tail", "q3", "q4", "qa"])
 def test_current_at_49_percent_reads_zero(standin_prediction, tmp_path, device):
     assert startup(tmp_path, **{f"share_{device}": 0.49}) == 0
 
 
-def test_current_at_52_percent_reads_one(standin_prediction, tmp_path):
-    assert startup(tmp_path, share_qa=0.52) == 1
+@pytest.mark.parametrize("device", ["tail", "qa"])
+def test_current_at_52_percent_reads_one(standin_prediction, tmp_path, device):
+    assert startup(tmp_path, **{f"share_{device}": 0.52}) == 1
 
 
 @pytest.mark.parametrize("drift, expected", [(0.011, 0), (-0.011, 0), (0.009, 1)])
 def test_drift_of_one_percent_decides(standin_prediction, tmp_path, drift, expected):
     assert startup(tmp_path, drift=drift) == expected
 
+
+def test_drift_in_the_slow_run_alone_reads_zero(standin_prediction, tmp_path):
+    # The slow run's 10 us steps round off the stand-in's kink at the first
+    # judged time by about 0.15%, so the drift is set clear of that.
+    assert startup(tmp_path, drift_slow=0.013) == 0
+
 # ----------------------------------------------------------------------------
 # Start-up figure on written runs
 # ----------------------------------------------------------------------------
 
-STARTUP_COLUMNS = ["ic_q7", "ic_q5", "ic_q6", "ic_qa"]
-STANDIN_CURRENTS = [5.0e-4, 2.5e-4, 2.5e-4, 1.0e-5]
+# Columns as the bench writes them, with the stand-in's currents at their
+# prediction. The supply holds the two followers' collector currents, the
+# tail of 0.5 mA and the rest of 20 uA.
+STARTUP_COLUMNS = ["ie_q3", "ie_q4", "ic_q3", "ic_q4", "ic_qa", "supply"]
+STANDIN_CURRENTS = [2.5e-4, 2.5e-4, 2.49e-4, 2.49e-4, 1.0e-5, 1.018e-3]
 
 
-def write_startup(folder, runs=("fast", "slow"), columns=STARTUP_COLUMNS, damage=None):
+def write_startup(folder, runs=("fast", "slow"), columns=STARTUP_COLUMNS, damage=None, currents=STANDIN_CURRENTS):
     spans = {"fast": (0.0, 41e-6), "slow": (0.0, 10.041e-3)}
     for run in runs:
         start, stop = spans[run]
         lines = [" time " + " ".join(columns)]
         for k in range(201):
             t = start + (stop - start) * k / 200
-            lines.append(f" {t:.8e} " + " ".join(f"{value:.8e}" for value in STANDIN_CURRENTS[:len(columns)]))
+            lines.append(f" {t:.8e} " + " ".join(f"{value:.8e}" for value in currents[:len(columns)]))
         if damage and run == damage[0]:
             lines[damage[1]] = damage[2]
         (folder / f"startup_{run}.txt").write_text("\n".join(lines) + "\n")
@@ -226,6 +236,16 @@ def test_written_runs_at_their_prediction_read_one(standin_prediction, tmp_path)
     assert measured(stdout)["bias_ok"] == 1
 
 
+@pytest.mark.parametrize("share, expected", [(0.49, 0), (0.52, 1)])
+def test_tail_is_read_from_the_supply(standin_prediction, tmp_path, share, expected):
+    # The tail is the supply less both followers' collector currents less the rest
+    supply = 2 * 2.49e-4 + share * 5.0e-4 + 2.0e-5
+    write_startup(tmp_path, currents=[*STANDIN_CURRENTS[:5], supply])
+    code, stdout, stderr = run_measure("startup", tmp_path)
+    assert code == 0, stderr
+    assert measured(stdout)["bias_ok"] == expected
+
+
 @pytest.mark.parametrize("run", ["fast", "slow"])
 def test_missing_startup_run_fails(standin_prediction, tmp_path, run):
     write_startup(tmp_path, runs=[other for other in ("fast", "slow") if other != run])
@@ -233,12 +253,12 @@ def test_missing_startup_run_fails(standin_prediction, tmp_path, run):
 
 
 def test_missing_startup_column_fails(standin_prediction, tmp_path):
-    write_startup(tmp_path, columns=STARTUP_COLUMNS[:3])
+    write_startup(tmp_path, columns=STARTUP_COLUMNS[:5])
     assert_undecided(*run_measure("startup", tmp_path), "bias_ok")
 
 
-@pytest.mark.parametrize("damage", [("fast", 50, " 1.0e-05 5.0e-04 garbled 2.5e-04 1.0e-05"),
-                                    ("slow", 120, " 6.0e-03 5.0e-04 2.5e-04 2.5e-04")])
+@pytest.mark.parametrize("damage", [("fast", 50, " 1.0e-05 2.5e-04 garbled 2.49e-04 2.49e-04 1.0e-05 1.018e-03"),
+                                    ("slow", 120, " 6.0e-03 2.5e-04 2.5e-04 2.49e-04 2.49e-04 1.0e-05")])
 def test_damaged_startup_row_fails(standin_prediction, tmp_path, damage):
     write_startup(tmp_path, damage=damage)
     assert_undecided(*run_measure("startup", tmp_path), "bias_ok")
@@ -263,9 +283,10 @@ def test_missing_prediction_fails(standin_prediction, monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("text", [
-    ".param ic_q7_typical = 5.0e-04  ic_q5_typical = garbled  ic_qa_typical = 1.0e-05\n",
-    ".param ic_q7_typical = 5.0e-04  ic_q5_typical = 2.5e-04  ic_qa_typical = 0\n",
-    ".param ic_q7_typical = 5.0e-04  ic_q5_typical = 2.5e-04\nic_qa_typical = 1.0e-05\n",
+    ".param tail_typical = 5.0e-04  ie_q3_typical = garbled  ic_qa_typical = 1.0e-05  rest_typical = 2.0e-05\n",
+    ".param tail_typical = 5.0e-04  ie_q3_typical = 2.5e-04  ic_qa_typical = 0  rest_typical = 2.0e-05\n",
+    ".param tail_typical = 5.0e-04  ie_q3_typical = 2.5e-04  ic_qa_typical = 1.0e-05\nrest_typical = 2.0e-05\n",
+    ".param tail_typical = 5.0e-04  ie_q3_typical = 2.5e-04  ic_qa_typical = 1.0e-05\n",
 ])
 def test_garbled_prediction_fails(standin_prediction, monkeypatch, tmp_path, text):
     path = tmp_path / "garbled.inc"

@@ -2,4 +2,4 @@
 * startup_prediction.inc   bias prediction of the start-up stand-in
 * ----------------------------------------------------------------------------
 
-.param ic_q7_typical = 5.0e-04  ic_q5_typical = 2.5e-04  ic_qa_typical = 1.0e-05
+.param tail_typical = 5.0e-04  ie_q3_typical = 2.5e-04  ic_qa_typical = 1.0e-05  rest_typical = 2.0e-05
