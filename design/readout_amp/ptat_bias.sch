@@ -29,35 +29,43 @@ N 320 -60 320 -20 {lab=NC}
 N 280 40 260 40 {lab=NA}
 N 320 40 340 40 {lab=VSS}
 N 320 10 320 -20 {lab=NC}
-N 320 70 320 100 {lab=NE}
+N 320 70 320 90 {lab=NE1}
+N 320 150 320 170 {lab=NE}
 N 460 40 440 40 {lab=NA}
 N 500 40 520 40 {lab=VSS}
 N 500 10 500 -20 {lab=NC}
-N 500 70 500 100 {lab=NE}
+N 500 70 500 90 {lab=NE2}
+N 500 150 500 170 {lab=NE}
 N 640 40 620 40 {lab=NA}
 N 680 40 700 40 {lab=VSS}
 N 680 10 680 -20 {lab=NC}
-N 680 70 680 100 {lab=NE}
+N 680 70 680 90 {lab=NE3}
+N 680 150 680 170 {lab=NE}
 N 820 40 800 40 {lab=NA}
 N 860 40 880 40 {lab=VSS}
 N 860 10 860 -20 {lab=NC}
-N 860 70 860 100 {lab=NE}
+N 860 70 860 90 {lab=NE4}
+N 860 150 860 170 {lab=NE}
 N 1000 40 980 40 {lab=NA}
 N 1040 40 1060 40 {lab=VSS}
 N 1040 10 1040 -20 {lab=NC}
-N 1040 70 1040 100 {lab=NE}
+N 1040 70 1040 90 {lab=NE5}
+N 1040 150 1040 170 {lab=NE}
 N 1180 40 1160 40 {lab=NA}
 N 1220 40 1240 40 {lab=VSS}
 N 1220 10 1220 -20 {lab=NC}
-N 1220 70 1220 100 {lab=NE}
+N 1220 70 1220 90 {lab=NE6}
+N 1220 150 1220 170 {lab=NE}
 N 1360 40 1340 40 {lab=NA}
 N 1400 40 1420 40 {lab=VSS}
 N 1400 10 1400 -20 {lab=NC}
-N 1400 70 1400 100 {lab=NE}
+N 1400 70 1400 90 {lab=NE7}
+N 1400 150 1400 170 {lab=NE}
 N 1540 40 1520 40 {lab=NA}
 N 1580 40 1600 40 {lab=VSS}
 N 1580 10 1580 -20 {lab=NC}
-N 1580 70 1580 100 {lab=NE}
+N 1580 70 1580 90 {lab=NE8}
+N 1580 150 1580 170 {lab=NE}
 N 320 -20 500 -20 {lab=NC}
 N 500 -20 680 -20 {lab=NC}
 N 680 -20 860 -20 {lab=NC}
@@ -66,16 +74,16 @@ N 1040 -20 1220 -20 {lab=NC}
 N 1220 -20 1400 -20 {lab=NC}
 N 1400 -20 1580 -20 {lab=NC}
 N 1580 -20 1640 -20 {lab=NC}
-N 320 100 500 100 {lab=NE}
-N 500 100 680 100 {lab=NE}
-N 680 100 860 100 {lab=NE}
-N 860 100 1040 100 {lab=NE}
-N 1040 100 1220 100 {lab=NE}
-N 1220 100 1400 100 {lab=NE}
-N 1400 100 1580 100 {lab=NE}
-N 1580 100 1640 100 {lab=NE}
-N 320 100 320 140 {lab=NE}
-N 320 200 320 220 {lab=VSS}
+N 320 170 500 170 {lab=NE}
+N 500 170 680 170 {lab=NE}
+N 680 170 860 170 {lab=NE}
+N 860 170 1040 170 {lab=NE}
+N 1040 170 1220 170 {lab=NE}
+N 1220 170 1400 170 {lab=NE}
+N 1400 170 1580 170 {lab=NE}
+N 1580 170 1640 170 {lab=NE}
+N 320 170 320 220 {lab=NE}
+N 320 280 320 300 {lab=VSS}
 N 1880 -230 1880 -250 {lab=VCC}
 N 1880 -200 1950 -200 {lab=VCC}
 N 1840 -200 1820 -200 {lab=VBP}
@@ -155,71 +163,151 @@ b=0
 C {sg13g2_pr/npn13G2.sym} 300 40 0 0 {name=QB1
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=8
 }
 C {lab_pin.sym} 260 40 0 0 {name=p10 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 340 40 0 1 {name=p11 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 480 40 0 0 {name=QB2
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 440 40 0 0 {name=p12 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 520 40 0 1 {name=p13 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 660 40 0 0 {name=QB3
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 620 40 0 0 {name=p14 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 700 40 0 1 {name=p15 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 840 40 0 0 {name=QB4
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 800 40 0 0 {name=p16 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 880 40 0 1 {name=p17 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1020 40 0 0 {name=QB5
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 980 40 0 0 {name=p18 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 1060 40 0 1 {name=p19 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1200 40 0 0 {name=QB6
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 1160 40 0 0 {name=p20 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 1240 40 0 1 {name=p21 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1380 40 0 0 {name=QB7
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 1340 40 0 0 {name=p22 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 1420 40 0 1 {name=p23 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1560 40 0 0 {name=QB8
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 1520 40 0 0 {name=p24 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 1600 40 0 1 {name=p25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1640 -20 0 1 {name=p26 sig_type=std_logic lab=NC}
-C {lab_pin.sym} 1640 100 0 1 {name=p27 sig_type=std_logic lab=NE}
-C {sg13g2_pr/rppd.sym} 320 170 0 0 {name=RP
+C {sg13g2_pr/rppd.sym} 320 120 0 0 {name=RE1
 model=rppd
 spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=20e-6
+l=4e-6
 b=0
 }
-C {lab_pin.sym} 320 220 0 0 {name=p28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 90 0 1 {name=p68 sig_type=std_logic lab=NE1}
+C {sg13g2_pr/npn13G2.sym} 480 40 0 0 {name=QB2
+model=npn13G2
+spiceprefix=X
+Nx=8
+}
+C {lab_pin.sym} 440 40 0 0 {name=p12 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 520 40 0 1 {name=p13 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 500 120 0 0 {name=RE2
+model=rppd
+spiceprefix=X
+body=VSS
+m=1
+w=1e-6
+l=4e-6
+b=0
+}
+C {lab_pin.sym} 500 90 0 1 {name=p69 sig_type=std_logic lab=NE2}
+C {sg13g2_pr/npn13G2.sym} 660 40 0 0 {name=QB3
+model=npn13G2
+spiceprefix=X
+Nx=8
+}
+C {lab_pin.sym} 620 40 0 0 {name=p14 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 700 40 0 1 {name=p15 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 680 120 0 0 {name=RE3
+model=rppd
+spiceprefix=X
+body=VSS
+m=1
+w=1e-6
+l=4e-6
+b=0
+}
+C {lab_pin.sym} 680 90 0 1 {name=p70 sig_type=std_logic lab=NE3}
+C {sg13g2_pr/npn13G2.sym} 840 40 0 0 {name=QB4
+model=npn13G2
+spiceprefix=X
+Nx=8
+}
+C {lab_pin.sym} 800 40 0 0 {name=p16 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 880 40 0 1 {name=p17 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 860 120 0 0 {name=RE4
+model=rppd
+spiceprefix=X
+body=VSS
+m=1
+w=1e-6
+l=4e-6
+b=0
+}
+C {lab_pin.sym} 860 90 0 1 {name=p71 sig_type=std_logic lab=NE4}
+C {sg13g2_pr/npn13G2.sym} 1020 40 0 0 {name=QB5
+model=npn13G2
+spiceprefix=X
+Nx=8
+}
+C {lab_pin.sym} 980 40 0 0 {name=p18 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1060 40 0 1 {name=p19 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1040 120 0 0 {name=RE5
+model=rppd
+spiceprefix=X
+body=VSS
+m=1
+w=1e-6
+l=4e-6
+b=0
+}
+C {lab_pin.sym} 1040 90 0 1 {name=p72 sig_type=std_logic lab=NE5}
+C {sg13g2_pr/npn13G2.sym} 1200 40 0 0 {name=QB6
+model=npn13G2
+spiceprefix=X
+Nx=8
+}
+C {lab_pin.sym} 1160 40 0 0 {name=p20 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1240 40 0 1 {name=p21 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1220 120 0 0 {name=RE6
+model=rppd
+spiceprefix=X
+body=VSS
+m=1
+w=1e-6
+l=4e-6
+b=0
+}
+C {lab_pin.sym} 1220 90 0 1 {name=p73 sig_type=std_logic lab=NE6}
+C {sg13g2_pr/npn13G2.sym} 1380 40 0 0 {name=QB7
+model=npn13G2
+spiceprefix=X
+Nx=8
+}
+C {lab_pin.sym} 1340 40 0 0 {name=p22 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1420 40 0 1 {name=p23 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1400 120 0 0 {name=RE7
+model=rppd
+spiceprefix=X
+body=VSS
+m=1
+w=1e-6
+l=4e-6
+b=0
+}
+C {lab_pin.sym} 1400 90 0 1 {name=p74 sig_type=std_logic lab=NE7}
+C {sg13g2_pr/npn13G2.sym} 1560 40 0 0 {name=QB8
+model=npn13G2
+spiceprefix=X
+Nx=8
+}
+C {lab_pin.sym} 1520 40 0 0 {name=p24 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1600 40 0 1 {name=p25 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1580 120 0 0 {name=RE8
+model=rppd
+spiceprefix=X
+body=VSS
+m=1
+w=1e-6
+l=4e-6
+b=0
+}
+C {lab_pin.sym} 1580 90 0 1 {name=p75 sig_type=std_logic lab=NE8}
+C {lab_pin.sym} 1640 -20 0 1 {name=p26 sig_type=std_logic lab=NC}
+C {lab_pin.sym} 1640 170 0 1 {name=p27 sig_type=std_logic lab=NE}
+C {sg13g2_pr/rppd.sym} 320 250 0 0 {name=RP
+model=rppd
+spiceprefix=X
+body=VSS
+m=1
+w=1e-6
+l=40e-6
+b=0
+}
+C {lab_pin.sym} 320 300 0 0 {name=p28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -200 0 0 {name=MPC
 model=sg13_hv_pmos
 spiceprefix=X
@@ -231,10 +319,13 @@ ng=6
 C {lab_pin.sym} 1880 -250 0 0 {name=p29 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1950 -200 0 1 {name=p30 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1820 -200 0 0 {name=p31 sig_type=std_logic lab=VBP}
-C {sg13g2_pr/npn13G2.sym} 1860 0 0 0 {name=QD
-model=npn13G2
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 0 0 0 {name=MND
+model=sg13_hv_nmos
 spiceprefix=X
-Nx=1
+m=1
+w=21u
+l=2u
+ng=4
 }
 C {lab_pin.sym} 1880 50 0 0 {name=p32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1900 0 0 1 {name=p33 sig_type=std_logic lab=VSS}

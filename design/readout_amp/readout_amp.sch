@@ -186,10 +186,13 @@ b=0
 }
 C {lab_pin.sym} -720 -240 0 0 {name=p11 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -740 -145 0 0 {name=p12 sig_type=std_logic lab=C3}
-C {sg13g2_pr/npn13G2.sym} -700 60 0 1 {name=Q5
-model=npn13G2
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 60 0 1 {name=MN5
+model=sg13_hv_nmos
 spiceprefix=X
-Nx=4
+m=1
+w=147u
+l=2u
+ng=28
 }
 C {lab_pin.sym} -660 60 0 1 {name=p13 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -720 110 0 0 {name=p14 sig_type=std_logic lab=VSS}
@@ -306,10 +309,13 @@ b=0
 }
 C {lab_pin.sym} 720 -240 0 1 {name=p32 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 740 -145 0 1 {name=p33 sig_type=std_logic lab=C4}
-C {sg13g2_pr/npn13G2.sym} 700 60 0 0 {name=Q6
-model=npn13G2
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 60 0 0 {name=MN6
+model=sg13_hv_nmos
 spiceprefix=X
-Nx=4
+m=1
+w=147u
+l=2u
+ng=28
 }
 C {lab_pin.sym} 660 60 0 0 {name=p34 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 110 0 1 {name=p35 sig_type=std_logic lab=VSS}
@@ -374,10 +380,13 @@ b=0
 }
 C {lab_pin.sym} 960 -50 0 1 {name=p42 sig_type=std_logic lab=VBB}
 C {lab_pin.sym} 0 100 0 0 {name=p43 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -20 200 0 0 {name=Q7
-model=npn13G2
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 200 0 0 {name=MN7
+model=sg13_hv_nmos
 spiceprefix=X
-Nx=8
+m=1
+w=168u
+l=2u
+ng=32
 }
 C {lab_pin.sym} -60 200 0 0 {name=p44 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 0 250 0 0 {name=p45 sig_type=std_logic lab=VSS}
