@@ -53,6 +53,8 @@ RLN  LN    0   50
 * ----------------------------------------------------------------------------
 .save v(outp) v(outn) v(vss) v(xdut.a1) v(xdut.a2) v(xdut.tail) v(xdut.c3) v(xdut.c4)
 + v(xdut.vbn) v(xdut.xbias.na) v(xdut.xbias.nc) v(xdut.xbias.ne) v(xdut.xbias.nq) v(xdut.xbias.nw)
++ v(xdut.xbias.ne1) v(xdut.xbias.ne2) v(xdut.xbias.ne3) v(xdut.xbias.ne4) v(xdut.xbias.ne5)
++ v(xdut.xbias.ne6) v(xdut.xbias.ne7) v(xdut.xbias.ne8)
 
 * ----------------------------------------------------------------------------
 * Analyses
@@ -85,21 +87,17 @@ foreach run op1 tran1 tran2
   let vce_xq2b       = v(xdut.a2)       - v(xdut.tail)
   let vce_xqs1       = v(xdut.a1)       - v(xdut.tail)
   let vce_xqs2       = v(xdut.a2)       - v(xdut.tail)
-  let vce_xq7        = v(xdut.tail)     - v(vss)
   let vce_xq3        = v(xdut.c3)       - v(outn)
   let vce_xq4        = v(xdut.c4)       - v(outp)
-  let vce_xq5        = v(outn)          - v(vss)
-  let vce_xq6        = v(outp)          - v(vss)
   let vce_xbias_xqa  = v(xdut.xbias.na) - v(vss)
-  let vce_xbias_xqb1 = v(xdut.xbias.nc) - v(xdut.xbias.ne)
-  let vce_xbias_xqb2 = v(xdut.xbias.nc) - v(xdut.xbias.ne)
-  let vce_xbias_xqb3 = v(xdut.xbias.nc) - v(xdut.xbias.ne)
-  let vce_xbias_xqb4 = v(xdut.xbias.nc) - v(xdut.xbias.ne)
-  let vce_xbias_xqb5 = v(xdut.xbias.nc) - v(xdut.xbias.ne)
-  let vce_xbias_xqb6 = v(xdut.xbias.nc) - v(xdut.xbias.ne)
-  let vce_xbias_xqb7 = v(xdut.xbias.nc) - v(xdut.xbias.ne)
-  let vce_xbias_xqb8 = v(xdut.xbias.nc) - v(xdut.xbias.ne)
-  let vce_xbias_xqd  = v(xdut.vbn)      - v(vss)
+  let vce_xbias_xqb1 = v(xdut.xbias.nc) - v(xdut.xbias.ne1)
+  let vce_xbias_xqb2 = v(xdut.xbias.nc) - v(xdut.xbias.ne2)
+  let vce_xbias_xqb3 = v(xdut.xbias.nc) - v(xdut.xbias.ne3)
+  let vce_xbias_xqb4 = v(xdut.xbias.nc) - v(xdut.xbias.ne4)
+  let vce_xbias_xqb5 = v(xdut.xbias.nc) - v(xdut.xbias.ne5)
+  let vce_xbias_xqb6 = v(xdut.xbias.nc) - v(xdut.xbias.ne6)
+  let vce_xbias_xqb7 = v(xdut.xbias.nc) - v(xdut.xbias.ne7)
+  let vce_xbias_xqb8 = v(xdut.xbias.nc) - v(xdut.xbias.ne8)
   let vce_xbias_xqv  = v(xdut.xbias.nq) - v(vss)
   let vce_xbias_xqw  = v(xdut.xbias.nw) - v(vss)
 
