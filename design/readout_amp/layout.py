@@ -132,13 +132,17 @@ class Device:
         self.terminals.append(Terminal(net, x, y, up))
 
     def bbox(self):
-        """Extent without the kit's annotation text."""
-        text = layout.layer(63, 0)
-        extent = pya.DBox()
-        for index in layout.layer_indexes():
-            if index != text:
-                extent += self.cell.dbbox_per_layer(index)
-        return extent
+        return extent_of(self.cell)
+
+
+def extent_of(cell):
+    """Extent without the kit's annotation text."""
+    text = layout.layer(63, 0)
+    extent = pya.DBox()
+    for index in layout.layer_indexes():
+        if index != text:
+            extent += cell.dbbox_per_layer(index)
+    return extent
 
 
 def npn(name, nets, up, diode=False):
@@ -165,7 +169,7 @@ def npn(name, nets, up, diode=False):
     return device
 
 
-def mos(name, kind, nets):
+def mos(name, kind, nets, source_up=False):
     """HV MOS with a gate bar and drain bar on top and a tied source bar below."""
     device = Device(name)
     spec = size(name)
@@ -209,7 +213,7 @@ def mos(name, kind, nets):
     device.cell.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(left, -2.1)))
     box(cell, "Metal2", sources[0] - 0.15, -1.2, sources[0] + 0.15, -0.5)
     via_stack(cell, sources[0], -0.85, 0, 2)
-    device.terminal(source, sources[0], -0.85, False)
+    device.terminal(source, sources[0], -0.85, source_up)
     # The well reaches 1.3 um past the tie, so that the nBuLay which the deck derives from it
     # covers the tie's own nBuLay and leaves no sliver (NBL.a).
     if kind == "pmosHV":
@@ -233,26 +237,61 @@ def resistor(name, kind, nets, up):
     return device
 
 
-def npn_array(names, centre, nets, centre_emitter):
-    """Three by three npn13G2 array, centre device in the middle, bused by row."""
+def npn_array(names, ballasts, centre, nets, centre_emitter):
+    """Three by three npn13G2 array, centre device in the middle, each outer emitter through its own ballast."""
     collector, base, emitter = nets
     device = Device("ARRAY_" + centre)
     cell = device.cell
-    pitch_x, pitch_y = 7.2, 7.6
     order = names[:4] + [centre] + names[4:]
-    left_edge, right_edge = -pitch_x - 3.35, pitch_x + 3.35
+    cores = {name: pcell("npn13G2", {"Nx": size(name)["Nx"]}) for name in order}
+    loads = {}
+    for name, ballast in zip(names, ballasts):
+        spec = size(ballast)
+        loads[name] = pcell("rppd", {"w": um(spec["w_um"]), "l": um(spec["l_um"]), "b": spec["b"]})
+
+    # Each device is centred on its column, so the emitters of the outer
+    # devices share their centroid with the centre device.
+    half = max(extent_of(cores[name]).width() for name in names) / 2
+    load_width = max(extent_of(core).width() for core in loads.values())
+    load_height = max(extent_of(core).height() for core in loads.values())
+    pitch_x = grid(2 * half + 0.6 + load_width + 0.5)
+    pitch_y = grid(max(7.6, load_height + 2.4))
+    left_edge, right_edge = -pitch_x - half, pitch_x + half + 0.6 + load_width
     columns = {"E": 0.6, "C": 1.3, "B": 2.0}
+    common_y = None
 
     for index, name in enumerate(order):
         col, row = index % 3 - 1, 1 - index // 3
-        core = pcell("npn13G2", {"Nx": size(name)["Nx"]})
+        core = cores[name]
         x, y = col * pitch_x, row * pitch_y
-        cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans(x, y)))
+        shift = grid(extent_of(core).center().x)
+        cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans(x - shift, y)))
         if name == centre:
             box(cell, "Metal1", x + 0.62, y - 1.26, x + 0.87, y + 1.25)
             via_stack(cell, x + 0.6, y, 1, 2)
             box(cell, "Metal3", x + 0.45, y - 0.25, x + 0.75, y + 0.25)
             device.terminal(centre_emitter, x + 0.6, y, False)
+            continue
+
+        # ballast standing right of its device, body centred on the row
+        load = loads[name]
+        outline = extent_of(load)
+        load_x = grid(x + half + 0.6 - outline.left)
+        length = size(ballasts[names.index(name)])["l_um"]
+        load_y = grid(y - length / 2)
+        cell.insert(pya.DCellInstArray(load.cell_index(), pya.DTrans(load_x, load_y)))
+        heads = sorted(shapes_of(load, "Metal1"), key=lambda b: b.bottom)
+        low, high = heads[0].center() + pya.DVector(load_x, load_y), heads[-1].center() + pya.DVector(load_x, load_y)
+        if heads[0].top + load_y > y - 1.26 - 0.3 or heads[-1].bottom + load_y < y + 1.46 + 0.3:
+            raise RuntimeError("%s: ballast of %g um is too short for the row buses" % (name, length))
+        common_y = high.y - y
+
+        # emitter bar to the lower head
+        bar = max(shapes_of(core, "Metal2"), key=lambda b: b.width())
+        box(cell, "Metal2", x - shift + bar.right - 0.5, y - 0.15, low.x + 0.15, y + 0.15)
+        box(cell, "Metal2", low.x - 0.15, low.y - 0.25, low.x + 0.15, y + 0.15)
+        square(cell, "Via1", low.x, low.y, VIA)
+        square(cell, "Via1", high.x, high.y, VIA)
 
     for row in (-1, 0, 1):
         y = row * pitch_y
@@ -260,15 +299,18 @@ def npn_array(names, centre, nets, centre_emitter):
         # base bus
         box(cell, "Metal1", left_edge - columns["B"] - 0.2, y - 1.26, right_edge + columns["B"] + 0.2, y - 1.02)
 
-        # collector and emitter buses, split at the centre device
-        spans = [(left_edge, right_edge)] if row else [(left_edge, -pitch_x + 0.925), (pitch_x - 0.925, right_edge)]
-        for start, end in spans:
-            outer_c = columns["C"] + 0.2
-            outer_e = columns["E"] + 0.2
-            box(cell, "Metal1", start - outer_c if start == left_edge else start, y + 1.01,
-                end + outer_c if end == right_edge else end, y + 1.25)
-            box(cell, "Metal2", start - outer_e if start == left_edge else start, y - 0.785,
-                end + outer_e if end == right_edge else end, y + 0.77)
+        # collector bus, split at the centre device
+        outer_c = columns["C"] + 0.2
+        if row:
+            box(cell, "Metal1", left_edge - outer_c, y + 1.01, right_edge + outer_c, y + 1.25)
+        else:
+            reach = max(b.right for b in shapes_of(cores[names[3]], "Metal1")) - extent_of(cores[names[3]]).center().x
+            box(cell, "Metal1", left_edge - outer_c, y + 1.01, -pitch_x + reach, y + 1.25)
+            box(cell, "Metal1", pitch_x - reach, y + 1.01, right_edge + outer_c, y + 1.25)
+
+        # common ballast bus over the upper heads
+        outer_e = columns["E"] + 0.2
+        box(cell, "Metal2", left_edge - outer_e, y + common_y - 0.15, right_edge + outer_e, y + common_y + 0.15)
 
         # side columns
         for side, edge in ((-1, left_edge), (1, right_edge)):
@@ -277,16 +319,16 @@ def npn_array(names, centre, nets, centre_emitter):
             via_stack(cell, x_c, y + 1.13, 0, 2, pad_h=0)
             box(cell, "Metal2", x_b - 0.15, y - 1.5, x_b + 0.15, y - 1.0)
             via_stack(cell, x_b, y - 1.14, 0, 2, pad_h=0)
-            square(cell, "Via2", x_e, y, VIA)
+            square(cell, "Via2", x_e, y + common_y, VIA)
 
     for side, edge in ((-1, left_edge), (1, right_edge)):
         x_c, x_b, x_e = edge + side * columns["C"], edge + side * columns["B"], edge + side * columns["E"]
         box(cell, "Metal3", x_c - 0.15, -pitch_y + 1.13 - 0.25, x_c + 0.15, pitch_y + 1.13 + 0.25)
         box(cell, "Metal3", x_b - 0.15, -pitch_y - 1.14 - 0.25, x_b + 0.15, pitch_y - 1.14 + 0.25)
-        box(cell, "Metal3", x_e - 0.15, -pitch_y - 0.25, x_e + 0.15, pitch_y + 0.25)
+        box(cell, "Metal3", x_e - 0.15, -pitch_y + common_y - 0.25, x_e + 0.15, pitch_y + common_y + 0.25)
         device.terminal(collector, x_c, -pitch_y + 1.13, False)
         device.terminal(base, x_b, pitch_y - 1.14, True)
-        device.terminal(emitter, x_e, -pitch_y, False)
+        device.terminal(emitter, x_e, -pitch_y + common_y, False)
     return device
 
 
@@ -348,8 +390,9 @@ def devices():
 
     # ptat_bias
     found["QV"]    = npn("QV", ("NQ", "NQ", "VSS"), {"C": False, "E": False}, diode=True)
-    found["QD"]    = npn("QD", ("VBN", "VBN", "VSS"), {"C": True, "E": False}, diode=True)
-    found["ARRAY"] = npn_array(["QB%d" % i for i in range(1, 9)], "QA", ("NC", "NA", "NE"), "VSS")
+    found["MND"]   = mos("MND", "nmosHV", ("VBN", "VBN", "VSS"))
+    found["ARRAY"] = npn_array(["QB%d" % i for i in range(1, 9)], ["RE%d" % i for i in range(1, 9)],
+                               "QA", ("NC", "NA", "NE"), "VSS")
     found["MNSU"]  = mos("MNSU", "nmosHV", ("SU", "VBB", "VSS"))
     found["MNST"]  = mos("MNST", "nmosHV", ("VBP", "SU", "VSS"))
     found["MPA"]   = mos("MPA", "pmosHV", ("NA", "VBP", "VCC"))
@@ -369,13 +412,13 @@ def devices():
     found["Q1B"] = npn("Q1B", ("A1", "B1", "TAIL"), {"C": True, "B": False, "E": False})
     found["Q2A"] = npn("Q2A", ("A2", "B2", "TAIL"), {"C": True, "B": False, "E": False})
     found["Q2B"] = npn("Q2B", ("A2", "B2", "TAIL"), {"C": True, "B": False, "E": False})
-    found["Q7"]  = npn("Q7", ("TAIL", "VBN", "VSS"), {"C": False, "B": True, "E": False})
+    found["MN7"] = mos("MN7", "nmosHV", ("TAIL", "VBN", "VSS"), source_up=True)
     found["QS1"] = npn("QS1", ("A1", "VBW", "TAIL"), {"C": True, "B": False, "E": False})
     found["QS2"] = npn("QS2", ("A2", "VBW", "TAIL"), {"C": True, "B": False, "E": False})
     found["Q3"]  = npn("Q3", ("C3", "A1", "OUTN"), {"C": True, "B": True, "E": False})
     found["Q4"]  = npn("Q4", ("C4", "A2", "OUTP"), {"C": True, "B": True, "E": False})
-    found["Q5"]  = npn("Q5", ("OUTN", "VBN", "VSS"), {"C": False, "B": True, "E": False})
-    found["Q6"]  = npn("Q6", ("OUTP", "VBN", "VSS"), {"C": False, "B": True, "E": False})
+    found["MN5"] = mos("MN5", "nmosHV", ("OUTN", "VBN", "VSS"), source_up=True)
+    found["MN6"] = mos("MN6", "nmosHV", ("OUTP", "VBN", "VSS"), source_up=True)
     found["MP1"] = mos("MP1", "pmosHV", ("A1", "VBP", "VCC"))
     found["MP2"] = mos("MP2", "pmosHV", ("A2", "VBP", "VCC"))
     found["RA1"] = resistor("RA1", "rppd", ("VCC", "A1"), (True, False))
@@ -532,53 +575,61 @@ def build():
     width = 4 * CAP_PITCH + BLOCK_GAP
     centre = width / 2
 
+    def centred(row, devices, spacing, clear):
+        """Left end that centres devices on the block, moved right only if they would meet the bias part."""
+        return max(centre - row.width_of(devices, spacing) / 2, clear + 2.0)
+
     # device rows
+    row_s = Row("S", "origin")
+    amp_s = [d[n] for n in ("MN5", "MN7", "MN6")]
+    row_s.pack(amp_s, centred(row_s, amp_s, 3.0, 0.0), 3.0)
+
     row_r = Row("R", "centre")
-    row_r.pack([d["RP"], d["RCAS"], d["RW"]], 2.0, 2.0)
+    clear = row_r.pack([d["RP"], d["RCAS"], d["RW"]], 2.0, 2.0)
     amp_r = [d["RB1"], d["RF1"], d["RF2"], d["RB2"]]
-    row_r.pack(amp_r, centre - row_r.width_of(amp_r, 2.0) / 2, 2.0)
+    row_r.pack(amp_r, centred(row_r, amp_r, 2.0, clear), 2.0)
     row_r.add(d["RV"], width - 2.0 - d["RV"].bbox().width())
 
     row_n = Row("N", "origin")
-    row_n.pack([d["QV"], d["QW"], d["QD"], d["ARRAY"], d["MNSU"], d["MNST"]], 2.0, 1.5)
-    amp_n = [d[n] for n in ("Q5", "Q3", "QS1", "Q1A", "Q2A", "Q7", "Q2B", "Q1B", "QS2", "Q4", "Q6")]
-    row_n.pack(amp_n, centre - row_n.width_of(amp_n, gap) / 2, gap)
+    clear = row_n.pack([d["QV"], d["QW"], d["MND"], d["ARRAY"], d["MNSU"], d["MNST"]], 2.0, 1.5)
+    amp_n = [d[n] for n in ("Q3", "QS1", "Q1A", "Q2A", "Q2B", "Q1B", "QS2", "Q4")]
+    row_n.pack(amp_n, centred(row_n, amp_n, gap, clear), gap)
 
     row_p = Row("P", "bottom")
-    row_p.pack([(d[n], True) for n in ("MPSU", "MPV", "MPC", "MPB", "MPA", "MPW")], 2.0, 2.0)
+    clear = row_p.pack([(d[n], True) for n in ("MPSU", "MPV", "MPC", "MPB", "MPA", "MPW")], 2.0, 2.0)
     amp_p = [(d["RC3"], False), (d["RA1"], False), (d["MP1"], True),
              (d["MP2"], True), (d["RA2"], False), (d["RC4"], False)]
-    row_p.pack(amp_p, centre - row_p.width_of(amp_p, 2.0) / 2, 2.0)
+    row_p.pack(amp_p, centred(row_p, amp_p, 2.0, clear), 2.0)
+    rows = (row_s, row_r, row_n, row_p)
 
     # channels between the rows
-    channels = [Channel("ch1"), Channel("ch2"), Channel("ch3")]
+    channels = [Channel("ch0"), Channel("ch1"), Channel("ch2"), Channel("ch3")]
 
     def collect():
         for channel in channels:
             channel.stubs = []
-        for t in row_r.terminals():
+        for t in row_s.terminals():
             if not t.up:
-                raise RuntimeError("row R has no channel below it (%s)" % t.net)
+                raise RuntimeError("row S has no channel below it (%s)" % t.net)
             channels[0].stubs.append(t)
-        for t in row_n.terminals():
-            channels[1 if t.up else 0].stubs.append(t)
-        for t in row_p.terminals():
-            channels[2 if t.up else 1].stubs.append(t)
+        for index, row in enumerate(rows[1:], start=1):
+            for t in row.terminals():
+                channels[index if t.up else index - 1].stubs.append(t)
 
     collect()
     for channel in channels:
         channel.plan()
 
     # vertical stack
-    low, high = row_r.extent()
-    row_r.y = -low
-    channels[0].assign(row_r.y + high)
-    for row, below, above in ((row_n, channels[0], channels[1]), (row_p, channels[1], channels[2])):
+    low, high = row_s.extent()
+    row_s.y = -low
+    channels[0].assign(row_s.y + high)
+    for row, below, above in zip(rows[1:], channels, channels[1:]):
         low, high = row.extent()
         row.y = below.top - low
         above.assign(row.y + high)
     collect()
-    for row in (row_r, row_n, row_p):
+    for row in rows:
         row.insert(top)
 
     # stubs
@@ -595,7 +646,7 @@ def build():
             channel.tracks[s.net][1].append(s.x)
 
     # coupling and feedback capacitors
-    band = channels[2].top + 1.0
+    band = channels[-1].top + 1.0
 
     # The input bar sits on the top edge of the feedback capacitor's bottom
     # plate, so everything above it moves up with a larger CF.
