@@ -24,7 +24,7 @@ Rf 543 ohm, Cf 152 fF and 32 pF per side, for 1.12 mA at typical.
 
 The layout is drawn by the generator from the kit's PCells and is shown in
 readout_amp_layout.png beside this document. Its bounding box is 302.1 um by
-224.5 um (67,817 um2).
+237.5 um (71,741 um2).
 
 1.1 Ports
 ---------
