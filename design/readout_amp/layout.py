@@ -20,6 +20,7 @@ LAYERS = {
     "Metal1":      (8, 0),
     "Metal2":      (10, 0),
     "Metal2.pin":  (10, 2),
+    "Metal2.text": (10, 25),
     "Via1":        (19, 0),
     "Via2":        (29, 0),
     "Metal3":      (30, 0),
@@ -127,9 +128,13 @@ class Device:
         self.name = name
         self.cell = layout.create_cell(name)
         self.terminals = []
+        self.labels = []
 
     def terminal(self, net, x, y, up):
         self.terminals.append(Terminal(net, x, y, up))
+
+    def label(self, net, x, y):
+        self.labels.append((net, x, y))
 
     def bbox(self):
         return extent_of(self.cell)
@@ -237,7 +242,7 @@ def resistor(name, kind, nets, up):
     return device
 
 
-def npn_array(names, ballasts, centre, nets, centre_emitter):
+def npn_array(names, ballasts, ballast_nets, centre, nets, centre_emitter):
     """Three by three npn13G2 array, centre device in the middle, each outer emitter through its own ballast."""
     collector, base, emitter = nets
     device = Device("ARRAY_" + centre)
@@ -292,6 +297,7 @@ def npn_array(names, ballasts, centre, nets, centre_emitter):
         box(cell, "Metal2", low.x - 0.15, low.y - 0.25, low.x + 0.15, y + 0.15)
         square(cell, "Via1", low.x, low.y, VIA)
         square(cell, "Via1", high.x, high.y, VIA)
+        device.label(ballast_nets[names.index(name)], low.x, y)
 
     for row in (-1, 0, 1):
         y = row * pitch_y
@@ -392,7 +398,7 @@ def devices():
     found["QV"]    = npn("QV", ("NQ", "NQ", "VSS"), {"C": False, "E": False}, diode=True)
     found["MND"]   = mos("MND", "nmosHV", ("VBN", "VBN", "VSS"))
     found["ARRAY"] = npn_array(["QB%d" % i for i in range(1, 9)], ["RE%d" % i for i in range(1, 9)],
-                               "QA", ("NC", "NA", "NE"), "VSS")
+                               ["xbias_ne%d" % i for i in range(1, 9)], "QA", ("NC", "NA", "NE"), "VSS")
     found["MNSU"]  = mos("MNSU", "nmosHV", ("SU", "VBB", "VSS"))
     found["MNST"]  = mos("MNST", "nmosHV", ("VBP", "SU", "VSS"))
     found["MPA"]   = mos("MPA", "pmosHV", ("NA", "VBP", "VCC"))
@@ -485,6 +491,13 @@ class Row:
     def insert(self, top):
         for device, trans, _ in self.transforms():
             top.insert(pya.DCellInstArray(device.cell.cell_index(), trans))
+
+            # The eight ballast branches are alike, so sign-off can name their
+            # nets only from text in the top cell. Each carries the flat name
+            # that the schematic gives it, which the stress bench probes.
+            for net, x, y in device.labels:
+                point = trans * pya.DPoint(x, y)
+                top.shapes(layer_index["Metal2.text"]).insert(pya.DText(net, pya.DTrans(grid(point.x), grid(point.y))))
 
 
 # ----------------------------------------------------------------------------
