@@ -593,6 +593,10 @@ def build():
         return max(centre - row.width_of(devices, spacing) / 2, clear + 2.0)
 
     # device rows
+
+    # The NMOS sinks are far wider than row N has room for, so they take a
+    # row of their own below the resistors. Their sources go up, since no
+    # channel lies below them, and RF and RB keep their place in the path.
     row_s = Row("S", "origin")
     amp_s = [d[n] for n in ("MN5", "MN7", "MN6")]
     row_s.pack(amp_s, centred(row_s, amp_s, 3.0, 0.0), 3.0)

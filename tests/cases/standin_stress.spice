@@ -42,5 +42,13 @@ XQV      NQ    VSS    VSS    VSS   npn13G2 Nx=1
 RNA      NA    VSS    10k
 RNC      NC    VSS    10k
 RNE      NE    VSS    10k
+RNE1     NE1   VSS    10k
+RNE2     NE2   VSS    10k
+RNE3     NE3   VSS    10k
+RNE4     NE4   VSS    10k
+RNE5     NE5   VSS    10k
+RNE6     NE6   VSS    10k
+RNE7     NE7   VSS    10k
+RNE8     NE8   VSS    10k
 RNW      NW    VSS    10k
 .ends
