@@ -51,6 +51,11 @@ RLN  LN    0   50
 * step runs with gear as the stress bench does.
 .option method=gear
 
+* The first time point after the operating point does not converge to the
+* default current tolerance of 1 pA at the hot corners at 1.8 V, where the
+* NMOS follower sinks sit at the edge of saturation, so it is 0.1 nA here.
+.option abstol=1e-10
+
 .control
 tran 1p 6n 0 5p
 

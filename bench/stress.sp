@@ -63,6 +63,11 @@ RLN  LN    0   50
 * the time step to tens of femtoseconds, so every run uses gear.
 .option method=gear
 
+* The first time point after the operating point does not converge to the
+* default current tolerance of 1 pA at the hot corners at 1.8 V, where the
+* NMOS follower sinks sit at the edge of saturation, so it is 0.1 nA here.
+.option abstol=1e-10
+
 .control
 op
 tran 2p 10n 0 10p

@@ -110,6 +110,7 @@ def load_limits(path):
 class Table:
     def __init__(self, data):
         self.data = data
+        self.memory = {}
 
     def process(self, corner):
         return self.data["processes"][corner.process]
@@ -345,7 +346,14 @@ class Block:
         return qb["Nx"] * qb["count"] / qa["Nx"]
 
     def delta_vbe_current(self, corner):
-        return self.remember("delta_vbe", corner, lambda: self.compute_delta_vbe_current(corner))
+        # The reference depends on the corner and the fixed sizes alone, so
+        # every block of one table shares it.
+        key = (corner.name, corner.process, corner.temp, repr(self.geometry("QA")), repr(self.geometry("QB")),
+               repr(self.geometry("RE")), repr(self.geometry("RP")))
+        known = self.table.memory.setdefault("delta_vbe", {})
+        if key not in known:
+            known[key] = self.compute_delta_vbe_current(corner)
+        return known[key]
 
     def compute_delta_vbe_current(self, corner):
         """Current that sets the delta-VBE of QA against the QB devices across RP and their ballasts.

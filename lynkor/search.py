@@ -283,6 +283,19 @@ def search(problem, prefer=None):
                 continue
             if best is not None and current >= best[0]:
                 break
+
+            # Power rises with the pair current, so the first candidate over
+            # the target ends this combination
+            try:
+                hot = max(problem.corners, key=lambda corner: block.power(corner))
+                power = block.power(hot) * 1e3
+            except DesignError as error:
+                rejection.note("model", problem.typical.name, str(error), current, 0.0)
+                continue
+            if power > problem.targets["power"]["target_mw"]:
+                rejection.note("power", hot.name, f"{power:.2f} mW above {problem.targets['power']['target_mw']:g} mW",
+                               current, -power)
+                break
             try:
                 met = evaluate(problem, sizing, rejection, current)
             except DesignError as error:

@@ -25,9 +25,9 @@ BLEEDER_MARGIN  = 0.05
 SINK_MARGIN     = 0.05
 STEP_V          = 0.01
 
-LOW_CURRENT  = (2, 3, 8, 4)
-HIGH_CURRENT = (3, 3, 8, 4)
-SHORT_LIST   = [(2, 2, 8, 4), (1, 2, 8, 4)]
+LOW_CURRENT  = (2, 4, 32, 24)
+HIGH_CURRENT = (3, 4, 32, 24)
+SHORT_LIST   = [(2, 2, 32, 24), (1, 2, 32, 24)]
 
 
 def quiet(line):

@@ -312,9 +312,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -200 0 0 {name=MPC
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=30.06u
+w=24.85u
 l=1u
-ng=6
+ng=5
 }
 C {lab_pin.sym} 1880 -250 0 0 {name=p29 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1950 -200 0 1 {name=p30 sig_type=std_logic lab=VCC}

@@ -52,9 +52,9 @@ op
 * Supply and branch currents
 let supply_a    = -i(vcc)
 let reference_a = @q.xdut.xbias.xqa.qnpn13g2[ic]
-let tail_a      = @n.xdut.xmn7.nsg13_hv_nmos[id]
+let tail_a      = @n.xdut.xmn7.nsg13_hv_nmos[ids]
 let pair_a      = @q.xdut.xq1a.qnpn13g2[ic] + @q.xdut.xq1b.qnpn13g2[ic]
-let follower_a  = @n.xdut.xmn5.nsg13_hv_nmos[id]
+let follower_a  = @n.xdut.xmn5.nsg13_hv_nmos[ids]
 print supply_a reference_a tail_a pair_a follower_a
 
 * Node voltages
