@@ -312,7 +312,7 @@ def schematic_bench(tmp_path_factory):
     # The bench probes the reference device by its name in the flat extracted
     # netlist, and the schematic netlist keeps it inside XBIAS.
     text = (BENCH / "startup.sp").read_text()
-    assert text.count("xdut.xbias_xqa") == 3
+    assert text.count("xdut.xbias_xqa") == 4
     path = tmp_path_factory.mktemp("bench") / "startup.sp"
     path.write_text(text.replace("xdut.xbias_xqa", "xdut.xbias.xqa"))
     return path

@@ -153,7 +153,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=18.54e-6
+l=20.73e-6
 b=0
 }
 C {lab_pin.sym} -460 -210 0 0 {name=p5 sig_type=std_logic lab=VCC}
@@ -161,9 +161,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -240 -160 0 0 {name=MP1
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=46.08u
+w=54.6u
 l=1u
-ng=8
+ng=10
 }
 C {lab_pin.sym} -220 -210 0 1 {name=p6 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -280 -160 0 0 {name=p7 sig_type=std_logic lab=VBP}
@@ -172,7 +172,7 @@ C {lab_pin.sym} -580 -80 0 0 {name=p9 sig_type=std_logic lab=A1}
 C {sg13g2_pr/npn13G2.sym} -700 -100 0 1 {name=Q3
 model=npn13G2
 spiceprefix=X
-Nx=4
+Nx=3
 }
 C {lab_pin.sym} -740 -100 0 0 {name=p10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} -720 -190 0 0 {name=RC3
@@ -190,9 +190,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -700 60 0 1 {name=MN5
 model=sg13_hv_nmos
 spiceprefix=X
 m=1
-w=126u
+w=105u
 l=2u
-ng=24
+ng=20
 }
 C {lab_pin.sym} -660 60 0 1 {name=p13 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -720 110 0 0 {name=p14 sig_type=std_logic lab=VSS}
@@ -211,8 +211,8 @@ C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=CF1
 model=cap_cmim
 spiceprefix=X
 m=1
-w=10e-6
-l=10e-6
+w=9.5e-6
+l=9.5e-6
 }
 C {lab_pin.sym} -740 -460 0 1 {name=p17 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -1060 -340 0 0 {name=p18 sig_type=std_logic lab=INP}
@@ -276,7 +276,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=18.54e-6
+l=20.73e-6
 b=0
 }
 C {lab_pin.sym} 460 -210 0 1 {name=p26 sig_type=std_logic lab=VCC}
@@ -284,9 +284,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 240 -160 0 1 {name=MP2
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=46.08u
+w=54.6u
 l=1u
-ng=8
+ng=10
 }
 C {lab_pin.sym} 220 -210 0 0 {name=p27 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 280 -160 0 1 {name=p28 sig_type=std_logic lab=VBP}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 580 -80 0 1 {name=p30 sig_type=std_logic lab=A2}
 C {sg13g2_pr/npn13G2.sym} 700 -100 0 0 {name=Q4
 model=npn13G2
 spiceprefix=X
-Nx=4
+Nx=3
 }
 C {lab_pin.sym} 740 -100 0 1 {name=p31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 720 -190 0 1 {name=RC4
@@ -313,9 +313,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 700 60 0 0 {name=MN6
 model=sg13_hv_nmos
 spiceprefix=X
 m=1
-w=126u
+w=105u
 l=2u
-ng=24
+ng=20
 }
 C {lab_pin.sym} 660 60 0 0 {name=p34 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 110 0 1 {name=p35 sig_type=std_logic lab=VSS}
@@ -334,8 +334,8 @@ C {sg13g2_pr/cap_cmim.sym} 800 -400 0 1 {name=CF2
 model=cap_cmim
 spiceprefix=X
 m=1
-w=10e-6
-l=10e-6
+w=9.5e-6
+l=9.5e-6
 }
 C {lab_pin.sym} 740 -460 0 0 {name=p38 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1060 -340 0 1 {name=p39 sig_type=std_logic lab=INN}
