@@ -230,18 +230,18 @@ and the run that covers each.
        typical (5 outside 18.5 to 21.5 dB), with the tail current
        explaining 94% of the gain variance.
      - serious
-     - Not fixed yet. ``make mismatch-share`` shows that the kit draws a
-       10% area error for every npn13G2 instance whatever its Nx and that
-       the extraction merges parallel instances, so the single-instance
-       mirror from QD to Q7 and the delta-VBE pair carry 80% of the
-       variance. lynkor now measures the kit's mismatch into its device
-       table and predicts the gain sigma (0.966 dB for the committed
-       sizing, against a budget of 0.35 dB). The reference and the mirrors
-       are not yet redesigned.
-     - The gain_mismatch row in every sign-off run, still pending.
-       ``tests/test_matching.py`` holds the predicted sigma against 30
-       samples of the ac bench, and ``tests/test_mismatch_share.py`` the
-       share arithmetic.
+     - ``make mismatch-share`` showed that the kit draws a 10% area error
+       for every npn13G2 instance whatever its Nx and that the extraction
+       merges parallel instances, so the single-instance mirror from QD to
+       Q7 and the delta-VBE pair carried 80% of the variance. The bias was
+       redesigned (Section 6). QB1 to QB8 are Nx 8 each with an emitter
+       ballast of their own, so the delta-VBE ratio is 64 and the eight
+       draws average, and the npn mirror from QD to Q7, Q5 and Q6 became
+       the hv NMOS mirror from MND to MN7, MN5 and MN6. lynkor predicts
+       0.207 dB against its budget of 0.35 dB.
+     - The gain_mismatch row in every sign-off run. ``tests/test_matching.py``
+       holds the predicted sigma against 30 samples of the ac bench, and
+       ``tests/test_mismatch_share.py`` the share arithmetic.
    * - G2
      - The breakdown row gave 1.721 V on Q1A at fast_cold_high during the
        1 us power-up, because the pair's bases lag their bias by the RB C1
@@ -311,3 +311,58 @@ VCE at slow_cold_low, and VBB less VBW lies between 0.107 V and 0.189 V),
 on the 2 mV step (overshoot at most 0.96% before and after), in start-up
 (bias_ok of 1 at every corner on both ramps) or over 30 mismatch samples
 (the gain sigma moved from 1.2860 dB to 1.2863 dB).
+
+6 Review of the matched bias
+============================
+
+The redesign of the reference and the gain-setting mirrors changed the
+topology, so it was reviewed once against the specification and the changed
+part of the plan before it was drawn. The reviewer had the schematic netlists
+before and after the change, with MN5 and MN6 at 16 fingers, and worked the
+operating point at all nine corners, start-up on both ramps at all nine
+corners with each bias current probed directly, a release of VBP held at the
+supply, the power-up and step stress at all nine corners, and 30 mismatch
+samples at typical, slow_hot_low and fast_cold_high. The following table
+holds the two findings. Both are minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - MN5 and MN6 sit below their saturation voltage at the hot corners at
+       1.8 V, with VDS 0.321 V against VDSAT 0.373 V at slow_hot_low and
+       0.314 V against 0.390 V at fast_hot_low. Their ratio to MND is then
+       7.8% and 9.1% low, not the 3% to 6% that the changed plan claimed.
+     - minor
+     - lynkor holds each NMOS sink 50 mV above the saturation voltage of its
+       device table at every corner (sink_vds_margin_v in the targets) and
+       reads the sinks' mirror accuracy at their drain voltage from the
+       table. Widening the sinks alone was tried by the reviewer and took
+       the input match of two cold corners above -10 dB.
+     - ``tests/test_size_units.py`` holds the saturation edge of MN7 and MN5
+       5 mV either side. The sign-off run of Section 2 of the datasheet
+       gives the drawn sizing's figures.
+   * - W2
+     - The input match at slow_cold_low rose from -10.15 dB to -9.87 dB,
+       because MN7 works at 0.34 V against 0.97 V on MND and carries 2%
+       less tail current.
+     - minor
+     - The sizing takes the tail's mirror accuracy from its device table at
+       the tail voltage and centres RA and the tail current on it. The
+       input match row was already pending at other corners.
+     - The input_match row in every sign-off run, still pending.
+
+The review found no fault in start-up (every current within 0.4% of its
+operating point 20 us after both ramps at all nine corners, at most 0.22%
+drift, and a start from VBP released after 5 us at the supply), in the
+breakdown row (1.480 V worst), in the step (0.06% overshoot at most), in the
+core loop (a 1 uA step from VBP settles in 56 ns to 84 ns without overshoot)
+or over mismatch (gain sigma 0.241, 0.196 and 0.234 dB at typical,
+slow_hot_low and fast_cold_high on the schematic netlist, none outside). It
+did not run the extracted netlist, which the sign-off run covers.
