@@ -18,6 +18,11 @@
 * and a tighter reltol.
 .option method=gear reltol=1e-4
 
+* Without its start-up path the reference leaks into life late in the slow
+* ramp at -40 C, and that run stops on a time step too small in QS2 at the
+* default current tolerance of 1 pA, so it is 0.1 nA here.
+.option abstol=1e-10
+
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------

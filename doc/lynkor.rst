@@ -50,7 +50,7 @@ The tool reads only committed files, listed in the following table.
      - Wiring capacitance of the collector, base, input and output nodes,
        the mean of both halves
    * - the kit's models
-     - npn13G2, rppd, rhigh, cap_cmim and sg13_hv_pmos
+     - npn13G2, rppd, rhigh, cap_cmim, sg13_hv_pmos and sg13_hv_nmos
 
 A missing or malformed file, an unknown section or key, a failed ngspice run
 and an unparsed or missing figure stop the tool with an error. A target that
@@ -60,9 +60,11 @@ sizes.json under ``short_of_limits``.
 2 Device table
 ==============
 
-Three decks, one for each process corner (typ, wcs and bcs, with the MOS,
+Six decks, two for each process corner (typ, wcs and bcs, with the MOS,
 resistor, capacitor and HBT models paired as the specification's corners
 pair them), measure every device at -40, 27 and 125 C with self-heating on.
+The NMOS sinks' mirror has decks of its own, so that the operating point of
+the large npn13G2 deck keeps its convergence path.
 The table is cached under ``build/lynkor/`` and keyed by the checksums of the
 model files and of the table code. The quantities are listed in the following
 table.
@@ -73,7 +75,7 @@ table.
 
    * - Device
      - Quantities
-   * - npn13G2, Nx of 1 to 10, 5 to 320 uA per Nx
+   * - npn13G2, Nx of 1 to 10, 0.5 to 320 uA per Nx
      - VBE, IC, IB, terminal transconductance and beta at 10 MHz, base
        input resistance, follower output resistance from an ideal source,
        cbe, cbc, cbep and cbcp from the operating point, CBEO and CBCO from
@@ -81,6 +83,10 @@ table.
    * - sg13_hv_pmos, L of 1 um
      - VSG of a diode at 10 uA, copy current, saturation voltage and drain
        capacitance per um at 0.30, 0.45 and 0.60 V
+   * - sg13_hv_nmos, four fingers of 5.25 um, L of 2 um
+     - VGS of a diode at 63 uA, copy current, saturation voltage and drain
+       capacitance per um at 0.2, 0.3, 0.4, 0.6, 0.9 and 1.3 V, the
+       geometry of MND and of every NMOS sink
    * - rppd and rhigh
      - sheet and end resistance
    * - cap_cmim
@@ -88,14 +94,16 @@ table.
    * - mismatch structures, typical models with mismatch, 27 C
      - relative spread of the collector current of 200 npn13G2 instances at
        Nx 1, 4 and 8 at one VBE, of the drain current of 200 hv PMOS of 5 by
-       1 um and 20 by 1 um at 1.0 V VSG, and of the current of 200 rppd of 1
-       by 20 um and 2 by 40 um, from one operating point with seed 1
+       1 um and 20 by 1 um at 1.0 V VSG, of 200 hv NMOS of 5.25 by 2 um and
+       21 by 2 um at 0.93 V VGS, and of the current of 200 rppd of 1 by
+       20 um and 2 by 40 um, from one operating point with seed 1
 
 The kit draws the area of every npn13G2 instance with a spread of 10%
 whatever its Nx, so the table holds 9.7%, 10.2% and 10.4% at Nx 1, 4 and 8.
 The PMOS and rppd spreads roughly follow the inverse square root of the
-area (1.12% at 5 um2 and 0.63% at 20 um2 for the PMOS, 0.42% at 20 um2 and
-0.18% at 80 um2 for rppd). Figures are from the table that ``make size``
+area (1.12% at 5 um2 and 0.63% at 20 um2 for the PMOS, 1.28% at 10.5 um2
+and 0.69% at 42 um2 for the NMOS, 0.42% at 20 um2 and 0.18% at 80 um2 for
+rppd). Figures are from the table that ``make size``
 built for the committed sizing.
 
 3 Relations
@@ -112,8 +120,12 @@ resistance and self-heating.
    * - Quantity
      - Relation
    * - Currents
-     - IREF = VT ln(8) / RP, mirrored to the tail, the follower sinks, the
-       bleeders and VBB, less the sinks' base currents
+     - IREF = VT ln(64) / (RP + RE / 8), with the VBE of QA and of the eight
+       QB from the table (each QB runs at about 0.17 uA per Nx, below the
+       table, where VBE follows the slope of its two lowest rows), mirrored
+       by MPC into MND and by finger count into
+       the NMOS sinks, whose mirror accuracy the table gives at their drain
+       voltage, and by width into the bleeders and VBB
    * - Follower
      - G_EF = RL' / (RL' + Rout), Rout = Zout + RA' / (beta + 1),
        RL' = 50 ohm parallel Rf
@@ -138,28 +150,37 @@ resistance and self-heating.
      - VCC times the supply current at every corner
 
 The gain spread over mismatch is predicted at typical from each device's
-own current error. An error in QA, QB, MPA or MPB moves the reference by the
-error times VT over the delta-VBE, and the reference, the mirror into QD and
-each sink move the gain by the relations' sensitivity of the 10 MHz gain to
-that current. A device of one half moves the differential gain by half of
-that. npn13G2 instances that share every net count as one instance, because
-the extraction merges them into one device with the sum of their Nx. The
-total is the root sum of squares, and the sizing notes it against the
-budget of the targets file (0.35 dB), naming the largest share.
+own current error. The device table holds the kit's mismatch of npn13G2 per
+instance, of the hv PMOS and hv NMOS per area at the mirrors' gate voltage
+and of rppd per area, each measured on 200 instances in one run. An error in
+QA, QB, MPA or MPB moves the reference by the error times VT over the
+delta-VBE, and the reference, the mirror from MPC into MND and each NMOS sink
+move the gain by the relations' sensitivity of the 10 MHz gain to that
+current. A device of one half moves the differential gain by half of that.
+npn13G2 instances that share every net count as one instance, because the
+extraction merges them into one device with the sum of their Nx, so each QB
+has its own emitter ballast and the eight count as eight. The total is the
+root sum of squares, and the sizing notes it against the budget of the
+targets file (0.35 dB), naming the largest share.
 
 The DC window holds at every corner: no npn13G2 above the breakdown row's
-1.6 V VCE, every sink, the pair and the follower at 0.30 V VCE or more, and
-the bleeder and MPV 50 mV or more above their saturation voltage.
+1.6 V VCE, the pair and the follower at 0.30 V VCE or more, the NMOS sinks
+MN7, MN5 and MN6 and the bleeder and MPV 50 mV or more above their
+saturation voltage.
 
 4 Procedure
 ===========
 
 The search walks every combination of the pair's Nx (1 to 4 for each of Q1A
-and Q1B), the follower's Nx (1 to 4) and the follower sinks' Nx (2 to 10, with
-Q7 at Nx 8), and for each one IC1 upward from 60 uA in 5 uA steps. At each
-point RA is set for the gain target at typical and Rf for a match, the bleed
-is the least that holds the DC window, CF the smallest that meets the input
-match target, and C1 the smallest unit (at most 8 pF) for the lower edge. The
+and Q1B), the follower's Nx (1 to 4) and the follower sinks' fingers (8 to
+40 in steps of 4, with MN7 at 32 and MND at 4), and for each one IC1 upward
+from 60 uA in 5 uA steps until the power target is passed. At each point RA
+is set for the gain target at typical and Rf for a match, the bleed is the
+least that holds the DC window, RA and Rf are set once more at that bleed,
+because the bleed moves the output level and with it the follower sinks'
+current, CF is the smallest that meets the input match target, and C1 the
+smallest unit (at most 8 pF) for the lower edge. The power is held once more
+on the finished point. The
 first point that meets every target is the least current of its
 combination, and the least over all combinations is taken. An unreachable
 target stops the tool with the constraint and the corner that bound the

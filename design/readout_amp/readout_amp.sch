@@ -136,12 +136,12 @@ N -300 430 -280 430 {lab=VBB}
 C {sg13g2_pr/npn13G2.sym} -480 0 0 0 {name=Q1A
 model=npn13G2
 spiceprefix=X
-Nx=2
+Nx=1
 }
 C {sg13g2_pr/npn13G2.sym} -240 0 0 0 {name=Q1B
 model=npn13G2
 spiceprefix=X
-Nx=2
+Nx=1
 }
 C {lab_pin.sym} -520 0 0 0 {name=p1 sig_type=std_logic lab=B1}
 C {lab_pin.sym} -440 0 0 1 {name=p2 sig_type=std_logic lab=VSS}
@@ -153,7 +153,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=20.73e-6
+l=22.7e-6
 b=0
 }
 C {lab_pin.sym} -460 -210 0 0 {name=p5 sig_type=std_logic lab=VCC}
@@ -161,9 +161,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -240 -160 0 0 {name=MP1
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=54.6u
+w=63.47u
 l=1u
-ng=10
+ng=11
 }
 C {lab_pin.sym} -220 -210 0 1 {name=p6 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -280 -160 0 0 {name=p7 sig_type=std_logic lab=VBP}
@@ -172,7 +172,7 @@ C {lab_pin.sym} -580 -80 0 0 {name=p9 sig_type=std_logic lab=A1}
 C {sg13g2_pr/npn13G2.sym} -700 -100 0 1 {name=Q3
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=2
 }
 C {lab_pin.sym} -740 -100 0 0 {name=p10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} -720 -190 0 0 {name=RC3
@@ -211,8 +211,8 @@ C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=CF1
 model=cap_cmim
 spiceprefix=X
 m=1
-w=9.5e-6
-l=9.5e-6
+w=10e-6
+l=10e-6
 }
 C {lab_pin.sym} -740 -460 0 1 {name=p17 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -1060 -340 0 0 {name=p18 sig_type=std_logic lab=INP}
@@ -259,12 +259,12 @@ C {lab_pin.sym} -960 -50 0 0 {name=p21 sig_type=std_logic lab=VBB}
 C {sg13g2_pr/npn13G2.sym} 480 0 0 1 {name=Q2A
 model=npn13G2
 spiceprefix=X
-Nx=2
+Nx=1
 }
 C {sg13g2_pr/npn13G2.sym} 240 0 0 1 {name=Q2B
 model=npn13G2
 spiceprefix=X
-Nx=2
+Nx=1
 }
 C {lab_pin.sym} 520 0 0 1 {name=p22 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 440 0 0 0 {name=p23 sig_type=std_logic lab=VSS}
@@ -276,7 +276,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=20.73e-6
+l=22.7e-6
 b=0
 }
 C {lab_pin.sym} 460 -210 0 1 {name=p26 sig_type=std_logic lab=VCC}
@@ -284,9 +284,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 240 -160 0 1 {name=MP2
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=54.6u
+w=63.47u
 l=1u
-ng=10
+ng=11
 }
 C {lab_pin.sym} 220 -210 0 0 {name=p27 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 280 -160 0 1 {name=p28 sig_type=std_logic lab=VBP}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 580 -80 0 1 {name=p30 sig_type=std_logic lab=A2}
 C {sg13g2_pr/npn13G2.sym} 700 -100 0 0 {name=Q4
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=2
 }
 C {lab_pin.sym} 740 -100 0 1 {name=p31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 720 -190 0 1 {name=RC4
@@ -334,8 +334,8 @@ C {sg13g2_pr/cap_cmim.sym} 800 -400 0 1 {name=CF2
 model=cap_cmim
 spiceprefix=X
 m=1
-w=9.5e-6
-l=9.5e-6
+w=10e-6
+l=10e-6
 }
 C {lab_pin.sym} 740 -460 0 0 {name=p38 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1060 -340 0 1 {name=p39 sig_type=std_logic lab=INN}
