@@ -204,15 +204,29 @@ otherwise.
 
 The committed sizing was made by ``make size`` on the committed inputs and
 taken over with ``make adopt``. Its targets are 20 dB at typical, an upper
-edge of 0.56 GHz and an input match of -6 dB at every corner, and 3.68 mW
-(8% under the power limit). The upper edge and input match targets lie below
+edge of 0.55 GHz and an input match of -6 dB at every corner, and 3.80 mW
+(5% under the power limit). The upper edge and input match targets lie below
 the specification's limits, because the collector node of the present
-layout carries about 29 fF of wiring and the side transistors QS1 and QS2
-add 2 fF to 3 fF, and with them no sizing within the power target reaches
-1 GHz and -10 dB together. A search with the limits as targets stops on the
-upper edge. The side transistors' capacitance is taken at the lowest current
-of the device table, and their share of the tail current follows from
-VB1 less VBW. The chosen point is given in the following table.
+layout carries about 20 fF of wiring, the bleeder about 23 fF and the side
+transistors QS1 and QS2 about 2 fF, and with them no sizing within the power
+target reaches 1 GHz and -10 dB together. A search with the limits as
+targets stops on the upper edge. With the NMOS sinks the interim targets of
+0.56 GHz and 3.68 mW that the sizing held before had no solution, so the
+edge target moved to 0.55 GHz and the power target to 3.80 mW. No limit
+changed.
+
+The wiring input comes from the extraction of the layout of the sizing
+before this one. Sized on the wiring of its own layout, whose collector node
+carries 0.9 fF less, the tool chooses Q1A and Q1B at Nx 2 and Q3 and Q4 at
+Nx 3, and on the wiring of that layout it chooses the committed devices
+again. The two points draw supply currents within 2.5% of each other at
+typical. The committed one gave 0.631 GHz and -6.72 dB at slow_hot_low in
+sign-off, and the other 0.603 GHz and -6.30 dB, so the committed one was
+kept.
+
+The side transistors' capacitance is taken at the lowest current of the
+device table, and their share of the tail current follows from VB1 less
+VBW. The chosen point is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -222,38 +236,38 @@ VB1 less VBW. The chosen point is given in the following table.
      - Value
      - Devices
    * - IC1 at typical
-     - 0.247 mA
-     - Q1A, Q1B at Nx 2, Q7 at Nx 8, MPC 30.06 um
+     - 0.214 mA
+     - Q1A, Q1B at Nx 1, MN7 at 32 fingers, MPC 26.1 um
    * - IEF at typical
-     - 0.249 mA
-     - Q3, Q4 at Nx 3, Q5, Q6 at Nx 4
+     - 0.272 mA
+     - Q3, Q4 at Nx 2, MN5, MN6 at 20 fingers of 5.25 um by 2 um
    * - Bleed
-     - 50%
-     - MP1, MP2 58.3 um by 1 um
+     - 62%
+     - MP1, MP2 63.47 um by 1 um
    * - RA
-     - 4.71 kohm
-     - rppd 1 um by 18.06 um
+     - 5.90 kohm
+     - rppd 1 um by 22.7 um
    * - Rf
-     - 543 ohm
-     - rppd 1 um by 1.84 um
+     - 545 ohm
+     - rppd 1 um by 1.85 um
    * - Cf
      - 152 fF
      - cap_cmim 10.0 um by 10.0 um
    * - CA
-     - 73.1 fF
-     - open-loop pole 0.48 GHz
+     - 58.0 fF
+     - open-loop pole 0.49 GHz
    * - Coupling
      - 32.0 pF per side
      - four cap_cmim of 72.98 um
-   * - Side transistors
-     - 0.1% to 2.1% of the tail current
-     - QS1, QS2 at Nx 1, VBW from MPW 10 um, RW 65 um, QW
+   * - Reference
+     - 10.51 uA
+     - QA at Nx 1, QB1 to QB8 at Nx 8 with RE1 to RE8, RP 40 um
    * - Supply current at typical
-     - 1.12 mA
+     - 1.09 mA
      -
 
 The sizing took two rounds and six ngspice runs beyond the device table,
-whose four runs were cached. The following table gives, for each round, the
+whose seven runs were cached. The following table gives, for each round, the
 prediction at each simulated corner against the run.
 
 .. list-table::
@@ -267,40 +281,39 @@ prediction at each simulated corner against the run.
      - Worst Sdd11 (dB), predicted / run
    * - 1
      - typical
-     - 19.98 / 20.02
-     - 0.699 / 0.696
-     - -8.10 / -7.92
+     - 20.00 / 20.13
+     - 0.695 / 0.696
+     - -7.52 / -7.44
    * - 1
      - slow_hot_low
-     - 18.90 / 19.22
-     - 0.561 / 0.546
-     - -6.15 / -5.98
+     - 18.96 / 19.44
+     - 0.581 / 0.561
+     - -6.03 / -5.80
    * - 1
      - fast_cold_high
-     - 20.24 / 20.17
-     - 0.871 / 0.892
-     - -10.00 / -9.92
+     - 20.28 / 20.23
+     - 0.838 / 0.884
+     - -8.86 / -9.15
    * - 2
      - typical
-     - 19.96 / 19.99
-     - 0.716 / 0.718
-     - -8.20 / -8.22
+     - 20.01 / 19.97
+     - 0.732 / 0.737
+     - -7.86 / -7.85
    * - 2
      - slow_hot_low
-     - 19.17 / 19.19
-     - 0.562 / 0.563
-     - -6.17 / -6.18
+     - 19.34 / 19.29
+     - 0.593 / 0.595
+     - -6.13 / -6.09
    * - 2
      - fast_cold_high
-     - 20.10 / 20.13
-     - 0.918 / 0.921
-     - -10.26 / -10.30
+     - 20.09 / 20.06
+     - 0.923 / 0.934
+     - -9.58 / -9.67
 
-The relations alone miss the gain at slow_hot_low by 0.32 dB in the first
-round, and the upper edge there lies 2.5% under its target in the run, so a
-second round was needed. The other errors of the first round lie within
-0.1 dB and 3%. On this machine ``make size`` took 102 s with the device
-table cached, most of it in the two searches.
+The relations alone miss the gain at slow_hot_low by 0.48 dB in the first
+round, where the follower sinks sit close to their saturation voltage, so a
+second round was needed. On this machine ``make size`` took 104 s with the
+device table cached, most of it in the two searches.
 
 The second methods of ``tests/test_size_methods.py`` hold the tool's
 predictions for the committed sizing against ngspice runs of the netlisted
@@ -344,10 +357,9 @@ from one run of the same comparisons on the committed sizing.
      - 387 and 654 uA
      - 3%
 
-The predicted gain spread of the committed sizing is 0.966 dB, above its
-budget of 0.35 dB, and ``make size`` notes it among the targets short of the
-limits. The shares of the largest devices are given in the following table,
-from sizes.json.
+The predicted gain spread of the committed sizing is 0.207 dB, within its
+budget of 0.35 dB. The shares of the largest devices are given in the
+following table, from sizes.json.
 
 .. list-table::
    :header-rows: 1
@@ -356,38 +368,26 @@ from sizes.json.
    * - Device
      - Share
      - Chain
-   * - QD
-     - 0.694 dB
-     - single instance, sets the tail and both sinks
-   * - Q7
-     - 0.429 dB
-     - single instance, the tail
-   * - QA and QB
-     - 0.326 dB each
-     - delta-VBE, QB's eight instances merged into one
-   * - Q5 and Q6
-     - 0.133 dB each
-     - follower sinks
+   * - QA
+     - 0.159 dB
+     - single instance, delta-VBE of VT ln 64
    * - MPB
-     - 0.120 dB
-     - reference loop and the mirror into QD
+     - 0.095 dB
+     - reference loop and the mirror into MND
+   * - QB
+     - 0.056 dB
+     - eight instances, each with its own ballast
+   * - MND
+     - 0.042 dB
+     - NMOS diode of the tail and both sinks
+   * - MPC
+     - 0.033 dB
+     - mirror into MND
 
 ``tests/test_matching.py`` holds the prediction against 30 mismatch samples
 of the ac bench at typical (seeds 1 to 30) on the schematic netlist with
-parallel npn13G2 instances merged as the extraction merges them. In one run
-of that test the samples spread by 1.096 dB against the predicted 0.966 dB,
-within the factor of 1.5 it allows. The 30 samples of the last sign-off run
-on the extracted netlist spread by 1.464 dB, 1.52 times the prediction and
-just outside that factor. The sign-off run of the sizing before the side
-transistors gave 1.350 dB, and a sigma from 30 samples is known to about
-13%. The relations leave out the bleeder's output resistance, which grows in
-weight when a low tail current lifts the collector node towards the
-bleeder's saturation, so the prediction reads low.
-
-6 Not done
-==========
-
-The comparison of the tool's run count with a blind optimiser on the same
-benches has not been run. The bleeder's length is not a sizing variable yet,
-and neither is the count of coupling units, so the lower edge target is not
-met at the hot corners with the largest unit.
+parallel npn13G2 instances merged as the extraction merges them, within a
+factor of 1.5 either way. The 30 samples of the last sign-off run on the
+extracted netlist spread by 0.248 dB, 1.20 times the prediction. Before the
+bias was redesigned the prediction was 0.966 dB and the signed-off samples
+spread by 1.464 dB.

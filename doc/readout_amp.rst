@@ -15,16 +15,21 @@ common-emitter stage with a PMOS bleeder around its collector load, a
 DC-coupled emitter follower and an Rf parallel Cf feedback network back to the
 input pad. The input pad is coupled to the base through an array of cap_cmim
 units. Every current is mirrored from one delta-VBE reference, so every current
-is PTAT. A side transistor from each collector node to the tail (QS1, QS2),
+is PTAT. The reference sets QA (Nx 1) against QB1 to QB8 (Nx 8 each, each with
+an emitter ballast of its own into RP), a ratio of 64. MPC copies it into the
+hv NMOS diode MND, which the tail sink MN7 and the follower sinks MN5 and MN6
+mirror by finger count, because an npn13G2 mirror carries the kit's 10% area
+spread per instance into the gain. A side transistor from each collector node to the tail (QS1, QS2),
 biased from VBW 0.1 V to 0.2 V under the pair's bases, carries the tail
 current while the bases charge at power-up and stays nearly off at the
 operating point. The sizes come from the lynkor sizing tool (lynkor.rst
-beside this document): IC1 0.247 mA, IEF 0.249 mA, 50% bleed, RA 4.71 kohm,
-Rf 543 ohm, Cf 152 fF and 32 pF per side, for 1.12 mA at typical.
+beside this document): IC1 0.214 mA with Q1A and Q1B at Nx 1, IEF 0.272 mA,
+62% bleed, RA 5.90 kohm, Rf 545 ohm, Cf 152 fF and 32 pF per side, for
+1.09 mA at typical.
 
 The layout is drawn by the generator from the kit's PCells and is shown in
 readout_amp_layout.png beside this document. Its bounding box is 302.1 um by
-237.5 um (71,741 um2).
+237.4 um (71,723 um2).
 
 1.1 Ports
 ---------
@@ -47,7 +52,7 @@ and through the same runner at the other eight corners of the specification.
      - Connection
    * - INP, INN
      - input
-     - 0.62 V at typical, 0.30 V (fast_hot_low) to 0.90 V (slow_cold_high)
+     - 0.72 V at typical, 0.43 V (fast_hot_low) to 0.98 V (slow_cold_high)
      - 50 ohm per side through an off-chip DC block
    * - OUTP, OUTN
      - output
@@ -88,47 +93,47 @@ pending list with its cause.
      - Status
    * - gain
      - 18.5 to 21.5 dB
-     - 19.20 dB (19.99 dB at typical)
+     - 19.33 dB (19.98 dB at typical)
      - slow_hot_low
      - met
    * - upper_edge
      - at least 1.0 GHz
-     - 0.569 GHz
+     - 0.631 GHz
      - slow_hot_low
      - missed
    * - input_match
      - at most -10 dB
-     - -6.36 dB
+     - -6.72 dB
      - slow_hot_low
      - missed
    * - flatness
      - at most 1.0 dB
-     - 0.118 dB
+     - 0.193 dB
      - fast_cold_high
      - met
    * - power
      - at most 4.0 mW
-     - 3.68 mW
+     - 3.56 mW
      - fast_hot_high
      - met
    * - breakdown
      - at most 1.6 V
-     - 1.489 V
-     - fast_hot_high
+     - 1.515 V
+     - slow_cold_high
      - met
    * - area
      - at most 100,000 um2
-     - 67,817 um2
+     - 71,723 um2
      - layout
      - met
    * - gain_mismatch
      - 18.5 to 21.5 dB
-     - 15.12 dB
-     - typical sample 4
-     - missed
+     - 19.18 dB
+     - typical sample 20
+     - met
    * - overshoot
      - at most 10%
-     - 0.30%
+     - 0.18%
      - fast_hot_low
      - met
    * - startup
@@ -137,30 +142,38 @@ pending list with its cause.
      - all nine corners
      - met
 
-The upper edge lies between 0.569 GHz (slow_hot_low) and 0.937 GHz
-(fast_cold_high), and Sdd11 between -6.36 dB and -10.52 dB. The sizing held
-them to its interim targets of 0.56 GHz and -6 dB, because the collector node
-of the present layout carries about 29 fF of wiring and the side transistors
-add 2 fF to 3 fF more. The breakdown figure comes from the power-up run,
-where the side transistors keep the pair's collectors near their operating
-level while the bases charge. The mismatch samples spread from 15.12 dB to
-21.87 dB, 8 of 30 outside the limits, with a sigma of 1.46 dB. The causes of
-the spread are given in the document on the gain spread by device group.
+The upper edge lies between 0.631 GHz (slow_hot_low) and 1.008 GHz
+(fast_cold_high), and Sdd11 between -6.72 dB and -10.73 dB, so the fast
+corners meet the match and the slow ones miss it. The sizing held them to its
+interim targets of 0.55 GHz and -6 dB, because the collector node carries
+about 20 fF of wiring and 23 fF of bleeder drain, and the side transistors
+add about 2 fF more. The breakdown figure comes from the power-up run, where
+the side transistors keep the pair's collectors near their operating level
+while the bases charge. The mismatch samples spread from 19.18 dB to
+20.18 dB, none outside the limits, with a sigma of 0.248 dB. lynkor predicts
+0.207 dB, 0.83 times that. The contributions of each device group are given in
+the document on the gain spread by device group.
 
 The 2 mV step settles without ringing. Its overshoot is 0 at the cold corners
 and at typical, where the output still rises slowly after 4 ns, and at most
-0.30% at the hot ones. The start-up bench ramps VCC from 0 V in 1 us and in
-10 ms with 1 nF DC blocks and gmin lowered to 1e-15 S. At every corner the
-collector currents of Q7, Q5, Q6 and QA lie within 2.4% of the sizing's
-prediction 20 us after the fast ramp starts and 20 us after the slow ramp
-ends, and move by less than 0.04% in the following 20 us.
+0.18% at the hot ones. The step and stress benches run with a current
+tolerance of 0.1 nA, because their first time point does not converge at the
+default 1 pA at the hot corners at 1.8 V. The start-up bench ramps VCC from
+0 V in 1 us and in 10 ms with 1 nF DC blocks and gmin lowered to 1e-15 S. It
+reads the reference in QA, the follower currents as the emitter currents of
+Q3 and Q4, and the tail as the supply current less the followers' collector
+currents less the sizing's prediction of every other branch, because the
+extraction renumbers the NMOS sinks. At every corner these currents lie
+within 2.1% of the sizing's prediction 20 us after the fast ramp starts and
+20 us after the slow ramp ends, and move by less than 0.5% in the following
+20 us.
 
 Every npn13G2 is simulated with self-heating on, in the benches and in the
 sizing's device table, whose transconductance is read at the 10 MHz reference
 frequency. The thermal pole of the devices lies near 30 MHz, so the response
 between 10 MHz and a few hundred MHz rises slightly above its 10 MHz value.
 That rise is part of the flatness figure, whose worst value in the same run is
-0.118 dB at fast_cold_high.
+0.193 dB at fast_cold_high.
 
 3 Stretch figures
 =================
@@ -179,9 +192,9 @@ same run are given in the following table.
      - Status
    * - lower_edge
      - at most 120 kHz
-     - 123.9 kHz
-     - slow_hot_low
-     - missed (56.1 kHz to 123.9 kHz over the corners)
+     - 114.1 kHz
+     - slow_hot_high
+     - met (53.2 kHz to 114.1 kHz over the corners)
    * - noise_figure
      - at most 6 dB
      - not measured
@@ -190,7 +203,8 @@ same run are given in the following table.
 
 Each coupling capacitor is four units of the largest cap_cmim the kit allows
 (8 pF), so the lower edge target of the sizing (108 kHz) is met at the cold
-corners and missed at the hot ones, where beta and RB are lowest.
+corners and missed at the hot ones, where beta and RB are lowest. The
+stretch limit of 120 kHz is met at every corner.
 
 4 Planted faults
 ================

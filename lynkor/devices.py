@@ -54,6 +54,9 @@ MODEL_FILES = ("cornerHBT.lib", "sg13g2_hbt_mod.lib", "cornerRES.lib", "resistor
                "cornerCAP.lib", "capacitors_mod.lib", "cornerMOShv.lib", "sg13g2_moshv_mod.lib",
                "sg13g2_moshv_parm.lib", *matching.MODEL_FILES)
 
+# Two decks a process corner and one of the mismatch structures
+TABLE_RUNS = 2 * len(PROCESSES) + 1
+
 NPN_QUANTITIES = ("vbe", "ic", "ib", "gm", "beta", "rin", "zout", "cbe", "cbc", "cbep", "cbcp")
 
 
@@ -393,7 +396,7 @@ def characterise(folder, pdk_root=ngspice.PDK_ROOT, workers=3):
         "overlap": overlap_capacitances(models_folder(pdk_root)),
         "processes": results,
         "mismatch": mismatch,
-        "runs": 2 * len(PROCESSES) + 1,
+        "runs": TABLE_RUNS,
     }
 
 

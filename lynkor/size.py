@@ -264,7 +264,7 @@ def sizes_document(targets_path, problem, block, sizing, history, runs, table_da
         "generator": "lynkor size (python -m lynkor size design/readout_amp/targets.toml); generated, do not edit",
         "inputs": [relative(targets_path), LIMITS, FIXED, WIRING, "the kit's npn13G2, rppd, rhigh, cap_cmim, "
                    f"sg13_hv_pmos and sg13_hv_nmos models and their mismatch models (checksum {table_data['models']})"],
-        "ngspice_runs": {"verification": runs, "device_table": len(devices.PROCESSES) + 1, "rounds": len(history)},
+        "ngspice_runs": {"verification": runs, "device_table": devices.TABLE_RUNS, "rounds": len(history)},
         "short_of_limits": short,
         "operating_point": {
             "ic1_ma": rounded(currents["pair"] * 1e3),
