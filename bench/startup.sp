@@ -20,8 +20,9 @@
 
 * Without its start-up path the reference leaks into life late in the slow
 * ramp at -40 C, and that run stops on a time step too small in QS2 at the
-* default current tolerance of 1 pA, so it is 0.1 nA here.
-.option abstol=1e-10
+* default voltage tolerance of 1 uV. The tolerance is 0.1 uV here, which also
+* carries the slow ramp of the extracted netlist at slow_cold_high through.
+.option vntol=1e-7
 
 * ----------------------------------------------------------------------------
 * Device under test

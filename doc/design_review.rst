@@ -288,12 +288,16 @@ figures below come from the sign-off run of the drawn version.
        low by the blocks. Before the change the same ramp reached 1.679 V
        on the pair at slow_cold_high and 1.605 V at fast_hot_high.
      - serious
-     - Not fixed. Capacitance on VBW or VBN, a weaker MNST and collector
-       resistors in QS1 and QS2 each moved the failure to another device
-       or fixture. The specification's ramp is 1 us, where the worst
-       device reads 1.489 V after extraction.
-     - No bench runs ramps shorter than 1 us. The case stands in the
-       pending list.
+     - No fix was found for the design with npn sinks. Capacitance on VBW
+       or VBN, a weaker MNST and collector resistors in QS1 and QS2 each
+       moved the failure to another device or fixture. With the matched
+       bias of Section 6 the same ramp gives at most 1.515 V
+       (slow_cold_high) on the schematic netlist over all nine corners, so
+       the case no longer fails.
+     - ``tests/test_fast_ramp.py`` runs the stress bench with a 0.2 us ramp
+       on the schematic netlist at slow_cold_high and holds every npn13G2
+       at 1.6 V or below. No sign-off bench runs ramps under the
+       specification's 1 us.
    * - V2
      - The upper edge falls by 4% to 5% and Sdd11 rises by 0.6 dB at every
        corner, because QS1 and QS2 add about 2 fF to 4 fF to each collector

@@ -318,7 +318,8 @@ device table cached, most of it in the two searches.
 The second methods of ``tests/test_size_methods.py`` hold the tool's
 predictions for the committed sizing against ngspice runs of the netlisted
 schematic with the committed wiring. The following table gives their figures
-from one run of the same comparisons on the committed sizing.
+from one run of the same comparisons on the committed sizing, made with the
+functions that the tests call.
 
 .. list-table::
    :header-rows: 1
@@ -329,32 +330,32 @@ from one run of the same comparisons on the committed sizing.
      - Run
      - Tolerance
    * - Gain at typical, relations alone
-     - 19.92 dB
-     - 19.99 dB
+     - 19.87 dB
+     - 19.97 dB
      - 0.3 dB
    * - Zin at 10 MHz at typical, relations alone
+     - 50.3 ohm
      - 49.4 ohm
-     - 48.8 ohm
      - 5 ohm
    * - Upper edge at typical, CF of 10 um, half circuit
-     - 0.719 GHz
-     - 0.718 GHz
+     - 0.733 GHz
+     - 0.737 GHz
      - 10%
    * - Upper edge at typical, CF of 3 um, half circuit
-     - 0.848 GHz
-     - 0.845 GHz
+     - 0.868 GHz
+     - 0.870 GHz
      - 10%
    * - The same two edges, closed form
-     - 0.688 and 0.821 GHz
-     - 0.718 and 0.845 GHz
+     - 0.691 and 0.826 GHz
+     - 0.737 and 0.870 GHz
      - 10%
    * - Power at fast_hot_high, sizes.json against the op bench
-     - 3.648 mW
-     - 3.682 mW
+     - 3.586 mW
+     - 3.558 mW
      - 3%
    * - Tail current at -40 C and 125 C, typical process
-     - 388 and 647 uA
-     - 387 and 654 uA
+     - 327 and 572 uA
+     - 327 and 570 uA
      - 3%
 
 The predicted gain spread of the committed sizing is 0.207 dB, within its

@@ -144,7 +144,7 @@ pending list with its cause.
 
 The upper edge lies between 0.631 GHz (slow_hot_low) and 1.008 GHz
 (fast_cold_high), and Sdd11 between -6.72 dB and -10.73 dB, so the fast
-corners meet the match and the slow ones miss it. The sizing held them to its
+corners meet the match and typical and the slow ones miss it. The sizing held them to its
 interim targets of 0.55 GHz and -6 dB, because the collector node carries
 about 20 fF of wiring and 23 fF of bleeder drain, and the side transistors
 add about 2 fF more. The breakdown figure comes from the power-up run, where
@@ -224,25 +224,25 @@ so it stands in the pending list with its figure.
      - Row
      - Result
    * - rf_doubled_gain
-     - RF1 and RF2 drawn 3.95 um long, 1085 ohm in place of 543 ohm
+     - RF1 and RF2 drawn 3.97 um long, 1090 ohm in place of 545 ohm
      - gain
-     - caught, 21.57 dB to 23.12 dB, every corner above 21.5 dB
+     - caught, 21.71 dB to 23.12 dB, every corner above 21.5 dB
    * - rf_doubled_input_match
      - the same patch
      - input_match
-     - cannot count, worst Sdd11 -4.91 dB at slow_hot_low
+     - cannot count, worst Sdd11 -5.08 dB at slow_hot_low
    * - cf_removed
      - CF1 and CF2 removed from schematic and layout
      - input_match
-     - cannot count, worst Sdd11 -3.57 dB at slow_hot_low
+     - cannot count, worst Sdd11 -3.62 dB at slow_hot_low
    * - bias_constant
-     - RP drawn as seven rsil segments and an rppd of 2.3 um in the emitter
-       of QA, so the reference current is flat over temperature
+     - RP drawn as fifteen rsil segments and an rppd RQ of 5.3 um in the
+       emitter of QA, so the reference current is flat over temperature
      - gain
-     - caught, 16.10 dB at slow_hot_low and 18.25 dB at fast_hot_low,
+     - caught, 16.35 dB at slow_hot_low and 18.30 dB at fast_hot_low,
        6 of 9 corners outside
 
 ``tests/test_faults.py`` applies each patch to a copy of the design. On the
-copy with the flat reference the collector current of QA is 10.62, 10.60 and
-10.61 uA at -40, 27 and 125 C (typical, schematic netlist), against 8.23,
-10.61 and 14.02 uA for the delta-VBE reference.
+copy with the flat reference the collector current of QA is 10.51, 10.50 and
+10.54 uA at -40, 27 and 125 C (typical, schematic netlist), against 8.16,
+10.51 and 13.88 uA for the delta-VBE reference.
