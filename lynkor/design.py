@@ -170,26 +170,23 @@ class Table:
     def nmos_point(self, corner, vds):
         """Mirror accuracy, saturation voltage and drain capacitance per um of an NMOS sink at a drain voltage."""
         entry = self.process(corner)["nmos"][corner.key]
-        points = entry["points"]
-        vds = min(max(vds, points[0]["vds"]), points[-1]["vds"])
-        index = min(max(bisect.bisect_left([p["vds"] for p in points], vds), 1), len(points) - 1)
-        low, high = points[index - 1], points[index]
-        share = (vds - low["vds"]) / (high["vds"] - low["vds"])
-        mix = {name: low[name] + share * (high[name] - low[name]) for name in ("id", "vdss", "cdrain_per_um")}
-        mix["accuracy"] = mix["id"] / entry["reference_a"]
-        return mix
+        return drain_point(entry["points"], "vds", vds, entry["reference_a"])
 
     def pmos_point(self, corner, vsd):
         """Mirror accuracy, saturation voltage and drain capacitance per um at a drain voltage."""
         entry = self.pmos(corner)
-        points = entry["points"]
-        vsd = min(max(vsd, points[0]["vsd"]), points[-1]["vsd"])
-        index = min(max(bisect.bisect_left([p["vsd"] for p in points], vsd), 1), len(points) - 1)
-        low, high = points[index - 1], points[index]
-        share = (vsd - low["vsd"]) / (high["vsd"] - low["vsd"])
-        mix = {name: low[name] + share * (high[name] - low[name]) for name in ("id", "vdss", "cdrain_per_um")}
-        mix["accuracy"] = mix["id"] / (entry["reference_a"] * entry["width_ratio"])
-        return mix
+        return drain_point(entry["points"], "vsd", vsd, entry["reference_a"] * entry["width_ratio"])
+
+
+def drain_point(points, key, voltage, expected_a):
+    """A mirror copy's table entry interpolated at a drain voltage held within the table."""
+    voltage = min(max(voltage, points[0][key]), points[-1][key])
+    index = min(max(bisect.bisect_left([p[key] for p in points], voltage), 1), len(points) - 1)
+    low, high = points[index - 1], points[index]
+    share = (voltage - low[key]) / (high[key] - low[key])
+    mix = {name: low[name] + share * (high[name] - low[name]) for name in ("id", "vdss", "cdrain_per_um")}
+    mix["accuracy"] = mix["id"] / expected_a
+    return mix
 
 
 # ----------------------------------------------------------------------------

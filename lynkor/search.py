@@ -95,23 +95,25 @@ def centre_gain(problem, sizing):
 
 def choose_bleed(problem, sizing, pair_a, reference_a):
     """The least bleed that keeps the DC window at every corner, or the rule that breaks."""
-    t, rows = problem.targets, problem.rows
-    vce_max = rows["breakdown"]["max"]
     failure = None
     for share in BLEED_STEPS:
         sizing.bleed_ratio = drawn_ratio(share * pair_a / reference_a, problem.fixed["ptat_bias"]["MPB"]["w_um"]) \
             if share > 0 else 0.0
-        block = problem.block(sizing)
-        failure = None
-        for corner in problem.corners:
-            broken = block.window(corner, vce_max, t["window"]["sink_vce_min_v"], t["window"]["bleeder_margin_v"],
-                                  t["window"]["sink_vds_margin_v"])
-            if broken:
-                failure = (corner.name, *broken)
-                break
+        failure = broken_window(problem, problem.block(sizing))
         if failure is None:
             return sizing, None
     return sizing, failure
+
+
+def broken_window(problem, block):
+    """(corner, rule, detail) of the first DC window rule that a block breaks, or None."""
+    window, vce_max = problem.targets["window"], problem.rows["breakdown"]["max"]
+    for corner in problem.corners:
+        broken = block.window(corner, vce_max, window["sink_vce_min_v"], window["bleeder_margin_v"],
+                              window["sink_vds_margin_v"])
+        if broken:
+            return (corner.name, *broken)
+    return None
 
 
 def match_frequencies(targets):
@@ -143,24 +145,34 @@ def choose_feedback_capacitor(problem, sizing):
     return sizing, worst
 
 
-def evaluate(problem, sizing, rejection, current):
-    """Complete one candidate in place; True when it meets every target."""
-    t, rows = problem.targets, problem.rows
-    block = problem.block(sizing)
+def power_met(problem, block, rejection, current, condition=""):
+    """True when no corner passes the power target, else the corner of highest power is noted."""
+    hot = max(problem.corners, key=lambda corner: block.power(corner))
+    power = block.power(hot) * 1e3
+    target = problem.targets["power"]["target_mw"]
+    if power > target:
+        rejection.note("power", hot.name, f"{power:.2f} mW above {target:g} mW" + condition, current, -power)
+        return False
+    return True
 
-    # power
-    for corner in problem.corners:
-        power = block.power(corner) * 1e3
-        if power > t["power"]["target_mw"]:
-            rejection.note("power", corner.name, f"{power:.2f} mW above {t['power']['target_mw']:g} mW", current,
-                           -power)
-            return False
 
-    # gain and match at typical
+def centred(problem, sizing, rejection, current):
     try:
         centre_gain(problem, sizing)
     except DesignError as error:
         rejection.note("model", problem.typical.name, str(error), current, 0.0)
+        return False
+    return True
+
+
+def evaluate(problem, sizing, rejection, current):
+    """Complete one candidate in place; True when it meets every target."""
+    t, rows = problem.targets, problem.rows
+    if not power_met(problem, problem.block(sizing), rejection, current):
+        return False
+
+    # gain and match at typical
+    if not centred(problem, sizing, rejection, current):
         return False
 
     # upper edge with neither bleeder nor CF bounds the edge
@@ -179,18 +191,14 @@ def evaluate(problem, sizing, rejection, current):
             corner, rule, detail = failure
             rejection.note("window", corner, f"{rule}: {detail}", current, 0.0)
             return False
-        try:
-            centre_gain(problem, sizing)
-        except DesignError as error:
-            rejection.note("model", problem.typical.name, str(error), current, 0.0)
+        if not centred(problem, sizing, rejection, current):
             return False
     block = problem.block(sizing)
-    for corner in problem.corners:
-        broken = block.window(corner, rows["breakdown"]["max"], t["window"]["sink_vce_min_v"],
-                              t["window"]["bleeder_margin_v"], t["window"]["sink_vds_margin_v"])
-        if broken:
-            rejection.note("window", corner.name, f"{broken[0]}: {broken[1]} once centred", current, 0.0)
-            return False
+    failure = broken_window(problem, block)
+    if failure:
+        corner, rule, detail = failure
+        rejection.note("window", corner, f"{rule}: {detail} once centred", current, 0.0)
+        return False
 
     # gain at every corner
     low = rows["gain"]["min"] + t["gain"]["margin_db"]
@@ -214,14 +222,7 @@ def evaluate(problem, sizing, rejection, current):
 
     # The sinks' mirror accuracy follows the drain voltages that RA and the
     # bleeder set, so the power is held once more on the finished candidate.
-    block = problem.block(sizing)
-    for corner in problem.corners:
-        power = block.power(corner) * 1e3
-        if power > t["power"]["target_mw"]:
-            rejection.note("power", corner.name, f"{power:.2f} mW above {t['power']['target_mw']:g} mW "
-                           "once sized", current, -power)
-            return False
-    return True
+    return power_met(problem, problem.block(sizing), rejection, current, " once sized")
 
 
 def edge_met(problem, block, rejection, stage, condition, current):
@@ -287,15 +288,11 @@ def search(problem, prefer=None):
             # Power rises with the pair current, so the first candidate over
             # the target ends this combination
             try:
-                hot = max(problem.corners, key=lambda corner: block.power(corner))
-                power = block.power(hot) * 1e3
+                if not power_met(problem, block, rejection, current):
+                    break
             except DesignError as error:
                 rejection.note("model", problem.typical.name, str(error), current, 0.0)
                 continue
-            if power > problem.targets["power"]["target_mw"]:
-                rejection.note("power", hot.name, f"{power:.2f} mW above {problem.targets['power']['target_mw']:g} mW",
-                               current, -power)
-                break
             try:
                 met = evaluate(problem, sizing, rejection, current)
             except DesignError as error:
