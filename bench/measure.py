@@ -298,10 +298,10 @@ def measure_startup(folder, corner, prediction_path):
         if not corner:
             raise Undecided("SIGNOFF_CORNER is not set, so the prediction can't be picked")
         prediction = read_prediction(prediction_path)
-        needed = {entry for entry in STARTUP_CURRENTS.values()} | {"rest"}
-        for entry in sorted(needed):
-            if f"{entry}_{corner}".lower() not in prediction:
-                raise Undecided(f"{prediction_path} has no {entry}_{corner}".lower())
+        for entry in sorted(set(STARTUP_CURRENTS.values()) | {"rest"}):
+            key = f"{entry}_{corner}".lower()
+            if key not in prediction:
+                raise Undecided(f"{prediction_path} has no {key}")
         failures = []
         for run, (early, late) in STARTUP_RUNS.items():
             path = Path(folder) / f"startup_{run}.txt"

@@ -326,7 +326,9 @@ before and after the change, with MN5 and MN6 at 16 fingers, and worked the
 operating point at all nine corners, start-up on both ramps at all nine
 corners with each bias current probed directly, a release of VBP held at the
 supply, the power-up and step stress at all nine corners, and 30 mismatch
-samples at typical, slow_hot_low and fast_cold_high. The following table
+samples at typical, slow_hot_low and fast_cold_high. The drawn sizing has
+MN5 and MN6 at 20 fingers and Q1A and Q1B at Nx 1, and its figures come from
+the sign-off run in the readout_amp results, Section 2. The following table
 holds the two findings. Both are minor.
 
 .. list-table::
