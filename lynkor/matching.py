@@ -33,6 +33,14 @@ MISMATCH_CORNER = ngspice.Corner("mos_tt_mismatch", "res_typ_mismatch", "cap_typ
 MODEL_FILES = ("sg13g2_hbt_mod_mismatch.lib", "sg13g2_moshv_mod_mismatch.lib", "resistors_mod_mismatch.lib")
 
 
+# MOS structures as (kind, sizes, name prefix, terminals, probe source), with
+# the instance name put in for {}
+MOS_STRUCTURES = (
+    ("pmos", PMOS_SIZES, "p", "0 pg d{0} pv", "V{0} ps d{0} 0"),
+    ("nmos", NMOS_SIZES, "m", "d{0} ng 0 0", "V{0} nd d{0} 0"),
+)
+
+
 class MatchingError(RuntimeError):
     pass
 
@@ -44,20 +52,13 @@ def structures():
         for k in range(INSTANCES):
             name = f"n{nx}_{k}"
             found.append(("npn", str(nx), f"XQ{name} c{name} nb 0 0 npn13G2 Nx={nx}", f"V{name} nc c{name} 0"))
-    for width, length, fingers in PMOS_SIZES:
-        label = f"{width:g}x{length:g}"
-        for k in range(INSTANCES):
-            name = f"p{int(width)}_{k}"
-            found.append(("pmos", label,
-                          f"XM{name} 0 pg d{name} pv sg13_hv_pmos w={width:g}u l={length:g}u ng={fingers}",
-                          f"V{name} ps d{name} 0"))
-    for width, length, fingers in NMOS_SIZES:
-        label = f"{width:g}x{length:g}"
-        for k in range(INSTANCES):
-            name = f"m{int(width)}_{k}"
-            found.append(("nmos", label,
-                          f"XM{name} d{name} ng 0 0 sg13_hv_nmos w={width:g}u l={length:g}u ng={fingers}",
-                          f"V{name} nd d{name} 0"))
+    for kind, sizes, prefix, terminals, probe in MOS_STRUCTURES:
+        for width, length, fingers in sizes:
+            label = f"{width:g}x{length:g}"
+            for k in range(INSTANCES):
+                name = f"{prefix}{int(width)}_{k}"
+                device = f"sg13_hv_{kind} w={width:g}u l={length:g}u ng={fingers}"
+                found.append((kind, label, f"XM{name} {terminals.format(name)} {device}", probe.format(name)))
     for width, length in RPPD_SIZES:
         label = f"{width:g}x{length:g}"
         for k in range(INSTANCES):
