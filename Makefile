@@ -24,6 +24,7 @@ SCHEMAS  := $(DESIGN)/readout_amp.sch $(DESIGN)/ptat_bias.sch
 NETLIST  := build/readout_amp/readout_amp.spice
 GDS      := build/readout_amp/readout_amp.gds
 CONFIG   := signoff/readout_amp.toml
+PARASITICS = $(shell sed -n 's/^parasitics *= *"\(.*\)".*/\1/p' $(CONFIG))
 
 .PHONY: all venv size adopt annotate netlist layout wiring signoff pending mismatch-share test clean
 
@@ -78,7 +79,7 @@ layout: venv
 
 # Wiring capacitance of the last extraction becomes a committed input of the sizing
 wiring: venv
-	$(PYTHON) -m lynkor.wiring $(EXTRACTED) $(DESIGN)/wiring.json
+	$(PYTHON) -m lynkor.wiring $(EXTRACTED) $(DESIGN)/wiring.json --parasitics "$(PARASITICS)"
 
 signoff:
 	signoff run $(CONFIG)

@@ -32,8 +32,18 @@ def value_of(text, where):
     return float(match[1]) * SUFFIX.get(match[2].lower(), 1.0)
 
 
+def net_of(node):
+    """Net of an extracted node name, without the part that wire resistance splits off."""
+    return node.lower().split("__", 1)[0]
+
+
 def node_totals(text, where="netlist"):
-    """Total wiring capacitance on every net, counting coupling capacitors on both nets."""
+    """Total wiring capacitance on every net, counting coupling capacitors on both nets.
+
+    With wire resistance extracted, one net is split into nodes named
+    net__part. Their capacitances add up, and a capacitor between two parts
+    of one net loads nothing.
+    """
     totals = {}
     count = 0
     for number, line in enumerate(text.splitlines(), start=1):
@@ -43,9 +53,12 @@ def node_totals(text, where="netlist"):
         if not match:
             raise WiringError(f"{where} line {number}: unparsed capacitor line {line.strip()!r}")
         value = value_of(match[4], f"{where} line {number}")
-        for net in (match[2].lower(), match[3].lower()):
-            totals[net] = totals.get(net, 0.0) + value
         count += 1
+        first, second = net_of(match[2]), net_of(match[3])
+        if first == second:
+            continue
+        for net in (first, second):
+            totals[net] = totals.get(net, 0.0) + value
     if count == 0:
         raise WiringError(f"{where}: no wiring capacitor found")
     return totals
@@ -68,6 +81,8 @@ def main(argv=None):
                                      description="Write the wiring capacitance of the sizing nodes.")
     parser.add_argument("netlist", help="extracted netlist of readout_amp")
     parser.add_argument("output", help="wiring.json")
+    parser.add_argument("--parasitics", choices=("c", "rc"), required=True,
+                        help="what the extraction of the sign-off configuration holds")
     arguments = parser.parse_args(argv)
     path = Path(arguments.netlist)
     try:
@@ -80,7 +95,7 @@ def main(argv=None):
     document = {
         "generator": "python -m lynkor.wiring, from the extracted netlist of signoff run signoff/readout_amp.toml",
         "unit": "fF",
-        "parasitics": "c",
+        "parasitics": arguments.parasitics,
         "nodes": nodes,
     }
     Path(arguments.output).write_text(json.dumps(document, indent=2) + "\n")

@@ -4,6 +4,7 @@
 
 import copy
 import dataclasses
+import json
 import math
 import os
 import re
@@ -18,6 +19,7 @@ from lynkor import design, devices, relations, search, size, targets, wiring
 TARGETS = ROOT / "design" / "readout_amp" / "targets.toml"
 SIZES   = ROOT / "design" / "readout_amp" / "sizes.json"
 WIRING  = CASES / "wiring_extracted.spice"
+WIRING_RC = CASES / "wiring_extracted_rc.spice"
 
 VCE_MAX         = 1.6
 SINK_MIN        = 0.30
@@ -395,6 +397,31 @@ def test_wiring_means_over_the_halves():
                                                  "tail": 8.0}
 
 
+def test_wiring_adds_the_parts_of_split_nets():
+    assert wiring.wiring(WIRING_RC.read_text()) == {"collector": 6.5, "base": 4.0, "input": 10.0, "output": 6.0,
+                                                    "tail": 3.0}
+
+
+@pytest.mark.parametrize("parasitics", ["c", "rc"])
+def test_wiring_command_records_the_extraction_kind(tmp_path, parasitics):
+    output = tmp_path / "wiring.json"
+    code, _, error = run_lynkor([str(WIRING_RC), str(output), "--parasitics", parasitics], tmp_path,
+                               module="lynkor.wiring")
+    assert code == 0, error
+    document = json.loads(output.read_text())
+    assert document["parasitics"] == parasitics
+    assert document["nodes"]["collector"] == 6.5
+
+
+@pytest.mark.parametrize("arguments", [[], ["--parasitics", "lc"]])
+def test_wiring_command_refuses_an_unknown_extraction_kind(tmp_path, arguments):
+    output = tmp_path / "wiring.json"
+    code, _, error = run_lynkor([str(WIRING_RC), str(output), *arguments], tmp_path, module="lynkor.wiring")
+    assert code != 0
+    assert "--parasitics" in error
+    assert not output.exists()
+
+
 @pytest.mark.parametrize("fault, words", [
     (lambda text: text.replace("C4 b2 VSS 7f", "C4 b2 VSS"), "unparsed capacitor line"),
     (lambda text: text.replace("C4 b2 VSS 7f", "C4 b2 VSS 7 f"), "unparsed capacitor line"),
@@ -411,7 +438,8 @@ def test_faulty_extraction_is_refused(fault, words):
 
 def test_wiring_command_refuses_a_missing_netlist(tmp_path):
     output = tmp_path / "wiring.json"
-    code, _, error = run_lynkor([str(tmp_path / "MISSING.spice"), str(output)], tmp_path, module="lynkor.wiring")
+    code, _, error = run_lynkor([str(tmp_path / "MISSING.spice"), str(output), "--parasitics", "rc"], tmp_path,
+                               module="lynkor.wiring")
     assert code != 0
     assert "wiring: error:" in error and "not found" in error
     assert not output.exists()
