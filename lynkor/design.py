@@ -20,6 +20,9 @@ PROCESS_OF = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 # Largest voltage across any two terminals of each MOS device kind
 MOS_RATING_V = {"sg13_hv_pmos": 3.3, "sg13_hv_nmos": 3.3, "sg13_lv_pmos": 1.2, "sg13_lv_nmos": 1.2}
 
+# Shortest gate for which the hv PMOS keeps its gate rating
+MOS_MIN_LENGTH_UM = {"sg13_hv_pmos": 0.5}
+
 
 class DesignError(RuntimeError):
     pass
@@ -119,24 +122,30 @@ class Table:
         """Small-signal data of one npn13G2 at a collector current, log-interpolated."""
         if nx not in self.data["nx"]:
             raise DesignError(f"the device table has no npn13G2 with Nx={nx}")
-        rows = self.process(corner)["npn"][corner.key][str(nx)]
-        currents = [row["ic"] for row in rows]
+        currents, logs, names = self.npn_rows(corner, nx)
         if not currents[0] * 0.999 <= current <= currents[-1] * 1.001:
             raise DesignError(f"{current * 1e6:.1f} uA in Nx={nx} lies outside the device table "
                               f"({currents[0] * 1e6:.1f} to {currents[-1] * 1e6:.1f} uA)")
         index = min(max(bisect.bisect_left(currents, current), 1), len(currents) - 1)
-        low, high = rows[index - 1], rows[index]
-        share = math.log(current / low["ic"]) / math.log(high["ic"] / low["ic"])
+        low, high = logs[index - 1], logs[index]
+        share = math.log(current / currents[index - 1]) / math.log(currents[index] / currents[index - 1])
         result = {}
-        for name in low:
-            if name in ("vbe",):
-                result[name] = low[name] + share * (high[name] - low[name])
-            else:
-                result[name] = math.exp(math.log(abs(low[name])) + share *
-                                        (math.log(abs(high[name])) - math.log(abs(low[name]))))
+        for name, a, b in zip(names, low, high):
+            # VBE is interpolated as it is, every other quantity in its logarithm
+            result[name] = a + share * (b - a) if name == "vbe" else math.exp(a + share * (b - a))
         result["cbeo"] = self.data["overlap"]["cbeo"][str(nx)]
         result["cbco"] = self.data["overlap"]["cbco"][str(nx)]
         return result
+
+    def npn_rows(self, corner, nx):
+        """Currents and interpolation values of one Nx at a corner, prepared once."""
+        key = ("npn", corner.process, corner.key, nx)
+        if key not in self.memory:
+            rows = self.process(corner)["npn"][corner.key][str(nx)]
+            names = list(rows[0])
+            logs = [[row[name] if name == "vbe" else math.log(abs(row[name])) for name in names] for row in rows]
+            self.memory[key] = ([row["ic"] for row in rows], logs, names)
+        return self.memory[key]
 
     def vbe(self, corner, nx, current):
         """VBE of one npn13G2, carried below the table along the slope of its two lowest rows."""
@@ -167,15 +176,34 @@ class Table:
     def pmos(self, corner):
         return self.process(corner)["pmos"][corner.key]
 
+    def pmos_lengths(self):
+        """Lengths of the PMOS mirror copies that the table holds at every corner, as printed keys."""
+        held = None
+        for entry in self.data["processes"].values():
+            for point in entry["pmos"].values():
+                keys = set(point.get("lengths", {}))
+                held = keys if held is None else held & keys
+        return sorted(held or (), key=float)
+
     def nmos_point(self, corner, vds):
         """Mirror accuracy, saturation voltage and drain capacitance per um of an NMOS sink at a drain voltage."""
         entry = self.process(corner)["nmos"][corner.key]
         return drain_point(entry["points"], "vds", vds, entry["reference_a"])
 
-    def pmos_point(self, corner, vsd):
-        """Mirror accuracy, saturation voltage and drain capacitance per um at a drain voltage."""
+    def pmos_point(self, corner, vsd, length_um=None):
+        """Mirror accuracy, saturation voltage, drain capacitance and conductance per um at a drain voltage.
+
+        A copy of MPB's own length is read unless another length is given. The
+        accuracy is the copy's current over MPB's scaled by the width ratio,
+        so a shorter copy carries more than its width alone gives.
+        """
         entry = self.pmos(corner)
-        return drain_point(entry["points"], "vsd", vsd, entry["reference_a"] * entry["width_ratio"])
+        points = entry["points"]
+        if length_um is not None:
+            points = entry.get("lengths", {}).get(f"{length_um:g}")
+            if points is None:
+                raise DesignError(f"the device table has no sg13_hv_pmos copy of {length_um:g} um")
+        return drain_point(points, "vsd", vsd, entry["reference_a"] * entry["width_ratio"])
 
 
 def drain_point(points, key, voltage, expected_a):
@@ -184,7 +212,8 @@ def drain_point(points, key, voltage, expected_a):
     index = min(max(bisect.bisect_left([p[key] for p in points], voltage), 1), len(points) - 1)
     low, high = points[index - 1], points[index]
     share = (voltage - low[key]) / (high[key] - low[key])
-    mix = {name: low[name] + share * (high[name] - low[name]) for name in ("id", "vdss", "cdrain_per_um")}
+    mix = {name: low[name] + share * (high[name] - low[name]) for name in ("id", "vdss", "cdrain_per_um", "gds_per_um")
+           if name in low}
     mix["accuracy"] = mix["id"] / expected_a
     return mix
 
@@ -206,6 +235,7 @@ class Sizing:
     feedback_um: float      # RF length
     feedback_side_um: float     # CF side, 0 for none
     coupling_side_um: float     # side of each coupling unit
+    bleed_length_um: float = 1.0    # MP1 length
 
 
 def load_fixed(path):
@@ -301,18 +331,23 @@ class Block:
                               f"({entry['finger_um']:g} um fingers, {entry['length_um']:g} um long)")
         return self.table.nmos_point(corner, vds)
 
+    def bleeder(self, corner, vsd):
+        """Operating data of the bleeder at its source-drain voltage, from the table's copies of its length."""
+        return self.table.pmos_point(corner, vsd, self.sizing.bleed_length_um)
+
     def compute_currents(self, corner):
-        # The sinks' mirror accuracy depends on their drain voltages, which
-        # depend on the currents, so the two settle in two passes.
-        tail_vds, output_vds = 0.5, 0.6
+        # The mirrors' accuracy depends on their drain voltages, which depend
+        # on the currents, so the two settle in passes.
+        tail_vds, output_vds, bleeder_vsd = 0.5, 0.6, 0.45
         for _ in range(2):
             currents = self.branch_currents(corner, self.sink(corner, tail_vds)["accuracy"],
-                                            self.sink(corner, output_vds)["accuracy"])
+                                            self.sink(corner, output_vds)["accuracy"],
+                                            self.bleeder(corner, bleeder_vsd)["accuracy"])
             nodes = self.node_voltages(corner, currents)
-            tail_vds, output_vds = nodes["tail"], nodes["output"]
+            tail_vds, output_vds, bleeder_vsd = nodes["tail"], nodes["output"], nodes["bleeder_vsd"]
         return currents
 
-    def branch_currents(self, corner, tail_accuracy, load_accuracy):
+    def branch_currents(self, corner, tail_accuracy, load_accuracy, bleeder_accuracy=1.0):
         s = self.sizing
         reference = self.delta_vbe_current(corner) * self.correction(corner, "reference", 1.0)
         mirror = reference * s.mirror_ratio
@@ -329,8 +364,7 @@ class Block:
         branch = reference * vbb_ratio
         side_ratio = self.geometry("MPW")["w_um"] / self.geometry("MPB")["w_um"]
         side_bias = reference * side_ratio
-        bleed_ratio = s.bleed_ratio
-        bleeder = reference * bleed_ratio
+        bleeder = reference * s.bleed_ratio * bleeder_accuracy
         supply = reference * (2.0 + s.mirror_ratio + vbb_ratio + side_ratio) + 2 * pair + 2 * follower
         supply += tail / 2 / pair_beta * 2
         supply += self.correction(corner, "supply_a", 0.0)
@@ -439,9 +473,10 @@ class Block:
                 model = entry.get("model", "")
                 if model.startswith("sg13_") and corner.vdd > MOS_RATING_V.get(model, 0.0):
                     return "rating", f"{name} ({model}) sees up to {corner.vdd:g} V, rated {MOS_RATING_V.get(model, 0.0):g} V"
-        vdss = self.table.pmos_point(corner, n["bleeder_vsd"])["vdss"]
+        vdss = self.bleeder(corner, n["bleeder_vsd"])["vdss"]
         if n["bleeder_vsd"] < vdss + bleeder_margin:
             return "bleeder", f"MP1 VSD {n['bleeder_vsd']:.3f} V below {vdss + bleeder_margin:.3f} V"
+        vdss = self.table.pmos_point(corner, n["mpv_vsd"])["vdss"]
         if n["mpv_vsd"] < vdss + bleeder_margin:
             return "vbb", f"MPV VSD {n['mpv_vsd']:.3f} V below {vdss + bleeder_margin:.3f} V"
         return None
@@ -463,7 +498,12 @@ class Block:
         load_f = self.sink(corner, n["output"])["cdrain_per_um"] * load_width
         rs, rl = t["fixture"]["source_ohm"], t["fixture"]["load_ohm"]
 
+        # The bleeder's output resistance lies in parallel with RA
         collector = self.collector_ohm(corner)
+        bleeder_width = s.bleed_ratio * self.geometry("MPB")["w_um"]
+        bleeder = self.bleeder(corner, n["bleeder_vsd"])
+        bleeder_g = bleeder["gds_per_um"] * bleeder_width
+        collector_load = 1.0 / (1.0 / collector + bleeder_g)
         feedback = self.feedback_ohm(corner)
         gm = PAIR_DEVICES * pair["gm"] * 1.0
         base_ohm = rel.parallel(self.resistance(corner, "RB"), pair["rin"] / PAIR_DEVICES)
@@ -471,7 +511,7 @@ class Block:
         shunt_ohm = 1.0 / (1.0 / base_ohm + input_g)
         load_ohm = rel.parallel(rl, feedback)
         follower_in = (follower["beta"] + 1.0) * (follower["zout"] + load_ohm)
-        collector_eff = rel.parallel(collector, follower_in)
+        collector_eff = rel.parallel(collector_load, follower_in)
         output_ohm = rel.follower_output(follower["zout"], collector_eff, follower["beta"])
         g_ef = rel.follower_gain(load_ohm, output_ohm)
         gain = rel.open_loop_gain(gm, collector_eff, g_ef)
@@ -479,8 +519,6 @@ class Block:
         zin = rel.input_impedance(feedback, gain, shunt_ohm)
 
         # collector node capacitance
-        bleeder_width = s.bleed_ratio * self.geometry("MPB")["w_um"]
-        bleeder = self.table.pmos_point(corner, n["bleeder_vsd"])
         wiring = self.wiring
         pair_c = PAIR_DEVICES * (pair["cbc"] + pair["cbep"] + pair["cbcp"] + pair["cbco"])
         side_c = self.side_capacitance(corner, i["pair"] * n["side_share"])
@@ -507,7 +545,7 @@ class Block:
                       + wiring["base"] * 1e-15,
             "miller_f": PAIR_DEVICES * (pair["cbc"] + pair["cbep"] + pair["cbco"]),
             "gm": gm,
-            "collector_ohm": collector,
+            "collector_ohm": collector_load,
             "collector_f": fixed_a - PAIR_DEVICES * (pair["cbc"] + pair["cbep"] + pair["cbco"]),
             "follower_gm": follower_gm,
             "follower_g": follower_gm / follower["beta"],
@@ -516,7 +554,9 @@ class Block:
             "output_f": pad + wiring["output"] * 1e-15 + load_f,
         }
         return {
-            "gm": gm, "collector_ohm": collector, "collector_eff": collector_eff, "feedback_ohm": feedback,
+            "gm": gm, "collector_ohm": collector, "collector_load": collector_load, "collector_eff": collector_eff,
+            "bleeder_f": bleeder["cdrain_per_um"] * bleeder_width, "bleeder_ohm": 1.0 / bleeder_g if bleeder_g else math.inf,
+            "feedback_ohm": feedback,
             "feedback_f": feedback_f, "follower_gain": g_ef, "output_ohm": output_ohm, "gain": gain,
             "sdd21_db": rel.db(sdd21 * self.correction(corner, "gain", 1.0)), "zin": zin,
             "collector_f": collector_f, "edge_relation_hz": edge_relation,

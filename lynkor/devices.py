@@ -11,7 +11,7 @@ from pathlib import Path
 
 from lynkor import matching, ngspice
 
-TABLE_VERSION = 6
+TABLE_VERSION = 7
 
 # ----------------------------------------------------------------------------
 # Grid of the table
@@ -33,6 +33,7 @@ CE_COLLECTOR_V   = 0.2     # base at 0 V, so VCE is about 1 V
 FOLLOWER_BASE_V  = 1.6
 FOLLOWER_VCC     = 2.0
 PMOS_LENGTH_UM   = 1.0
+PMOS_LENGTHS_UM  = (0.5, 0.75)      # further bleeder lengths, in the MOS deck
 PMOS_WIDTH_UM    = 10.0
 PMOS_FINGERS     = 2
 PMOS_DIODE_UA    = 10.0
@@ -163,7 +164,8 @@ def deck_text(process):
                     f"let {tag}_{name}_zout = real(-v(f{name}))",
                 ]
         for index in range(len(PMOS_DRAIN_V)):
-            lines += [f"let {tag}_pmos{index}_cdrain = imag(-i(vpd{index}))/{omega:.10g}"]
+            lines += [f"let {tag}_pmos{index}_cdrain = imag(-i(vpd{index}))/{omega:.10g}",
+                      f"let {tag}_pmos{index}_gds = real(-i(vpd{index}))"]
         for name, _, _ in CMIM_PAIR:
             lines += [f"let {tag}_{name} = imag(-i(v{name}))/{omega:.10g}"]
         lines += print_lines(lines)
@@ -172,17 +174,29 @@ def deck_text(process):
     return "\n".join(lines) + "\n"
 
 
-def nmos_deck_text(process):
-    """The NMOS sinks' mirror of one process corner at every temperature, in a deck of its own."""
+def mos_deck_text(process):
+    """The NMOS sinks' mirror and the further PMOS bleeder lengths of one process corner, in a deck of their own."""
     corner = PROCESSES[process]
     width = NMOS_FINGER_UM * NMOS_FINGERS
-    lines = [f"* lynkor NMOS sink mirror, {process} corner", *ngspice.model_lines(corner), "",
+    lines = [f"* lynkor MOS mirrors, {process} corner", *ngspice.model_lines(corner), "",
              f"INSD 0 ng dc {NMOS_DIODE_UA * 1e-6:.6g}",
              "CNG ng 0 1",
              f"XND ng ng 0 0 sg13_hv_nmos w={width:g}u l={NMOS_LENGTH_UM:g}u ng={NMOS_FINGERS}"]
     for index, drain in enumerate(NMOS_DRAIN_V):
         lines += [f"VND{index} nd{index} 0 dc {drain:g} ac 1",
                   f"XN{index} nd{index} ng 0 0 sg13_hv_nmos w={width:g}u l={NMOS_LENGTH_UM:g}u ng={NMOS_FINGERS}"]
+
+    # PMOS copies of the further lengths on a diode like the main deck's
+    lines += [
+        "VPS ps 0 dc 2.0",
+        f"IPD pg 0 dc {PMOS_DIODE_UA * 1e-6:.6g}",
+        "CPG pg ps 1",
+        ".nodeset v(pg)=1.0",
+        f"XPD pg pg ps ps sg13_hv_pmos w={PMOS_WIDTH_UM / 2:g}u l={PMOS_LENGTH_UM:g}u ng=1",
+    ]
+    for name, length, drain in pmos_copies():
+        lines += [f"VPD{name} pd{name} 0 dc {2.0 - drain:g} ac 1",
+                  f"XP{name} pd{name} pg ps ps sg13_hv_pmos w={PMOS_WIDTH_UM:g}u l={length:g}u ng={PMOS_FINGERS}"]
     omega = 2 * math.pi * FREQUENCY
     lines += ["", ".control", "set noaskquit"]
     for step, temp in enumerate(TEMPERATURES):
@@ -192,14 +206,41 @@ def nmos_deck_text(process):
             device = f"@n.xn{index}.nsg13_hv_nmos"
             lines += [f"let {tag}_nmos{index}_id = -i(vnd{index})",
                       f"let {tag}_nmos{index}_vdss = abs({device}[vdss])"]
+        for name, _, _ in pmos_copies():
+            device = f"@n.xp{name}.nsg13_hv_pmos"
+            lines += [f"let {tag}_pmos{name}_id = -i(vpd{name})",
+                      f"let {tag}_pmos{name}_vdss = abs({device}[vdss])"]
         lines += print_lines(lines)
         lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
         for index in range(len(NMOS_DRAIN_V)):
             lines += [f"let {tag}_nmos{index}_cdrain = imag(-i(vnd{index}))/{omega:.10g}"]
+        for name, _, _ in pmos_copies():
+            lines += [f"let {tag}_pmos{name}_cdrain = imag(-i(vpd{name}))/{omega:.10g}",
+                      f"let {tag}_pmos{name}_gds = real(-i(vpd{name}))"]
         lines += print_lines(lines)
         lines += ["destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pmos_copies():
+    """(name, length um, drain V) of every PMOS copy of the MOS deck."""
+    return [(f"l{li}d{index}", length, drain) for li, length in enumerate(PMOS_LENGTHS_UM)
+            for index, drain in enumerate(PMOS_DRAIN_V)]
+
+
+def parse_pmos_lengths(figures, process, entry):
+    """Add the MOS deck's further PMOS lengths to the main deck's PMOS entries."""
+    for step, temp in enumerate(TEMPERATURES):
+        tag = f"t{step}"
+        names = [f"{tag}_pmos{name}_{quantity}" for name, _, _ in pmos_copies()
+                 for quantity in ("id", "vdss", "cdrain", "gds")]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise DeviceError(f"{process}: the MOS deck printed no {missing[0]} ({len(missing)} missing)")
+        for li, length in enumerate(PMOS_LENGTHS_UM):
+            entry[f"{temp:g}"]["lengths"][f"{length:g}"] = pmos_points(figures, process, temp,
+                                                                      f"{tag}_pmosl{li}d", length)
 
 
 def parse_nmos(figures, process):
@@ -211,7 +252,7 @@ def parse_nmos(figures, process):
                                        for quantity in ("id", "vdss", "cdrain")]
         missing = [name for name in names if name not in figures]
         if missing:
-            raise DeviceError(f"{process}: the NMOS deck printed no {missing[0]} ({len(missing)} missing)")
+            raise DeviceError(f"{process}: the MOS deck printed no {missing[0]} ({len(missing)} missing)")
         points = [{"vds": drain,
                    "id": abs(figures[f"{tag}_nmos{index}_id"]),
                    "vdss": figures[f"{tag}_nmos{index}_vdss"],
@@ -223,6 +264,20 @@ def parse_nmos(figures, process):
         entry[f"{temp:g}"] = {"vgs": figures[f"{tag}_nmos_vgs"], "reference_a": NMOS_DIODE_UA * 1e-6,
                               "length_um": NMOS_LENGTH_UM, "finger_um": NMOS_FINGER_UM, "points": points}
     return entry
+
+
+def pmos_points(figures, process, temp, prefix, length):
+    """Table points of the PMOS copies of one length at every drain voltage."""
+    points = [{"vsd": drain,
+               "id": abs(figures[f"{prefix}{index}_id"]),
+               "vdss": figures[f"{prefix}{index}_vdss"],
+               "cdrain_per_um": figures[f"{prefix}{index}_cdrain"] / PMOS_WIDTH_UM,
+               "gds_per_um": figures[f"{prefix}{index}_gds"] / PMOS_WIDTH_UM}
+              for index, drain in enumerate(PMOS_DRAIN_V)]
+    for point in points:
+        if not all(math.isfinite(value) and value > 0 for value in point.values()):
+            raise DeviceError(f"{process}: the PMOS copy of {length:g} um at {temp:g} C gives {point}")
+    return points
 
 
 def print_lines(lines):
@@ -247,7 +302,7 @@ def expected_names(step):
              for nx in NX_VALUES for index in range(len(DENSITIES_UA)) for quantity in NPN_QUANTITIES]
     names.append(f"{tag}_pmos_vsg")
     for index in range(len(PMOS_DRAIN_V)):
-        names += [f"{tag}_pmos{index}_{quantity}" for quantity in ("id", "vdss", "cdrain")]
+        names += [f"{tag}_pmos{index}_{quantity}" for quantity in ("id", "vdss", "cdrain", "gds")]
     names += [f"{tag}_{name}" for name, _, _ in RPPD_PAIR + RHIGH_PAIR + CMIM_PAIR]
     return names
 
@@ -288,15 +343,13 @@ def parse(figures, process):
             npn[str(nx)] = rows
         entry["npn"][key] = npn
 
+        points = pmos_points(figures, process, temp, f"{tag}_pmos", PMOS_LENGTH_UM)
         entry["pmos"][key] = {
             "vsg": figures[f"{tag}_pmos_vsg"],
             "reference_a": PMOS_DIODE_UA * 1e-6,
             "width_ratio": 2 * PMOS_WIDTH_UM / PMOS_WIDTH_UM,
-            "points": [{"vsd": drain,
-                        "id": abs(figures[f"{tag}_pmos{index}_id"]),
-                        "vdss": figures[f"{tag}_pmos{index}_vdss"],
-                        "cdrain_per_um": figures[f"{tag}_pmos{index}_cdrain"] / PMOS_WIDTH_UM}
-                       for index, drain in enumerate(PMOS_DRAIN_V)],
+            "points": points,
+            "lengths": {f"{PMOS_LENGTH_UM:g}": points},
         }
         for kind, pair in (("rppd", RPPD_PAIR), ("rhigh", RHIGH_PAIR)):
             width = pair[0][1]
@@ -378,8 +431,9 @@ def characterise(folder, pdk_root=ngspice.PDK_ROOT, workers=3):
     def one(process):
         figures = ngspice.run(deck_text(process), folder / process, pdk_root=pdk_root, timeout=600)
         entry = parse(figures, process)
-        figures = ngspice.run(nmos_deck_text(process), folder / f"{process}_nmos", pdk_root=pdk_root, timeout=600)
+        figures = ngspice.run(mos_deck_text(process), folder / f"{process}_mos", pdk_root=pdk_root, timeout=600)
         entry["nmos"] = parse_nmos(figures, process)
+        parse_pmos_lengths(figures, process, entry["pmos"])
         return process, entry
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -5,7 +5,7 @@
 import dataclasses
 
 from lynkor import relations as rel
-from lynkor.design import Block, DesignError, Infeasible, Sizing, drawn_ratio
+from lynkor.design import MOS_MIN_LENGTH_UM, Block, DesignError, Infeasible, Sizing, drawn_ratio
 
 PAIR_NX      = range(1, 5)
 FOLLOWER_NX  = range(1, 5)
@@ -16,6 +16,7 @@ BLEED_STEPS  = [0.025 * k for k in range(33)]           # bleeder share of IC1 a
 CF_SIDES_UM  = [2.0 + 0.5 * k for k in range(77)]       # 2 to 40 um
 GAIN_STEPS   = 8
 GAIN_TOLERANCE_DB = 0.002
+BLEEDER_VSD_V     = 0.45                                # where a bleed share is turned into a width
 
 
 @dataclasses.dataclass
@@ -84,7 +85,14 @@ def centre_gain(problem, sizing):
         error_db = t["gain"]["target_db"] - ss["sdd21_db"]
         feedback = rel.feedback_for_match(rs, ss["gain"], ss["shunt_ohm"])
         sizing.feedback_um = problem.table.resistor_length(typical, "rppd", block.geometry("RF")["w_um"], feedback)
-        ohm = ss["collector_ohm"] * 10 ** (error_db / 20)
+
+        # RA is set so that RA with the bleeder beside it scales by the gain error
+        bleeder_g = 1.0 / ss["collector_load"] - 1.0 / ss["collector_ohm"]
+        wanted = 1.0 / (ss["collector_load"] * 10 ** (error_db / 20)) - bleeder_g
+        if wanted <= 0:
+            raise DesignError(f"the bleeder's output resistance of {1 / bleeder_g:.0f} ohm alone lies below the "
+                              f"collector load that the gain needs")
+        ohm = 1.0 / wanted
         sizing.collector_um = problem.table.resistor_length(typical, "rppd", block.geometry("RA")["w_um"], ohm)
         if sizing.collector_um <= 0.5 or sizing.feedback_um <= 0.5:
             raise DesignError(f"RA {ohm:.0f} ohm or Rf {feedback:.0f} ohm is shorter than a resistor can be drawn")
@@ -96,9 +104,12 @@ def centre_gain(problem, sizing):
 def choose_bleed(problem, sizing, pair_a, reference_a):
     """The least bleed that keeps the DC window at every corner, or the rule that breaks."""
     failure = None
+    reference_um = problem.fixed["ptat_bias"]["MPB"]["w_um"]
+
+    # A copy shorter than MPB carries more current than its width ratio gives
+    accuracy = problem.block(sizing).bleeder(problem.typical, BLEEDER_VSD_V)["accuracy"]
     for share in BLEED_STEPS:
-        sizing.bleed_ratio = drawn_ratio(share * pair_a / reference_a, problem.fixed["ptat_bias"]["MPB"]["w_um"]) \
-            if share > 0 else 0.0
+        sizing.bleed_ratio = drawn_ratio(share * pair_a / (reference_a * accuracy), reference_um) if share > 0 else 0.0
         failure = broken_window(problem, problem.block(sizing))
         if failure is None:
             return sizing, None
@@ -181,6 +192,45 @@ def evaluate(problem, sizing, rejection, current):
     bound = problem.block(sizing)
     if not edge_met(problem, bound, rejection, "upper_edge_bound", "before bleeder and CF", current):
         return False
+
+    # Each bleeder length is sized to the end, and of those that meet every
+    # target the one with the highest worst-corner edge is kept.
+    start = dataclasses.replace(sizing)
+    finished = []
+    for length in bleeder_lengths(problem):
+        trial = dataclasses.replace(start, bleed_length_um=length)
+        if finish(problem, trial, rejection, current):
+            block = problem.block(trial)
+            finished.append((min(block.upper_edge(corner) for corner in problem.corners), length, trial))
+    if not finished:
+        return False
+    best = max(finished, key=lambda item: (item[0], -item[1]))[2]
+    for field in dataclasses.fields(best):
+        setattr(sizing, field.name, getattr(best, field.name))
+    return True
+
+
+def bleeder_lengths(problem):
+    """Bleeder lengths that the sizing may choose, each one rated and held by the device table."""
+    spec = problem.fixed["readout_amp"]["MP"]
+    lengths = spec.get("lengths_um")
+    if not isinstance(lengths, list) or not lengths \
+            or not all(isinstance(length, (int, float)) and not isinstance(length, bool) for length in lengths):
+        raise DesignError("the fixed sizes give MP no list of lengths_um")
+    rated = MOS_MIN_LENGTH_UM.get(spec["model"], 0.0)
+    held = problem.table.pmos_lengths()
+    for length in lengths:
+        if length < rated - 1e-9:
+            raise DesignError(f"a bleeder of {length:g} um is shorter than {spec['model']} is rated for ({rated:g} um)")
+        if f"{float(length):g}" not in held:
+            raise DesignError(f"the device table holds no {spec['model']} copy of {length:g} um "
+                              f"(it holds {', '.join(held)} um)")
+    return sorted(float(length) for length in lengths)
+
+
+def finish(problem, sizing, rejection, current):
+    """Bleed, centring, gain, CF and edge of a candidate with its bleeder length set; True when all are met."""
+    t, rows = problem.targets, problem.rows
 
     # DC window. The bleeder moves the output level and with it the follower
     # sinks' current, so the gain is centred again at the chosen bleed.

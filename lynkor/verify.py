@@ -50,7 +50,8 @@ def realise(sizing, fixed):
 
 
 def entry(spec, **sized):
-    result = {key: value for key, value in spec.items() if key not in ("count", "side_min_um", "units", "unit_max_f")}
+    result = {key: value for key, value in spec.items()
+              if key not in ("count", "side_min_um", "units", "unit_max_f", "lengths_um")}
     result.update(sized)
     return result
 
@@ -91,7 +92,7 @@ def cells(sizing, fixed):
     for name in ("RA1", "RA2"):
         block[name] = entry(amp["RA"], l_um=sizing.collector_um)
     for name in ("MP1", "MP2"):
-        block[name] = entry(amp["MP"], w_um=bleed_w, ng=bleed_ng)
+        block[name] = entry(amp["MP"], w_um=bleed_w, l_um=sizing.bleed_length_um, ng=bleed_ng)
     for name in ("QS1", "QS2"):
         block[name] = entry(amp["QS"])
     for name in ("RC3", "RC4"):

@@ -207,7 +207,7 @@ def test_bleeder_edge(window, step, rule):
     # vdss moves with the drain voltage, so the edge is found where both agree
     edge = nodes["bleeder_vsd"]
     for _ in range(40):
-        edge = block.table.pmos_point(corner, edge)["vdss"] + BLEEDER_MARGIN
+        edge = block.bleeder(corner, edge)["vdss"] + BLEEDER_MARGIN
     nodes["bleeder_vsd"] = edge + step
     nodes["collector"] = corner.vdd - nodes["bleeder_vsd"]
     broken = check()
@@ -277,6 +277,73 @@ def test_unmet_match_names_the_worst_corner(committed, monkeypatch, order):
     narrowed = dataclasses.replace(problem, corners=corners)
     _, worst = search.choose_feedback_capacitor(narrowed, dataclasses.replace(sizing))
     assert worst == (-1.0, "fast_cold_high")
+
+
+# ----------------------------------------------------------------------------
+# Bleeder length
+# ----------------------------------------------------------------------------
+
+def with_lengths(problem, lengths):
+    fixed = copy.deepcopy(problem.fixed)
+    fixed["readout_amp"]["MP"]["lengths_um"] = lengths
+    return dataclasses.replace(problem, fixed=fixed)
+
+
+@pytest.mark.parametrize("lengths", [[0.5, 1.0], [1.0, 0.5]])
+def test_bleeder_lengths_come_sorted(problem, lengths):
+    assert search.bleeder_lengths(with_lengths(problem, lengths)) == [0.5, 1.0]
+
+
+@pytest.mark.parametrize("lengths, words", [
+    ([0.49, 1.0], "shorter than sg13_hv_pmos is rated"),
+    ([0.6], "holds no sg13_hv_pmos copy of 0.6 um"),
+    ([], "no list of lengths_um"),
+    ("0.5", "no list of lengths_um"),
+    ([True], "no list of lengths_um"),
+])
+def test_bad_bleeder_lengths_are_refused(problem, lengths, words):
+    with pytest.raises(design.DesignError, match=words):
+        search.bleeder_lengths(with_lengths(problem, lengths))
+
+
+def test_rated_bleeder_length_is_accepted(problem):
+    assert search.bleeder_lengths(with_lengths(problem, [0.5])) == [0.5]
+
+
+def test_shorter_bleeder_carries_more_and_has_lower_output_resistance(problem):
+    corner = problem.typical
+    short = problem.table.pmos_point(corner, 0.45, 0.5)
+    long = problem.table.pmos_point(corner, 0.45, 1.0)
+    assert short["accuracy"] > 1.5 * long["accuracy"]
+    assert short["gds_per_um"] > long["gds_per_um"] > 0
+    assert 0.85 < long["accuracy"] < 1.1
+
+
+def test_missing_bleeder_length_in_the_table_is_refused(problem):
+    with pytest.raises(design.DesignError, match="no sg13_hv_pmos copy of 0.6 um"):
+        problem.table.pmos_point(problem.typical, 0.45, 0.6)
+
+
+def test_bleeder_output_resistance_lies_beside_ra(committed):
+    problem, sizing = committed
+    corner = problem.typical
+    small = problem.block(sizing).small_signal(corner)
+    assert small["collector_load"] == pytest.approx(1.0 / (1.0 / small["collector_ohm"] + 1.0 / small["bleeder_ohm"]))
+    alone = problem.block(dataclasses.replace(sizing, bleed_ratio=0.0)).small_signal(corner)
+    assert alone["collector_load"] == pytest.approx(alone["collector_ohm"])
+    assert alone["bleeder_f"] == 0.0
+
+
+@pytest.mark.parametrize("lengths", [[0.5, 1.0], [1.0, 0.5]])
+@pytest.mark.parametrize("better", [0.5, 1.0])
+def test_bleeder_length_of_the_higher_edge_is_kept(problem, monkeypatch, lengths, better):
+    edges = {better: 2.0e9, 1.5 - better: 1.0e9}
+    monkeypatch.setattr(design.Block, "upper_edge", lambda self, corner: edges[self.sizing.bleed_length_um])
+    monkeypatch.setattr(search, "finish", lambda problem, sizing, rejection, current: True)
+    narrowed = with_lengths(problem, lengths)
+    sizing = design.Sizing(1, 2, 32, 20, 5.0, 0.0, 20.0, 2.0, 0.0, 60.0)
+    assert search.evaluate(narrowed, sizing, search.Rejection(), 1e-3)
+    assert sizing.bleed_length_um == better
 
 
 # ----------------------------------------------------------------------------
@@ -456,6 +523,29 @@ def test_parse_names_a_missing_figure():
     with pytest.raises(devices.DeviceError) as caught:
         devices.parse(figures, "typ")
     assert absent in str(caught.value)
+
+
+def test_pmos_lengths_name_a_missing_figure():
+    entry = {f"{temp:g}": {"lengths": {}} for temp in devices.TEMPERATURES}
+    figures = {f"t{step}_pmos{name}_{quantity}": 1e-6 for step in range(len(devices.TEMPERATURES))
+               for name, _, _ in devices.pmos_copies() for quantity in ("id", "vdss", "cdrain", "gds")}
+    devices.parse_pmos_lengths(dict(figures), "typ", entry)
+    assert set(entry["27"]["lengths"]) == {f"{length:g}" for length in devices.PMOS_LENGTHS_UM}
+    absent = "t2_pmosl0d1_gds"
+    del figures[absent]
+    with pytest.raises(devices.DeviceError) as caught:
+        devices.parse_pmos_lengths(figures, "typ", entry)
+    assert absent in str(caught.value)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-7, float("nan")])
+def test_pmos_lengths_refuse_a_garbled_conductance(value):
+    entry = {f"{temp:g}": {"lengths": {}} for temp in devices.TEMPERATURES}
+    figures = {f"t{step}_pmos{name}_{quantity}": 1e-6 for step in range(len(devices.TEMPERATURES))
+               for name, _, _ in devices.pmos_copies() for quantity in ("id", "vdss", "cdrain", "gds")}
+    figures["t1_pmosl1d0_gds"] = value
+    with pytest.raises(devices.DeviceError, match="PMOS copy of 0.75 um at 27 C"):
+        devices.parse_pmos_lengths(figures, "typ", entry)
 
 
 def test_checksum_refuses_a_missing_kit(tmp_path):
