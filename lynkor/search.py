@@ -230,6 +230,27 @@ def bleeder_lengths(problem):
 
 def finish(problem, sizing, rejection, current):
     """Bleed, centring, gain, CF and edge of a candidate with its bleeder length set; True when all are met."""
+    t = problem.targets
+    if not settle(problem, sizing, rejection, current):
+        return False
+
+    # feedback capacitor for the match, then the edge with it
+    sizing, worst = choose_feedback_capacitor(problem, sizing)
+    if worst:
+        rejection.note("input_match", worst[1], f"{worst[0]:.2f} dB above {t['input_match']['target_db']:g} dB "
+                       f"with CF of {CF_SIDES_UM[-1]:g} um", current, -worst[0])
+        return False
+    if not edge_met(problem, problem.block(sizing), rejection, "upper_edge",
+                    f"with CF of {sizing.feedback_side_um:g} um", current):
+        return False
+
+    # The sinks' mirror accuracy follows the drain voltages that RA and the
+    # bleeder set, so the power is held once more on the finished candidate.
+    return power_met(problem, problem.block(sizing), rejection, current, " once sized")
+
+
+def settle(problem, sizing, rejection, current):
+    """Bleed, centring and gain of a candidate with its bleeder length set; True when window and gain hold."""
     t, rows = problem.targets, problem.rows
 
     # DC window. The bleeder moves the output level and with it the follower
@@ -259,20 +280,7 @@ def finish(problem, sizing, rejection, current):
             rejection.note("gain", corner.name, f"{gain:.2f} dB outside {low:g} to {high:g} dB", current,
                            -max(low - gain, gain - high))
             return False
-
-    # feedback capacitor for the match, then the edge with it
-    sizing, worst = choose_feedback_capacitor(problem, sizing)
-    if worst:
-        rejection.note("input_match", worst[1], f"{worst[0]:.2f} dB above {t['input_match']['target_db']:g} dB "
-                       f"with CF of {CF_SIDES_UM[-1]:g} um", current, -worst[0])
-        return False
-    if not edge_met(problem, problem.block(sizing), rejection, "upper_edge",
-                    f"with CF of {sizing.feedback_side_um:g} um", current):
-        return False
-
-    # The sinks' mirror accuracy follows the drain voltages that RA and the
-    # bleeder set, so the power is held once more on the finished candidate.
-    return power_met(problem, problem.block(sizing), rejection, current, " once sized")
+    return True
 
 
 def edge_met(problem, block, rejection, stage, condition, current):
@@ -354,3 +362,188 @@ def search(problem, prefer=None):
     if best is None:
         raise rejection.error()
     return coupling_side(problem, best[1])
+
+
+# ----------------------------------------------------------------------------
+# Closest point
+# ----------------------------------------------------------------------------
+
+PERFORMANCE = ("upper_edge", "input_match")
+
+
+class Shortfall(Infeasible):
+    """The target that a closest point misses most, with its worst corner and figure."""
+
+
+class Closest:
+    """The candidate that comes closest to the edge and match targets when none meets them.
+
+    Each target's shortfall is counted in units of the margin that the
+    targets file holds to the specification's limit, so that 1 is the limit
+    itself. The candidate whose larger shortfall is least is kept, and of
+    two alike the one of lower current.
+    """
+
+    def __init__(self, problem):
+        t = problem.targets
+        self.edge_target = t["upper_edge"]["target_hz"]
+        self.edge_span = self.edge_target * t["upper_edge"]["margin"] / (1.0 + t["upper_edge"]["margin"])
+        self.match_target = t["input_match"]["target_db"]
+        self.match_span = t["input_match"]["margin_db"]
+        if not self.edge_span > 0 or not self.match_span > 0:
+            raise DesignError("the edge and match targets need positive margins to find a closest point")
+        self.frequencies = match_frequencies(t)
+        self.best = None
+
+    def edge_shortfall(self, edge_hz):
+        return (self.edge_target - edge_hz) / self.edge_span
+
+    def match_shortfall(self, s11_db):
+        return (s11_db - self.match_target) / self.match_span
+
+    def score(self):
+        return self.best[0] if self.best else None
+
+    def performance(self, problem, block, elements, side):
+        """Worst edge and match over the corners at one CF side, with the larger shortfall first."""
+        edge = match = None
+        for corner in problem.corners:
+            values = elements[corner.name]
+            values["feedback_f"] = problem.table.mim(corner, side, side)
+            hz = rel.upper_edge(values) * block.correction(corner, "edge", 1.0)
+            db = block.s11_db(corner, self.frequencies, values)
+            if edge is None or hz < edge[0]:
+                edge = (hz, corner.name)
+            if match is None or db > match[0]:
+                match = (db, corner.name)
+        shortfalls = {"upper_edge": self.edge_shortfall(edge[0]), "input_match": self.match_shortfall(match[0])}
+        return max(shortfalls.values()), shortfalls, edge, match
+
+    def offer(self, problem, sizing, current):
+        """Size CF for the least larger shortfall and keep the candidate if it is the closest yet."""
+        block = problem.block(sizing)
+        elements = {corner.name: dict(block.small_signal(corner)["elements"]) for corner in problem.corners}
+        found = {}
+
+        # The edge at the smallest CF bounds every side's, so a candidate
+        # that cannot beat the closest point even there is not sized further.
+        if self.best is not None:
+            lowest = CF_SIDES_UM[0]
+            edge = min(rel.upper_edge(dict(elements[corner.name], feedback_f=problem.table.mim(corner, lowest, lowest)))
+                       * block.correction(corner, "edge", 1.0) for corner in problem.corners)
+            if self.edge_shortfall(edge) >= self.best[0]:
+                return
+
+        def at(index):
+            if index not in found:
+                found[index] = self.performance(problem, block, elements, CF_SIDES_UM[index])
+            return found[index][0]
+
+        # The edge falls with CF while the match first improves, so the
+        # larger shortfall has one minimum over the sides.
+        low, high = 0, len(CF_SIDES_UM) - 1
+        while high - low > 2:
+            first, second = low + (high - low) // 3, high - (high - low) // 3
+            if at(first) < at(second):
+                high = second - 1
+            else:
+                low = first + 1
+        index = min(range(low, high + 1), key=lambda k: (at(k), k))
+        score, shortfalls, edge, match = found[index]
+        if self.best is not None and (score, current) >= (self.best[0], self.best[1]):
+            return
+        chosen = dataclasses.replace(sizing, feedback_side_um=CF_SIDES_UM[index])
+        binding = max(shortfalls, key=lambda name: (shortfalls[name], name))
+        if binding == "upper_edge":
+            detail = (f"{edge[0] / 1e9:.4f} GHz against {self.edge_target / 1e9:g} GHz, "
+                      f"worst match {match[0]:.3f} dB at {match[1]}")
+            corner = edge[1]
+        else:
+            detail = (f"{match[0]:.3f} dB against {self.match_target:g} dB, "
+                      f"lowest edge {edge[0] / 1e9:.4f} GHz at {edge[1]}")
+            corner = match[1]
+        self.best = (score, current, chosen, Shortfall(binding, corner, detail))
+
+
+def prepared(problem, combination, rejection):
+    """Candidates of one device choice from the highest current down, centred, with their edge bound."""
+    nx_pair, nx_follower, tail_fingers, load_fingers = combination
+    for pair_ua in reversed(PAIR_UA):
+        current = 0.0
+        try:
+            ratio = mirror_ratio(problem, pair_ua, tail_fingers)
+            sizing = Sizing(nx_pair, nx_follower, tail_fingers, load_fingers, ratio, 0.0, 20.0, 2.0, 0.0, 60.0)
+            block = problem.block(sizing)
+            current = block.currents(problem.typical)["supply"]
+            if not power_met(problem, block, rejection, current) or not centred(problem, sizing, rejection, current):
+                continue
+            sizing.feedback_side_um = 0.0
+            edge = min(problem.block(sizing).upper_edge(corner) for corner in problem.corners)
+        except DesignError as error:
+            rejection.note("model", problem.typical.name, str(error), current, 0.0)
+            continue
+        yield sizing, current, edge
+
+
+def closest(problem):
+    """The candidate closest to the edge and match targets among those that keep power, window and gain."""
+    rejection = Rejection()
+    keeper = Closest(problem)
+    combinations = problem.combinations or [(p, f, tail, load) for p in PAIR_NX for f in FOLLOWER_NX
+                                            for tail in TAIL_FINGERS for load in LOAD_FINGERS]
+
+    # The edge falls with the current, so each device choice runs from its
+    # highest current down, and the choices of the highest first bound go
+    # first. A candidate whose bound cannot beat the closest point yet ends
+    # its choice.
+    queues = []
+    for combination in combinations:
+        queue = prepared(problem, combination, rejection)
+        head = next(queue, None)
+        if head is not None:
+            queues.append((head, combination, queue))
+    queues.sort(key=lambda item: (-item[0][2], item[1]))
+    for head, _, queue in queues:
+        candidate = head
+        while candidate is not None:
+            sizing, current, edge = candidate
+            if keeper.score() is not None and keeper.edge_shortfall(edge) >= keeper.score():
+                break
+            try:
+                for length in bleeder_lengths(problem):
+                    trial = dataclasses.replace(sizing, bleed_length_um=length)
+                    if settle(problem, trial, rejection, current) \
+                            and power_met(problem, problem.block(trial), rejection, current, " once sized"):
+                        keeper.offer(problem, trial, current)
+            except DesignError as error:
+                rejection.note("model", problem.typical.name, str(error), current, 0.0)
+            candidate = next(queue, None)
+    if keeper.best is None:
+        raise rejection.error()
+    return coupling_side(problem, keeper.best[2]), keeper.best[3]
+
+
+def size_search(problem, prefer=None):
+    """(sizing, None) of least current that meets every target, else (the closest point, its shortfall).
+
+    A point that misses only the edge or the match is still sized, as the
+    closest one, because those are the rows that the block chases. A miss
+    of power, window or gain stays a refusal. With prefer, the devices of an
+    earlier round are kept wherever they meet the targets or come closest.
+    """
+    if prefer is not None:
+        narrowed = problem.narrowed(prefer)
+        try:
+            return search(narrowed), None
+        except Infeasible as error:
+            if error.constraint in PERFORMANCE:
+                try:
+                    return closest(narrowed)
+                except Infeasible:
+                    pass
+    try:
+        return search(problem), None
+    except Infeasible as error:
+        if error.constraint not in PERFORMANCE:
+            raise
+    return closest(problem)

@@ -13,7 +13,7 @@ from pathlib import Path
 from lynkor import devices, matching, targets as targets_module, verify
 from lynkor import relations as rel
 from lynkor.design import DesignError, Sizing, Table, load_fixed, load_limits
-from lynkor.search import Problem, match_frequencies, search
+from lynkor.search import Problem, match_frequencies, size_search
 
 ROOT            = verify.ROOT
 LIMITS          = "signoff/readout_amp.limits.toml"
@@ -181,7 +181,8 @@ def size(targets_path, output, include, root=ROOT, log=print):
 
     runs, history, sizing = 0, [], None
     for round_number in range(1, ROUNDS + 1):
-        sizing = verify.realise(search(problem, prefer=sizing), fixed)
+        sizing, shortfall = size_search(problem, prefer=sizing)
+        sizing = verify.realise(sizing, fixed)
         block = problem.block(sizing)
         predicted = {c.name: predict(block, c, frequencies) for c in checked}
         cell_sizes = verify.cells(sizing, fixed)
@@ -199,7 +200,9 @@ def size(targets_path, output, include, root=ROOT, log=print):
             f"{name} gain {e['gain_error_db']:+.2f} dB edge {e['edge_error'] * 100:+.1f}%" for name, e in errors.items()))
         agreed = all(abs(e["gain_error_db"]) <= GAIN_STOP_DB and abs(e["edge_error"]) <= EDGE_STOP
                      for e in errors.values())
-        if agreed and not any(missed.values()):
+
+        # A closest point misses its targets by design, so it stops on agreement alone
+        if agreed and (shortfall is not None or not any(missed.values())):
             break
         if round_number == ROUNDS:
             words = [f"{name} gain {e['gain_error_db']:+.2f} dB, edge {e['edge_error'] * 100:+.1f}%"
@@ -209,6 +212,12 @@ def size(targets_path, output, include, root=ROOT, log=print):
         for corner in checked:
             update_corrections(problem, sizing, corner, simulated[corner.name], predicted[corner.name], frequencies)
 
+    if shortfall is not None:
+        line = (f"no sizing meets every target; the closest point misses {shortfall.constraint} most, "
+                f"at {shortfall.corner}: {shortfall.detail}; the last round simulated " +
+                "; ".join(f"{name} {', '.join(m) or 'every target met'}" for name, m in missed.items()))
+        log(f"lynkor: note: {line}")
+        short = [*short, line]
     block = problem.block(sizing)
     shares = matching.contributors(block, problem.typical, table_data.get("mismatch"))
     over = matching.check_budget(shares, targets["matching"]["gain_sigma_db"])

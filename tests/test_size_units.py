@@ -57,13 +57,20 @@ def committed(problem):
     return size.committed(SIZES, TARGETS, ROOT)
 
 
+def reachable(problem):
+    """The problem with edge and match targets that both test combinations meet."""
+    t = copy.deepcopy(problem.targets)
+    t["upper_edge"]["target_hz"], t["input_match"]["target_db"] = 0.5e9, -5.0
+    return dataclasses.replace(problem, targets=t)
+
+
 @pytest.fixture(scope="session")
 def alone(problem):
     """Sizing and supply current that each combination finds on its own, or the reason it finds none."""
     result = {}
     for combination in (LOW_CURRENT, HIGH_CURRENT):
         try:
-            found = search.search(dataclasses.replace(problem, combinations=[combination]))
+            found = search.search(dataclasses.replace(reachable(problem), combinations=[combination]))
         except design.Infeasible as error:
             result[combination] = (None, None, str(error))
             continue
@@ -235,7 +242,7 @@ def test_chosen_combinations_are_feasible_alone(alone):
 
 @pytest.mark.parametrize("combinations", [[LOW_CURRENT, HIGH_CURRENT], [HIGH_CURRENT, LOW_CURRENT]])
 def test_least_current_is_chosen_in_either_order(problem, alone, combinations):
-    found = search.search(dataclasses.replace(problem, combinations=combinations))
+    found = search.search(dataclasses.replace(reachable(problem), combinations=combinations))
     assert alone[LOW_CURRENT][0] is not None
     assert found == alone[LOW_CURRENT][0]
 
@@ -340,10 +347,106 @@ def test_bleeder_length_of_the_higher_edge_is_kept(problem, monkeypatch, lengths
     edges = {better: 2.0e9, 1.5 - better: 1.0e9}
     monkeypatch.setattr(design.Block, "upper_edge", lambda self, corner: edges[self.sizing.bleed_length_um])
     monkeypatch.setattr(search, "finish", lambda problem, sizing, rejection, current: True)
-    narrowed = with_lengths(problem, lengths)
+    narrowed = with_lengths(reachable(problem), lengths)
     sizing = design.Sizing(1, 2, 32, 20, 5.0, 0.0, 20.0, 2.0, 0.0, 60.0)
     assert search.evaluate(narrowed, sizing, search.Rejection(), 1e-3)
     assert sizing.bleed_length_um == better
+
+
+# ----------------------------------------------------------------------------
+# Closest point
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def keeper(problem):
+    t = copy.deepcopy(problem.targets)
+    t["upper_edge"].update(target_hz=1.1e9, margin=0.10)
+    t["input_match"].update(target_db=-12.0, margin_db=2.0)
+    return search.Closest(dataclasses.replace(problem, targets=t))
+
+
+@pytest.mark.parametrize("edge_hz, shortfall", [(0.999e9, 1.01), (1.001e9, 0.99)])
+def test_edge_shortfall_counts_in_margins(keeper, edge_hz, shortfall):
+    assert keeper.edge_shortfall(edge_hz) == pytest.approx(shortfall, abs=1e-9)
+
+
+@pytest.mark.parametrize("s11_db, shortfall", [(-9.9, 1.05), (-10.1, 0.95)])
+def test_match_shortfall_counts_in_margins(keeper, s11_db, shortfall):
+    assert keeper.match_shortfall(s11_db) == pytest.approx(shortfall, abs=1e-9)
+
+
+@pytest.mark.parametrize("section, key", [("upper_edge", "margin"), ("input_match", "margin_db")])
+def test_closest_point_needs_positive_margins(problem, section, key):
+    t = copy.deepcopy(problem.targets)
+    t[section][key] = 0.0
+    with pytest.raises(design.DesignError, match="positive margins"):
+        search.Closest(dataclasses.replace(problem, targets=t))
+
+
+def synthetic(best_side, binding):
+    """performance() of a stand-in whose larger shortfall is least at one CF side."""
+    def performance(self, problem, block, elements, side):
+        score = 0.5 + abs(side - best_side) / 10.0
+        other = "input_match" if binding == "upper_edge" else "upper_edge"
+        return score, {binding: score, other: score - 0.2}, (0.9e9, "slow_hot_low"), (-9.0, "fast_cold_low")
+    return performance
+
+
+@pytest.mark.parametrize("best_side", [2.0, 9.0, 40.0])
+@pytest.mark.parametrize("binding, corner", [("upper_edge", "slow_hot_low"), ("input_match", "fast_cold_low")])
+def test_offer_sizes_cf_for_the_least_larger_shortfall(committed, keeper, monkeypatch, best_side, binding, corner):
+    problem, sizing = committed
+    monkeypatch.setattr(search.Closest, "performance", synthetic(best_side, binding))
+    keeper.offer(problem, dataclasses.replace(sizing), 1e-3)
+    score, _, chosen, shortfall = keeper.best
+    assert chosen.feedback_side_um == best_side
+    assert score == pytest.approx(0.5)
+    assert (shortfall.constraint, shortfall.corner) == (binding, corner)
+
+
+@pytest.mark.parametrize("order", [(9.0, 20.0), (20.0, 9.0)])
+def test_offer_keeps_the_closer_candidate_in_either_order(committed, keeper, monkeypatch, order):
+    problem, sizing = committed
+    for number, best_side in enumerate(order):
+        # each stand-in's best score grows with its best side, so 9 um comes closer
+        def performance(self, problem, block, elements, side, best_side=best_side):
+            score = best_side / 10.0 + abs(side - best_side) / 10.0
+            return score, {"upper_edge": score, "input_match": 0.0}, (0.9e9, f"corner{number}"), (-9.0, "typical")
+        monkeypatch.setattr(search.Closest, "performance", performance)
+        monkeypatch.setattr(search.rel, "upper_edge", lambda elements: 2.0e9)
+        keeper.offer(problem, dataclasses.replace(sizing), 1e-3 * (number + 1))
+    assert keeper.best[2].feedback_side_um == 9.0
+
+
+@pytest.mark.parametrize("currents", [(1.2e-3, 1.1e-3), (1.1e-3, 1.2e-3)])
+def test_offer_keeps_the_lower_current_on_equal_scores(committed, keeper, monkeypatch, currents):
+    problem, sizing = committed
+    monkeypatch.setattr(search.Closest, "performance", synthetic(9.0, "upper_edge"))
+    monkeypatch.setattr(search.rel, "upper_edge", lambda elements: 2.0e9)
+    for current in currents:
+        keeper.offer(problem, dataclasses.replace(sizing), current)
+    assert keeper.best[1] == 1.1e-3
+
+
+def test_unreachable_edge_gives_the_closest_point(problem):
+    t = copy.deepcopy(problem.targets)
+    t["upper_edge"]["target_hz"], t["input_match"]["target_db"] = 3.0e9, -5.0
+    narrowed = dataclasses.replace(problem, targets=t, combinations=SHORT_LIST)
+    sizing, shortfall = search.size_search(narrowed)
+    assert shortfall.constraint == "upper_edge"
+    assert shortfall.corner in {corner.name for corner in problem.corners}
+    # the coupling units are sized after the closest point, which moves the edge a little
+    worst = min(narrowed.block(sizing).upper_edge(corner) for corner in narrowed.corners)
+    named = float(re.match(r"([0-9.]+) GHz against 3 GHz", shortfall.detail)[1]) * 1e9
+    assert named == pytest.approx(worst, rel=0.005)
+
+
+def test_unreachable_gain_is_still_refused_by_the_closest_search(problem):
+    t = copy.deepcopy(problem.targets)
+    t["gain"]["target_db"] = 30.0
+    with pytest.raises(design.Infeasible) as caught:
+        search.size_search(dataclasses.replace(problem, targets=t, combinations=SHORT_LIST))
+    assert caught.value.constraint not in search.PERFORMANCE
 
 
 # ----------------------------------------------------------------------------
