@@ -24,9 +24,10 @@ SCHEMAS  := $(DESIGN)/readout_amp.sch $(DESIGN)/ptat_bias.sch
 NETLIST  := build/readout_amp/readout_amp.spice
 GDS      := build/readout_amp/readout_amp.gds
 CONFIG   := signoff/readout_amp.toml
+COLLECTOR_TABLE := doc/collector_node_table.rst
 PARASITICS = $(shell sed -n 's/^parasitics *= *"\(.*\)".*/\1/p' $(CONFIG))
 
-.PHONY: all venv size adopt annotate netlist layout wiring signoff pending mismatch-share test clean
+.PHONY: all venv size adopt annotate netlist layout wiring signoff pending mismatch-share collector test clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -93,6 +94,11 @@ pending:
 mismatch-share: venv
 	$(PYTHON) -m lynkor.mismatch_share --netlist $(EXTRACTED) --name extracted
 	$(PYTHON) -m lynkor.mismatch_share --netlist $(NETLIST) --name schematic --no-reference
+
+# Capacitance budget of the collector node at typical, with the wiring of the
+# last sign-off extraction, written as the table of doc/collector_node.rst
+collector: netlist
+	$(PYTHON) -m lynkor.collector --extracted $(EXTRACTED) --parasitics "$(PARASITICS)" --output $(COLLECTOR_TABLE)
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -25,6 +25,8 @@ The tool is started as ``lynkor size design/readout_amp/targets.toml`` (also
 ``make wiring`` writes the wiring capacitance of the last sign-off extraction
 into ``design/readout_amp/wiring.json``. Sign-off compares the committed
 sizes.json and include with the ones that CI sizes again.
+``make collector`` gives each part of the collector node's capacitance at
+typical, as the document on the collector node budget describes.
 
 1.1 Inputs
 ----------

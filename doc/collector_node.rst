@@ -1,0 +1,191 @@
+.. ----------------------------------------------------------------------------
+.. collector_node.rst   capacitance budget of the readout_amp collector node
+.. ----------------------------------------------------------------------------
+
+====================================
+readout_amp collector node budget
+====================================
+
+1 Design
+========
+
+The collector node A1 (A2 in the other half) is the highest-impedance node of
+readout_amp. Its capacitance CA and the collector load RA set the open-loop
+pole that the closed-loop upper edge follows. A1 joins the collectors of the
+input pair Q1A and Q1B and of the side transistor QS1, the base of the
+follower Q3, the drain of the hv PMOS bleeder MP1 and one end of the
+collector load RA1. The sizing counts CA by the collector node relation of
+the lynkor sizing tool document (Section 3). This document gives each part of
+CA at typical for the committed sizing, read from the kit's models at the
+operating point, and holds the total against a second simulation.
+
+2 Method
+========
+
+2.1 Run
+-------
+
+``python -m lynkor.collector`` runs one ngspice deck at typical (tt models,
+27 C, 2.0 V) on the schematic netlist ``build/readout_amp/readout_amp.spice``
+with the fixture of the ac bench: 50 ohm sources and 50 ohm loads through
+DC blocks and 50 fF pads. It reads the operating-point outputs of each device
+on A1 and then runs two AC analyses at 10 MHz, the first with the fixture's
+differential drive for the follower gain, the second with the drive off for
+two lone copies. Each copy is held at its original's terminal voltages by
+controlled sources and draws no current from the circuit.
+
+Each part is read as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Part
+     - Devices
+     - Read as
+   * - input pair
+     - Q1A, Q1B
+     - cbc + cbcx, cbep and cbcp of the VBIC model at the operating point,
+       and the overlap CBCO from the kit's model text as the device table
+       reads it
+   * - side transistor
+     - QS1
+     - the same outputs as the input pair
+   * - follower input
+     - Q3
+     - cbc + cbcx, cbep and CBCO, and (cbe + cbex + CBEO)(1 - G), with G the
+       differential gain from A1 to the output at 10 MHz in the same run
+   * - bleeder drain
+     - MP1
+     - the PSP outputs cdd (intrinsic drain), cgdol (gate-drain overlap) and
+       cjd (drain junction)
+   * - collector load
+     - RA1
+     - the imaginary part of the admittance over omega at the A1 end of a
+       lone copy, because the r3_cmc model of rppd has no capacitance output
+   * - wiring
+     - A1
+     - the collector figure of the wiring step (the mean of A1 and A2, with
+       the parts of split nets added) for an extracted netlist given with
+       ``--extracted``, else the collector figure of
+       ``design/readout_amp/wiring.json``
+
+cbep is the junction of VBIC's parasitic transistor between the extrinsic
+base and the collector, so it loads A1 as the sizing counts it. cbcp is the
+collector-substrate junction, which reaches the substrate through the model's
+own Rsub parallel Csub. The follower's cbcp sits on its own collector C3 and
+does not load A1.
+
+2.2 Bleeder outputs
+-------------------
+
+``show`` on an sg13_hv_pmos instance lists cdd, cgdol and cjd with its parts
+(cjdbot, cjdgat, cjdsti) among the operating-point outputs of the PSP model,
+and they are read as ``@n.xdut.xmp1.nsg13_hv_pmos[cgdol]`` and alike. cdd is
+the intrinsic part alone, without the overlap. The deck
+``tests/cases/collector_psp_drain.sp`` holds two copies of MP1 at its typical
+operating point. With the model's gate and bulk resistances set to zero the
+AC drain capacitance equals the sum of the three outputs (23.48 fF) at
+10 MHz, 1 GHz and 20 GHz. With the kit's resistances the copy gives 24.37 fF
+at 10 MHz, 24.12 fF at 1 GHz and 20.62 fF at 20 GHz. The command therefore
+holds the sum within 10% of the lone copy at 10 MHz.
+
+2.3 Checks
+----------
+
+The command checks the run as given in the following table. A failed check,
+a missing netlist or bench, a failed ngspice run, a missing vector and a log
+line that cannot be read stop it with a message and a non-zero exit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check
+     - Limit
+   * - instances on A1
+     - exactly the six of Section 2.1, each on its own terminal
+   * - follower gain G
+     - above 0 and below 1
+   * - every component
+     - a number, not negative
+   * - bleeder's PSP outputs against its lone copy
+     - within 10%
+
+3 Results
+=========
+
+The figures below are for the committed sizing (IC1 0.214 mA, RA 5.90 kohm,
+MP1 63.47 um by 1 um in 11 fingers) and the rc extraction of the present
+layout, made by ``make layout`` and
+``signoff run signoff/readout_amp.toml --only drc,lvs,pex``. ``make collector``
+writes the table again from the last sign-off extraction, so it follows a new
+layout in one command.
+
+.. include:: collector_node_table.rst
+
+4 Second method
+===============
+
+``tests/test_collector.py`` drives an AC current into A1 of the schematic
+netlist at typical, with the fixture of the ac bench silent and the wiring
+of wiring.json (19.90 fF) as a capacitor on A1 and on A2. The node
+capacitance is the imaginary part of the current over v(A1), divided by
+omega, at 20 GHz. The real part holds the conductance of RA1 and of the
+bleeder and drops out. A 0 V source between A1 and each part gives each
+part's share of the same current. The deck is
+``tests/cases/collector_admittance.sp``.
+
+The frequency is chosen from what the admittance holds. The pair's bases are
+held by the source through C1, but the feedback through Rf and Cf returns
+part of v(A1) to them (v(B1)/v(A1) is 0.123 + 0.025j at 20 GHz), and the
+pair's transconductance turns its imaginary part into reactive current. Below
+a few GHz the phase lead of Cf makes that current larger. Above a few GHz the
+gate and bulk resistances of the bleeder hide a growing part of its drain
+capacitance (Section 2.2). 20 GHz lies about 40 times above the open-loop
+pole of 0.49 GHz that sizes.json gives.
+
+The table's figures with the wiring of wiring.json and those of the
+admittance at 20 GHz are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Table (fF)
+     - Admittance (fF)
+   * - input pair
+     - 5.76
+     - 7.10
+   * - side transistor
+     - 2.86
+     - 2.57
+   * - follower input
+     - 9.27
+     - 12.20
+   * - bleeder drain
+     - 23.48
+     - 18.97
+   * - collector load
+     - 1.65
+     - 1.65
+   * - devices
+     - 43.03
+     - 42.48
+   * - total with 19.90 fF of wiring
+     - 62.93
+     - 62.38
+
+The totals agree within 0.9% and the devices within 1.3%, inside the test's
+20%. The agreement is partly a balance of parts. The pair carries 1.34 fF
+more, which its transconductance makes of the feedback's return to its bases.
+The bleeder carries 4.51 fF less, of which the lone copy of Section 2.2
+already shows 2.86 fF at 20 GHz. The follower carries 2.93 fF more, mostly
+because RC3 lets the collector of Q3 swing against A1. The real part of
+v(C3)/v(A1) is -0.686, which adds 2.44 fF to its base-collector parts of
+3.55 fF. The relation of the sizing, which the table follows, leaves this
+Miller part out.
+
+sizes.json gives CA = 58.0 fF at typical with the same wiring, 4.9 fF below
+the table.

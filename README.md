@@ -13,7 +13,7 @@ A new user types two commands on a fresh clone.
 | `make` | sets up the virtual environment, sizes the block, writes the committed sizes into the schematics, netlists them, draws the layout, runs sign-off and prints the open list |
 | `make test` | sets up the virtual environment and runs the unit tests, the bench measurement tests and the sizing tool's tests |
 
-The single steps are `make size`, `make netlist`, `make layout`, `make signoff` and `make pending`. Everything is built into `build/`. `make size` (the same as `build/venv/bin/lynkor size design/readout_amp/targets.toml --output build/readout_amp/sizes.json --include build/readout_amp/bias_prediction.inc`) sizes into `build/readout_amp/`, and sign-off fails while that differs from the committed sizing. After a change of the targets or of the design, `make adopt` takes the new sizing over into `design/readout_amp/`. `make wiring` writes the wiring capacitance of the last sign-off extraction into `design/readout_amp/wiring.json`, a committed input of the sizing. After a sign-off run, `make mismatch-share` reruns the 30 mismatch samples of the gain with one device group on at a time, on the extracted and on the schematic netlist, as `doc/mismatch_share.rst` describes.
+The single steps are `make size`, `make netlist`, `make layout`, `make signoff` and `make pending`. Everything is built into `build/`. `make size` (the same as `build/venv/bin/lynkor size design/readout_amp/targets.toml --output build/readout_amp/sizes.json --include build/readout_amp/bias_prediction.inc`) sizes into `build/readout_amp/`, and sign-off fails while that differs from the committed sizing. After a change of the targets or of the design, `make adopt` takes the new sizing over into `design/readout_amp/`. `make wiring` writes the wiring capacitance of the last sign-off extraction into `design/readout_amp/wiring.json`, a committed input of the sizing. After a sign-off run, `make mismatch-share` reruns the 30 mismatch samples of the gain with one device group on at a time, on the extracted and on the schematic netlist, as `doc/mismatch_share.rst` describes. `make collector` writes the capacitance budget of the collector node at typical, with the wiring of the last sign-off extraction, into `doc/collector_node_table.rst`, as `doc/collector_node.rst` describes.
 
 ## 2 Tools
 
