@@ -522,7 +522,10 @@ class Block:
         wiring = self.wiring
         pair_c = PAIR_DEVICES * (pair["cbc"] + pair["cbep"] + pair["cbcp"] + pair["cbco"])
         side_c = self.side_capacitance(corner, i["pair"] * n["side_share"])
-        follower_bc = follower["cbc"] + follower["cbep"] + follower["cbco"]
+        # RC3 turns the follower's output current into a swing of its
+        # collector against A1, so its base-collector parts count more
+        miller = g_ef * self.resistance(corner, "RC") / load_ohm
+        follower_bc = (follower["cbc"] + follower["cbep"] + follower["cbco"]) * (1.0 + miller)
         follower_be = follower["cbe"] + follower["cbeo"]
         fixed_a = pair_c + side_c + follower_bc + bleeder["cdrain_per_um"] * bleeder_width
         fixed_a += wiring["collector"] * 1e-15
@@ -561,7 +564,8 @@ class Block:
             "sdd21_db": rel.db(sdd21 * self.correction(corner, "gain", 1.0)), "zin": zin,
             "collector_f": collector_f, "edge_relation_hz": edge_relation,
             "device_f": pair_c + side_c + follower_bc + follower_be * (1.0 - g_ef),
-            "overlap_f": PAIR_DEVICES * pair["cbco"] + follower["cbco"], "follower_cbeo": follower["cbeo"],
+            "overlap_f": PAIR_DEVICES * pair["cbco"] + follower["cbco"] * (1.0 + miller),
+            "follower_cbeo": follower["cbeo"], "follower_miller": miller,
             "base_ohm": base_ohm, "shunt_ohm": shunt_ohm, "elements": elements,
             "lower_edge_hz": rel.lower_edge(coupling, base_ohm) * self.correction(corner, "lower_edge", 1.0),
         }

@@ -128,8 +128,8 @@ def update_corrections(problem, sizing, corner, simulated, predicted, frequencie
 
     # collector node devices as the operating point gives them
     small = problem.block(sizing).small_signal(corner)
-    operating = sum(simulated[name] for name in ("pair_cbc", "pair_cbep", "pair_cbcp", "follower_cbc",
-                                                  "follower_cbep"))
+    operating = sum(simulated[name] for name in ("pair_cbc", "pair_cbep", "pair_cbcp"))
+    operating += (simulated["follower_cbc"] + simulated["follower_cbep"]) * (1.0 + small["follower_miller"])
     operating += small["overlap_f"] + (simulated["follower_cbe"] + small["follower_cbeo"]) * (1.0 - small["follower_gain"])
     entry["collector_f"] = operating - small["device_f"]
 
