@@ -14,35 +14,55 @@ SIZES_PATH = globals().get("sizes", "design/readout_amp/sizes.json")
 # ----------------------------------------------------------------------------
 
 LAYERS = {
-    "Activ":       (1, 0),
-    "GatPoly":     (5, 0),
-    "Cont":        (6, 0),
-    "Metal1":      (8, 0),
-    "Metal2":      (10, 0),
-    "Metal2.pin":  (10, 2),
-    "Metal2.text": (10, 25),
-    "Via1":        (19, 0),
-    "Via2":        (29, 0),
-    "Metal3":      (30, 0),
-    "NWell":       (31, 0),
-    "Via3":        (49, 0),
-    "Metal4":      (50, 0),
-    "Via4":        (66, 0),
-    "Metal5":      (67, 0),
-    "TopVia1":     (125, 0),
-    "TopMetal1":   (126, 0),
+    "Activ":          (1, 0),
+    "GatPoly":        (5, 0),
+    "Cont":           (6, 0),
+    "Metal1":         (8, 0),
+    "Metal1.pin":     (8, 2),
+    "Metal2":         (10, 0),
+    "Metal2.pin":     (10, 2),
+    "Metal2.text":    (10, 25),
+    "Via1":           (19, 0),
+    "Via2":           (29, 0),
+    "Metal3":         (30, 0),
+    "Metal3.pin":     (30, 2),
+    "NWell":          (31, 0),
+    "Via3":           (49, 0),
+    "Metal4":         (50, 0),
+    "Metal4.pin":     (50, 2),
+    "Via4":           (66, 0),
+    "Metal5":         (67, 0),
+    "Metal5.pin":     (67, 2),
+    "TopVia1":        (125, 0),
+    "TopMetal1":      (126, 0),
+    "TopMetal1.pin":  (126, 2),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS   = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+M1, M2, M3, M4, M5, TM1 = range(6)
 
-VIA        = 0.19     # Via1 to Via4 side
-TOPVIA     = 0.42     # TopVia1 side
-WIRE       = 0.30     # signal track, stub and pad width
-SPACE      = 0.30     # wire to wire space used everywhere
-SUPPLY     = 1.20     # supply track width
-TRUNK      = 0.40     # signal trunk width on Metal4
+VIA         = 0.19     # Via1 to Via4 side
+VIA_PITCH   = 0.48     # via arrays keep the 0.29 um space of V1.b1
+PAD         = 0.38     # via pad side, which meets the 0.144 um2 minimum area
+TOPVIA      = 0.42     # TopVia1 side
+SIGNAL      = 0.20     # signal wire width
+WIRE        = 0.30     # bias block track, stub and pad width
+SPACE       = 0.30     # bias block wire to wire space
+SUPPLY      = 1.20     # bias block supply track width
+TRUNK       = 0.40     # bias block trunk width on Metal4
+RAIL        = 4.00     # supply rail width
+STRAP       = 3.00     # supply strap width
+NPN_GAP     = 1.00     # ring to ring space of neighbouring npn13G2
+TM1_SPACE   = 1.64     # TM1.b
 SUPPLY_NETS = ("VCC", "VSS")
+
+MOS_PCELLS = {
+    "sg13_hv_pmos": "pmosHV",
+    "sg13_hv_nmos": "nmosHV",
+    "sg13_lv_pmos": "pmos",
+    "sg13_lv_nmos": "nmos",
+}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -68,12 +88,46 @@ def square(cell, layer, x, y, side):
     box(cell, layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
-def via_stack(cell, x, y, low, high, pad_w=WIRE, pad_h=0.5):
-    """Vias from metal index low to high at (x, y), with pads on the metals between unless pad_h is 0."""
+def via_stack(cell, x, y, low, high, pads=True):
+    """Vias from metal index low to high at (x, y), with a square pad on every metal above low."""
     for level in range(low, high):
         square(cell, VIAS[level], x, y, VIA)
-    for level in range(low + 1, high if pad_h else low + 1):
-        box(cell, METALS[level], x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
+    if pads:
+        for level in range(low + 1, high + 1):
+            square(cell, METALS[level], x, y, PAD)
+
+
+def via_array(cell, x1, y1, x2, y2, low, high):
+    """Vias on every level from low to high, filling a box whose metals the caller draws."""
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    columns = max(1, int((x2 - x1 - 0.4 - VIA) / VIA_PITCH) + 1)
+    rows = max(1, int((y2 - y1 - 0.4 - VIA) / VIA_PITCH) + 1)
+    left = (x1 + x2) / 2 - (columns - 1) * VIA_PITCH / 2
+    bottom = (y1 + y2) / 2 - (rows - 1) * VIA_PITCH / 2
+    for level in range(low, high):
+        for i in range(columns):
+            for j in range(rows):
+                square(cell, VIAS[level], left + i * VIA_PITCH, bottom + j * VIA_PITCH, VIA)
+
+
+def sheet(cell, x1, y1, x2, y2, low, high):
+    """One box on every metal from low to high, joined by via arrays."""
+    for level in range(low, high + 1):
+        box(cell, METALS[level], x1, y1, x2, y2)
+    via_array(cell, x1, y1, x2, y2, low, high)
+
+
+def plates(cell, x1, y1, x2, y2, low, high):
+    """One box on every metal from low to high, without vias, to overlap a neighbouring sheet."""
+    for level in range(low, high + 1):
+        box(cell, METALS[level], x1, y1, x2, y2)
+
+
+def path(cell, level, points, width=SIGNAL):
+    """Manhattan wire through points, each segment widened by half the width at its ends."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        box(cell, METALS[level], min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
 def pcell(name, params):
@@ -84,17 +138,36 @@ def pcell(name, params):
 
 
 def shapes_of(cell, layer):
-    """Boxes (um) of one layer of a cell and its children."""
+    """Distinct boxes (um) of one layer of a cell and its children."""
     found = []
     iterator = cell.begin_shapes_rec(layer_index[layer])
     while not iterator.at_end():
-        found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
+        shape = iterator.shape().dbbox().transformed(iterator.dtrans())
+        if shape not in found:
+            found.append(shape)
         iterator.next()
     return found
 
 
+def extent_of(cell):
+    """Extent without the kit's annotation text."""
+    text = layout.layer(63, 0)
+    extent = pya.DBox()
+    for index in layout.layer_indexes():
+        if index != text:
+            extent += cell.dbbox_per_layer(index)
+    return extent
+
+
 def um(value):
     return "%gu" % value
+
+
+def label(cell, layer, net, x, y, pin=None):
+    """Net name in text on a metal, with a pin box where the net is a port."""
+    if pin:
+        box(cell, layer, *pin)
+    cell.shapes(layer_index[layer]).insert(pya.DText(net, pya.DTrans(grid(x), grid(y))))
 
 
 # ----------------------------------------------------------------------------
@@ -112,8 +185,12 @@ def size(instance):
     raise KeyError("no size for %s in %s" % (instance, SIZES_PATH))
 
 
+def sized(instance):
+    return any(instance in cell for cell in CELLS.values())
+
+
 # ----------------------------------------------------------------------------
-# Device wrappers
+# Devices
 # ----------------------------------------------------------------------------
 
 class Terminal:
@@ -122,122 +199,189 @@ class Terminal:
 
 
 class Device:
-    """One drawn device in a cell of its own, with its terminals on Metal3."""
+    """One drawn device in a cell of its own, with named pin boxes in its own coordinates."""
 
     def __init__(self, name):
         self.name = name
         self.cell = layout.create_cell(name)
+        self.pins = {}
         self.terminals = []
         self.labels = []
 
     def terminal(self, net, x, y, up):
         self.terminals.append(Terminal(net, x, y, up))
 
-    def label(self, net, x, y):
-        self.labels.append((net, x, y))
-
     def bbox(self):
         return extent_of(self.cell)
 
 
-def extent_of(cell):
-    """Extent without the kit's annotation text."""
-    text = layout.layer(63, 0)
-    extent = pya.DBox()
-    for index in layout.layer_indexes():
-        if index != text:
-            extent += cell.dbbox_per_layer(index)
-    return extent
+class Placed:
+    """A device with the transformation that places it, and its pins in the same frame."""
+
+    def __init__(self, device, trans):
+        self.device, self.trans = device, trans
+
+    def pin(self, name):
+        return self.device.pins[name].transformed(self.trans)
+
+    def point(self, x, y):
+        return self.trans * pya.DPoint(x, y)
+
+    def bbox(self):
+        return self.device.bbox().transformed(self.trans)
 
 
-def npn(name, nets, up, diode=False):
-    """npn13G2 with collector, base and emitter each in its own Metal3 column."""
+def npn(name, diode=False):
+    """npn13G2 with its collector bar (C), base bar (B) and emitter bar (E) as pins."""
     device = Device(name)
     core = pcell("npn13G2", {"Nx": size(name)["Nx"]})
     device.cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans()))
-    collector, base, emitter = nets
-
-    # collector and base columns
-    box(device.cell, "Metal2", -0.75, 1.0, -0.45, 1.5)
-    via_stack(device.cell, -0.6, 1.13, 0, 2, pad_h=0)
-    device.terminal(collector, -0.6, 1.13, up["C"])
+    bars = sorted((b for b in shapes_of(core, "Metal1") if b.width() > 1.5), key=lambda b: b.bottom)
+    device.pins["B"], device.pins["C"] = bars[0], bars[-1]
+    device.pins["E"] = max(shapes_of(core, "Metal2"), key=lambda b: b.width())
     if diode:
         box(device.cell, "Metal1", 0.62, -1.26, 0.87, 1.25)
-    else:
-        box(device.cell, "Metal2", -0.15, -1.5, 0.15, -1.0)
-        via_stack(device.cell, 0.0, -1.14, 0, 2, pad_h=0)
-        device.terminal(base, 0.0, -1.14, up["B"])
+    return device
 
-    # emitter column
-    via_stack(device.cell, 0.6, 0.0, 1, 2)
+
+def mos(name):
+    """MOS with a drain comb below the fingers and the gate bar, source bar and body tie above them."""
+    device = Device(name)
+    spec = size(name)
+    kind = MOS_PCELLS[spec["model"]]
+    core = pcell(kind, {"w": um(spec["w_um"]), "l": um(spec["l_um"]), "ng": spec["ng"]})
+    device.cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans()))
+    cell = device.cell
+
+    strips = sorted(shapes_of(core, "Metal1"), key=lambda b: b.left)
+    centres = sorted({round((b.left + b.right) / 2, 3) for b in strips if b.height() > 0.2})
+    gates = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes_of(core, "GatPoly")})
+    finger = max(b.height() for b in shapes_of(core, "Activ"))
+    sources, drains = centres[0::2], centres[1::2]
+    active = max(shapes_of(core, "Activ"), key=lambda b: b.width())
+
+    # drain comb
+    for x in drains:
+        box(cell, "Metal1", x - 0.08, -0.55, x + 0.08, 0.0)
+    box(cell, "Metal1", drains[0] - 0.2, -0.80, drains[-1] + 0.2, -0.55)
+    device.pins["D"] = pya.DBox(drains[0] - 0.2, -0.80, drains[-1] + 0.2, -0.55)
+    device.drains = drains
+
+    # gate bar, reaching over the first drain where the gate pad sits
+    gate_x = drains[0]
+    left = min(gates[0][0], (gates[0][0] + gates[0][1]) / 2 - 0.15, gate_x - 0.2)
+    right = max(gates[-1][1], (gates[-1][0] + gates[-1][1]) / 2 + 0.15, gate_x + 0.2)
+    box(cell, "GatPoly", left, finger + 0.10, right, finger + 0.55)
+    for g in gates:
+        middle = (g[0] + g[1]) / 2
+        box(cell, "Cont", middle - 0.08, finger + 0.27, middle + 0.08, finger + 0.43)
+    box(cell, "Metal1", left, finger + 0.22, right, finger + 0.48)
+    square(cell, "Via1", gate_x, finger + 0.35, VIA)
+    square(cell, "Metal2", gate_x, finger + 0.35, PAD)
+    device.pins["G"] = pya.DBox(gate_x - PAD / 2, finger + 0.35 - PAD / 2, gate_x + PAD / 2, finger + 0.35 + PAD / 2)
+
+    # source stubs over the gate bar to the source bar
+    for x in sources:
+        box(cell, "Metal1", x - 0.13, finger - 0.40, x + 0.13, finger)
+        square(cell, "Via1", x, finger - 0.20, VIA)
+        box(cell, "Metal2", x - 0.13, finger - 0.375, x + 0.13, finger + 0.95)
+    tie_left, tie_right = active.left, active.right
+    box(cell, "Metal2", min(sources[0] - 0.13, tie_left), finger + 0.75, max(sources[-1] + 0.13, tie_right), finger + 2.45)
+    device.pins["S"] = pya.DBox(min(sources[0] - 0.13, tie_left), finger + 0.75, max(sources[-1] + 0.13, tie_right), finger + 2.45)
+    device.sources = sources
+
+    # body tie under the source bar
+    pmos = kind.startswith("pmos")
+    tie = pcell("ntap1" if pmos else "ptap1", {"w": um(grid(tie_right - tie_left)), "l": "1u"})
+    device.cell.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(tie_left, finger + 1.35)))
+    count = int((tie_right - tie_left - 0.7) / VIA_PITCH) + 1
+    start = (tie_left + tie_right) / 2 - (count - 1) * VIA_PITCH / 2
+    for k in range(count):
+        square(cell, "Via1", start + k * VIA_PITCH, finger + 1.85, VIA)
+
+    # The well reaches 1.3 um past the tie, so that the nBuLay which the deck
+    # derives from it covers the tie's own nBuLay and leaves no sliver (NBL.a).
+    if pmos:
+        well = extent_of(core)
+        box(cell, "NWell", min(well.left, tie_left - 1.3), well.bottom, max(well.right, tie_right + 1.3), finger + 2.35 + 1.3)
+    device.finger = finger
+    return device
+
+
+def resistor(name):
+    """rppd or rhigh standing upright, with its lower head (A) and upper head (B) as pins."""
+    device = Device(name)
+    spec = size(name)
+    core = pcell(spec["model"], {"w": um(spec["w_um"]), "l": um(spec["l_um"]), "b": spec["b"]})
+    device.cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans()))
+    heads = sorted(shapes_of(core, "Metal1"), key=lambda b: b.bottom)
+    device.pins["A"], device.pins["B"] = heads[0], heads[-1]
+    return device
+
+
+def capacitor(name):
+    """cap_cmim with its bottom plate on Metal5 (M5) and its top plate on TopMetal1 (TM1) as pins."""
+    device = Device(name)
+    spec = size(name)
+    core = pcell("cmim", {"w": um(spec["w_um"]), "l": um(spec["l_um"])})
+    device.cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans()))
+    device.pins["M5"] = max(shapes_of(core, "Metal5"), key=lambda b: b.area())
+    device.pins["TM1"] = max(shapes_of(core, "TopMetal1"), key=lambda b: b.area())
+    return device
+
+
+# ----------------------------------------------------------------------------
+# Bias block devices
+# ----------------------------------------------------------------------------
+
+# Devices of the bias block reach its channels through Metal3 columns, and
+# each terminal says whether its column goes up or down.
+
+def bias_npn(name, nets, up, diode=False):
+    device = npn(name, diode)
+    collector, base, emitter = nets
+    box(device.cell, "Metal2", -0.75, 1.0, -0.45, 1.5)
+    via_stack(device.cell, -0.6, 1.13, 0, 2, pads=False)
+    device.terminal(collector, -0.6, 1.13, up["C"])
+    if not diode:
+        box(device.cell, "Metal2", -0.15, -1.5, 0.15, -1.0)
+        via_stack(device.cell, 0.0, -1.14, 0, 2, pads=False)
+        device.terminal(base, 0.0, -1.14, up["B"])
+    square(device.cell, "Via2", 0.6, 0.0, VIA)
     device.terminal(emitter, 0.6, 0.0, up["E"])
     return device
 
 
-def mos(name, kind, nets, source_up=False):
-    """HV MOS with a gate bar and drain bar on top and a tied source bar below."""
-    device = Device(name)
-    spec = size(name)
-    core = pcell(kind, {"w": um(spec["w_um"]), "l": um(spec["l_um"]), "ng": spec["ng"]})
-    device.cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans()))
+def bias_mos(name, nets):
+    """MOS of the bias block: drain column down, gate and source columns up."""
+    device = mos(name)
     drain, gate, source = nets
-    cell = device.cell
-
-    strips = sorted(shapes_of(core, "Metal1"), key=lambda b: b.left)
-    gates = sorted(shapes_of(core, "GatPoly"), key=lambda b: b.left)
-    finger = max(b.height() for b in shapes_of(core, "Activ"))
-    centres = [(b.left + b.right) / 2 for b in strips]
-
-    # gate bar
-    box(cell, "GatPoly", gates[0].left, finger + 0.10, gates[-1].right, finger + 0.55)
-    for g in gates:
-        middle = (g.left + g.right) / 2
-        box(cell, "Cont", middle - 0.08, finger + 0.27, middle + 0.08, finger + 0.43)
-    box(cell, "Metal1", gates[0].left, finger + 0.22, gates[-1].right, finger + 0.48)
-    gate_x = (gates[0].left + gates[0].right) / 2
-    box(cell, "Metal2", gate_x - 0.15, finger + 0.17, gate_x + 0.15, finger + 0.67)
-    via_stack(cell, gate_x, finger + 0.35, 0, 2, pad_h=0)
-    device.terminal(gate, gate_x, finger + 0.35, True)
-
-    # drain bar
-    drains = centres[1::2]
-    for x in drains:
-        box(cell, "Metal1", x - 0.15, finger - 0.45, x + 0.15, finger)
-        square(cell, "Via1", x, finger - 0.225, VIA)
-    box(cell, "Metal2", drains[0] - 0.25, finger - 0.40, drains[-1] + 0.25, finger - 0.05)
-    square(cell, "Via2", drains[0], finger - 0.225, VIA)
-    device.terminal(drain, drains[0], finger - 0.225, True)
-
-    # source bar and body tie
-    sources = centres[0::2]
-    for x in sources:
-        box(cell, "Metal1", x - 0.08, -0.5, x + 0.08, 0.0)
-    left, right = sources[0] - 0.15, max(sources[-1] + 0.15, sources[0] + 0.85)
-    box(cell, "Metal1", left, -1.5, right, -0.4)
-    tie = pcell("ntap1" if kind == "pmosHV" else "ptap1", {"w": um(grid(right - left)), "l": "1u"})
-    device.cell.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(left, -2.1)))
-    box(cell, "Metal2", sources[0] - 0.15, -1.2, sources[0] + 0.15, -0.5)
-    via_stack(cell, sources[0], -0.85, 0, 2)
-    device.terminal(source, sources[0], -0.85, source_up)
-    # The well reaches 1.3 um past the tie, so that the nBuLay which the deck derives from it
-    # covers the tie's own nBuLay and leaves no sliver (NBL.a).
-    if kind == "pmosHV":
-        well = cell.dbbox()
-        box(cell, "NWell", left - 1.3, -3.4, max(well.right, right + 1.3), max(finger + 0.62, 2.16))
+    comb = device.pins["D"]
+    x = device.drains[0]
+    square(device.cell, "Metal2", x, comb.center().y, PAD)
+    via_stack(device.cell, x, comb.center().y, 0, 2, pads=False)
+    device.terminal(drain, x, comb.center().y, False)
+    g = device.pins["G"].center()
+    square(device.cell, "Via2", g.x, g.y, VIA)
+    device.terminal(gate, g.x, g.y, True)
+    s = device.sources[0]
+    y = device.finger + 1.0
+    square(device.cell, "Via2", s, y, VIA)
+    device.terminal(source, s, y, True)
     return device
 
 
-def resistor(name, kind, nets, up):
-    """Horizontal rppd or rhigh with a Metal3 column at each end."""
+def bias_resistor(name, nets, up):
+    """Resistor lying on its side, with a Metal3 column at each end."""
     device = Device(name)
     spec = size(name)
-    core = pcell(kind, {"w": um(spec["w_um"]), "l": um(spec["l_um"]), "b": spec["b"]})
+    core = pcell(spec["model"], {"w": um(spec["w_um"]), "l": um(spec["l_um"]), "b": spec["b"]})
     device.cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans(pya.DTrans.R270, 0, 0)))
     width, length = spec["w_um"], spec["l_um"]
     for net, x, going_up in ((nets[0], -0.28, up[0]), (nets[1], length + 0.28, up[1])):
         y = -width / 2
         box(device.cell, "Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-        via_stack(device.cell, x, y, 0, 2)
+        via_stack(device.cell, x, y, 0, 2, pads=False)
         device.terminal(net, x, y, going_up)
     return device
 
@@ -297,7 +441,7 @@ def npn_array(names, ballasts, ballast_nets, centre, nets, centre_emitter):
         box(cell, "Metal2", low.x - 0.15, low.y - 0.25, low.x + 0.15, y + 0.15)
         square(cell, "Via1", low.x, low.y, VIA)
         square(cell, "Via1", high.x, high.y, VIA)
-        device.label(ballast_nets[names.index(name)], low.x, y)
+        device.labels.append((ballast_nets[names.index(name)], low.x, y))
 
     for row in (-1, 0, 1):
         y = row * pitch_y
@@ -322,9 +466,9 @@ def npn_array(names, ballasts, ballast_nets, centre, nets, centre_emitter):
         for side, edge in ((-1, left_edge), (1, right_edge)):
             x_c, x_b, x_e = edge + side * columns["C"], edge + side * columns["B"], edge + side * columns["E"]
             box(cell, "Metal2", x_c - 0.15, y + 1.0, x_c + 0.15, y + 1.5)
-            via_stack(cell, x_c, y + 1.13, 0, 2, pad_h=0)
+            via_stack(cell, x_c, y + 1.13, 0, 2, pads=False)
             box(cell, "Metal2", x_b - 0.15, y - 1.5, x_b + 0.15, y - 1.0)
-            via_stack(cell, x_b, y - 1.14, 0, 2, pad_h=0)
+            via_stack(cell, x_b, y - 1.14, 0, 2, pads=False)
             square(cell, "Via2", x_e, y + common_y, VIA)
 
     for side, edge in ((-1, left_edge), (1, right_edge)):
@@ -339,8 +483,59 @@ def npn_array(names, ballasts, ballast_nets, centre, nets, centre_emitter):
 
 
 # ----------------------------------------------------------------------------
-# Channel router
+# Bias block rows and channels
 # ----------------------------------------------------------------------------
+
+class Row:
+    """Devices side by side on one reference line."""
+
+    def __init__(self, align):
+        self.align = align
+        self.items = []
+        self.y = 0.0
+
+    def add(self, device, left, rotate=False):
+        turn = pya.DCplxTrans(1, 180 if rotate else 0, False, 0, 0)
+        extent = device.bbox().transformed(turn)
+        offset = {"origin": 0.0, "bottom": -extent.bottom, "centre": -extent.center().y}[self.align]
+        self.items.append((device, left - extent.left, offset, rotate, extent))
+        return left + extent.width()
+
+    def pack(self, devices, left, gap):
+        for entry in devices:
+            device, rotate = entry if isinstance(entry, tuple) else (entry, False)
+            left = self.add(device, left, rotate) + gap
+        return left - gap
+
+    def extent(self):
+        low = min(offset + e.bottom for _, _, offset, _, e in self.items)
+        high = max(offset + e.top for _, _, offset, _, e in self.items)
+        return low, high
+
+    def right(self):
+        return max(x + e.right for _, x, _, _, e in self.items)
+
+    def transforms(self):
+        for device, x, offset, rotate, _ in self.items:
+            # placements on the grid, so that a device's vias meet the routing's
+            yield device, pya.DCplxTrans(1, 180 if rotate else 0, False, grid(x), grid(self.y + offset)), rotate
+
+    def terminals(self):
+        for device, trans, rotate in self.transforms():
+            for t in device.terminals:
+                point = trans * pya.DPoint(t.x, t.y)
+                yield Terminal(t.net, point.x, point.y, t.up != rotate)
+
+    def insert(self, cell):
+        for device, trans, _ in self.transforms():
+            cell.insert(pya.DCellInstArray(device.cell.cell_index(), trans))
+
+    def labels(self):
+        for device, trans, _ in self.transforms():
+            for net, x, y in device.labels:
+                point = trans * pya.DPoint(x, y)
+                yield net, point.x, point.y
+
 
 class Channel:
     """Horizontal Metal2 tracks between two rows, one track for each net."""
@@ -377,185 +572,15 @@ class Channel:
             placed.add(ready[0])
         return result
 
-    def plan(self):
-        self.stack = self.order()
-
     def assign(self, bottom):
         self.bottom = bottom
         y = bottom + 0.5
-        for net in self.stack:
+        for net in self.order():
             w = self.width_of(net)
             self.tracks[net] = [y + SPACE / 2 + w / 2, []]
             y += w + SPACE
         self.top = y + 0.5
 
-
-def devices():
-    """Every device of the block, with its nets and the direction of each terminal column."""
-    found = {}
-
-    # ptat_bias
-    found["QV"]    = npn("QV", ("NQ", "NQ", "VSS"), {"C": False, "E": False}, diode=True)
-    found["MND"]   = mos("MND", "nmosHV", ("VBN", "VBN", "VSS"))
-    found["ARRAY"] = npn_array(["QB%d" % i for i in range(1, 9)], ["RE%d" % i for i in range(1, 9)],
-                               ["xbias_ne%d" % i for i in range(1, 9)], "QA", ("NC", "NA", "NE"), "VSS")
-    found["MNSU"]  = mos("MNSU", "nmosHV", ("SU", "VBB", "VSS"))
-    found["MNST"]  = mos("MNST", "nmosHV", ("VBP", "SU", "VSS"))
-    found["MPA"]   = mos("MPA", "pmosHV", ("NA", "VBP", "VCC"))
-    found["MPB"]   = mos("MPB", "pmosHV", ("VBP", "VBP", "VCC"))
-    found["MPC"]   = mos("MPC", "pmosHV", ("VBN", "VBP", "VCC"))
-    found["MPV"]   = mos("MPV", "pmosHV", ("VBB", "VBP", "VCC"))
-    found["MPSU"]  = mos("MPSU", "pmosHV", ("SU", "VSS", "VCC"))
-    found["RCAS"]  = resistor("RCAS", "rppd", ("NC", "VBP"), (True, True))
-    found["RP"]    = resistor("RP", "rppd", ("VSS", "NE"), (True, True))
-    found["RV"]    = resistor("RV", "rppd", ("NQ", "VBB"), (True, True))
-    found["QW"]    = npn("QW", ("NW", "NW", "VSS"), {"C": False, "E": False}, diode=True)
-    found["MPW"]   = mos("MPW", "pmosHV", ("VBW", "VBP", "VCC"))
-    found["RW"]    = resistor("RW", "rppd", ("NW", "VBW"), (True, True))
-
-    # readout_amp
-    found["Q1A"] = npn("Q1A", ("A1", "B1", "TAIL"), {"C": True, "B": False, "E": False})
-    found["Q1B"] = npn("Q1B", ("A1", "B1", "TAIL"), {"C": True, "B": False, "E": False})
-    found["Q2A"] = npn("Q2A", ("A2", "B2", "TAIL"), {"C": True, "B": False, "E": False})
-    found["Q2B"] = npn("Q2B", ("A2", "B2", "TAIL"), {"C": True, "B": False, "E": False})
-    found["MN7"] = mos("MN7", "nmosHV", ("TAIL", "VBN", "VSS"), source_up=True)
-    found["QS1"] = npn("QS1", ("A1", "VBW", "TAIL"), {"C": True, "B": False, "E": False})
-    found["QS2"] = npn("QS2", ("A2", "VBW", "TAIL"), {"C": True, "B": False, "E": False})
-    found["Q3"]  = npn("Q3", ("C3", "A1", "OUTN"), {"C": True, "B": True, "E": False})
-    found["Q4"]  = npn("Q4", ("C4", "A2", "OUTP"), {"C": True, "B": True, "E": False})
-    found["MN5"] = mos("MN5", "nmosHV", ("OUTN", "VBN", "VSS"), source_up=True)
-    found["MN6"] = mos("MN6", "nmosHV", ("OUTP", "VBN", "VSS"), source_up=True)
-    found["MP1"] = mos("MP1", "pmosHV", ("A1", "VBP", "VCC"))
-    found["MP2"] = mos("MP2", "pmosHV", ("A2", "VBP", "VCC"))
-    found["RA1"] = resistor("RA1", "rppd", ("VCC", "A1"), (True, False))
-    found["RA2"] = resistor("RA2", "rppd", ("A2", "VCC"), (False, True))
-    found["RC3"] = resistor("RC3", "rppd", ("VCC", "C3"), (True, False))
-    found["RC4"] = resistor("RC4", "rppd", ("C4", "VCC"), (False, True))
-    found["RB1"] = resistor("RB1", "rhigh", ("VBB", "B1"), (True, True))
-    found["RB2"] = resistor("RB2", "rhigh", ("B2", "VBB"), (True, True))
-    found["RF1"] = resistor("RF1", "rppd", ("OUTN", "INP"), (True, True))
-    found["RF2"] = resistor("RF2", "rppd", ("INN", "OUTP"), (True, True))
-    return found
-
-
-
-
-# ----------------------------------------------------------------------------
-# Rows
-# ----------------------------------------------------------------------------
-
-class Row:
-    """Devices side by side on one reference line."""
-
-    def __init__(self, name, align):
-        self.name, self.align = name, align
-        self.items = []
-        self.y = 0.0
-
-    def add(self, device, left, rotate=False):
-        turn = pya.DCplxTrans(1, 180 if rotate else 0, False, 0, 0)
-        extent = device.bbox().transformed(turn)
-        offset = {"origin": 0.0, "bottom": -extent.bottom, "centre": -extent.center().y}[self.align]
-        self.items.append((device, left - extent.left, offset, rotate, extent))
-        return left + extent.width()
-
-    def pack(self, devices, left, gap):
-        for entry in devices:
-            device, rotate = entry if isinstance(entry, tuple) else (entry, False)
-            left = self.add(device, left, rotate) + gap
-        return left - gap
-
-    def width_of(self, devices, gap):
-        total = 0.0
-        for entry in devices:
-            device, rotate = entry if isinstance(entry, tuple) else (entry, False)
-            total += device.bbox().width() + gap
-        return total - gap
-
-    def extent(self):
-        low = min(offset + e.bottom for _, _, offset, _, e in self.items)
-        high = max(offset + e.top for _, _, offset, _, e in self.items)
-        return low, high
-
-    def transforms(self):
-        for device, x, offset, rotate, _ in self.items:
-            # placements on the grid, so that a device's vias meet the routing's
-            yield device, pya.DCplxTrans(1, 180 if rotate else 0, False, grid(x), grid(self.y + offset)), rotate
-
-    def terminals(self):
-        for device, trans, rotate in self.transforms():
-            for t in device.terminals:
-                point = trans * pya.DPoint(t.x, t.y)
-                yield Terminal(t.net, point.x, point.y, t.up != rotate)
-
-    def insert(self, top):
-        for device, trans, _ in self.transforms():
-            top.insert(pya.DCellInstArray(device.cell.cell_index(), trans))
-
-            # The eight ballast branches are alike, so sign-off can name their
-            # nets only from text in the top cell. Each carries the flat name
-            # that the schematic gives it, which the stress bench probes.
-            for net, x, y in device.labels:
-                point = trans * pya.DPoint(x, y)
-                top.shapes(layer_index["Metal2.text"]).insert(pya.DText(net, pya.DTrans(grid(point.x), grid(point.y))))
-
-
-# ----------------------------------------------------------------------------
-# Coupling capacitors
-# ----------------------------------------------------------------------------
-
-TOPMETAL_SPACE = 1.64    # TM1.b
-
-
-def cap_pitch(name):
-    """Unit pitch that keeps neighbouring top plates one TopMetal1 space apart."""
-    spec = size(name)
-    core = pcell("cmim", {"w": um(spec["w_um"]), "l": um(spec["l_um"])})
-    plate = shapes_of(core, "TopMetal1")
-    width = max(b.right for b in plate) - min(b.left for b in plate)
-    return grid(max(spec["w_um"] + 1.2, width + TOPMETAL_SPACE + 0.06))
-
-
-CAP_PITCH = cap_pitch("C1_1")
-BLOCK_GAP = 3.0       # Metal5 space between the two coupling blocks
-
-
-def coupling_block(top, left, bottom, names):
-    """Two by two cap_cmim block whose plates are joined on Metal5 and TopMetal1."""
-    for index, name in enumerate(names):
-        spec = size(name)
-        core = pcell("cmim", {"w": um(spec["w_um"]), "l": um(spec["l_um"])})
-        x, y = left + 0.6 + (index % 2) * CAP_PITCH, bottom + 0.6 + (index // 2) * CAP_PITCH
-        top.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans(x, y)))
-    side = size(names[0])["w_um"]
-    x0, y0 = left + 0.6, bottom + 0.6
-
-    # one Metal5 sheet joins the four bottom plates
-    box(top, "Metal5", left, bottom, left + CAP_PITCH + side + 1.2, bottom + CAP_PITCH + side + 1.2)
-    for k in range(2):
-        across = x0 + k * CAP_PITCH
-        up = y0 + k * CAP_PITCH
-        box(top, "TopMetal1", x0 + side - 1.0, up + side / 2 - 10, x0 + CAP_PITCH + 1.0, up + side / 2 + 10)
-        box(top, "TopMetal1", across + side / 2 - 10, y0 + side - 1.0, across + side / 2 + 10, y0 + CAP_PITCH + 1.0)
-    return left + 2 * CAP_PITCH, bottom + 2 * CAP_PITCH
-
-
-def feedback_cap(top, name, x, y):
-    spec = size(name)
-    core = pcell("cmim", {"w": um(spec["w_um"]), "l": um(spec["l_um"])})
-    top.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans(x, y)))
-    return spec["w_um"], spec["l_um"]
-
-
-def topvias(top, x, y, count):
-    """TopVia1 pair or single at (x, y) on a Metal5 bar."""
-    for k in range(count):
-        square(top, "TopVia1", x + (k - (count - 1) / 2) * 2 * TOPVIA, y, TOPVIA)
-
-
-# ----------------------------------------------------------------------------
-# Trunks
-# ----------------------------------------------------------------------------
 
 def choose_trunk(net, channels, wanted, low, high, span, trunks):
     """Metal4 column for a net, clear of other trunks and of every stub where it lands."""
@@ -574,6 +599,572 @@ def choose_trunk(net, channels, wanted, low, high, span, trunks):
     raise RuntimeError("no column for the trunk of %s" % net)
 
 
+def bias_block(exports):
+    """The ptat_bias cell in rows and channels, in a cell of its own.
+
+    exports maps each net that leaves the block to the x positions where a
+    Metal3 column rises to the top edge. The result is the cell, the labels
+    of the ballast nets and the top edge.
+    """
+    cell = layout.create_cell("bias_block")
+    d = {}
+    d["QV"]    = bias_npn("QV", ("NQ", "NQ", "VSS"), {"C": False, "E": False}, diode=True)
+    d["QW"]    = bias_npn("QW", ("NW", "NW", "VSS"), {"C": False, "E": False}, diode=True)
+    d["MND"]   = bias_mos("MND", ("VBN", "VBN", "VSS"))
+    d["ARRAY"] = npn_array(["QB%d" % i for i in range(1, 9)], ["RE%d" % i for i in range(1, 9)],
+                           ["xbias_ne%d" % i for i in range(1, 9)], "QA", ("NC", "NA", "NE"), "VSS")
+    d["MNSU"]  = bias_mos("MNSU", ("SU", "VBB", "VSS"))
+    d["MNST"]  = bias_mos("MNST", ("VBP", "SU", "VSS"))
+    d["MPA"]   = bias_mos("MPA", ("NA", "VBP", "VCC"))
+    d["MPB"]   = bias_mos("MPB", ("VBP", "VBP", "VCC"))
+    d["MPC"]   = bias_mos("MPC", ("VBN", "VBP", "VCC"))
+    d["MPV"]   = bias_mos("MPV", ("VBB", "VBP", "VCC"))
+    d["MPSU"]  = bias_mos("MPSU", ("SU", "VSS", "VCC"))
+    d["MPW"]   = bias_mos("MPW", ("VBW", "VBP", "VCC"))
+    d["RCAS"]  = bias_resistor("RCAS", ("NC", "VBP"), (True, True))
+    d["RP"]    = bias_resistor("RP", ("VSS", "NE"), (True, True))
+    d["RV"]    = bias_resistor("RV", ("NQ", "VBB"), (True, True))
+    d["RW"]    = bias_resistor("RW", ("NW", "VBW"), (True, True))
+
+    # rows from the bottom
+    row_r = Row("centre")
+    row_r.pack([d["RP"], d["RCAS"], d["RW"], d["RV"]], 0.0, 2.0)
+    row_n = Row("origin")
+    row_n.pack([d["QV"], d["QW"], d["MND"], d["ARRAY"], d["MNSU"], d["MNST"]], 0.0, 1.5)
+    row_p = Row("bottom")
+    row_p.pack([(d[n], True) for n in ("MPSU", "MPV", "MPC", "MPB", "MPA", "MPW")], 0.0, 2.0)
+    rows = (row_r, row_n, row_p)
+    width = max(row.right() for row in rows)
+
+    # Each row is centred on the block's axis, which is x = 0 here.
+    for row in rows:
+        shift = -row.right() / 2
+        row.items = [(device, x + shift, offset, rotate, e) for device, x, offset, rotate, e in row.items]
+
+    channels = [Channel("bias%d" % k) for k in range(len(rows) + 1)]
+    outlets = [Terminal(net, x, 0.0, False) for net in sorted(exports) for x in exports[net]]
+
+    def collect():
+        for channel in channels:
+            channel.stubs = []
+        for index, row in enumerate(rows):
+            for t in row.terminals():
+                channels[index + 1 if t.up else index].stubs.append(t)
+        channels[-1].stubs += outlets
+
+    collect()
+    for channel in channels:
+        channel.order()
+
+    # vertical stack
+    channels[0].assign(0.0)
+    for row, below, above in zip(rows, channels, channels[1:]):
+        low, high = row.extent()
+        row.y = below.top - low
+        collect()
+        above.assign(row.y + high)
+    collect()
+    for outlet in outlets:
+        outlet.y = channels[-1].top
+    for row in rows:
+        row.insert(cell)
+
+    # stubs
+    for channel in channels:
+        for s in channel.stubs:
+            y = channel.tracks[s.net][0]
+            y1, y2 = min(s.y, y) - 0.15, max(s.y, y) + 0.15
+            if y2 - y1 < 0.5:
+                y2 = y1 + 0.5
+            box(cell, "Metal3", s.x - WIRE / 2, y1, s.x + WIRE / 2, y2)
+            # Two stubs of one net that overlap on Metal3 share the first one's via
+            if not any(abs(s.x - x) < WIRE for x in channel.tracks[s.net][1]):
+                square(cell, "Via2", s.x, y, VIA)
+            channel.tracks[s.net][1].append(s.x)
+
+    # trunks between channels
+    nets = sorted(set(n for c in channels for n in c.tracks))
+    trunks, plans = [], []
+    for net in nets:
+        where = [c for c in channels if net in c.tracks]
+        if len(where) < 2:
+            continue
+        ys = [c.tracks[net][0] for c in where]
+        xs = [s.x for c in where for s in c.stubs if s.net == net]
+        plans.append((net, where, ys, xs))
+    plans.sort(key=lambda plan: -(max(plan[2]) - min(plan[2])))
+    for net, where, ys, xs in plans:
+        span = (min(ys), max(ys))
+        x = choose_trunk(net, where, sum(xs) / len(xs), -width / 2, width / 2, span, trunks)
+        trunks.append({"net": net, "x": x, "span": span})
+        box(cell, "Metal4", x - TRUNK / 2, span[0] - 0.3, x + TRUNK / 2, span[1] + 0.3)
+        for c in where:
+            y = c.tracks[net][0]
+            via_stack(cell, x, y, 1, 3)
+            box(cell, "Metal3", x - TRUNK / 2, y - 0.3, x + TRUNK / 2, y + 0.3)
+            c.tracks[net][1].append(x)
+
+    # tracks
+    for c in channels:
+        for net, (y, xs) in c.tracks.items():
+            w = c.width_of(net)
+            box(cell, "Metal2", min(xs) - 0.25, y - w / 2, max(xs) + 0.25, y + w / 2)
+
+    labels = [entry for row in rows for entry in row.labels()]
+    return cell, labels, channels[-1].top
+
+
+# ----------------------------------------------------------------------------
+# Halves
+# ----------------------------------------------------------------------------
+
+# Names of the two halves of the schematic. Half 1 is drawn left of the
+# block's vertical axis and half 2 is its mirror image.
+HALVES = (
+    {"mirror": False, "input": "INP", "output": "OUTN", "base": "B1", "collector": "A1",
+     "pair": ("Q1A", "Q1B"), "side": "QS1", "follower": "Q3", "follower_load": "RC3",
+     "load": "RA1", "bleeder": "MP1", "sink": "MN5", "base_bias": "RB1",
+     "feedback": ("RF1", "CF1"), "coupling": ("C1_1", "C1_2", "C1_3", "C1_4")},
+    {"mirror": True, "input": "INN", "output": "OUTP", "base": "B2", "collector": "A2",
+     "pair": ("Q2A", "Q2B"), "side": "QS2", "follower": "Q4", "follower_load": "RC4",
+     "load": "RA2", "bleeder": "MP2", "sink": "MN6", "base_bias": "RB2",
+     "feedback": ("RF2", "CF2"), "coupling": ("C2_1", "C2_2", "C2_3", "C2_4")},
+)
+
+
+class Frame:
+    """Drawing frame of one half, mirrored about the block's vertical axis for half 2."""
+
+    def __init__(self, cell, mirror):
+        self.cell, self.mirror = cell, mirror
+        self.flip = pya.DTrans(pya.DTrans.M90) if mirror else pya.DTrans()
+
+    def x(self, x):
+        return -x if self.mirror else x
+
+    def box(self, layer, x1, y1, x2, y2):
+        box(self.cell, layer, self.x(x1), y1, self.x(x2), y2)
+
+    def square(self, layer, x, y, side):
+        square(self.cell, layer, self.x(x), y, side)
+
+    def stack(self, x, y, low, high, pads=True):
+        via_stack(self.cell, self.x(x), y, low, high, pads)
+
+    def sheet(self, x1, y1, x2, y2, low, high):
+        sheet(self.cell, self.x(x1), y1, self.x(x2), y2, low, high)
+
+    def plates(self, x1, y1, x2, y2, low, high):
+        plates(self.cell, self.x(x1), y1, self.x(x2), y2, low, high)
+
+    def path(self, level, points, width=SIGNAL):
+        path(self.cell, level, [(self.x(x), y) for x, y in points], width)
+
+    def place(self, device, trans):
+        self.cell.insert(pya.DCellInstArray(device.cell.cell_index(), self.flip * trans))
+        return Placed(device, trans)
+
+    def label(self, layer, net, x, y, pin=None):
+        if pin:
+            pin = (self.x(pin[0]), pin[1], self.x(pin[2]), pin[3])
+        label(self.cell, layer, net, self.x(x), y, pin)
+
+
+def bar_stack(frame, bar, x, outward, high):
+    """Via stack from an npn13G2 bar on Metal1 up to metal high, set off the bar away from the emitter."""
+    y = bar.top + 0.45 if outward > 0 else bar.bottom - 0.45
+    frame.box("Metal1", x - 0.15, min(y, bar.center().y), x + 0.15, max(y, bar.center().y))
+    frame.box("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    frame.stack(x, y, M1, high)
+    square_top = METALS[high]
+    frame.square(square_top, x, y, PAD)
+    return y
+
+
+# ----------------------------------------------------------------------------
+# Signal column of one half
+# ----------------------------------------------------------------------------
+
+class Column:
+    """Placement of one half from the input coupling to the output, in the frame of half 1."""
+
+    def __init__(self, top, half):
+        self.half = half
+        self.frame = Frame(top, half["mirror"])
+        f = self.frame
+        pair_a, pair_b = half["pair"]
+        self.devices = {
+            "pair_a":   npn(pair_a),
+            "pair_b":   npn(pair_b),
+            "side":     npn(half["side"]),
+            "follower": npn(half["follower"]),
+            "bleeder":  mos(half["bleeder"]),
+            "sink":     mos(half["sink"]),
+            "load":     resistor(half["load"]),
+            "follower_load": resistor(half["follower_load"]),
+            "base_bias": resistor(half["base_bias"]),
+            "feedback_r": resistor(half["feedback"][0]),
+        }
+        if sized(half["feedback"][1]):
+            self.devices["feedback_c"] = capacitor(half["feedback"][1])
+
+    # ------------------------------------------------------------------
+    # npn rows
+    # ------------------------------------------------------------------
+
+    def place_rows(self, cy):
+        """Pair device A flipped in the top row, B in the bottom row, follower and side device outside them."""
+        d, f, g = self.devices, self.frame, NPN_GAP
+        ext_a, ext_b = d["pair_a"].bbox(), d["pair_b"].bbox()
+        ext_f, ext_s = d["follower"].bbox(), d["side"].bbox()
+        self.a = f.place(d["pair_a"], pya.DTrans(pya.DTrans.M0, -g / 2 - ext_a.right, cy))
+        self.b = f.place(d["pair_b"], pya.DTrans(g / 2 - ext_b.left, -cy))
+        left_a = -g / 2 - ext_a.width()
+        self.q = f.place(d["follower"], pya.DTrans(left_a - g - ext_f.right, cy))
+        self.s = f.place(d["side"], pya.DTrans(-g / 2 - ext_b.width() - g - ext_s.right, -cy))
+        self.cy = cy
+
+        # B descends between the pair device B and the next ring on the far side
+        self.x_descent = g / 2 + ext_b.width() + g / 2
+
+    def rows_top(self):
+        return max(self.a.bbox().top, self.q.bbox().top)
+
+    def rows_bottom(self):
+        return min(self.b.bbox().bottom, self.s.bbox().bottom)
+
+    # ------------------------------------------------------------------
+    # Collector node
+    # ------------------------------------------------------------------
+
+    def collector(self):
+        """Collector node on Metal1 alone: follower base to pair collector, side collector and up-link."""
+        f = self.frame
+        col_a, base_q, col_s, col_q = self.a.pin("C"), self.q.pin("B"), self.s.pin("C"), self.q.pin("C")
+        y1, y2 = min(base_q.bottom, col_a.bottom), max(base_q.top, col_a.top)
+        f.box("Metal1", base_q.right - 0.3, y1, col_a.left + 0.3, y2)
+        self.spine = (y1, y2)
+
+        # side transistor collector
+        x = min(col_s.right, base_q.right) - 0.15
+        if x - 0.1 < max(col_s.left, base_q.left):
+            raise RuntimeError("%s: side collector and follower base do not overlap" % self.half["side"])
+        f.box("Metal1", x - 0.1, col_s.center().y, x + 0.1, base_q.center().y)
+
+        # up-link to the bleeder and the load
+        self.x_up = base_q.right + 0.6
+        if self.x_up - 0.1 - col_q.right < 0.18 or self.x_up + 0.1 > col_a.left:
+            raise RuntimeError("%s: no room for the collector up-link" % self.half["collector"])
+
+    # ------------------------------------------------------------------
+    # Bleeder, load and follower load
+    # ------------------------------------------------------------------
+
+    def place_upper(self):
+        """Bleeder above the follower with its drain comb on the up-link, and the load left of it."""
+        d, f = self.devices, self.frame
+        mp = d["bleeder"]
+        well = mp.bbox()
+        y = self.rows_top() + 1.0 - well.bottom
+        x = self.x_up - mp.drains[-1]
+        self.mp = f.place(mp, pya.DTrans(x, y))
+        comb = self.mp.pin("D")
+        f.box("Metal1", self.x_up - 0.1, self.spine[1] - 0.1, self.x_up + 0.1, comb.top)
+
+        # load beside the bleeder, its lower head on the comb's line
+        ra = d["load"]
+        head = ra.pins["A"]
+        outline = ra.bbox()
+        x = self.mp.bbox().left - 0.8 - outline.right
+        y = comb.center().y - head.center().y
+        self.ra = f.place(ra, pya.DTrans(x, y))
+        head = self.ra.pin("A")
+        f.box("Metal1", head.left + 0.1, comb.bottom, comb.left + 0.1, comb.top)
+
+    def upper_top(self):
+        return max(self.mp.pin("S").top, self.ra.pin("B").top)
+
+    def place_follower_load(self, rail_y):
+        """Follower load just under the supply rail left of the load, collector line from the follower."""
+        d, f = self.devices, self.frame
+        rc = d["follower_load"]
+        outline = rc.bbox()
+        x = self.ra.bbox().left - 1.5 - outline.right
+        y = rail_y - 0.6 - rc.pins["B"].top
+        self.rc = f.place(rc, pya.DTrans(x, y))
+
+        # collector line
+        col_q = self.q.pin("C")
+        head_c, head_v = self.rc.pin("A"), self.rc.pin("B")
+        x_col = col_q.left + 0.3
+        y_top = bar_stack(f, col_q, x_col, +1, M2)
+        x_line = head_c.center().x
+        y_line = y_top
+        f.path(M2, [(x_col, y_top), (x_line, y_line), (x_line, head_c.center().y)], 0.3)
+        f.stack(x_line, head_c.center().y, M1, M2, pads=False)
+        f.square("Metal2", x_line, head_c.center().y, PAD)
+
+        # supply head up to the rail
+        f.box("Metal1", head_v.left, head_v.center().y, head_v.right, rail_y + 0.5)
+        self.x_follower_load = outline.left + x
+
+    # ------------------------------------------------------------------
+    # Base node
+    # ------------------------------------------------------------------
+
+    def base(self, index):
+        """Base node at both pair devices, round the far side of the pair."""
+        f = self.frame
+        base_a, base_b = self.a.pin("B"), self.b.pin("B")
+        xa, xb, xd = base_a.center().x, base_b.center().x, self.x_descent
+
+        # over the top of the pair, on Metal3 for half 1 and Metal4 for half 2
+        ya = bar_stack(f, base_a, xa, +1, M5)
+        level = M3 if index == 0 else M4
+        yh = ya + (0.8 if index == 0 else 1.6)
+        f.path(level, [(xa, ya), (xa, yh), (xd, yh)])
+        if level == M3:
+            f.stack(xd, yh, M3, M4, pads=False)
+            f.square("Metal3", xd, yh, PAD)
+            f.square("Metal4", xd, yh, PAD)
+
+        # round the far side and under the pair to device B
+        yb = bar_stack(f, base_b, xb, -1, M4)
+        f.path(M4, [(xb, yb), (xd, yb)])
+        self.base_points = (xd, yh, yb)
+        self.base_tab = (xa, ya)
+
+    def base_sheet(self, cap_bottom):
+        """Metal5 tab from the coupling sheet down to the top of pair device A."""
+        xa, ya = self.base_tab
+        self.frame.box("Metal5", xa - 0.5, ya - 0.2, xa + 0.5, cap_bottom + 1.0)
+
+    def place_base_bias(self):
+        """Base bias resistor standing below the descent of the base node."""
+        d, f = self.devices, self.frame
+        rb = d["base_bias"]
+        head = rb.pins["B"]
+        xd, yh, yb = self.base_points
+        y = self.rows_bottom() - 1.2 - head.center().y
+        self.rb = f.place(rb, pya.DTrans(xd - head.center().x, y))
+        top = self.rb.pin("B").center()
+        f.path(M4, [(xd, yh), (xd, top.y)])
+        f.stack(xd, top.y, M1, M4, pads=True)
+        f.square("Metal4", xd, top.y, PAD)
+        bottom = self.rb.pin("A").center()
+        f.stack(xd, bottom.y, M1, M3, pads=True)
+        f.square("Metal3", xd, bottom.y, PAD)
+        f.path(M3, [(xd, bottom.y), (0.0, bottom.y)], 0.3)
+        self.vbb_y = bottom.y
+        return bottom.y
+
+    # ------------------------------------------------------------------
+    # Follower emitter and sink
+    # ------------------------------------------------------------------
+
+    def place_sink(self):
+        """Follower sink turned over below the rows, its drain comb under the follower's emitter."""
+        d, f = self.devices, self.frame
+        mn = d["sink"]
+        emitter = self.q.pin("E")
+        self.x_out = emitter.left + 0.3
+        top = self.rows_bottom() - 1.0
+        self.mn = f.place(mn, pya.DTrans(pya.DTrans.R180, self.x_out + mn.drains[0], top - 0.8))
+        comb = self.mn.pin("D")
+
+        # emitter down to the comb and up to Metal5 for the feedback
+        y = emitter.center().y
+        f.stack(self.x_out, y, M2, M5)
+        f.square("Metal5", self.x_out, y, PAD)
+        f.path(M4, [(self.x_out, y), (self.x_out, comb.center().y)])
+        f.stack(self.x_out, comb.center().y, M1, M4, pads=True)
+        self.out_y = y
+
+        # gate down on Metal4
+        gate = self.mn.pin("G").center()
+        f.stack(gate.x, gate.y, M2, M4)
+        f.square("Metal4", gate.x, gate.y, PAD)
+        self.gate_sink = gate
+
+    def sink_rail(self):
+        """Supply rail under the sink, which takes in the source bar and the tie."""
+        source = self.mn.pin("S")
+        bottom = source.bottom - RAIL
+        self.frame.sheet(source.left - 1.0, bottom, source.right + 1.0, source.bottom, M1, M3)
+        self.frame.plates(source.left - 1.0, source.bottom - 0.5, source.right + 1.0, source.bottom + 0.5, M1, M2)
+        return bottom, source.left - 1.0
+
+    # ------------------------------------------------------------------
+    # Side transistor base
+    # ------------------------------------------------------------------
+
+    def side_base(self):
+        f = self.frame
+        base = self.s.pin("B")
+        x = base.center().x
+        y = bar_stack(f, base, x, -1, M4)
+        self.side_point = (x, y)
+
+    # ------------------------------------------------------------------
+    # Feedback tile
+    # ------------------------------------------------------------------
+
+    def feedback(self, right, bottom):
+        """Rf and Cf left of the follower load: output island, Cf, input sheet, with Rf under its right edge."""
+        d, f = self.devices, self.frame
+        rf = d["feedback_r"]
+        cf = d.get("feedback_c")
+        side = cf.pins["M5"].width() if cf else 4.0
+        width = side + 4.0
+        x0 = right - width
+        y0 = bottom
+
+        # output island on Metal5
+        f.box("Metal5", x0, y0, x0 + width, y0 + 2.0)
+        self.output_island = (x0, y0, x0 + width, y0 + 2.0)
+
+        # Cf, with a finger of its top plate down to the island
+        if cf:
+            plate = cf.pins["M5"]
+            self.cf = f.place(cf, pya.DTrans(x0 - plate.left, y0 + 3.0 - plate.bottom))
+            top_plate = self.cf.pin("TM1")
+            middle = top_plate.center().x
+            f.box("TopMetal1", middle - 1.5, y0 + 0.3, middle + 1.5, top_plate.top)
+            for k in (-1, 1):
+                f.square("TopVia1", middle + k * TOPVIA, y0 + 1.0, TOPVIA)
+            sheet_bottom = self.cf.pin("M5").bottom
+            sheet_top = top_plate.top + TM1_SPACE + 4.0
+        else:
+            sheet_bottom = y0 + 3.0
+            sheet_top = y0 + 3.0 + TM1_SPACE + 4.0
+
+        # Rf standing at the right edge, output head on the island
+        head = rf.pins["A"]
+        x_rf = x0 + width - 1.0
+        self.rf = f.place(rf, pya.DTrans(x_rf - head.center().x, y0 + 1.0 - head.center().y))
+        low, high = self.rf.pin("A").center(), self.rf.pin("B").center()
+        if high.y - 0.19 < y0 + 2.0 + 0.21:
+            raise RuntimeError("%s is too short for the feedback tile" % self.half["feedback"][0])
+        f.stack(x_rf, low.y, M1, M5, pads=True)
+        f.stack(x_rf, high.y, M1, M5, pads=True)
+        f.box("Metal5", x_rf - 0.5, high.y - 0.25, x_rf + 0.5, sheet_bottom + 0.5)
+
+        # input sheet over Cf's bottom plate, where the input finger lands
+        f.box("Metal5", x0, sheet_bottom, x0 + width, sheet_top)
+        self.input_landing = (x0 + width / 2, sheet_top - 2.0)
+        self.tile = (x0, y0, x0 + width, sheet_top)
+
+        # output line from the follower emitter to the island
+        f.path(M5, [(self.x_out, self.out_y), (x0 + 1.0, self.out_y), (x0 + 1.0, y0 + 1.0)], 0.6)
+
+    def input_finger(self, cap_bottom, plate_bottom):
+        """TopMetal1 finger from the coupling array down to the input sheet."""
+        f = self.frame
+        x, y = self.input_landing
+        f.box("TopMetal1", x - 1.5, y - 1.2, x + 1.5, plate_bottom + 2.0)
+        for k in (-1, 1):
+            f.square("TopVia1", x + k * TOPVIA, y, TOPVIA)
+        f.label("TopMetal1.pin", self.half["input"], x, y + 3.0, pin=(x - 1.5, y + 2.0, x + 1.5, y + 4.0))
+
+
+# ----------------------------------------------------------------------------
+# Coupling capacitors
+# ----------------------------------------------------------------------------
+
+def cap_pitch(name):
+    """Unit pitch that keeps neighbouring top plates one TopMetal1 space apart."""
+    spec = size(name)
+    core = pcell("cmim", {"w": um(spec["w_um"]), "l": um(spec["l_um"])})
+    plate = shapes_of(core, "TopMetal1")
+    width = max(b.right for b in plate) - min(b.left for b in plate)
+    return grid(max(spec["w_um"] + 1.2, width + TM1_SPACE + 0.06))
+
+
+BLOCK_GAP = 3.0       # Metal5 space between the two coupling blocks
+
+
+def coupling_block(frame, bottom, names, pitch):
+    """Two by two cap_cmim block left of the axis whose bottom plates share one Metal5 sheet."""
+    left = -BLOCK_GAP / 2 - 2 * pitch
+    for index, name in enumerate(names):
+        spec = size(name)
+        core = pcell("cmim", {"w": um(spec["w_um"]), "l": um(spec["l_um"])})
+        x, y = left + 0.6 + (index % 2) * pitch, bottom + 0.6 + (index // 2) * pitch
+        if frame.mirror:
+            x = -x - spec["w_um"]
+        frame.cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans(x, y)))
+    side = size(names[0])["w_um"]
+    x0, y0 = left + 0.6, bottom + 0.6
+
+    # one Metal5 sheet joins the four bottom plates
+    frame.box("Metal5", left, bottom, left + pitch + side + 1.2, bottom + pitch + side + 1.2)
+    for k in range(2):
+        across = x0 + k * pitch
+        up = y0 + k * pitch
+        frame.box("TopMetal1", x0 + side - 1.0, up + side / 2 - 10, x0 + pitch + 1.0, up + side / 2 + 10)
+        frame.box("TopMetal1", across + side / 2 - 10, y0 + side - 1.0, across + side / 2 + 10, y0 + pitch + 1.0)
+    return y0
+
+
+# ----------------------------------------------------------------------------
+# Pair crossing and tail
+# ----------------------------------------------------------------------------
+
+def pair_links(top, columns):
+    """Collector links across the pair, crossing once, and the tail buses."""
+    first, second = columns
+    h = 1.4
+
+    # half 1 on Metal1
+    col_a, col_b = first.a.pin("C"), first.b.pin("C")
+    xa, xb = col_a.right - 0.15, col_b.left + 0.15
+    path(top, M1, [(xa, col_a.center().y), (xa, h), (xb, h), (xb, col_b.center().y)])
+
+    # half 2 on Metal2, crossing over the first at its right leg
+    col_a2, col_b2 = second.a.pin("C"), second.b.pin("C")
+    xa2, xb2 = -(col_a2.left + 0.3), -(col_b2.right - 0.3)
+    # The pads reach away from the emitter bars, which lie 0.24 um past the collector bars.
+    for x, bar, away in ((xa2, col_a2, -1), (xb2, col_b2, 1)):
+        y = bar.center().y
+        square(top, "Via1", x, y, VIA)
+        box(top, "Metal2", x - 0.15, y - 0.12 * away, x + 0.15, y + 0.3 * away)
+    path(top, M2, [(xa2, col_a2.center().y), (xa2, -h), (xb2, -h), (xb2, col_b2.center().y)])
+
+    # tail buses on Metal3 over the emitter bars
+    y_top = first.a.pin("E").center().y
+    y_bottom = first.b.pin("E").center().y
+    xs_top = [c.frame.x(c.a.pin("E").center().x) for c in columns]
+    xs_bottom = [c.frame.x(p.pin("E").center().x) for c in columns for p in (c.b, c.s)]
+    for y, xs in ((y_top, xs_top), (y_bottom, xs_bottom)):
+        for x in xs:
+            square(top, "Via2", x, y, VIA)
+            square(top, "Metal3", x, y, PAD)
+        path(top, M3, [(min(xs), y), (max(xs), y)], 0.3)
+        square(top, "Via3", 0.0, y, VIA)
+        square(top, "Metal4", 0.0, y, PAD)
+    return y_top, y_bottom
+
+
+def supply_straps(column, rail_y):
+    """Bleeder source and load head up to the supply rail."""
+    f = column.frame
+    source = column.mp.pin("S")
+    f.sheet(source.left, source.bottom + 0.4, source.right, rail_y, M2, M3)
+    f.plates(source.left, rail_y - 0.5, source.right, rail_y + 0.5, M2, M3)
+    head = column.ra.pin("B")
+    f.box("Metal1", head.left, head.center().y, head.right, rail_y + 0.5)
+
+
+def bleeder_gate(column, x_bias):
+    """Bleeder gate out on Metal4, past the load, to the bias line going down."""
+    f = column.frame
+    gate = column.mp.pin("G").center()
+    f.stack(gate.x, gate.y, M2, M4)
+    f.square("Metal4", gate.x, gate.y, PAD)
+    f.path(M4, [(gate.x, gate.y), (x_bias, gate.y)])
+    return gate.y
+
+
 # ----------------------------------------------------------------------------
 # Block
 # ----------------------------------------------------------------------------
@@ -583,168 +1174,116 @@ PORTS = ("INP", "INN", "OUTP", "OUTN", "VCC", "VSS")
 
 def build():
     top = layout.create_cell("readout_amp")
-    d = devices()
-    gap = 1.0
-    width = 4 * CAP_PITCH + BLOCK_GAP
-    centre = width / 2
+    columns = [Column(top, half) for half in HALVES]
 
-    def centred(row, devices, spacing, clear):
-        """Left end that centres devices on the block, moved right only if they would meet the bias part."""
-        return max(centre - row.width_of(devices, spacing) / 2, clear + 2.0)
+    # npn rows and the collector nodes
+    cy = 3.78 + NPN_GAP / 2
+    for column in columns:
+        column.place_rows(cy)
+        column.collector()
+        column.place_upper()
+        column.side_base()
+    for index, column in enumerate(columns):
+        column.base(index)
+    tail_top, tail_bottom = pair_links(top, columns)
 
-    # device rows
+    # supply rail over the bleeders and loads
+    rail_y = max(column.upper_top() for column in columns) + 0.8
+    for column in columns:
+        column.place_follower_load(rail_y)
+        supply_straps(column, rail_y)
 
-    # The NMOS sinks are far wider than row N has room for, so they take a
-    # row of their own below the resistors. Their sources go up, since no
-    # channel lies below them, and RF and RB keep their place in the path.
-    row_s = Row("S", "origin")
-    amp_s = [d[n] for n in ("MN5", "MN7", "MN6")]
-    row_s.pack(amp_s, centred(row_s, amp_s, 3.0, 0.0), 3.0)
+    # follower sinks, base bias and the tail sink
+    for column in columns:
+        column.place_sink()
+    vbb_y = min(column.place_base_bias() for column in columns)
+    rails = [column.sink_rail() for column in columns]
+    mn7 = mos("MN7")
+    top7 = min(vbb_y - 0.8, min(bottom for bottom, _ in rails) - 1.0)
+    centre7 = (mn7.drains[0] + mn7.drains[-1]) / 2
+    tail_sink = Placed(mn7, pya.DTrans(pya.DTrans.R180, centre7, top7 - 0.8))
+    top.insert(pya.DCellInstArray(mn7.cell.cell_index(), tail_sink.trans))
+    comb = tail_sink.pin("D")
+    path(top, M4, [(0.0, tail_top), (0.0, comb.center().y)], 0.4)
+    via_stack(top, 0.0, comb.center().y, M1, M4)
+    gate7 = tail_sink.pin("G").center()
+    via_stack(top, gate7.x, gate7.y, M2, M4)
+    square(top, "Metal4", gate7.x, gate7.y, PAD)
 
-    row_r = Row("R", "centre")
-    clear = row_r.pack([d["RP"], d["RCAS"], d["RW"]], 2.0, 2.0)
-    amp_r = [d["RB1"], d["RF1"], d["RF2"], d["RB2"]]
-    row_r.pack(amp_r, centred(row_r, amp_r, 2.0, clear), 2.0)
-    row_r.add(d["RV"], width - 2.0 - d["RV"].bbox().width())
+    # output and feedback
+    for column in columns:
+        column.feedback(column.x_follower_load - 2.5, column.rows_top() - 2.0)
 
-    row_n = Row("N", "origin")
-    clear = row_n.pack([d["QV"], d["QW"], d["MND"], d["ARRAY"], d["MNSU"], d["MNST"]], 2.0, 1.5)
-    amp_n = [d[n] for n in ("Q3", "QS1", "Q1A", "Q2A", "Q2B", "Q1B", "QS2", "Q4")]
-    row_n.pack(amp_n, centred(row_n, amp_n, gap, clear), gap)
+    # ground rails and their straps
+    source7 = tail_sink.pin("S")
+    ground_bottom = source7.bottom - RAIL
+    strap_x = min(min(left for _, left in rails), min(column.tile[0] for column in columns)) - STRAP - 1.0
+    sheet(top, strap_x, ground_bottom, -strap_x, source7.bottom, M1, M3)
+    plates(top, source7.left - 1.0, source7.bottom - 0.5, source7.right + 1.0, source7.bottom + 0.5, M1, M2)
+    for column, (bottom, left) in zip(columns, rails):
+        column.frame.sheet(strap_x, source7.bottom, strap_x + STRAP, bottom + RAIL, M1, M3)
+        column.frame.plates(strap_x + STRAP - 0.5, bottom, left + 0.5, bottom + RAIL, M1, M3)
+        column.frame.plates(strap_x, source7.bottom - 0.5, strap_x + STRAP, source7.bottom + 0.5, M1, M3)
+    vcc_x = strap_x - 2.0 - STRAP
 
-    row_p = Row("P", "bottom")
-    clear = row_p.pack([(d[n], True) for n in ("MPSU", "MPV", "MPC", "MPB", "MPA", "MPW")], 2.0, 2.0)
-    amp_p = [(d["RC3"], False), (d["RA1"], False), (d["MP1"], True),
-             (d["MP2"], True), (d["RA2"], False), (d["RC4"], False)]
-    row_p.pack(amp_p, centred(row_p, amp_p, 2.0, clear), 2.0)
-    rows = (row_s, row_r, row_n, row_p)
+    # supply rail
+    sheet(top, vcc_x, rail_y, -vcc_x, rail_y + RAIL, M1, M3)
+    label(top, "Metal3.pin", "VCC", 0.0, rail_y + RAIL / 2, pin=(-0.5, rail_y, 0.5, rail_y + RAIL))
+    label(top, "Metal3.pin", "VSS", 0.0, ground_bottom + RAIL / 2, pin=(-0.5, ground_bottom, 0.5, ground_bottom + RAIL))
 
-    # channels between the rows
-    channels = [Channel("ch0"), Channel("ch1"), Channel("ch2"), Channel("ch3")]
+    # bias block under the ground rail
+    gate_lines = [(column, bleeder_gate(column, column.x_follower_load - 1.25)) for column in columns]
+    exports = {
+        "VBP": [column.frame.x(column.x_follower_load - 1.25) for column in columns],
+        "VBN": [column.frame.x(column.gate_sink.x) for column in columns] + [gate7.x],
+        "VBW": [column.frame.x(column.side_point[0]) for column in columns],
+        "VBB": [column.frame.x(column.base_points[0]) for column in columns],
+        "VCC": [vcc_x + STRAP / 2, -vcc_x - STRAP / 2],
+        "VSS": [strap_x + STRAP / 2, -strap_x - STRAP / 2, -20.0, 20.0],
+    }
+    bias, ballast_labels, bias_top = bias_block(exports)
+    bias_y = ground_bottom - 1.0 - bias_top
+    top.insert(pya.DCellInstArray(bias.cell_index(), pya.DTrans(0.0, bias_y)))
+    for net, x, y in ballast_labels:
+        label(top, "Metal2.text", net, x, y + bias_y)
+    outlet_y = bias_y + bias_top
 
-    def collect():
-        for channel in channels:
-            channel.stubs = []
-        for t in row_s.terminals():
-            if not t.up:
-                raise RuntimeError("row S has no channel below it (%s)" % t.net)
-            channels[0].stubs.append(t)
-        for index, row in enumerate(rows[1:], start=1):
-            for t in row.terminals():
-                channels[index if t.up else index - 1].stubs.append(t)
+    # lines from the bias block
+    for x in exports["VSS"]:
+        box(top, "Metal3", x - WIRE / 2, outlet_y - 0.2, x + WIRE / 2, ground_bottom + 1.0)
+    for net in ("VBP", "VBN", "VBW", "VBB"):
+        for x in exports[net]:
+            square(top, "Via3", x, outlet_y, VIA)
+            square(top, "Metal4", x, outlet_y, PAD)
+    for column, gate_y in gate_lines:
+        column.frame.path(M4, [(column.x_follower_load - 1.25, gate_y), (column.x_follower_load - 1.25, outlet_y)])
+    for column in columns:
+        x = column.gate_sink.x
+        column.frame.path(M4, [(x, column.gate_sink.y), (x, outlet_y)])
+        x, y = column.side_point
+        column.frame.path(M4, [(x, y), (x, outlet_y)])
+        x = column.base_points[0]
+        column.frame.stack(x, column.vbb_y, M3, M4, pads=False)
+        column.frame.square("Metal4", x, column.vbb_y, PAD)
+        column.frame.path(M4, [(x, column.vbb_y), (x, outlet_y)])
+    path(top, M4, [(gate7.x, gate7.y), (gate7.x, outlet_y)])
+    for x in exports["VCC"]:
+        box(top, "Metal4", x - STRAP / 2, outlet_y - 0.3, x + STRAP / 2, rail_y + RAIL)
+        via_array(top, x - STRAP / 2, rail_y, x + STRAP / 2, rail_y + RAIL, M3, M4)
+        square(top, "Via3", x, outlet_y, VIA)
 
-    collect()
-    for channel in channels:
-        channel.plan()
+    # outputs
+    for column in columns:
+        x, y = column.x_out, column.out_y
+        column.frame.label("Metal5.pin", column.half["output"], x - 2.0, y, pin=(x - 2.5, y - 0.3, x - 1.5, y + 0.3))
 
-    # vertical stack
-    low, high = row_s.extent()
-    row_s.y = -low
-    channels[0].assign(row_s.y + high)
-    for row, below, above in zip(rows[1:], channels, channels[1:]):
-        low, high = row.extent()
-        row.y = below.top - low
-        above.assign(row.y + high)
-    collect()
-    for row in rows:
-        row.insert(top)
-
-    # stubs
-    for channel in channels:
-        for s in channel.stubs:
-            y = channel.tracks[s.net][0]
-            y1, y2 = min(s.y, y) - 0.15, max(s.y, y) + 0.15
-            if y2 - y1 < 0.5:
-                y2 = y1 + 0.5
-            box(top, "Metal3", s.x - WIRE / 2, y1, s.x + WIRE / 2, y2)
-            # Two stubs of one net that overlap on Metal3 share the first one's via
-            if not any(abs(s.x - x) < WIRE for x in channel.tracks[s.net][1]):
-                square(top, "Via2", s.x, y, VIA)
-            channel.tracks[s.net][1].append(s.x)
-
-    # coupling and feedback capacitors
-    band = channels[-1].top + 1.0
-
-    # The input bar sits on the top edge of the feedback capacitor's bottom
-    # plate, so everything above it moves up with a larger CF.
-    lift = max(0.0, max(size(name)["w_um"] for name in ("CF1", "CF2")) - 5.0)
-    caps_bottom = band + 14.0 + lift
-    coupling_block(top, 0.0, caps_bottom, ["C1_3", "C1_4", "C1_1", "C1_2"])
-    coupling_block(top, 2 * CAP_PITCH + BLOCK_GAP, caps_bottom, ["C2_3", "C2_4", "C2_1", "C2_2"])
-
-    landings = {}
-    for mirror, top_net, out_net, plate_net, feedback in ((False, "INP", "OUTN", "B1", "CF1"),
-                                                         (True, "INN", "OUTP", "B2", "CF2")):
-        def mx(x1, x2):
-            return (width - x2, width - x1) if mirror else (x1, x2)
-
-        # output bar, feedback cap and its top plate finger
-        x1, x2 = mx(5.0, 125.0)
-        box(top, "Metal5", x1, band, x2, band + 2.0)
-        landings[out_net] = (band + 1.0, x1 + 1.0, x2 - 1.0)
-        side = size(feedback)["w_um"]
-        cx1, _ = mx(60.0, 60.0 + side)
-        feedback_cap(top, feedback, cx1, band + 3.6)
-        box(top, "TopMetal1", cx1 + side / 2 - 1.5, band + 0.3, cx1 + side / 2 + 1.5, band + 4.6)
-        topvias(top, cx1 + side / 2, band + 1.0, 2)
-
-        # input bar joined to the bottom plate of the feedback cap
-        x1, x2 = mx(5.0, 125.0)
-        box(top, "Metal5", x1, band + lift + 9.0, x2, band + lift + 11.0)
-        landings[top_net] = (band + lift + 10.0, x1 + 1.0, x2 - 1.0)
-        for finger in (20.0, 100.0):
-            f1, f2 = mx(finger, finger + 3.0)
-            box(top, "TopMetal1", f1, band + lift + 9.3, f2, caps_bottom + 2.1)
-            topvias(top, (f1 + f2) / 2, band + lift + 10.0, 2)
-
-        # tab below the bottom plates
-        x1, x2 = mx(0.0, 2 * CAP_PITCH)
-        box(top, "Metal5", x1, band + lift + 12.0, x2, caps_bottom + 0.2)
-        landings[plate_net] = (band + lift + 13.0, x1 + 1.0, x2 - 1.0)
-
-    # trunks between channels and to the capacitor band
-    nets = sorted(set(n for c in channels for n in c.tracks) | set(landings))
-    trunks = []
-    plans = []
-    for net in nets:
-        where = [c for c in channels if net in c.tracks]
-        if len(where) + (net in landings) < 2:
-            continue
-        ys = [c.tracks[net][0] for c in where] + ([landings[net][0]] if net in landings else [])
-        xs = [s.x for c in where for s in c.stubs if s.net == net]
-        plans.append((net, where, ys, xs))
-    plans.sort(key=lambda plan: -(max(plan[2]) - min(plan[2])))
-    for net, where, ys, xs in plans:
-        low, high = (landings[net][1], landings[net][2]) if net in landings else (1.0, width - 1.0)
-        span = (min(ys), max(ys))
-        x = choose_trunk(net, where, sum(xs) / len(xs), low, high, span, trunks)
-        trunks.append({"net": net, "x": x, "span": span})
-        box(top, "Metal4", x - TRUNK / 2, span[0] - 0.3, x + TRUNK / 2, span[1] + 0.3)
-        for c in where:
-            y = c.tracks[net][0]
-            via_stack(top, x, y, 1, 3, pad_w=TRUNK, pad_h=0.6)
-            c.tracks[net][1].append(x)
-        if net in landings:
-            square(top, "Via4", x, landings[net][0], VIA)
-
-    # tracks
-    for c in channels:
-        for net, (y, xs) in c.tracks.items():
-            w = c.width_of(net)
-            box(top, "Metal2", min(xs) - 0.25, y - w / 2, max(xs) + 0.25, y + w / 2)
-
-    # port labels
-    for net in PORTS:
-        for c in channels:
-            if net in c.tracks:
-                y, xs = c.tracks[net]
-                w = c.width_of(net)
-                x = (min(xs) + max(xs)) / 2
-                box(top, "Metal2.pin", x - 0.5, y - w / 2, x + 0.5, y + w / 2)
-                top.shapes(layer_index["Metal2.pin"]).insert(pya.DText(net, pya.DTrans(x, y)))
-                break
-        else:
-            raise RuntimeError("port %s has no track" % net)
+    # coupling arrays above the supply rail
+    pitch = cap_pitch("C1_1")
+    cap_bottom = max(rail_y + RAIL, max(column.tile[3] for column in columns)) + 3.0
+    for column in columns:
+        plate_bottom = coupling_block(column.frame, cap_bottom, column.half["coupling"], pitch)
+        column.base_sheet(cap_bottom)
+        column.input_finger(cap_bottom, plate_bottom)
     return top
 
 
