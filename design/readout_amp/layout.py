@@ -53,7 +53,8 @@ SUPPLY      = 1.20     # bias block supply track width
 TRUNK       = 0.40     # bias block trunk width on Metal4
 RAIL        = 4.00     # supply rail width
 STRAP       = 3.00     # supply strap width
-NPN_GAP     = 1.00     # ring to ring space of neighbouring npn13G2
+WELL_SPACE  = 0.50     # bleeder well to npn13G2 ring
+NPN_GAP     = 0.00     # ring to ring space of neighbouring npn13G2
 TM1_SPACE   = 1.64     # TM1.b
 SUPPLY_NETS = ("VCC", "VSS")
 
@@ -280,11 +281,14 @@ def mos(name):
     square(cell, "Metal2", gate_x, finger + 0.35, PAD)
     device.pins["G"] = pya.DBox(gate_x - PAD / 2, finger + 0.35 - PAD / 2, gate_x + PAD / 2, finger + 0.35 + PAD / 2)
 
-    # source stubs over the gate bar to the source bar
+    # source stubs over the gate bar to the source bar, with up to three vias on each strip
+    count = max(1, min(3, int((finger - 0.4) / VIA_PITCH) + 1))
+    reach = 0.2 + (count - 1) * VIA_PITCH
     for x in sources:
-        box(cell, "Metal1", x - 0.13, finger - 0.40, x + 0.13, finger)
-        square(cell, "Via1", x, finger - 0.20, VIA)
-        box(cell, "Metal2", x - 0.13, finger - 0.375, x + 0.13, finger + 0.95)
+        box(cell, "Metal1", x - 0.13, finger - reach - 0.2, x + 0.13, finger)
+        for k in range(count):
+            square(cell, "Via1", x, finger - 0.2 - k * VIA_PITCH, VIA)
+        box(cell, "Metal2", x - 0.13, finger - reach - 0.175, x + 0.13, finger + 0.95)
     tie_left, tie_right = active.left, active.right
     box(cell, "Metal2", min(sources[0] - 0.13, tie_left), finger + 0.75, max(sources[-1] + 0.13, tie_right), finger + 2.45)
     device.pins["S"] = pya.DBox(min(sources[0] - 0.13, tie_left), finger + 0.75, max(sources[-1] + 0.13, tie_right), finger + 2.45)
@@ -353,21 +357,54 @@ def bias_npn(name, nets, up, diode=False):
 
 
 def bias_mos(name, nets):
-    """MOS of the bias block: drain column down, gate and source columns up."""
-    device = mos(name)
-    drain, gate, source = nets
-    comb = device.pins["D"]
-    x = device.drains[0]
-    square(device.cell, "Metal2", x, comb.center().y, PAD)
-    via_stack(device.cell, x, comb.center().y, 0, 2, pads=False)
-    device.terminal(drain, x, comb.center().y, False)
-    g = device.pins["G"].center()
-    square(device.cell, "Via2", g.x, g.y, VIA)
-    device.terminal(gate, g.x, g.y, True)
-    s = device.sources[0]
-    y = device.finger + 1.0
-    square(device.cell, "Via2", s, y, VIA)
-    device.terminal(source, s, y, True)
+    """MOS with its gate bar and drain bar on top and a source bar and tie below, for a supply rail to overlap."""
+    device = Device(name)
+    spec = size(name)
+    kind = MOS_PCELLS[spec["model"]]
+    core = pcell(kind, {"w": um(spec["w_um"]), "l": um(spec["l_um"]), "ng": spec["ng"]})
+    device.cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans()))
+    drain, gate = nets
+    cell = device.cell
+
+    strips = shapes_of(core, "Metal1")
+    centres = sorted({round((b.left + b.right) / 2, 3) for b in strips if b.height() > 0.2})
+    gates = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes_of(core, "GatPoly")})
+    finger = max(b.height() for b in shapes_of(core, "Activ"))
+    sources, drains = centres[0::2], centres[1::2]
+
+    # gate bar
+    box(cell, "GatPoly", gates[0][0], finger + 0.10, gates[-1][1], finger + 0.55)
+    for g in gates:
+        middle = (g[0] + g[1]) / 2
+        box(cell, "Cont", middle - 0.08, finger + 0.27, middle + 0.08, finger + 0.43)
+    box(cell, "Metal1", gates[0][0], finger + 0.22, gates[-1][1], finger + 0.48)
+    gate_x = (gates[0][0] + gates[0][1]) / 2
+    box(cell, "Metal2", gate_x - 0.15, finger + 0.17, gate_x + 0.15, finger + 0.67)
+    via_stack(cell, gate_x, finger + 0.35, M1, M3, pads=False)
+    device.terminal(gate, gate_x, finger + 0.35, True)
+
+    # drain bar
+    for x in drains:
+        box(cell, "Metal1", x - 0.15, finger - 0.45, x + 0.15, finger)
+        square(cell, "Via1", x, finger - 0.225, VIA)
+    box(cell, "Metal2", drains[0] - 0.25, finger - 0.40, drains[-1] + 0.25, finger - 0.05)
+    square(cell, "Via2", drains[0], finger - 0.225, VIA)
+    device.terminal(drain, drains[0], finger - 0.225, True)
+
+    # source bar and body tie
+    for x in sources:
+        box(cell, "Metal1", x - 0.08, -0.5, x + 0.08, 0.0)
+    left, right = sources[0] - 0.15, max(sources[-1] + 0.15, sources[0] + 0.85)
+    box(cell, "Metal1", left, -1.5, right, -0.4)
+    tie = pcell("ntap1" if kind.startswith("pmos") else "ptap1", {"w": um(grid(right - left)), "l": "1u"})
+    device.cell.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(left, -2.1)))
+    device.pins["S"] = pya.DBox(left, -2.1, right, -1.1)
+
+    # The well reaches 1.3 um past the tie, so that the nBuLay which the deck
+    # derives from it covers the tie's own nBuLay and leaves no sliver (NBL.a).
+    if kind.startswith("pmos"):
+        well = cell.dbbox()
+        box(cell, "NWell", left - 1.3, -3.4, max(well.right, right + 1.3), max(finger + 0.62, 2.16))
     return device
 
 
@@ -419,7 +456,7 @@ def npn_array(names, ballasts, ballast_nets, centre, nets, centre_emitter):
             box(cell, "Metal1", x + 0.62, y - 1.26, x + 0.87, y + 1.25)
             via_stack(cell, x + 0.6, y, 1, 2)
             box(cell, "Metal3", x + 0.45, y - 0.25, x + 0.75, y + 0.25)
-            device.terminal(centre_emitter, x + 0.6, y, False)
+            device.terminal(centre_emitter, x + 0.6, y, True)
             continue
 
         # ballast standing right of its device, body centred on the row
@@ -477,7 +514,7 @@ def npn_array(names, ballasts, ballast_nets, centre, nets, centre_emitter):
         box(cell, "Metal3", x_b - 0.15, -pitch_y - 1.14 - 0.25, x_b + 0.15, pitch_y - 1.14 + 0.25)
         box(cell, "Metal3", x_e - 0.15, -pitch_y + common_y - 0.25, x_e + 0.15, pitch_y + common_y + 0.25)
         device.terminal(collector, x_c, -pitch_y + 1.13, False)
-        device.terminal(base, x_b, pitch_y - 1.14, True)
+        device.terminal(base, x_b, -pitch_y - 1.14, False)
         device.terminal(emitter, x_e, -pitch_y + common_y, False)
     return device
 
@@ -494,17 +531,18 @@ class Row:
         self.items = []
         self.y = 0.0
 
-    def add(self, device, left, rotate=False):
+    def add(self, device, left, rotate=False, lower=0.0):
         turn = pya.DCplxTrans(1, 180 if rotate else 0, False, 0, 0)
         extent = device.bbox().transformed(turn)
-        offset = {"origin": 0.0, "bottom": -extent.bottom, "centre": -extent.center().y}[self.align]
+        offset = {"origin": 0.0, "bottom": -extent.bottom, "top": -extent.top, "centre": -extent.center().y}[self.align]
+        offset -= lower
         self.items.append((device, left - extent.left, offset, rotate, extent))
         return left + extent.width()
 
     def pack(self, devices, left, gap):
         for entry in devices:
-            device, rotate = entry if isinstance(entry, tuple) else (entry, False)
-            left = self.add(device, left, rotate) + gap
+            device, rotate, lower = entry if isinstance(entry, tuple) else (entry, False, 0.0)
+            left = self.add(device, left, rotate, lower) + gap
         return left - gap
 
     def extent(self):
@@ -582,10 +620,10 @@ class Channel:
         self.top = y + 0.5
 
 
-def choose_trunk(net, channels, wanted, low, high, span, trunks):
-    """Metal4 column for a net, clear of other trunks and of every stub where it lands."""
+def choose_trunk(net, channels, wanted, low, high, span, trunks, reserved=()):
+    """Metal4 column for a net, clear of other trunks, of reserved columns and of every stub where it lands."""
     half = TRUNK / 2
-    blocked = []
+    blocked = [(x, half + clear) for x, clear in reserved]
     for channel in channels:
         blocked += [(s.x, half + WIRE / 2 + SPACE) for s in channel.stubs]
     for other in trunks:
@@ -599,41 +637,50 @@ def choose_trunk(net, channels, wanted, low, high, span, trunks):
     raise RuntimeError("no column for the trunk of %s" % net)
 
 
-def bias_block(exports):
-    """The ptat_bias cell in rows and channels, in a cell of its own.
+BUS_PITCH = 0.9        # Metal5 bias lines over the ground rail
 
-    exports maps each net that leaves the block to the x positions where a
-    Metal3 column rises to the top edge. The result is the cell, the labels
-    of the ballast nets and the top edge.
+
+def bias_block(outlets, reserved):
+    """The ptat_bias cell in rows and channels between a supply rail below and the ground rail above.
+
+    The PMOS row stands on the block's own supply rail and the NMOS row hangs
+    from the ground rail, so that every mirror source sits on a rail. Each net
+    in outlets leaves on a Metal4 trunk that rises through the ground rail to
+    its own Metal5 line, listed in outlets in order from the rail's bottom.
+    Trunks keep clear of the reserved columns, where lines come down from the
+    amplifier. The result is the cell, the ballast labels, the ground rail's
+    bottom edge, the trunk of each outlet and the block's extent.
     """
     cell = layout.create_cell("bias_block")
     d = {}
-    d["QV"]    = bias_npn("QV", ("NQ", "NQ", "VSS"), {"C": False, "E": False}, diode=True)
-    d["QW"]    = bias_npn("QW", ("NW", "NW", "VSS"), {"C": False, "E": False}, diode=True)
-    d["MND"]   = bias_mos("MND", ("VBN", "VBN", "VSS"))
+    d["QV"]    = bias_npn("QV", ("NQ", "NQ", "VSS"), {"C": False, "E": True}, diode=True)
+    d["QW"]    = bias_npn("QW", ("NW", "NW", "VSS"), {"C": False, "E": True}, diode=True)
+    d["MND"]   = bias_mos("MND", ("VBN", "VBN"))
     d["ARRAY"] = npn_array(["QB%d" % i for i in range(1, 9)], ["RE%d" % i for i in range(1, 9)],
                            ["xbias_ne%d" % i for i in range(1, 9)], "QA", ("NC", "NA", "NE"), "VSS")
-    d["MNSU"]  = bias_mos("MNSU", ("SU", "VBB", "VSS"))
-    d["MNST"]  = bias_mos("MNST", ("VBP", "SU", "VSS"))
-    d["MPA"]   = bias_mos("MPA", ("NA", "VBP", "VCC"))
-    d["MPB"]   = bias_mos("MPB", ("VBP", "VBP", "VCC"))
-    d["MPC"]   = bias_mos("MPC", ("VBN", "VBP", "VCC"))
-    d["MPV"]   = bias_mos("MPV", ("VBB", "VBP", "VCC"))
-    d["MPSU"]  = bias_mos("MPSU", ("SU", "VSS", "VCC"))
-    d["MPW"]   = bias_mos("MPW", ("VBW", "VBP", "VCC"))
+    d["MNSU"]  = bias_mos("MNSU", ("SU", "VBB"))
+    d["MNST"]  = bias_mos("MNST", ("VBP", "SU"))
+    d["MPA"]   = bias_mos("MPA", ("NA", "VBP"))
+    d["MPB"]   = bias_mos("MPB", ("VBP", "VBP"))
+    d["MPC"]   = bias_mos("MPC", ("VBN", "VBP"))
+    d["MPV"]   = bias_mos("MPV", ("VBB", "VBP"))
+    d["MPSU"]  = bias_mos("MPSU", ("SU", "VSS"))
+    d["MPW"]   = bias_mos("MPW", ("VBW", "VBP"))
     d["RCAS"]  = bias_resistor("RCAS", ("NC", "VBP"), (True, True))
-    d["RP"]    = bias_resistor("RP", ("VSS", "NE"), (True, True))
+    d["RP"]    = bias_resistor("RP", ("VSS", "NE"), (True, False))
     d["RV"]    = bias_resistor("RV", ("NQ", "VBB"), (True, True))
     d["RW"]    = bias_resistor("RW", ("NW", "VBW"), (True, True))
 
-    # rows from the bottom
+    # PMOS on the supply rail, resistors, then npn, RP and turned NMOS under the ground rail.
+    # RP sits 1 um below the rail, which takes its ground end straight up.
+    row_p = Row("origin")
+    row_p.pack([d[n] for n in ("MPSU", "MPV", "MPC", "MPB", "MPA", "MPW")], 0.0, 2.0)
     row_r = Row("centre")
-    row_r.pack([d["RP"], d["RCAS"], d["RW"], d["RV"]], 0.0, 2.0)
-    row_n = Row("origin")
-    row_n.pack([d["QV"], d["QW"], d["MND"], d["ARRAY"], d["MNSU"], d["MNST"]], 0.0, 1.5)
-    row_p = Row("bottom")
-    row_p.pack([(d[n], True) for n in ("MPSU", "MPV", "MPC", "MPB", "MPA", "MPW")], 0.0, 2.0)
-    rows = (row_r, row_n, row_p)
+    row_r.pack([d["RCAS"], d["RW"], d["RV"]], 0.0, 2.0)
+    row_n = Row("top")
+    row_n.pack([d["QV"], d["QW"], (d["MND"], True, 0.0), (d["RP"], False, 1.0), d["ARRAY"],
+                (d["MNSU"], True, 0.0), (d["MNST"], True, 0.0)], 0.0, 1.5)
+    rows = (row_p, row_r, row_n)
     width = max(row.right() for row in rows)
 
     # Each row is centred on the block's axis, which is x = 0 here.
@@ -641,35 +688,52 @@ def bias_block(exports):
         shift = -row.right() / 2
         row.items = [(device, x + shift, offset, rotate, e) for device, x, offset, rotate, e in row.items]
 
-    channels = [Channel("bias%d" % k) for k in range(len(rows) + 1)]
-    outlets = [Terminal(net, x, 0.0, False) for net in sorted(exports) for x in exports[net]]
+    channels = [Channel("bias%d" % k) for k in range(len(rows) - 1)]
+    rail_stubs = []
 
     def collect():
         for channel in channels:
             channel.stubs = []
+        rail_stubs.clear()
         for index, row in enumerate(rows):
             for t in row.terminals():
-                channels[index + 1 if t.up else index].stubs.append(t)
-        channels[-1].stubs += outlets
+                target = index if t.up else index - 1
+                if 0 <= target < len(channels):
+                    channels[target].stubs.append(t)
+                else:
+                    rail_stubs.append(t)
 
     collect()
     for channel in channels:
         channel.order()
 
-    # vertical stack
-    channels[0].assign(0.0)
-    for row, below, above in zip(rows, channels, channels[1:]):
-        low, high = row.extent()
-        row.y = below.top - low
-        collect()
-        above.assign(row.y + high)
+    # The tie of each PMOS lies 2.1 um below its origin and overlaps the rail by 0.5 um.
+    row_p.y = RAIL + 1.6
+    low, high = row_p.extent()
+    channels[0].assign(row_p.y + high)
+    low, high = row_r.extent()
+    row_r.y = channels[0].top - low
+    channels[1].assign(row_r.y + high)
+    low, high = row_n.extent()
+    row_n.y = channels[1].top - low + high
+    ground = row_n.y - 0.5
     collect()
-    for outlet in outlets:
-        outlet.y = channels[-1].top
     for row in rows:
         row.insert(cell)
+    for device, trans, _ in row_p.transforms():
+        if "S" in device.pins:
+            source = device.pins["S"].transformed(trans)
+            plates(cell, source.left, RAIL - 0.5, source.right, source.top - 0.4, M1, M1)
+    for device, trans, _ in row_n.transforms():
+        if "S" in device.pins:
+            source = device.pins["S"].transformed(trans)
+            plates(cell, source.left, source.bottom + 0.4, source.right, ground + 0.5, M1, M1)
 
-    # stubs
+    # supply rail
+    sheet(cell, -width / 2 - 2.0, 0.0, width / 2 + 2.0, RAIL - 0.5, M1, M3)
+    plates(cell, -width / 2 - 2.0, RAIL - 0.5, width / 2 + 2.0, RAIL, M2, M3)
+
+    # stubs, and emitter columns up into the ground rail
     for channel in channels:
         for s in channel.stubs:
             y = channel.tracks[s.net][0]
@@ -681,28 +745,42 @@ def bias_block(exports):
             if not any(abs(s.x - x) < WIRE for x in channel.tracks[s.net][1]):
                 square(cell, "Via2", s.x, y, VIA)
             channel.tracks[s.net][1].append(s.x)
+    for s in rail_stubs:
+        if s.net != "VSS":
+            raise RuntimeError("bias block: %s has no channel above its row" % s.net)
+        box(cell, "Metal3", s.x - WIRE / 2, s.y - 0.15, s.x + WIRE / 2, ground + 1.0)
 
-    # trunks between channels
+    # trunks between channels, and up through the ground rail for the outlets
     nets = sorted(set(n for c in channels for n in c.tracks))
     trunks, plans = [], []
     for net in nets:
         where = [c for c in channels if net in c.tracks]
-        if len(where) < 2:
-            continue
         ys = [c.tracks[net][0] for c in where]
+        if net in outlets:
+            ys.append(ground + 0.6 + outlets.index(net) * BUS_PITCH)
+        elif net == "VSS":
+            ys.append(ground + 1.3)
+        elif len(where) < 2:
+            continue
         xs = [s.x for c in where for s in c.stubs if s.net == net]
         plans.append((net, where, ys, xs))
     plans.sort(key=lambda plan: -(max(plan[2]) - min(plan[2])))
+    risers = {}
     for net, where, ys, xs in plans:
         span = (min(ys), max(ys))
-        x = choose_trunk(net, where, sum(xs) / len(xs), -width / 2, width / 2, span, trunks)
+        x = choose_trunk(net, where, sum(xs) / len(xs), -width / 2, width / 2, span, trunks, reserved)
         trunks.append({"net": net, "x": x, "span": span})
         box(cell, "Metal4", x - TRUNK / 2, span[0] - 0.3, x + TRUNK / 2, span[1] + 0.3)
         for c in where:
             y = c.tracks[net][0]
-            via_stack(cell, x, y, 1, 3)
+            via_stack(cell, x, y, M2, M4)
             box(cell, "Metal3", x - TRUNK / 2, y - 0.3, x + TRUNK / 2, y + 0.3)
             c.tracks[net][1].append(x)
+        if net == "VSS":
+            via_array(cell, x - TRUNK / 2, ground + 0.4, x + TRUNK / 2, ground + 1.6, M3, M4)
+            box(cell, "Metal3", x - TRUNK / 2, ground + 0.4, x + TRUNK / 2, ground + 1.6)
+        elif net in outlets:
+            risers[net] = (x, span[1])
 
     # tracks
     for c in channels:
@@ -711,7 +789,7 @@ def bias_block(exports):
             box(cell, "Metal2", min(xs) - 0.25, y - w / 2, max(xs) + 0.25, y + w / 2)
 
     labels = [entry for row in rows for entry in row.labels()]
-    return cell, labels, channels[-1].top
+    return cell, labels, ground, risers, width / 2 + 2.0
 
 
 # ----------------------------------------------------------------------------
@@ -846,14 +924,14 @@ class Column:
         self.spine = (y1, y2)
 
         # side transistor collector
-        x = min(col_s.right, base_q.right) - 0.15
-        if x - 0.1 < max(col_s.left, base_q.left):
+        x = min(col_s.right, base_q.right) - 0.13
+        if x - 0.08 < max(col_s.left, base_q.left):
             raise RuntimeError("%s: side collector and follower base do not overlap" % self.half["side"])
-        f.box("Metal1", x - 0.1, col_s.center().y, x + 0.1, base_q.center().y)
+        f.box("Metal1", x - 0.08, col_s.center().y, x + 0.08, base_q.center().y)
 
         # up-link to the bleeder and the load
         self.x_up = base_q.right + 0.6
-        if self.x_up - 0.1 - col_q.right < 0.18 or self.x_up + 0.1 > col_a.left:
+        if self.x_up - 0.08 - col_q.right < 0.18 or self.x_up + 0.08 > col_a.left:
             raise RuntimeError("%s: no room for the collector up-link" % self.half["collector"])
 
     # ------------------------------------------------------------------
@@ -861,35 +939,35 @@ class Column:
     # ------------------------------------------------------------------
 
     def place_upper(self):
-        """Bleeder above the follower with its drain comb on the up-link, and the load left of it."""
+        """Bleeder above the follower with its drain comb on the up-link, and the load right of it."""
         d, f = self.devices, self.frame
         mp = d["bleeder"]
         well = mp.bbox()
-        y = self.rows_top() + 1.0 - well.bottom
+        y = self.rows_top() + WELL_SPACE - well.bottom
         x = self.x_up - mp.drains[-1]
         self.mp = f.place(mp, pya.DTrans(x, y))
         comb = self.mp.pin("D")
-        f.box("Metal1", self.x_up - 0.1, self.spine[1] - 0.1, self.x_up + 0.1, comb.top)
+        f.box("Metal1", self.x_up - 0.08, self.spine[1] - 0.1, self.x_up + 0.08, comb.top)
 
-        # load beside the bleeder, its lower head on the comb's line
+        # load between the bleeder's well and the axis, its lower head on the comb's line
         ra = d["load"]
         head = ra.pins["A"]
         outline = ra.bbox()
-        x = self.mp.bbox().left - 0.8 - outline.right
+        x = self.mp.bbox().right + 0.6 - outline.left
         y = comb.center().y - head.center().y
         self.ra = f.place(ra, pya.DTrans(x, y))
         head = self.ra.pin("A")
-        f.box("Metal1", head.left + 0.1, comb.bottom, comb.left + 0.1, comb.top)
+        f.box("Metal1", comb.right - 0.1, comb.bottom, head.right - 0.1, comb.top)
 
     def upper_top(self):
         return max(self.mp.pin("S").top, self.ra.pin("B").top)
 
     def place_follower_load(self, rail_y):
-        """Follower load just under the supply rail left of the load, collector line from the follower."""
+        """Follower load just under the supply rail left of the bleeder, collector line from the follower."""
         d, f = self.devices, self.frame
         rc = d["follower_load"]
         outline = rc.bbox()
-        x = self.ra.bbox().left - 1.5 - outline.right
+        x = self.mp.bbox().left - 1.5 - outline.right
         y = rail_y - 0.6 - rc.pins["B"].top
         self.rc = f.place(rc, pya.DTrans(x, y))
 
@@ -1117,8 +1195,8 @@ def pair_links(top, columns):
 
     # half 1 on Metal1
     col_a, col_b = first.a.pin("C"), first.b.pin("C")
-    xa, xb = col_a.right - 0.15, col_b.left + 0.15
-    path(top, M1, [(xa, col_a.center().y), (xa, h), (xb, h), (xb, col_b.center().y)])
+    xa, xb = col_a.right - 0.13, col_b.left + 0.13
+    path(top, M1, [(xa, col_a.center().y), (xa, h), (xb, h), (xb, col_b.center().y)], 0.16)
 
     # half 2 on Metal2, crossing over the first at its right leg
     col_a2, col_b2 = second.a.pin("C"), second.b.pin("C")
@@ -1218,59 +1296,53 @@ def build():
     source7 = tail_sink.pin("S")
     ground_bottom = source7.bottom - RAIL
     strap_x = min(min(left for _, left in rails), min(column.tile[0] for column in columns)) - STRAP - 1.0
-    sheet(top, strap_x, ground_bottom, -strap_x, source7.bottom, M1, M3)
-    plates(top, source7.left - 1.0, source7.bottom - 0.5, source7.right + 1.0, source7.bottom + 0.5, M1, M2)
     for column, (bottom, left) in zip(columns, rails):
         column.frame.sheet(strap_x, source7.bottom, strap_x + STRAP, bottom + RAIL, M1, M3)
         column.frame.plates(strap_x + STRAP - 0.5, bottom, left + 0.5, bottom + RAIL, M1, M3)
         column.frame.plates(strap_x, source7.bottom - 0.5, strap_x + STRAP, source7.bottom + 0.5, M1, M3)
-    vcc_x = strap_x - 2.0 - STRAP
-
-    # supply rail
-    sheet(top, vcc_x, rail_y, -vcc_x, rail_y + RAIL, M1, M3)
-    label(top, "Metal3.pin", "VCC", 0.0, rail_y + RAIL / 2, pin=(-0.5, rail_y, 0.5, rail_y + RAIL))
     label(top, "Metal3.pin", "VSS", 0.0, ground_bottom + RAIL / 2, pin=(-0.5, ground_bottom, 0.5, ground_bottom + RAIL))
 
-    # bias block under the ground rail
+    # lines down from the amplifier to the bias block, which end on Metal5 lines over the ground rail
     gate_lines = [(column, bleeder_gate(column, column.x_follower_load - 1.25)) for column in columns]
-    exports = {
-        "VBP": [column.frame.x(column.x_follower_load - 1.25) for column in columns],
-        "VBN": [column.frame.x(column.gate_sink.x) for column in columns] + [gate7.x],
-        "VBW": [column.frame.x(column.side_point[0]) for column in columns],
-        "VBB": [column.frame.x(column.base_points[0]) for column in columns],
-        "VCC": [vcc_x + STRAP / 2, -vcc_x - STRAP / 2],
-        "VSS": [strap_x + STRAP / 2, -strap_x - STRAP / 2, -20.0, 20.0],
-    }
-    bias, ballast_labels, bias_top = bias_block(exports)
-    bias_y = ground_bottom - 1.0 - bias_top
+    descents = {"VBB": [], "VBW": [], "VBN": [], "VBP": []}
+    for column in columns:
+        f = column.frame
+        descents["VBP"].append((f.x(column.x_follower_load - 1.25), [g for c, g in gate_lines if c is column][0]))
+        descents["VBN"].append((f.x(column.gate_sink.x), column.gate_sink.y))
+        descents["VBW"].append((f.x(column.side_point[0]), column.side_point[1]))
+        descents["VBB"].append((f.x(column.base_points[0]), column.vbb_y))
+        f.stack(column.base_points[0], column.vbb_y, M3, M4, pads=False)
+        f.square("Metal4", column.base_points[0], column.vbb_y, PAD)
+    descents["VBN"].append((gate7.x, gate7.y))
+    outlets = list(descents)
+    reserved = [(x, 0.4 + 0.21) for lines in descents.values() for x, _ in lines]
+    bias, ballast_labels, ground, risers, half_width = bias_block(outlets, reserved)
+    bias_y = ground_bottom - ground
+    sheet(top, -half_width, ground_bottom, half_width, source7.bottom, M1, M3)
+    plates(top, source7.left - 1.0, source7.bottom - 0.5, source7.right + 1.0, source7.bottom + 0.5, M1, M2)
     top.insert(pya.DCellInstArray(bias.cell_index(), pya.DTrans(0.0, bias_y)))
     for net, x, y in ballast_labels:
         label(top, "Metal2.text", net, x, y + bias_y)
-    outlet_y = bias_y + bias_top
+    for index, net in enumerate(outlets):
+        y = ground_bottom + 0.6 + index * BUS_PITCH
+        x_riser = risers[net][0]
+        xs = [x for x, _ in descents[net]] + [x_riser]
+        path(top, M5, [(min(xs), y), (max(xs), y)], 0.3)
+        for x, start in descents[net]:
+            path(top, M4, [(x, start), (x, y)])
+            square(top, "Via4", x, y, VIA)
+            square(top, "Metal4", x, y, PAD)
+        square(top, "Via4", x_riser, y, VIA)
 
-    # lines from the bias block
-    for x in exports["VSS"]:
-        box(top, "Metal3", x - WIRE / 2, outlet_y - 0.2, x + WIRE / 2, ground_bottom + 1.0)
-    for net in ("VBP", "VBN", "VBW", "VBB"):
-        for x in exports[net]:
-            square(top, "Via3", x, outlet_y, VIA)
-            square(top, "Metal4", x, outlet_y, PAD)
-    for column, gate_y in gate_lines:
-        column.frame.path(M4, [(column.x_follower_load - 1.25, gate_y), (column.x_follower_load - 1.25, outlet_y)])
-    for column in columns:
-        x = column.gate_sink.x
-        column.frame.path(M4, [(x, column.gate_sink.y), (x, outlet_y)])
-        x, y = column.side_point
-        column.frame.path(M4, [(x, y), (x, outlet_y)])
-        x = column.base_points[0]
-        column.frame.stack(x, column.vbb_y, M3, M4, pads=False)
-        column.frame.square("Metal4", x, column.vbb_y, PAD)
-        column.frame.path(M4, [(x, column.vbb_y), (x, outlet_y)])
-    path(top, M4, [(gate7.x, gate7.y), (gate7.x, outlet_y)])
-    for x in exports["VCC"]:
-        box(top, "Metal4", x - STRAP / 2, outlet_y - 0.3, x + STRAP / 2, rail_y + RAIL)
-        via_array(top, x - STRAP / 2, rail_y, x + STRAP / 2, rail_y + RAIL, M3, M4)
-        square(top, "Via3", x, outlet_y, VIA)
+    # supply rail over the bleeders, and its straps down to the bias block's own rail
+    vcc_x = half_width
+    sheet(top, -vcc_x, rail_y, vcc_x, rail_y + RAIL, M1, M3)
+    label(top, "Metal3.pin", "VCC", 0.0, rail_y + RAIL / 2, pin=(-0.5, rail_y, 0.5, rail_y + RAIL))
+    for side in (-1, 1):
+        x1, x2 = side * vcc_x, side * (vcc_x - STRAP)
+        box(top, "Metal4", x1, bias_y, x2, rail_y + RAIL)
+        via_array(top, x1, rail_y, x2, rail_y + RAIL, M3, M4)
+        via_array(top, x1, bias_y, x2, bias_y + RAIL - 0.5, M3, M4)
 
     # outputs
     for column in columns:
