@@ -53,6 +53,7 @@ SUPPLY      = 1.20     # bias block supply track width
 TRUNK       = 0.40     # bias block trunk width on Metal4
 RAIL        = 4.00     # supply rail width
 STRAP       = 3.00     # supply strap width
+BASE_WIRE   = 0.50     # base node wire width
 WELL_SPACE  = 0.50     # bleeder well to npn13G2 ring
 NPN_GAP     = 0.00     # ring to ring space of neighbouring npn13G2
 TM1_SPACE   = 1.64     # TM1.b
@@ -96,6 +97,18 @@ def via_stack(cell, x, y, low, high, pads=True):
     if pads:
         for level in range(low + 1, high + 1):
             square(cell, METALS[level], x, y, PAD)
+
+
+def via_block(cell, x, y, low, high, columns, rows, low_pad=False):
+    """Columns by rows of vias on every level from low to high at (x, y), with pads on the metals above low."""
+    width, height = (columns - 1) * VIA_PITCH + VIA + 0.2, (rows - 1) * VIA_PITCH + VIA + 0.2
+    for level in range(low, high):
+        for i in range(columns):
+            for j in range(rows):
+                square(cell, VIAS[level], x + (i - (columns - 1) / 2) * VIA_PITCH, y + (j - (rows - 1) / 2) * VIA_PITCH, VIA)
+    for level in range(low if low_pad else low + 1, high + 1):
+        box(cell, METALS[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    return width, height
 
 
 def via_array(cell, x1, y1, x2, y2, low, high):
@@ -829,6 +842,9 @@ class Frame:
     def stack(self, x, y, low, high, pads=True):
         via_stack(self.cell, self.x(x), y, low, high, pads)
 
+    def block(self, x, y, low, high, columns, rows, low_pad=False):
+        return via_block(self.cell, self.x(x), y, low, high, columns, rows, low_pad)
+
     def sheet(self, x1, y1, x2, y2, low, high):
         sheet(self.cell, self.x(x1), y1, self.x(x2), y2, low, high)
 
@@ -848,14 +864,19 @@ class Frame:
         label(self.cell, layer, net, self.x(x), y, pin)
 
 
-def bar_stack(frame, bar, x, outward, high):
-    """Via stack from an npn13G2 bar on Metal1 up to metal high, set off the bar away from the emitter."""
-    y = bar.top + 0.45 if outward > 0 else bar.bottom - 0.45
-    frame.box("Metal1", x - 0.15, min(y, bar.center().y), x + 0.15, max(y, bar.center().y))
-    frame.box("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    frame.stack(x, y, M1, high)
-    square_top = METALS[high]
-    frame.square(square_top, x, y, PAD)
+def bar_stack(frame, bar, x, outward, high, columns=1):
+    """Vias from an npn13G2 bar on Metal1 up to metal high, set off the bar away from the emitter."""
+    if columns == 1:
+        y = bar.top + 0.45 if outward > 0 else bar.bottom - 0.45
+        frame.box("Metal1", x - 0.15, min(y, bar.center().y), x + 0.15, max(y, bar.center().y))
+        frame.box("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        frame.stack(x, y, M1, high)
+        frame.square(METALS[high], x, y, PAD)
+        return y
+    y = bar.top + 0.55 if outward > 0 else bar.bottom - 0.55
+    half = ((columns - 1) * VIA_PITCH + VIA + 0.2) / 2
+    frame.box("Metal1", x - half, min(y - 0.5, bar.center().y), x + half, max(y + 0.5, bar.center().y))
+    frame.block(x, y, M1, high, columns, 2)
     return y
 
 
@@ -997,25 +1018,23 @@ class Column:
         xa, xb, xd = base_a.center().x, base_b.center().x, self.x_descent
 
         # over the top of the pair, on Metal3 for half 1 and Metal4 for half 2
-        ya = bar_stack(f, base_a, xa, +1, M5)
+        ya = bar_stack(f, base_a, xa, +1, M5, columns=2)
         level = M3 if index == 0 else M4
-        yh = ya + (0.8 if index == 0 else 1.6)
-        f.path(level, [(xa, ya), (xa, yh), (xd, yh)])
+        yh = ya + (1.0 if index == 0 else 1.8)
+        f.path(level, [(xa, ya), (xa, yh), (xd, yh)], BASE_WIRE)
         if level == M3:
-            f.stack(xd, yh, M3, M4, pads=False)
-            f.square("Metal3", xd, yh, PAD)
-            f.square("Metal4", xd, yh, PAD)
+            f.block(xd, yh, M3, M4, 2, 2, low_pad=True)
 
         # round the far side and under the pair to device B
-        yb = bar_stack(f, base_b, xb, -1, M4)
-        f.path(M4, [(xb, yb), (xd, yb)])
+        yb = bar_stack(f, base_b, xb, -1, M4, columns=2)
+        f.path(M4, [(xb, yb), (xd, yb)], BASE_WIRE)
         self.base_points = (xd, yh, yb)
         self.base_tab = (xa, ya)
 
     def base_sheet(self, cap_bottom):
         """Metal5 tab from the coupling sheet down to the top of pair device A."""
         xa, ya = self.base_tab
-        self.frame.box("Metal5", xa - 0.5, ya - 0.2, xa + 0.5, cap_bottom + 1.0)
+        self.frame.box("Metal5", xa - 1.0, ya - 0.5, xa + 1.0, cap_bottom + 1.0)
 
     def place_base_bias(self):
         """Base bias resistor standing below the descent of the base node."""
@@ -1025,10 +1044,12 @@ class Column:
         xd, yh, yb = self.base_points
         y = self.rows_bottom() - 1.2 - head.center().y
         self.rb = f.place(rb, pya.DTrans(xd - head.center().x, y))
-        top = self.rb.pin("B").center()
-        f.path(M4, [(xd, yh), (xd, top.y)])
-        f.stack(xd, top.y, M1, M4, pads=True)
-        f.square("Metal4", xd, top.y, PAD)
+        # a Metal1 tongue on the upper head takes two rows of vias
+        head = self.rb.pin("B")
+        top = pya.DPoint(xd, head.center().y + 0.45)
+        f.box("Metal1", head.left, head.bottom, head.right, top.y + 0.45)
+        f.path(M4, [(xd, yh), (xd, top.y)], BASE_WIRE)
+        f.block(xd, top.y, M1, M4, 1, 2)
         bottom = self.rb.pin("A").center()
         f.stack(xd, bottom.y, M1, M3, pads=True)
         f.square("Metal3", xd, bottom.y, PAD)
@@ -1045,15 +1066,14 @@ class Column:
         d, f = self.devices, self.frame
         mn = d["sink"]
         emitter = self.q.pin("E")
-        self.x_out = emitter.left + 0.3
+        self.x_out = emitter.left + 0.6
         top = self.rows_bottom() - 1.0
         self.mn = f.place(mn, pya.DTrans(pya.DTrans.R180, self.x_out + mn.drains[0], top - 0.8))
         comb = self.mn.pin("D")
 
         # emitter down to the comb and up to Metal5 for the feedback
         y = emitter.center().y
-        f.stack(self.x_out, y, M2, M5)
-        f.square("Metal5", self.x_out, y, PAD)
+        f.block(self.x_out, y, M2, M5, 2, 2)
         f.path(M4, [(self.x_out, y), (self.x_out, comb.center().y)])
         f.stack(self.x_out, comb.center().y, M1, M4, pads=True)
         self.out_y = y
@@ -1107,9 +1127,10 @@ class Column:
             self.cf = f.place(cf, pya.DTrans(x0 - plate.left, y0 + 3.0 - plate.bottom))
             top_plate = self.cf.pin("TM1")
             middle = top_plate.center().x
-            f.box("TopMetal1", middle - 1.5, y0 + 0.3, middle + 1.5, top_plate.top)
+            f.box("TopMetal1", middle - 1.5, y0 - 0.3, middle + 1.5, top_plate.top)
             for k in (-1, 1):
-                f.square("TopVia1", middle + k * TOPVIA, y0 + 1.0, TOPVIA)
+                for j in (-1, 1):
+                    f.square("TopVia1", middle + k * TOPVIA, y0 + 1.0 + j * TOPVIA, TOPVIA)
             sheet_bottom = self.cf.pin("M5").bottom
             sheet_top = top_plate.top + TM1_SPACE + 4.0
         else:
@@ -1120,12 +1141,17 @@ class Column:
         head = rf.pins["A"]
         x_rf = x0 + width - 1.0
         self.rf = f.place(rf, pya.DTrans(x_rf - head.center().x, y0 + 1.0 - head.center().y))
-        low, high = self.rf.pin("A").center(), self.rf.pin("B").center()
-        if high.y - 0.19 < y0 + 2.0 + 0.21:
+        # Each head takes a Metal1 tongue with three rows of two vias up to
+        # Metal5, because single vias would add tens of ohms to Rf.
+        low, high = self.rf.pin("A"), self.rf.pin("B")
+        y_low, y_high = low.center().y - 0.75, high.center().y + 0.75
+        if y_high - 0.72 < y0 + 2.0 + 0.3:
             raise RuntimeError("%s is too short for the feedback tile" % self.half["feedback"][0])
-        f.stack(x_rf, low.y, M1, M5, pads=True)
-        f.stack(x_rf, high.y, M1, M5, pads=True)
-        f.box("Metal5", x_rf - 0.5, high.y - 0.25, x_rf + 0.5, sheet_bottom + 0.5)
+        f.box("Metal1", low.left, y_low - 0.72, low.right, low.top)
+        f.box("Metal1", high.left, high.bottom, high.right, y_high + 0.72)
+        f.block(x_rf, y_low, M1, M5, 2, 3)
+        f.block(x_rf, y_high, M1, M5, 2, 3)
+        f.box("Metal5", x_rf - 0.5, y_high, x_rf + 0.5, sheet_bottom + 0.5)
 
         # input sheet over Cf's bottom plate, where the input finger lands
         f.box("Metal5", x0, sheet_bottom, x0 + width, sheet_top)
@@ -1133,7 +1159,7 @@ class Column:
         self.tile = (x0, y0, x0 + width, sheet_top)
 
         # output line from the follower emitter to the island
-        f.path(M5, [(self.x_out, self.out_y), (x0 + 1.0, self.out_y), (x0 + 1.0, y0 + 1.0)], 0.6)
+        f.path(M5, [(self.x_out, self.out_y), (x0 + 1.0, self.out_y), (x0 + 1.0, y0 + 1.0)], 1.5)
 
     def input_finger(self, cap_bottom, plate_bottom):
         """TopMetal1 finger from the coupling array down to the input sheet."""
@@ -1141,7 +1167,8 @@ class Column:
         x, y = self.input_landing
         f.box("TopMetal1", x - 1.5, y - 1.2, x + 1.5, plate_bottom + 2.0)
         for k in (-1, 1):
-            f.square("TopVia1", x + k * TOPVIA, y, TOPVIA)
+            for j in (-1, 1):
+                f.square("TopVia1", x + k * TOPVIA, y + j * TOPVIA, TOPVIA)
         f.label("TopMetal1.pin", self.half["input"], x, y + 3.0, pin=(x - 1.5, y + 2.0, x + 1.5, y + 4.0))
 
 
