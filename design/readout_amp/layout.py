@@ -1097,9 +1097,10 @@ class Column:
     # ------------------------------------------------------------------
 
     def side_base(self):
+        """Side transistor base down on Metal4, from the end of its bar nearest the axis."""
         f = self.frame
         base = self.s.pin("B")
-        x = base.center().x
+        x = base.right - 0.3
         y = bar_stack(f, base, x, -1, M4)
         self.side_point = (x, y)
 
