@@ -18,9 +18,7 @@ LAYERS = {
     "GatPoly":        (5, 0),
     "Cont":           (6, 0),
     "Metal1":         (8, 0),
-    "Metal1.pin":     (8, 2),
     "Metal2":         (10, 0),
-    "Metal2.pin":     (10, 2),
     "Metal2.text":    (10, 25),
     "Via1":           (19, 0),
     "Via2":           (29, 0),
@@ -29,7 +27,6 @@ LAYERS = {
     "NWell":          (31, 0),
     "Via3":           (49, 0),
     "Metal4":         (50, 0),
-    "Metal4.pin":     (50, 2),
     "Via4":           (66, 0),
     "Metal5":         (67, 0),
     "Metal5.pin":     (67, 2),
@@ -40,7 +37,7 @@ LAYERS = {
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS   = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-M1, M2, M3, M4, M5, TM1 = range(6)
+M1, M2, M3, M4, M5 = range(5)
 
 VIA         = 0.19     # Via1 to Via4 side
 VIA_PITCH   = 0.48     # via arrays keep the 0.29 um space of V1.b1
@@ -91,7 +88,7 @@ def square(cell, layer, x, y, side):
 
 
 def via_stack(cell, x, y, low, high, pads=True):
-    """Vias from metal index low to high at (x, y), with a square pad on every metal above low."""
+    """Single vias from metal low to high, with a pad on each metal above low"""
     for level in range(low, high):
         square(cell, VIAS[level], x, y, VIA)
     if pads:
@@ -100,7 +97,7 @@ def via_stack(cell, x, y, low, high, pads=True):
 
 
 def via_block(cell, x, y, low, high, columns, rows, low_pad=False):
-    """Columns by rows of vias on every level from low to high at (x, y), with pads on the metals above low."""
+    """Columns by rows of vias from metal low to high, with a pad on each metal above low"""
     width, height = (columns - 1) * VIA_PITCH + VIA + 0.2, (rows - 1) * VIA_PITCH + VIA + 0.2
     for level in range(low, high):
         for i in range(columns):
@@ -108,11 +105,10 @@ def via_block(cell, x, y, low, high, columns, rows, low_pad=False):
                 square(cell, VIAS[level], x + (i - (columns - 1) / 2) * VIA_PITCH, y + (j - (rows - 1) / 2) * VIA_PITCH, VIA)
     for level in range(low if low_pad else low + 1, high + 1):
         box(cell, METALS[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-    return width, height
 
 
 def via_array(cell, x1, y1, x2, y2, low, high):
-    """Vias on every level from low to high, filling a box whose metals the caller draws."""
+    """Vias from metal low to high filling a box, whose metals the caller draws"""
     x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
     columns = max(1, int((x2 - x1 - 0.4 - VIA) / VIA_PITCH) + 1)
     rows = max(1, int((y2 - y1 - 0.4 - VIA) / VIA_PITCH) + 1)
@@ -125,20 +121,20 @@ def via_array(cell, x1, y1, x2, y2, low, high):
 
 
 def sheet(cell, x1, y1, x2, y2, low, high):
-    """One box on every metal from low to high, joined by via arrays."""
+    """One box on each metal from low to high, joined by via arrays"""
     for level in range(low, high + 1):
         box(cell, METALS[level], x1, y1, x2, y2)
     via_array(cell, x1, y1, x2, y2, low, high)
 
 
 def plates(cell, x1, y1, x2, y2, low, high):
-    """One box on every metal from low to high, without vias, to overlap a neighbouring sheet."""
+    """Boxes without vias, where a sheet overlaps its neighbour"""
     for level in range(low, high + 1):
         box(cell, METALS[level], x1, y1, x2, y2)
 
 
 def path(cell, level, points, width=SIGNAL):
-    """Manhattan wire through points, each segment widened by half the width at its ends."""
+    """Manhattan wire through points"""
     half = width / 2
     for (x1, y1), (x2, y2) in zip(points, points[1:]):
         box(cell, METALS[level], min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
@@ -152,7 +148,7 @@ def pcell(name, params):
 
 
 def shapes_of(cell, layer):
-    """Distinct boxes (um) of one layer of a cell and its children."""
+    """Distinct boxes (um) of one layer of a cell and its children"""
     found = []
     iterator = cell.begin_shapes_rec(layer_index[layer])
     while not iterator.at_end():
@@ -164,7 +160,7 @@ def shapes_of(cell, layer):
 
 
 def extent_of(cell):
-    """Extent without the kit's annotation text."""
+    """Extent without the kit's annotation text"""
     text = layout.layer(63, 0)
     extent = pya.DBox()
     for index in layout.layer_indexes():
@@ -178,7 +174,7 @@ def um(value):
 
 
 def label(cell, layer, net, x, y, pin=None):
-    """Net name in text on a metal, with a pin box where the net is a port."""
+    """Net name on a metal, with a pin box for a port"""
     if pin:
         box(cell, layer, *pin)
     cell.shapes(layer_index[layer]).insert(pya.DText(net, pya.DTrans(grid(x), grid(y))))
@@ -213,10 +209,9 @@ class Terminal:
 
 
 class Device:
-    """One drawn device in a cell of its own, with named pin boxes in its own coordinates."""
+    """One device in a cell of its own, with named pin boxes"""
 
     def __init__(self, name):
-        self.name = name
         self.cell = layout.create_cell(name)
         self.pins = {}
         self.terminals = []
@@ -230,7 +225,7 @@ class Device:
 
 
 class Placed:
-    """A device with the transformation that places it, and its pins in the same frame."""
+    """Device with its placement, and its pins in the same frame"""
 
     def __init__(self, device, trans):
         self.device, self.trans = device, trans
@@ -238,15 +233,12 @@ class Placed:
     def pin(self, name):
         return self.device.pins[name].transformed(self.trans)
 
-    def point(self, x, y):
-        return self.trans * pya.DPoint(x, y)
-
     def bbox(self):
         return self.device.bbox().transformed(self.trans)
 
 
 def npn(name, diode=False):
-    """npn13G2 with its collector bar (C), base bar (B) and emitter bar (E) as pins."""
+    """npn13G2 with collector (C), base (B) and emitter (E) bars as pins"""
     device = Device(name)
     core = pcell("npn13G2", {"Nx": size(name)["Nx"]})
     device.cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans()))
@@ -259,7 +251,7 @@ def npn(name, diode=False):
 
 
 def mos(name):
-    """MOS with a drain comb below the fingers and the gate bar, source bar and body tie above them."""
+    """MOS with a drain comb below the fingers, gate and source bars and tie above them"""
     device = Device(name)
     spec = size(name)
     kind = MOS_PCELLS[spec["model"]]
@@ -281,7 +273,7 @@ def mos(name):
     device.pins["D"] = pya.DBox(drains[0] - 0.2, -0.80, drains[-1] + 0.2, -0.55)
     device.drains = drains
 
-    # gate bar, reaching over the first drain where the gate pad sits
+    # The gate pad sits over the first drain, clear of the source stubs, so the bar reaches that far.
     gate_x = drains[0]
     left = min(gates[0][0], (gates[0][0] + gates[0][1]) / 2 - 0.15, gate_x - 0.2)
     right = max(gates[-1][1], (gates[-1][0] + gates[-1][1]) / 2 + 0.15, gate_x + 0.2)
@@ -294,7 +286,7 @@ def mos(name):
     square(cell, "Metal2", gate_x, finger + 0.35, PAD)
     device.pins["G"] = pya.DBox(gate_x - PAD / 2, finger + 0.35 - PAD / 2, gate_x + PAD / 2, finger + 0.35 + PAD / 2)
 
-    # source stubs over the gate bar to the source bar, with up to three vias on each strip
+    # Each source strip takes up to three vias, which keeps a finger's source near 5 ohm.
     count = max(1, min(3, int((finger - 0.4) / VIA_PITCH) + 1))
     reach = 0.2 + (count - 1) * VIA_PITCH
     for x in sources:
@@ -326,7 +318,7 @@ def mos(name):
 
 
 def resistor(name):
-    """rppd or rhigh standing upright, with its lower head (A) and upper head (B) as pins."""
+    """Upright rppd or rhigh with lower (A) and upper (B) heads as pins"""
     device = Device(name)
     spec = size(name)
     core = pcell(spec["model"], {"w": um(spec["w_um"]), "l": um(spec["l_um"]), "b": spec["b"]})
@@ -337,7 +329,7 @@ def resistor(name):
 
 
 def capacitor(name):
-    """cap_cmim with its bottom plate on Metal5 (M5) and its top plate on TopMetal1 (TM1) as pins."""
+    """cap_cmim with its Metal5 (M5) and TopMetal1 (TM1) plates as pins"""
     device = Device(name)
     spec = size(name)
     core = pcell("cmim", {"w": um(spec["w_um"]), "l": um(spec["l_um"])})
@@ -370,7 +362,7 @@ def bias_npn(name, nets, up, diode=False):
 
 
 def bias_mos(name, nets):
-    """MOS with its gate bar and drain bar on top and a source bar and tie below, for a supply rail to overlap."""
+    """MOS with gate and drain bars on top, source bar and tie below"""
     device = Device(name)
     spec = size(name)
     kind = MOS_PCELLS[spec["model"]]
@@ -422,7 +414,7 @@ def bias_mos(name, nets):
 
 
 def bias_resistor(name, nets, up):
-    """Resistor lying on its side, with a Metal3 column at each end."""
+    """Resistor on its side with a Metal3 column at each end"""
     device = Device(name)
     spec = size(name)
     core = pcell(spec["model"], {"w": um(spec["w_um"]), "l": um(spec["l_um"]), "b": spec["b"]})
@@ -437,7 +429,7 @@ def bias_resistor(name, nets, up):
 
 
 def npn_array(names, ballasts, ballast_nets, centre, nets, centre_emitter):
-    """Three by three npn13G2 array, centre device in the middle, each outer emitter through its own ballast."""
+    """Three by three npn13G2 array, each outer emitter with its own ballast"""
     collector, base, emitter = nets
     device = Device("ARRAY_" + centre)
     cell = device.cell
@@ -537,7 +529,7 @@ def npn_array(names, ballasts, ballast_nets, centre, nets, centre_emitter):
 # ----------------------------------------------------------------------------
 
 class Row:
-    """Devices side by side on one reference line."""
+    """Devices side by side on one reference line"""
 
     def __init__(self, align):
         self.align = align
@@ -589,7 +581,7 @@ class Row:
 
 
 class Channel:
-    """Horizontal Metal2 tracks between two rows, one track for each net."""
+    """Metal2 tracks between two rows, one for each net"""
 
     def __init__(self, name):
         self.name = name
@@ -601,7 +593,7 @@ class Channel:
         return SUPPLY if net in SUPPLY_NETS else WIRE
 
     def order(self):
-        """Stack the tracks so that no Metal3 stub from above crosses one from below."""
+        """Track order in which no stub from above crosses one from below"""
         nets = sorted({s.net for s in self.stubs})
         below = {n: set() for n in nets}
         for a in self.stubs:
@@ -634,7 +626,7 @@ class Channel:
 
 
 def choose_trunk(net, channels, wanted, low, high, span, trunks, reserved=()):
-    """Metal4 column for a net, clear of other trunks, of reserved columns and of every stub where it lands."""
+    """Metal4 column clear of trunks, reserved columns and stubs where it lands"""
     half = TRUNK / 2
     blocked = [(x, half + clear) for x, clear in reserved]
     for channel in channels:
@@ -654,45 +646,42 @@ BUS_PITCH = 0.9        # Metal5 bias lines over the ground rail
 
 
 def bias_block(outlets, reserved):
-    """The ptat_bias cell in rows and channels between a supply rail below and the ground rail above.
+    """ptat_bias in rows and channels between its own supply rail and the ground rail
 
-    The PMOS row stands on the block's own supply rail and the NMOS row hangs
-    from the ground rail, so that every mirror source sits on a rail. Each net
-    in outlets leaves on a Metal4 trunk that rises through the ground rail to
-    its own Metal5 line, listed in outlets in order from the rail's bottom.
-    Trunks keep clear of the reserved columns, where lines come down from the
-    amplifier. The result is the cell, the ballast labels, the ground rail's
-    bottom edge, the trunk of each outlet and the block's extent.
+    Each net in outlets leaves on a Metal4 trunk up through the ground rail to
+    its own Metal5 line, in the order of outlets from the rail's bottom. The
+    trunks keep clear of the reserved columns, where the amplifier's bias
+    lines come down.
     """
     cell = layout.create_cell("bias_block")
-    d = {}
-    d["QV"]    = bias_npn("QV", ("NQ", "NQ", "VSS"), {"C": False, "E": True}, diode=True)
-    d["QW"]    = bias_npn("QW", ("NW", "NW", "VSS"), {"C": False, "E": True}, diode=True)
-    d["MND"]   = bias_mos("MND", ("VBN", "VBN"))
-    d["ARRAY"] = npn_array(["QB%d" % i for i in range(1, 9)], ["RE%d" % i for i in range(1, 9)],
+    parts = {}
+    parts["QV"]    = bias_npn("QV", ("NQ", "NQ", "VSS"), {"C": False, "E": True}, diode=True)
+    parts["QW"]    = bias_npn("QW", ("NW", "NW", "VSS"), {"C": False, "E": True}, diode=True)
+    parts["MND"]   = bias_mos("MND", ("VBN", "VBN"))
+    parts["ARRAY"] = npn_array(["QB%d" % i for i in range(1, 9)], ["RE%d" % i for i in range(1, 9)],
                            ["xbias_ne%d" % i for i in range(1, 9)], "QA", ("NC", "NA", "NE"), "VSS")
-    d["MNSU"]  = bias_mos("MNSU", ("SU", "VBB"))
-    d["MNST"]  = bias_mos("MNST", ("VBP", "SU"))
-    d["MPA"]   = bias_mos("MPA", ("NA", "VBP"))
-    d["MPB"]   = bias_mos("MPB", ("VBP", "VBP"))
-    d["MPC"]   = bias_mos("MPC", ("VBN", "VBP"))
-    d["MPV"]   = bias_mos("MPV", ("VBB", "VBP"))
-    d["MPSU"]  = bias_mos("MPSU", ("SU", "VSS"))
-    d["MPW"]   = bias_mos("MPW", ("VBW", "VBP"))
-    d["RCAS"]  = bias_resistor("RCAS", ("NC", "VBP"), (True, True))
-    d["RP"]    = bias_resistor("RP", ("VSS", "NE"), (True, False))
-    d["RV"]    = bias_resistor("RV", ("NQ", "VBB"), (True, True))
-    d["RW"]    = bias_resistor("RW", ("NW", "VBW"), (True, True))
+    parts["MNSU"]  = bias_mos("MNSU", ("SU", "VBB"))
+    parts["MNST"]  = bias_mos("MNST", ("VBP", "SU"))
+    parts["MPA"]   = bias_mos("MPA", ("NA", "VBP"))
+    parts["MPB"]   = bias_mos("MPB", ("VBP", "VBP"))
+    parts["MPC"]   = bias_mos("MPC", ("VBN", "VBP"))
+    parts["MPV"]   = bias_mos("MPV", ("VBB", "VBP"))
+    parts["MPSU"]  = bias_mos("MPSU", ("SU", "VSS"))
+    parts["MPW"]   = bias_mos("MPW", ("VBW", "VBP"))
+    parts["RCAS"]  = bias_resistor("RCAS", ("NC", "VBP"), (True, True))
+    parts["RP"]    = bias_resistor("RP", ("VSS", "NE"), (True, False))
+    parts["RV"]    = bias_resistor("RV", ("NQ", "VBB"), (True, True))
+    parts["RW"]    = bias_resistor("RW", ("NW", "VBW"), (True, True))
 
-    # PMOS on the supply rail, resistors, then npn, RP and turned NMOS under the ground rail.
-    # RP sits 1 um below the rail, which takes its ground end straight up.
+    # rows from the supply rail up
+    # RP sits 1 um below the ground rail, which takes its ground end straight up.
     row_p = Row("origin")
-    row_p.pack([d[n] for n in ("MPSU", "MPV", "MPC", "MPB", "MPA", "MPW")], 0.0, 2.0)
+    row_p.pack([parts[n] for n in ("MPSU", "MPV", "MPC", "MPB", "MPA", "MPW")], 0.0, 2.0)
     row_r = Row("centre")
-    row_r.pack([d["RCAS"], d["RW"], d["RV"]], 0.0, 2.0)
+    row_r.pack([parts["RCAS"], parts["RW"], parts["RV"]], 0.0, 2.0)
     row_n = Row("top")
-    row_n.pack([d["QV"], d["QW"], (d["MND"], True, 0.0), (d["RP"], False, 1.0), d["ARRAY"],
-                (d["MNSU"], True, 0.0), (d["MNST"], True, 0.0)], 0.0, 1.5)
+    row_n.pack([parts["QV"], parts["QW"], (parts["MND"], True, 0.0), (parts["RP"], False, 1.0), parts["ARRAY"],
+                (parts["MNSU"], True, 0.0), (parts["MNST"], True, 0.0)], 0.0, 1.5)
     rows = (row_p, row_r, row_n)
     width = max(row.right() for row in rows)
 
@@ -746,7 +735,7 @@ def bias_block(outlets, reserved):
     sheet(cell, -width / 2 - 2.0, 0.0, width / 2 + 2.0, RAIL - 0.5, M1, M3)
     plates(cell, -width / 2 - 2.0, RAIL - 0.5, width / 2 + 2.0, RAIL, M2, M3)
 
-    # stubs, and emitter columns up into the ground rail
+    # stubs and emitter columns
     for channel in channels:
         for s in channel.stubs:
             y = channel.tracks[s.net][0]
@@ -763,7 +752,7 @@ def bias_block(outlets, reserved):
             raise RuntimeError("bias block: %s has no channel above its row" % s.net)
         box(cell, "Metal3", s.x - WIRE / 2, s.y - 0.15, s.x + WIRE / 2, ground + 1.0)
 
-    # trunks between channels, and up through the ground rail for the outlets
+    # trunks and outlet risers
     nets = sorted(set(n for c in channels for n in c.tracks))
     trunks, plans = [], []
     for net in nets:
@@ -793,7 +782,7 @@ def bias_block(outlets, reserved):
             via_array(cell, x - TRUNK / 2, ground + 0.4, x + TRUNK / 2, ground + 1.6, M3, M4)
             box(cell, "Metal3", x - TRUNK / 2, ground + 0.4, x + TRUNK / 2, ground + 1.6)
         elif net in outlets:
-            risers[net] = (x, span[1])
+            risers[net] = x
 
     # tracks
     for c in channels:
@@ -824,7 +813,7 @@ HALVES = (
 
 
 class Frame:
-    """Drawing frame of one half, mirrored about the block's vertical axis for half 2."""
+    """Drawing frame of one half, mirrored about the axis for half 2"""
 
     def __init__(self, cell, mirror):
         self.cell, self.mirror = cell, mirror
@@ -843,7 +832,7 @@ class Frame:
         via_stack(self.cell, self.x(x), y, low, high, pads)
 
     def block(self, x, y, low, high, columns, rows, low_pad=False):
-        return via_block(self.cell, self.x(x), y, low, high, columns, rows, low_pad)
+        via_block(self.cell, self.x(x), y, low, high, columns, rows, low_pad)
 
     def sheet(self, x1, y1, x2, y2, low, high):
         sheet(self.cell, self.x(x1), y1, self.x(x2), y2, low, high)
@@ -865,7 +854,7 @@ class Frame:
 
 
 def bar_stack(frame, bar, x, outward, high, columns=1):
-    """Vias from an npn13G2 bar on Metal1 up to metal high, set off the bar away from the emitter."""
+    """Vias from an npn13G2 bar to metal high, set off away from the emitter"""
     if columns == 1:
         y = bar.top + 0.45 if outward > 0 else bar.bottom - 0.45
         frame.box("Metal1", x - 0.15, min(y, bar.center().y), x + 0.15, max(y, bar.center().y))
@@ -885,24 +874,23 @@ def bar_stack(frame, bar, x, outward, high, columns=1):
 # ----------------------------------------------------------------------------
 
 class Column:
-    """Placement of one half from the input coupling to the output, in the frame of half 1."""
+    """One half from the input coupling to the output, in the frame of half 1"""
 
     def __init__(self, top, half):
         self.half = half
         self.frame = Frame(top, half["mirror"])
-        f = self.frame
         pair_a, pair_b = half["pair"]
         self.devices = {
-            "pair_a":   npn(pair_a),
-            "pair_b":   npn(pair_b),
-            "side":     npn(half["side"]),
-            "follower": npn(half["follower"]),
-            "bleeder":  mos(half["bleeder"]),
-            "sink":     mos(half["sink"]),
-            "load":     resistor(half["load"]),
+            "pair_a":        npn(pair_a),
+            "pair_b":        npn(pair_b),
+            "side":          npn(half["side"]),
+            "follower":      npn(half["follower"]),
+            "bleeder":       mos(half["bleeder"]),
+            "sink":          mos(half["sink"]),
+            "load":          resistor(half["load"]),
             "follower_load": resistor(half["follower_load"]),
-            "base_bias": resistor(half["base_bias"]),
-            "feedback_r": resistor(half["feedback"][0]),
+            "base_bias":     resistor(half["base_bias"]),
+            "feedback_r":    resistor(half["feedback"][0]),
         }
         if sized(half["feedback"][1]):
             self.devices["feedback_c"] = capacitor(half["feedback"][1])
@@ -911,48 +899,49 @@ class Column:
     # npn rows
     # ------------------------------------------------------------------
 
-    def place_rows(self, cy):
-        """Pair device A flipped in the top row, B in the bottom row, follower and side device outside them."""
-        d, f, g = self.devices, self.frame, NPN_GAP
-        ext_a, ext_b = d["pair_a"].bbox(), d["pair_b"].bbox()
-        ext_f, ext_s = d["follower"].bbox(), d["side"].bbox()
-        self.a = f.place(d["pair_a"], pya.DTrans(pya.DTrans.M0, -g / 2 - ext_a.right, cy))
-        self.b = f.place(d["pair_b"], pya.DTrans(g / 2 - ext_b.left, -cy))
-        left_a = -g / 2 - ext_a.width()
-        self.q = f.place(d["follower"], pya.DTrans(left_a - g - ext_f.right, cy))
-        self.s = f.place(d["side"], pya.DTrans(-g / 2 - ext_b.width() - g - ext_s.right, -cy))
-        self.cy = cy
+    def place_rows(self):
+        """Pair, follower and side transistor in two rows"""
+        devices, frame, gap = self.devices, self.frame, NPN_GAP
+        outline_a, outline_b = devices["pair_a"].bbox(), devices["pair_b"].bbox()
+        outline_f, outline_s = devices["follower"].bbox(), devices["side"].bbox()
+        cy = outline_a.top + gap / 2
+        self.pair_a = frame.place(devices["pair_a"], pya.DTrans(pya.DTrans.M0, -gap / 2 - outline_a.right, cy))
+        self.pair_b = frame.place(devices["pair_b"], pya.DTrans(gap / 2 - outline_b.left, -cy))
+        left_a = -gap / 2 - outline_a.width()
+        self.follower = frame.place(devices["follower"], pya.DTrans(left_a - gap - outline_f.right, cy))
+        self.side = frame.place(devices["side"], pya.DTrans(-gap / 2 - outline_b.width() - gap - outline_s.right, -cy))
 
-        # B descends between the pair device B and the next ring on the far side
-        self.x_descent = g / 2 + ext_b.width() + g / 2
+        # base descent past the far pair device
+        self.x_descent = gap / 2 + outline_b.width() + gap / 2
 
     def rows_top(self):
-        return max(self.a.bbox().top, self.q.bbox().top)
+        return max(self.pair_a.bbox().top, self.follower.bbox().top)
 
     def rows_bottom(self):
-        return min(self.b.bbox().bottom, self.s.bbox().bottom)
+        return min(self.pair_b.bbox().bottom, self.side.bbox().bottom)
 
     # ------------------------------------------------------------------
     # Collector node
     # ------------------------------------------------------------------
 
     def collector(self):
-        """Collector node on Metal1 alone: follower base to pair collector, side collector and up-link."""
-        f = self.frame
-        col_a, base_q, col_s, col_q = self.a.pin("C"), self.q.pin("B"), self.s.pin("C"), self.q.pin("C")
-        y1, y2 = min(base_q.bottom, col_a.bottom), max(base_q.top, col_a.top)
-        f.box("Metal1", base_q.right - 0.3, y1, col_a.left + 0.3, y2)
+        """Collector node on Metal1 alone"""
+        frame = self.frame
+        collector_a, collector_side = self.pair_a.pin("C"), self.side.pin("C")
+        base_follower, collector_follower = self.follower.pin("B"), self.follower.pin("C")
+        y1, y2 = min(base_follower.bottom, collector_a.bottom), max(base_follower.top, collector_a.top)
+        frame.box("Metal1", base_follower.right - 0.3, y1, collector_a.left + 0.3, y2)
         self.spine = (y1, y2)
 
         # side transistor collector
-        x = min(col_s.right, base_q.right) - 0.13
-        if x - 0.08 < max(col_s.left, base_q.left):
+        x = min(collector_side.right, base_follower.right) - 0.13
+        if x - 0.08 < max(collector_side.left, base_follower.left):
             raise RuntimeError("%s: side collector and follower base do not overlap" % self.half["side"])
-        f.box("Metal1", x - 0.08, col_s.center().y, x + 0.08, base_q.center().y)
+        frame.box("Metal1", x - 0.08, collector_side.center().y, x + 0.08, base_follower.center().y)
 
         # up-link to the bleeder and the load
-        self.x_up = base_q.right + 0.6
-        if self.x_up - 0.08 - col_q.right < 0.18 or self.x_up + 0.08 > col_a.left:
+        self.x_up = base_follower.right + 0.6
+        if self.x_up - 0.08 - collector_follower.right < 0.18 or self.x_up + 0.08 > collector_a.left:
             raise RuntimeError("%s: no room for the collector up-link" % self.half["collector"])
 
     # ------------------------------------------------------------------
@@ -960,51 +949,50 @@ class Column:
     # ------------------------------------------------------------------
 
     def place_upper(self):
-        """Bleeder above the follower with its drain comb on the up-link, and the load right of it."""
-        d, f = self.devices, self.frame
-        mp = d["bleeder"]
+        """Bleeder over the follower and load beside it"""
+        devices, frame = self.devices, self.frame
+        mp = devices["bleeder"]
         well = mp.bbox()
         y = self.rows_top() + WELL_SPACE - well.bottom
         x = self.x_up - mp.drains[-1]
-        self.mp = f.place(mp, pya.DTrans(x, y))
+        self.mp = frame.place(mp, pya.DTrans(x, y))
         comb = self.mp.pin("D")
-        f.box("Metal1", self.x_up - 0.08, self.spine[1] - 0.1, self.x_up + 0.08, comb.top)
+        frame.box("Metal1", self.x_up - 0.08, self.spine[1] - 0.1, self.x_up + 0.08, comb.top)
 
-        # load between the bleeder's well and the axis, its lower head on the comb's line
-        ra = d["load"]
+        # load beside the bleeder's well
+        ra = devices["load"]
         head = ra.pins["A"]
         outline = ra.bbox()
         x = self.mp.bbox().right + 0.6 - outline.left
         y = comb.center().y - head.center().y
-        self.ra = f.place(ra, pya.DTrans(x, y))
+        self.ra = frame.place(ra, pya.DTrans(x, y))
         head = self.ra.pin("A")
-        f.box("Metal1", comb.right - 0.1, comb.bottom, head.right - 0.1, comb.top)
+        frame.box("Metal1", comb.right - 0.1, comb.bottom, head.right - 0.1, comb.top)
 
     def upper_top(self):
         return max(self.mp.pin("S").top, self.ra.pin("B").top)
 
     def place_follower_load(self, rail_y):
-        """Follower load just under the supply rail left of the bleeder, collector line from the follower."""
-        d, f = self.devices, self.frame
-        rc = d["follower_load"]
+        """Follower load under the supply rail"""
+        devices, frame = self.devices, self.frame
+        rc = devices["follower_load"]
         outline = rc.bbox()
         x = self.mp.bbox().left - 1.5 - outline.right
         y = rail_y - 0.6 - rc.pins["B"].top
-        self.rc = f.place(rc, pya.DTrans(x, y))
+        placed = frame.place(rc, pya.DTrans(x, y))
 
         # collector line
-        col_q = self.q.pin("C")
-        head_c, head_v = self.rc.pin("A"), self.rc.pin("B")
-        x_col = col_q.left + 0.3
-        y_top = bar_stack(f, col_q, x_col, +1, M2)
-        x_line = head_c.center().x
-        y_line = y_top
-        f.path(M2, [(x_col, y_top), (x_line, y_line), (x_line, head_c.center().y)], 0.3)
-        f.stack(x_line, head_c.center().y, M1, M2, pads=False)
-        f.square("Metal2", x_line, head_c.center().y, PAD)
+        collector_follower = self.follower.pin("C")
+        head_collector, head_supply = placed.pin("A"), placed.pin("B")
+        x_collector = collector_follower.left + 0.3
+        y_top = bar_stack(frame, collector_follower, x_collector, +1, M2)
+        x_line = head_collector.center().x
+        frame.path(M2, [(x_collector, y_top), (x_line, y_top), (x_line, head_collector.center().y)], 0.3)
+        frame.stack(x_line, head_collector.center().y, M1, M2, pads=False)
+        frame.square("Metal2", x_line, head_collector.center().y, PAD)
 
-        # supply head up to the rail
-        f.box("Metal1", head_v.left, head_v.center().y, head_v.right, rail_y + 0.5)
+        # supply head to the rail
+        frame.box("Metal1", head_supply.left, head_supply.center().y, head_supply.right, rail_y + 0.5)
         self.x_follower_load = outline.left + x
 
     # ------------------------------------------------------------------
@@ -1012,48 +1000,51 @@ class Column:
     # ------------------------------------------------------------------
 
     def base(self, index):
-        """Base node at both pair devices, round the far side of the pair."""
-        f = self.frame
-        base_a, base_b = self.a.pin("B"), self.b.pin("B")
+        """Base node round the far side of the pair"""
+        frame = self.frame
+        base_a, base_b = self.pair_a.pin("B"), self.pair_b.pin("B")
         xa, xb, xd = base_a.center().x, base_b.center().x, self.x_descent
 
-        # over the top of the pair, on Metal3 for half 1 and Metal4 for half 2
-        ya = bar_stack(f, base_a, xa, +1, M5, columns=2)
+        # The two base nodes cross over the pair, half 1 on Metal3 and half 2 on Metal4.
+        ya = bar_stack(frame, base_a, xa, +1, M5, columns=2)
         level = M3 if index == 0 else M4
         yh = ya + (1.0 if index == 0 else 1.8)
-        f.path(level, [(xa, ya), (xa, yh), (xd, yh)], BASE_WIRE)
+        frame.path(level, [(xa, ya), (xa, yh), (xd, yh)], BASE_WIRE)
         if level == M3:
-            f.block(xd, yh, M3, M4, 2, 2, low_pad=True)
+            frame.block(xd, yh, M3, M4, 2, 2, low_pad=True)
 
-        # round the far side and under the pair to device B
-        yb = bar_stack(f, base_b, xb, -1, M4, columns=2)
-        f.path(M4, [(xb, yb), (xd, yb)], BASE_WIRE)
+        # far side to pair device B
+        yb = bar_stack(frame, base_b, xb, -1, M4, columns=2)
+        frame.path(M4, [(xb, yb), (xd, yb)], BASE_WIRE)
         self.base_points = (xd, yh, yb)
         self.base_tab = (xa, ya)
 
     def base_sheet(self, cap_bottom):
-        """Metal5 tab from the coupling sheet down to the top of pair device A."""
+        """Metal5 tab from the coupling sheet"""
         xa, ya = self.base_tab
         self.frame.box("Metal5", xa - 1.0, ya - 0.5, xa + 1.0, cap_bottom + 1.0)
 
     def place_base_bias(self):
-        """Base bias resistor standing below the descent of the base node."""
-        d, f = self.devices, self.frame
-        rb = d["base_bias"]
+        """Base bias resistor under the base descent"""
+        devices, frame = self.devices, self.frame
+        rb = devices["base_bias"]
         head = rb.pins["B"]
         xd, yh, yb = self.base_points
         y = self.rows_bottom() - 1.2 - head.center().y
-        self.rb = f.place(rb, pya.DTrans(xd - head.center().x, y))
-        # a Metal1 tongue on the upper head takes two rows of vias
-        head = self.rb.pin("B")
+        placed = frame.place(rb, pya.DTrans(xd - head.center().x, y))
+
+        # tongue with two via rows
+        head = placed.pin("B")
         top = pya.DPoint(xd, head.center().y + 0.45)
-        f.box("Metal1", head.left, head.bottom, head.right, top.y + 0.45)
-        f.path(M4, [(xd, yh), (xd, top.y)], BASE_WIRE)
-        f.block(xd, top.y, M1, M4, 1, 2)
-        bottom = self.rb.pin("A").center()
-        f.stack(xd, bottom.y, M1, M3, pads=True)
-        f.square("Metal3", xd, bottom.y, PAD)
-        f.path(M3, [(xd, bottom.y), (0.0, bottom.y)], 0.3)
+        frame.box("Metal1", head.left, head.bottom, head.right, top.y + 0.45)
+        frame.path(M4, [(xd, yh), (xd, top.y)], BASE_WIRE)
+        frame.block(xd, top.y, M1, M4, 1, 2)
+
+        # lower head to the base bias line
+        bottom = placed.pin("A").center()
+        frame.stack(xd, bottom.y, M1, M3, pads=True)
+        frame.square("Metal3", xd, bottom.y, PAD)
+        frame.path(M3, [(xd, bottom.y), (0.0, bottom.y)], 0.3)
         self.vbb_y = bottom.y
         return bottom.y
 
@@ -1062,30 +1053,30 @@ class Column:
     # ------------------------------------------------------------------
 
     def place_sink(self):
-        """Follower sink turned over below the rows, its drain comb under the follower's emitter."""
-        d, f = self.devices, self.frame
-        mn = d["sink"]
-        emitter = self.q.pin("E")
+        """Follower sink turned over under the rows"""
+        devices, frame = self.devices, self.frame
+        mn = devices["sink"]
+        emitter = self.follower.pin("E")
         self.x_out = emitter.left + 0.6
         top = self.rows_bottom() - 1.0
-        self.mn = f.place(mn, pya.DTrans(pya.DTrans.R180, self.x_out + mn.drains[0], top - 0.8))
+        self.mn = frame.place(mn, pya.DTrans(pya.DTrans.R180, self.x_out + mn.drains[0], top + mn.pins["D"].bottom))
         comb = self.mn.pin("D")
 
-        # emitter down to the comb and up to Metal5 for the feedback
+        # emitter to sink and feedback
         y = emitter.center().y
-        f.block(self.x_out, y, M2, M5, 2, 2)
-        f.path(M4, [(self.x_out, y), (self.x_out, comb.center().y)])
-        f.stack(self.x_out, comb.center().y, M1, M4, pads=True)
+        frame.block(self.x_out, y, M2, M5, 2, 2)
+        frame.path(M4, [(self.x_out, y), (self.x_out, comb.center().y)])
+        frame.stack(self.x_out, comb.center().y, M1, M4, pads=True)
         self.out_y = y
 
         # gate down on Metal4
         gate = self.mn.pin("G").center()
-        f.stack(gate.x, gate.y, M2, M4)
-        f.square("Metal4", gate.x, gate.y, PAD)
+        frame.stack(gate.x, gate.y, M2, M4)
+        frame.square("Metal4", gate.x, gate.y, PAD)
         self.gate_sink = gate
 
     def sink_rail(self):
-        """Supply rail under the sink, which takes in the source bar and the tie."""
+        """Ground rail under the sink"""
         source = self.mn.pin("S")
         bottom = source.bottom - RAIL
         self.frame.sheet(source.left - 1.0, bottom, source.right + 1.0, source.bottom, M1, M3)
@@ -1097,11 +1088,11 @@ class Column:
     # ------------------------------------------------------------------
 
     def side_base(self):
-        """Side transistor base down on Metal4, from the end of its bar nearest the axis."""
-        f = self.frame
-        base = self.s.pin("B")
+        """Side transistor base, from the end of its bar nearest the axis"""
+        frame = self.frame
+        base = self.side.pin("B")
         x = base.right - 0.3
-        y = bar_stack(f, base, x, -1, M4)
+        y = bar_stack(frame, base, x, -1, M4)
         self.side_point = (x, y)
 
     # ------------------------------------------------------------------
@@ -1109,68 +1100,68 @@ class Column:
     # ------------------------------------------------------------------
 
     def feedback(self, right, bottom):
-        """Rf and Cf left of the follower load: output island, Cf, input sheet, with Rf under its right edge."""
-        d, f = self.devices, self.frame
-        rf = d["feedback_r"]
-        cf = d.get("feedback_c")
+        """Output island, Cf and input sheet, with Rf at the right edge"""
+        devices, frame = self.devices, self.frame
+        rf = devices["feedback_r"]
+        cf = devices.get("feedback_c")
         side = cf.pins["M5"].width() if cf else 4.0
         width = side + 4.0
         x0 = right - width
         y0 = bottom
 
         # output island on Metal5
-        f.box("Metal5", x0, y0, x0 + width, y0 + 2.0)
-        self.output_island = (x0, y0, x0 + width, y0 + 2.0)
+        frame.box("Metal5", x0, y0, x0 + width, y0 + 2.0)
 
-        # Cf, with a finger of its top plate down to the island
+        # Cf and its top plate finger
         if cf:
             plate = cf.pins["M5"]
-            self.cf = f.place(cf, pya.DTrans(x0 - plate.left, y0 + 3.0 - plate.bottom))
-            top_plate = self.cf.pin("TM1")
+            placed = frame.place(cf, pya.DTrans(x0 - plate.left, y0 + 3.0 - plate.bottom))
+            top_plate = placed.pin("TM1")
             middle = top_plate.center().x
-            f.box("TopMetal1", middle - 1.5, y0 - 0.3, middle + 1.5, top_plate.top)
+            frame.box("TopMetal1", middle - 1.5, y0 - 0.3, middle + 1.5, top_plate.top)
             for k in (-1, 1):
                 for j in (-1, 1):
-                    f.square("TopVia1", middle + k * TOPVIA, y0 + 1.0 + j * TOPVIA, TOPVIA)
-            sheet_bottom = self.cf.pin("M5").bottom
+                    frame.square("TopVia1", middle + k * TOPVIA, y0 + 1.0 + j * TOPVIA, TOPVIA)
+            sheet_bottom = placed.pin("M5").bottom
             sheet_top = top_plate.top + TM1_SPACE + 4.0
         else:
             sheet_bottom = y0 + 3.0
             sheet_top = y0 + 3.0 + TM1_SPACE + 4.0
 
-        # Rf standing at the right edge, output head on the island
+        # Rf at the right edge
         head = rf.pins["A"]
         x_rf = x0 + width - 1.0
-        self.rf = f.place(rf, pya.DTrans(x_rf - head.center().x, y0 + 1.0 - head.center().y))
+        placed = frame.place(rf, pya.DTrans(x_rf - head.center().x, y0 + 1.0 - head.center().y))
+
         # Each head takes a Metal1 tongue with three rows of two vias up to
         # Metal5, because single vias would add tens of ohms to Rf.
-        low, high = self.rf.pin("A"), self.rf.pin("B")
+        low, high = placed.pin("A"), placed.pin("B")
         y_low, y_high = low.center().y - 0.75, high.center().y + 0.75
         if y_high - 0.72 < y0 + 2.0 + 0.3:
             raise RuntimeError("%s is too short for the feedback tile" % self.half["feedback"][0])
-        f.box("Metal1", low.left, y_low - 0.72, low.right, low.top)
-        f.box("Metal1", high.left, high.bottom, high.right, y_high + 0.72)
-        f.block(x_rf, y_low, M1, M5, 2, 3)
-        f.block(x_rf, y_high, M1, M5, 2, 3)
-        f.box("Metal5", x_rf - 0.5, y_high, x_rf + 0.5, sheet_bottom + 0.5)
+        frame.box("Metal1", low.left, y_low - 0.72, low.right, low.top)
+        frame.box("Metal1", high.left, high.bottom, high.right, y_high + 0.72)
+        frame.block(x_rf, y_low, M1, M5, 2, 3)
+        frame.block(x_rf, y_high, M1, M5, 2, 3)
+        frame.box("Metal5", x_rf - 0.5, y_high, x_rf + 0.5, sheet_bottom + 0.5)
 
-        # input sheet over Cf's bottom plate, where the input finger lands
-        f.box("Metal5", x0, sheet_bottom, x0 + width, sheet_top)
+        # input sheet over Cf
+        frame.box("Metal5", x0, sheet_bottom, x0 + width, sheet_top)
         self.input_landing = (x0 + width / 2, sheet_top - 2.0)
         self.tile = (x0, y0, x0 + width, sheet_top)
 
-        # output line from the follower emitter to the island
-        f.path(M5, [(self.x_out, self.out_y), (x0 + 1.0, self.out_y), (x0 + 1.0, y0 + 1.0)], 1.5)
+        # output line to the island
+        frame.path(M5, [(self.x_out, self.out_y), (x0 + 1.0, self.out_y), (x0 + 1.0, y0 + 1.0)], 1.5)
 
-    def input_finger(self, cap_bottom, plate_bottom):
-        """TopMetal1 finger from the coupling array down to the input sheet."""
-        f = self.frame
+    def input_finger(self, plate_bottom):
+        """TopMetal1 finger from the coupling array to the input sheet"""
+        frame = self.frame
         x, y = self.input_landing
-        f.box("TopMetal1", x - 1.5, y - 1.2, x + 1.5, plate_bottom + 2.0)
+        frame.box("TopMetal1", x - 1.5, y - 1.2, x + 1.5, plate_bottom + 2.0)
         for k in (-1, 1):
             for j in (-1, 1):
-                f.square("TopVia1", x + k * TOPVIA, y + j * TOPVIA, TOPVIA)
-        f.label("TopMetal1.pin", self.half["input"], x, y + 3.0, pin=(x - 1.5, y + 2.0, x + 1.5, y + 4.0))
+                frame.square("TopVia1", x + k * TOPVIA, y + j * TOPVIA, TOPVIA)
+        frame.label("TopMetal1.pin", self.half["input"], x, y + 3.0, pin=(x - 1.5, y + 2.0, x + 1.5, y + 4.0))
 
 
 # ----------------------------------------------------------------------------
@@ -1178,7 +1169,7 @@ class Column:
 # ----------------------------------------------------------------------------
 
 def cap_pitch(name):
-    """Unit pitch that keeps neighbouring top plates one TopMetal1 space apart."""
+    """Unit pitch that keeps top plates one TopMetal1 space apart"""
     spec = size(name)
     core = pcell("cmim", {"w": um(spec["w_um"]), "l": um(spec["l_um"])})
     plate = shapes_of(core, "TopMetal1")
@@ -1190,7 +1181,7 @@ BLOCK_GAP = 3.0       # Metal5 space between the two coupling blocks
 
 
 def coupling_block(frame, bottom, names, pitch):
-    """Two by two cap_cmim block left of the axis whose bottom plates share one Metal5 sheet."""
+    """Two by two cap_cmim block on one Metal5 sheet"""
     left = -BLOCK_GAP / 2 - 2 * pitch
     for index, name in enumerate(names):
         spec = size(name)
@@ -1217,30 +1208,29 @@ def coupling_block(frame, bottom, names, pitch):
 # ----------------------------------------------------------------------------
 
 def pair_links(top, columns):
-    """Collector links across the pair, crossing once, and the tail buses."""
+    """Collector links across the pair and the tail buses"""
     first, second = columns
-    h = 1.4
+    offset = 1.4
 
-    # half 1 on Metal1
-    col_a, col_b = first.a.pin("C"), first.b.pin("C")
-    xa, xb = col_a.right - 0.13, col_b.left + 0.13
-    path(top, M1, [(xa, col_a.center().y), (xa, h), (xb, h), (xb, col_b.center().y)], 0.16)
+    # The two collector nodes cross once, half 1 on Metal1 and half 2 on Metal2.
+    collector_a, collector_b = first.pair_a.pin("C"), first.pair_b.pin("C")
+    xa, xb = collector_a.right - 0.13, collector_b.left + 0.13
+    path(top, M1, [(xa, collector_a.center().y), (xa, offset), (xb, offset), (xb, collector_b.center().y)], 0.16)
 
-    # half 2 on Metal2, crossing over the first at its right leg
-    col_a2, col_b2 = second.a.pin("C"), second.b.pin("C")
-    xa2, xb2 = -(col_a2.left + 0.3), -(col_b2.right - 0.3)
+    collector_a2, collector_b2 = second.pair_a.pin("C"), second.pair_b.pin("C")
+    xa2, xb2 = -(collector_a2.left + 0.3), -(collector_b2.right - 0.3)
     # The pads reach away from the emitter bars, which lie 0.24 um past the collector bars.
-    for x, bar, away in ((xa2, col_a2, -1), (xb2, col_b2, 1)):
+    for x, bar, away in ((xa2, collector_a2, -1), (xb2, collector_b2, 1)):
         y = bar.center().y
         square(top, "Via1", x, y, VIA)
         box(top, "Metal2", x - 0.15, y - 0.12 * away, x + 0.15, y + 0.3 * away)
-    path(top, M2, [(xa2, col_a2.center().y), (xa2, -h), (xb2, -h), (xb2, col_b2.center().y)])
+    path(top, M2, [(xa2, collector_a2.center().y), (xa2, -offset), (xb2, -offset), (xb2, collector_b2.center().y)])
 
-    # tail buses on Metal3 over the emitter bars
-    y_top = first.a.pin("E").center().y
-    y_bottom = first.b.pin("E").center().y
-    xs_top = [c.frame.x(c.a.pin("E").center().x) for c in columns]
-    xs_bottom = [c.frame.x(p.pin("E").center().x) for c in columns for p in (c.b, c.s)]
+    # tail buses
+    y_top = first.pair_a.pin("E").center().y
+    y_bottom = first.pair_b.pin("E").center().y
+    xs_top = [c.frame.x(c.pair_a.pin("E").center().x) for c in columns]
+    xs_bottom = [c.frame.x(p.pin("E").center().x) for c in columns for p in (c.pair_b, c.side)]
     for y, xs in ((y_top, xs_top), (y_bottom, xs_bottom)):
         for x in xs:
             square(top, "Via2", x, y, VIA)
@@ -1248,26 +1238,26 @@ def pair_links(top, columns):
         path(top, M3, [(min(xs), y), (max(xs), y)], 0.3)
         square(top, "Via3", 0.0, y, VIA)
         square(top, "Metal4", 0.0, y, PAD)
-    return y_top, y_bottom
+    return y_top
 
 
 def supply_straps(column, rail_y):
-    """Bleeder source and load head up to the supply rail."""
-    f = column.frame
+    """Bleeder source and load head to the supply rail"""
+    frame = column.frame
     source = column.mp.pin("S")
-    f.sheet(source.left, source.bottom + 0.4, source.right, rail_y, M2, M3)
-    f.plates(source.left, rail_y - 0.5, source.right, rail_y + 0.5, M2, M3)
+    frame.sheet(source.left, source.bottom + 0.4, source.right, rail_y, M2, M3)
+    frame.plates(source.left, rail_y - 0.5, source.right, rail_y + 0.5, M2, M3)
     head = column.ra.pin("B")
-    f.box("Metal1", head.left, head.center().y, head.right, rail_y + 0.5)
+    frame.box("Metal1", head.left, head.center().y, head.right, rail_y + 0.5)
 
 
 def bleeder_gate(column, x_bias):
-    """Bleeder gate out on Metal4, past the load, to the bias line going down."""
-    f = column.frame
+    """Bleeder gate out on Metal4 to its bias line"""
+    frame = column.frame
     gate = column.mp.pin("G").center()
-    f.stack(gate.x, gate.y, M2, M4)
-    f.square("Metal4", gate.x, gate.y, PAD)
-    f.path(M4, [(gate.x, gate.y), (x_bias, gate.y)])
+    frame.stack(gate.x, gate.y, M2, M4)
+    frame.square("Metal4", gate.x, gate.y, PAD)
+    frame.path(M4, [(gate.x, gate.y), (x_bias, gate.y)])
     return gate.y
 
 
@@ -1275,25 +1265,21 @@ def bleeder_gate(column, x_bias):
 # Block
 # ----------------------------------------------------------------------------
 
-PORTS = ("INP", "INN", "OUTP", "OUTN", "VCC", "VSS")
-
-
 def build():
     top = layout.create_cell("readout_amp")
     columns = [Column(top, half) for half in HALVES]
 
     # npn rows and the collector nodes
-    cy = 3.78 + NPN_GAP / 2
     for column in columns:
-        column.place_rows(cy)
+        column.place_rows()
         column.collector()
         column.place_upper()
         column.side_base()
     for index, column in enumerate(columns):
         column.base(index)
-    tail_top, tail_bottom = pair_links(top, columns)
+    tail_top = pair_links(top, columns)
 
-    # supply rail over the bleeders and loads
+    # follower loads and supply straps
     rail_y = max(column.upper_top() for column in columns) + 0.8
     for column in columns:
         column.place_follower_load(rail_y)
@@ -1307,7 +1293,7 @@ def build():
     mn7 = mos("MN7")
     top7 = min(vbb_y - 0.8, min(bottom for bottom, _ in rails) - 1.0)
     centre7 = (mn7.drains[0] + mn7.drains[-1]) / 2
-    tail_sink = Placed(mn7, pya.DTrans(pya.DTrans.R180, centre7, top7 - 0.8))
+    tail_sink = Placed(mn7, pya.DTrans(pya.DTrans.R180, centre7, top7 + mn7.pins["D"].bottom))
     top.insert(pya.DCellInstArray(mn7.cell.cell_index(), tail_sink.trans))
     comb = tail_sink.pin("D")
     path(top, M4, [(0.0, tail_top), (0.0, comb.center().y)], 0.4)
@@ -1330,20 +1316,21 @@ def build():
         column.frame.plates(strap_x, source7.bottom - 0.5, strap_x + STRAP, source7.bottom + 0.5, M1, M3)
     label(top, "Metal3.pin", "VSS", 0.0, ground_bottom + RAIL / 2, pin=(-0.5, ground_bottom, 0.5, ground_bottom + RAIL))
 
-    # lines down from the amplifier to the bias block, which end on Metal5 lines over the ground rail
-    gate_lines = [(column, bleeder_gate(column, column.x_follower_load - 1.25)) for column in columns]
+    # Each bias line comes down on Metal4 to a Metal5 line of its own over the
+    # ground rail, where the bias block's trunk for that net rises to meet it.
     descents = {"VBB": [], "VBW": [], "VBN": [], "VBP": []}
     for column in columns:
-        f = column.frame
-        descents["VBP"].append((f.x(column.x_follower_load - 1.25), [g for c, g in gate_lines if c is column][0]))
-        descents["VBN"].append((f.x(column.gate_sink.x), column.gate_sink.y))
-        descents["VBW"].append((f.x(column.side_point[0]), column.side_point[1]))
-        descents["VBB"].append((f.x(column.base_points[0]), column.vbb_y))
-        f.stack(column.base_points[0], column.vbb_y, M3, M4, pads=False)
-        f.square("Metal4", column.base_points[0], column.vbb_y, PAD)
+        frame = column.frame
+        x_line = column.x_follower_load - 1.25
+        descents["VBP"].append((frame.x(x_line), bleeder_gate(column, x_line)))
+        descents["VBN"].append((frame.x(column.gate_sink.x), column.gate_sink.y))
+        descents["VBW"].append((frame.x(column.side_point[0]), column.side_point[1]))
+        descents["VBB"].append((frame.x(column.base_points[0]), column.vbb_y))
+        frame.stack(column.base_points[0], column.vbb_y, M3, M4, pads=False)
+        frame.square("Metal4", column.base_points[0], column.vbb_y, PAD)
     descents["VBN"].append((gate7.x, gate7.y))
     outlets = list(descents)
-    reserved = [(x, 0.4 + 0.21) for lines in descents.values() for x, _ in lines]
+    reserved = [(x, PAD / 2 + SPACE) for lines in descents.values() for x, _ in lines]
     bias, ballast_labels, ground, risers, half_width = bias_block(outlets, reserved)
     bias_y = ground_bottom - ground
     sheet(top, -half_width, ground_bottom, half_width, source7.bottom, M1, M3)
@@ -1353,7 +1340,7 @@ def build():
         label(top, "Metal2.text", net, x, y + bias_y)
     for index, net in enumerate(outlets):
         y = ground_bottom + 0.6 + index * BUS_PITCH
-        x_riser = risers[net][0]
+        x_riser = risers[net]
         xs = [x for x, _ in descents[net]] + [x_riser]
         path(top, M5, [(min(xs), y), (max(xs), y)], 0.3)
         for x, start in descents[net]:
@@ -1362,7 +1349,7 @@ def build():
             square(top, "Metal4", x, y, PAD)
         square(top, "Via4", x_riser, y, VIA)
 
-    # supply rail over the bleeders, and its straps down to the bias block's own rail
+    # supply rail and straps to the bias rail
     vcc_x = half_width
     sheet(top, -vcc_x, rail_y, vcc_x, rail_y + RAIL, M1, M3)
     label(top, "Metal3.pin", "VCC", 0.0, rail_y + RAIL / 2, pin=(-0.5, rail_y, 0.5, rail_y + RAIL))
@@ -1372,7 +1359,7 @@ def build():
         via_array(top, x1, rail_y, x2, rail_y + RAIL, M3, M4)
         via_array(top, x1, bias_y, x2, bias_y + RAIL - 0.5, M3, M4)
 
-    # outputs
+    # output ports
     for column in columns:
         x, y = column.x_out, column.out_y
         column.frame.label("Metal5.pin", column.half["output"], x - 2.0, y, pin=(x - 2.5, y - 0.3, x - 1.5, y + 0.3))
@@ -1383,7 +1370,7 @@ def build():
     for column in columns:
         plate_bottom = coupling_block(column.frame, cap_bottom, column.half["coupling"], pitch)
         column.base_sheet(cap_bottom)
-        column.input_finger(cap_bottom, plate_bottom)
+        column.input_finger(plate_bottom)
     return top
 
 
