@@ -312,7 +312,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -200 0 0 {name=MPC
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=26.1u
+w=27.4u
 l=1u
 ng=5
 }

@@ -153,7 +153,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=22.7e-6
+l=24.13e-6
 b=0
 }
 C {lab_pin.sym} -460 -210 0 0 {name=p5 sig_type=std_logic lab=VCC}
@@ -161,9 +161,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -240 -160 0 0 {name=MP1
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=63.47u
-l=1u
-ng=11
+w=30.48u
+l=0.5u
+ng=6
 }
 C {lab_pin.sym} -220 -210 0 1 {name=p6 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -280 -160 0 0 {name=p7 sig_type=std_logic lab=VBP}
@@ -211,8 +211,8 @@ C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=CF1
 model=cap_cmim
 spiceprefix=X
 m=1
-w=10e-6
-l=10e-6
+w=7.5e-6
+l=7.5e-6
 }
 C {lab_pin.sym} -740 -460 0 1 {name=p17 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -1060 -340 0 0 {name=p18 sig_type=std_logic lab=INP}
@@ -276,7 +276,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=22.7e-6
+l=24.13e-6
 b=0
 }
 C {lab_pin.sym} 460 -210 0 1 {name=p26 sig_type=std_logic lab=VCC}
@@ -284,9 +284,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 240 -160 0 1 {name=MP2
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=63.47u
-l=1u
-ng=11
+w=30.48u
+l=0.5u
+ng=6
 }
 C {lab_pin.sym} 220 -210 0 0 {name=p27 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 280 -160 0 1 {name=p28 sig_type=std_logic lab=VBP}
@@ -334,8 +334,8 @@ C {sg13g2_pr/cap_cmim.sym} 800 -400 0 1 {name=CF2
 model=cap_cmim
 spiceprefix=X
 m=1
-w=10e-6
-l=10e-6
+w=7.5e-6
+l=7.5e-6
 }
 C {lab_pin.sym} 740 -460 0 0 {name=p38 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1060 -340 0 1 {name=p39 sig_type=std_logic lab=INN}
