@@ -153,7 +153,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=24.13e-6
+l=24.12e-6
 b=0
 }
 C {lab_pin.sym} -460 -210 0 0 {name=p5 sig_type=std_logic lab=VCC}
@@ -211,8 +211,8 @@ C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=CF1
 model=cap_cmim
 spiceprefix=X
 m=1
-w=7.5e-6
-l=7.5e-6
+w=9e-6
+l=9e-6
 }
 C {lab_pin.sym} -740 -460 0 1 {name=p17 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -1060 -340 0 0 {name=p18 sig_type=std_logic lab=INP}
@@ -276,7 +276,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=24.13e-6
+l=24.12e-6
 b=0
 }
 C {lab_pin.sym} 460 -210 0 1 {name=p26 sig_type=std_logic lab=VCC}
@@ -334,8 +334,8 @@ C {sg13g2_pr/cap_cmim.sym} 800 -400 0 1 {name=CF2
 model=cap_cmim
 spiceprefix=X
 m=1
-w=7.5e-6
-l=7.5e-6
+w=9e-6
+l=9e-6
 }
 C {lab_pin.sym} 740 -460 0 0 {name=p38 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1060 -340 0 1 {name=p39 sig_type=std_logic lab=INN}
