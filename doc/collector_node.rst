@@ -53,8 +53,10 @@ Each part is read as given in the following table.
      - the same outputs as the input pair
    * - follower input
      - Q3
-     - cbc + cbcx, cbep and CBCO, and (cbe + cbex + CBEO)(1 - G), with G the
-       differential gain from A1 to the output at 10 MHz in the same run
+     - cbc + cbcx, cbep and CBCO, the same parts once more times S, and
+       (cbe + cbex + CBEO)(1 - G), with G the differential gain from A1 to
+       the output and S the swing of the collector C3 against A1 in
+       antiphase, both at 10 MHz in the same run
    * - bleeder drain
      - MP1
      - the PSP outputs cdd (intrinsic drain), cgdol (gate-drain overlap) and
@@ -74,7 +76,9 @@ cbep is the junction of VBIC's parasitic transistor between the extrinsic
 base and the collector, so it loads A1 as the sizing counts it. cbcp is the
 collector-substrate junction, which reaches the substrate through the model's
 own Rsub parallel Csub. The follower's cbcp sits on its own collector C3 and
-does not load A1.
+does not load A1. RC3 turns the follower's output current into a swing of C3
+against A1, so the base-collector parts of Q3 count once at the node and
+once more by that swing, as the sizing's relation counts them.
 
 2.2 Bleeder outputs
 -------------------
@@ -83,8 +87,9 @@ does not load A1.
 (cjdbot, cjdgat, cjdsti) among the operating-point outputs of the PSP model,
 and they are read as ``@n.xdut.xmp1.nsg13_hv_pmos[cgdol]`` and alike. cdd is
 the intrinsic part alone, without the overlap. The deck
-``tests/cases/collector_psp_drain.sp`` holds two copies of MP1 at its typical
-operating point. With the model's gate and bulk resistances set to zero the
+``tests/cases/collector_psp_drain.sp`` holds two copies of an hv PMOS bleeder
+of 63.47 um by 1 um in 11 fingers, the bleeder of the sizing before the
+present one, at its typical operating point. With the model's gate and bulk resistances set to zero the
 AC drain capacitance equals the sum of the three outputs (23.48 fF) at
 10 MHz, 1 GHz and 20 GHz. With the kit's resistances the copy gives 24.37 fF
 at 10 MHz, 24.12 fF at 1 GHz and 20.62 fF at 20 GHz. The command therefore
@@ -107,6 +112,8 @@ line that cannot be read stop it with a message and a non-zero exit.
      - exactly the six of Section 2.1, each on its own terminal
    * - follower gain G
      - above 0 and below 1
+   * - follower collector swing S
+     - 0 or more and below 2
    * - every component
      - a number, not negative
    * - bleeder's PSP outputs against its lone copy
@@ -115,21 +122,25 @@ line that cannot be read stop it with a message and a non-zero exit.
 3 Results
 =========
 
-The figures below are for the committed sizing (IC1 0.214 mA, RA 5.90 kohm,
-MP1 63.47 um by 1 um in 11 fingers) and the rc extraction of the present
-layout, made by ``make layout`` and
+The figures below are for the committed sizing (IC1 0.223 mA, RA 6.27 kohm,
+MP1 30.48 um by 0.5 um in 6 fingers) and the rc extraction of the signal
+column layout, made by ``make layout`` and
 ``signoff run signoff/readout_amp.toml --only drc,lvs,pex``. ``make collector``
 writes the table again from the last sign-off extraction, so it follows a new
 layout in one command.
 
 .. include:: collector_node_table.rst
 
+The sizing before the present one, with MP1 of 63.47 um by 1 um and the
+row-and-channel layout, carried 62.0 fF on A1 by the same command, of which
+23.5 fF were the bleeder's drain and 19.0 fF wiring.
+
 4 Second method
 ===============
 
 ``tests/test_collector.py`` drives an AC current into A1 of the schematic
 netlist at typical, with the fixture of the ac bench silent and the wiring
-of wiring.json (19.90 fF) as a capacitor on A1 and on A2. The node
+of wiring.json (7.19 fF) as a capacitor on A1 and on A2. The node
 capacitance is the imaginary part of the current over v(A1), divided by
 omega, at 20 GHz. The real part holds the conductance of RA1 and of the
 bleeder and drops out. A 0 V source between A1 and each part gives each
@@ -138,15 +149,16 @@ part's share of the same current. The deck is
 
 The frequency is chosen from what the admittance holds. The pair's bases are
 held by the source through C1, but the feedback through Rf and Cf returns
-part of v(A1) to them (v(B1)/v(A1) is 0.123 + 0.025j at 20 GHz), and the
+part of v(A1) to them (v(B1)/v(A1) is 0.116 + 0.031j at 20 GHz), and the
 pair's transconductance turns its imaginary part into reactive current. Below
 a few GHz the phase lead of Cf makes that current larger. Above a few GHz the
 gate and bulk resistances of the bleeder hide a growing part of its drain
-capacitance (Section 2.2). 20 GHz lies about 40 times above the open-loop
-pole of 0.49 GHz that sizes.json gives.
+capacitance (Section 2.2). 20 GHz lies about 23 times above the open-loop
+pole of 0.85 GHz that sizes.json gives.
 
 The table's figures with the wiring of wiring.json and those of the
-admittance at 20 GHz are given in the following table.
+admittance at 20 GHz, from one run of the test on the committed sizing, are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -156,36 +168,35 @@ admittance at 20 GHz are given in the following table.
      - Table (fF)
      - Admittance (fF)
    * - input pair
-     - 5.76
-     - 7.10
+     - 5.75
+     - 7.35
    * - side transistor
-     - 2.86
-     - 2.57
+     - 2.85
+     - 2.56
    * - follower input
-     - 9.27
-     - 12.20
+     - 11.45
+     - 12.24
    * - bleeder drain
-     - 23.48
-     - 18.97
+     - 11.62
+     - 10.37
    * - collector load
-     - 1.65
-     - 1.65
+     - 1.75
+     - 1.75
    * - devices
-     - 43.03
-     - 42.48
-   * - total with 19.90 fF of wiring
-     - 62.93
-     - 62.38
+     - 33.42
+     - 34.27
+   * - total with 7.19 fF of wiring
+     - 40.61
+     - 41.46
 
-The totals agree within 0.9% and the devices within 1.3%, inside the test's
-20%. The agreement is partly a balance of parts. The pair carries 1.34 fF
-more, which its transconductance makes of the feedback's return to its bases.
-The bleeder carries 4.51 fF less, of which the lone copy of Section 2.2
-already shows 2.86 fF at 20 GHz. The follower carries 2.93 fF more, mostly
-because RC3 lets the collector of Q3 swing against A1. The real part of
-v(C3)/v(A1) is -0.686, which adds 2.44 fF to its base-collector parts of
-3.55 fF. The relation of the sizing, which the table follows, leaves this
-Miller part out.
+The totals agree within 2.1% and the devices within 2.5%, inside the test's
+20%. The pair carries 1.6 fF more, which its transconductance makes of the
+feedback's return to its bases. The bleeder carries 1.25 fF less, which the
+gate and bulk resistances hide at 20 GHz (Section 2.2). The follower's
+collector swings against A1 by 0.606 at 10 MHz and by 0.703 at 20 GHz, which
+accounts for most of its 0.8 fF more.
 
-sizes.json gives CA = 58.0 fF at typical with the same wiring, 4.9 fF below
-the table.
+sizes.json gives CA = 36.2 fF at typical with the same wiring, 4.4 fF below
+the table. The sizing counts no end capacitance of the collector load, takes
+the bleeder's drain from the device table's copies, and corrects the npn13G2
+parts of CA from the operating point of each round.

@@ -31,6 +31,7 @@ NODE, MIRROR = wiring.NODES["collector"]
 # Limits of the checks
 COPY_AGREEMENT = 0.10
 GAIN_RANGE     = (0.0, 1.0)
+SWING_RANGE    = (0.0, 2.0)
 
 
 class CollectorError(RuntimeError):
@@ -269,9 +270,12 @@ def deck_body(bench_text, ports, instances, parts, where="bench"):
     emitter = bench_node(follower.net("e"), ports, dut_nodes)
     emitter_mirror = bench_node(mirror.net("e"), ports, dut_nodes)
     a, b = bench_node(NODE, ports, dut_nodes), bench_node(MIRROR, ports, dut_nodes)
+    collector = bench_node(follower.net("c"), ports, dut_nodes)
+    collector_mirror = bench_node(mirror.net("c"), ports, dut_nodes)
     lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
               f"let follower_gain = real((v({emitter}) - v({emitter_mirror}))/(v({a}) - v({b})))",
-              "print follower_gain"]
+              f"let follower_swing = -real((v({collector}) - v({collector_mirror}))/(v({a}) - v({b})))",
+              "print follower_gain follower_swing"]
 
     # The copies with the fixture silent, so that the held terminals stay still
     omega = 2 * math.pi * FREQUENCY
@@ -281,7 +285,7 @@ def deck_body(bench_text, ports, instances, parts, where="bench"):
               f"let load_copy_f = imag(i(vcl{load_end})/v(cl_{load_end}))/{omega:.10g}",
               "print bleeder_copy_f load_copy_f",
               ".endc", "", ".end"]
-    names += ["follower_gain", "bleeder_copy_f", "load_copy_f"]
+    names += ["follower_gain", "follower_swing", "bleeder_copy_f", "load_copy_f"]
     return "\n".join(lines) + "\n", names
 
 
@@ -329,6 +333,14 @@ def check_gain(gain):
     return gain
 
 
+def check_swing(swing):
+    low, high = SWING_RANGE
+    if not (math.isfinite(swing) and low <= swing < high):
+        raise CollectorError(f"the follower's collector swings {swing:g} times against the node, "
+                             f"outside {low:g} to {high:g}")
+    return swing
+
+
 def check_copy(outputs_f, copy_f):
     """The PSP outputs of the bleeder against the drain admittance of its copy."""
     if not copy_f > 0:
@@ -344,7 +356,7 @@ def display(names):
     return ", ".join(name[1:].upper() for name in names)
 
 
-def npn_components(part, instances, figures, overlap, follower_gain=None):
+def npn_components(part, instances, figures, overlap, follower_gain=None, follower_swing=0.0):
     outputs = NPN_OUTPUTS if follower_gain is None else FOLLOWER_OUTPUTS
     total = {output: sum(figures[f"{instance.name}_{output}"] for instance in instances) for output in outputs}
     nx_values = []
@@ -363,6 +375,11 @@ def npn_components(part, instances, figures, overlap, follower_gain=None):
         components.append(Component(part, "collector-substrate junction", "cbcp", total["cbcp"]))
     components.append(Component(part, "base-collector overlap", f"CBCO of the model, {nx_text}", cbco))
     if follower_gain is not None:
+        # RC3 swings the follower's collector against the node, which counts its base-collector parts again
+        crossing = total["cbc"] + total["cbcx"] + total["cbep"] + cbco
+        components.append(Component(part, "base-collector, collector swing",
+                                    f"(cbc + cbcx + cbep + CBCO) S, S = {follower_swing:.3f}",
+                                    crossing * follower_swing))
         cbeo = sum(overlap["cbeo"][nx] for nx in nx_values)
         components.append(Component(part, "base-emitter, bootstrapped",
                                     f"(cbe + cbex + CBEO)(1 - G), G = {follower_gain:.3f}",
@@ -373,11 +390,12 @@ def npn_components(part, instances, figures, overlap, follower_gain=None):
 def budget(parts, figures, overlap, wiring_f, wiring_source):
     """Components of the node's capacitance in F, with the bleeder's copy check."""
     gain = check_gain(figures["follower_gain"])
+    swing = check_swing(figures["follower_swing"])
     bleeder = parts["bleeder"][0]
     components = [
         *npn_components(PART["pair"], parts["pair"], figures, overlap),
         *npn_components(PART["side"], parts["side"], figures, overlap),
-        *npn_components(PART["follower"], parts["follower"], figures, overlap, gain),
+        *npn_components(PART["follower"], parts["follower"], figures, overlap, gain, swing),
         Component(PART["bleeder"], "intrinsic drain", "cdd", figures[f"{bleeder.name}_cdd"]),
         Component(PART["bleeder"], "gate-drain overlap", "cgdol", figures[f"{bleeder.name}_cgdol"]),
         Component(PART["bleeder"], "drain junction", "cjd", figures[f"{bleeder.name}_cjd"]),
@@ -388,7 +406,7 @@ def budget(parts, figures, overlap, wiring_f, wiring_source):
         checked(component.value_f, f"{component.part.title} {component.label}")
     outputs_f = sum(component.value_f for component in components if component.part.key == "bleeder")
     copy_error = check_copy(outputs_f, figures["bleeder_copy_f"])
-    return components, {"follower_gain": gain, "bleeder_copy_f": figures["bleeder_copy_f"],
+    return components, {"follower_gain": gain, "follower_swing": swing, "bleeder_copy_f": figures["bleeder_copy_f"],
                         "bleeder_copy_error": copy_error, "node_v": figures[f"{NODE}_v"]}
 
 
@@ -518,6 +536,7 @@ def text_report(result):
               f"  {'total':18s} {total * 1e15:7.2f} fF", "",
               f"largest part: {part.title}, {value * 1e15:.2f} fF ({value / total:.0%} of the total)",
               f"follower gain G = {result['follower_gain']:.3f}, differential, at {FREQUENCY / 1e6:g} MHz",
+              f"follower collector swing S = {result['follower_swing']:.3f} of the node's, in antiphase",
               f"bleeder drain by AC admittance of a lone copy: {result['bleeder_copy_f'] * 1e15:.2f} fF, "
               f"the PSP outputs {result['bleeder_copy_error']:+.1%} from it"]
     return "\n".join(lines)
@@ -552,7 +571,8 @@ def rst_report(result, command, name):
              f"ac bench. It holds each component of the capacitance on {NODE.upper()} with the operating-point "
              f"output or the run that gives it. {NODE.upper()} rests at {result['node_v']:.3f} V. The follower "
              f"gain G is {result['follower_gain']:.3f}, the differential gain from {NODE.upper()} to the output "
-             f"at {FREQUENCY / 1e6:g} MHz in the same run.")
+             f"at {FREQUENCY / 1e6:g} MHz in the same run, and S is {result['follower_swing']:.3f}, the swing of "
+             f"the follower's collector against {NODE.upper()} in antiphase, which RC3 gives it.")
     lines.append("")
     body = [(row[0], row[1], row[2], row[3], f"{row[4]:.2f}") for row in rows(result)]
     lines += list_table(("Part", "Devices", "Component", "Source", "C (fF)"), body, (16, 12, 24, 36, 12))

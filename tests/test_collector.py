@@ -171,6 +171,24 @@ def test_follower_gain_outside_its_range_fails(gain):
         collector.check_gain(gain)
 
 
+@pytest.mark.parametrize("swing", [0.0, 1.999])
+def test_follower_swing_inside_its_range_passes(swing):
+    assert collector.check_swing(swing) == swing
+
+
+@pytest.mark.parametrize("swing", [-0.001, 2.0, math.nan])
+def test_follower_swing_outside_its_range_fails(swing):
+    with pytest.raises(collector.CollectorError, match="collector swings"):
+        collector.check_swing(swing)
+
+
+def test_standin_follower_on_the_supply_does_not_swing(standin):
+    follower = [c for c in standin["components"] if c.label == "base-collector, collector swing"]
+    assert len(follower) == 1
+    assert f"S = {standin['follower_swing']:.3f}" in follower[0].source
+    assert standin["follower_swing"] == pytest.approx(0.0, abs=1e-3)
+
+
 @pytest.mark.parametrize("ratio", [0.901, 1.099])
 def test_bleeder_outputs_near_the_copy_pass(ratio):
     assert abs(collector.check_copy(ratio * 20e-15, 20e-15)) < collector.COPY_AGREEMENT

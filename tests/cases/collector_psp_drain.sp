@@ -3,9 +3,10 @@
 * collector_psp_drain.sp   bleeder drain with and without the PSP resistances
 * ----------------------------------------------------------------------------
 
-* Two copies of MP1 of the committed sizing at its typical operating point
-* (VSG 1.009 V, drain at 1.516 V). XBARE has the gate and bulk resistances of
-* the PSP model set to zero, XKIT keeps those of the kit.
+* Two copies of an hv PMOS bleeder of 63.47 um by 1 um in 11 fingers at a
+* typical operating point (VSG 1.009 V, drain at 1.516 V). XBARE has the gate
+* and bulk resistances of the PSP model set to zero, XKIT keeps those of the
+* kit.
 .lib cornerMOShv.lib mos_tt
 
 VS     s      0   2.0
