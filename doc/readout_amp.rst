@@ -22,14 +22,14 @@ mirror by finger count, because an npn13G2 mirror carries the kit's 10% area
 spread per instance into the gain. A side transistor from each collector node to the tail (QS1, QS2),
 biased from VBW 0.1 V to 0.2 V under the pair's bases, carries the tail
 current while the bases charge at power-up and stays nearly off at the
-operating point. The sizes come from the lynkor sizing tool (lynkor.rst
-beside this document): IC1 0.214 mA with Q1A and Q1B at Nx 1, IEF 0.272 mA,
-62% bleed, RA 5.90 kohm, Rf 545 ohm, Cf 152 fF and 32 pF per side, for
-1.09 mA at typical.
+operating point. The sizes come from the lynkor sizing tool, as the document
+on the tool describes: IC1 0.223 mA with Q1A and Q1B at Nx 1, IEF 0.285 mA,
+68% bleed through MP1 and MP2 of 30.48 um by 0.5 um, RA 6.27 kohm, Rf
+545 ohm, Cf 123 fF and 32 pF per side, for 1.14 mA at typical.
 
 The layout is drawn by the generator from the kit's PCells and is shown in
 readout_amp_layout.png beside this document. Its bounding box is 302.1 um by
-237.4 um (71,723 um2).
+278.1 um (84,003 um2).
 
 1.1 Ports
 ---------
@@ -52,7 +52,7 @@ and through the same runner at the other eight corners of the specification.
      - Connection
    * - INP, INN
      - input
-     - 0.72 V at typical, 0.43 V (fast_hot_low) to 0.98 V (slow_cold_high)
+     - 0.74 V at typical, 0.43 V (slow_hot_low) to 1.02 V (fast_cold_high)
      - 50 ohm per side through an off-chip DC block
    * - OUTP, OUTN
      - output
@@ -73,14 +73,39 @@ ground, such as a detector connected directly, would draw a DC current from
 the output through Rf. Each input must therefore be connected through an
 off-chip DC block.
 
+1.2 Floorplan
+-------------
+
+Each half is one column that follows the signal. The 2 by 2 coupling array
+sits at the top, and a TopMetal1 finger takes the input down to a tile that
+holds Cf and Rf beside the bleeder. The pair Q1A, Q2A, Q2B and Q1B forms a
+cross quad at the block's axis, with the collectors facing the gap between
+its rows. The collector node A1 is drawn on Metal1 alone and joins the base
+of Q3 to the collector of Q1A, with one link down to QS1 and one up to the
+drain comb of MP1 and the head of RA1. Each base node runs round the far
+side of the pair, so that B1 never comes near A1. The follower sink MN5 is
+turned over under the follower, MN7 sits under the axis, and the other half
+is the mirror image. The bias block sits at the bottom between a supply rail
+of its own and the ground rail. VCC and VSS run as wide rails, so that the
+resistor ends, the bleeders and the sinks see about 3 to 5 ohm of wire from
+the ports.
+
+The capacitance on the collector node at typical is given part by part in
+the document on the collector node budget. Of its 40.6 fF, 7.2 fF are
+wiring (10.3 fF with the bleeder of 63.47 um by 1 um that the sizing
+before the present one chose, and 19.0 fF in the row-and-channel layout
+before that).
+
 2 Results
 =========
 
 The following table holds the figures of one whole sign-off run
 (``signoff run signoff/readout_amp.toml``) on the extracted layout of the
-committed sizing, at the nine corners of the specification. The mismatch row
-holds 30 fixed-seed samples at typical. A row that is missed stands in the
-pending list with its cause.
+committed sizing, at the nine corners of the specification. The extraction
+holds wire resistance and capacitance (parasitics = "rc"), except that Magic
+extracts no resistance in the wires to an npn13G2, as sign-off notes. The
+mismatch row holds 30 fixed-seed samples at typical. A row that is missed
+stands in the pending list with its cause.
 
 .. list-table::
    :header-rows: 1
@@ -93,47 +118,47 @@ pending list with its cause.
      - Status
    * - gain
      - 18.5 to 21.5 dB
-     - 19.33 dB (19.98 dB at typical)
+     - 19.59 dB (20.12 dB at typical)
      - slow_hot_low
      - met
    * - upper_edge
      - at least 1.0 GHz
-     - 0.631 GHz
+     - 0.966 GHz
      - slow_hot_low
      - missed
    * - input_match
      - at most -10 dB
-     - -6.72 dB
+     - -9.35 dB
      - slow_hot_low
      - missed
    * - flatness
      - at most 1.0 dB
-     - 0.193 dB
+     - 0.257 dB
      - fast_cold_high
      - met
    * - power
      - at most 4.0 mW
-     - 3.56 mW
+     - 3.71 mW
      - fast_hot_high
      - met
    * - breakdown
      - at most 1.6 V
-     - 1.515 V
-     - slow_cold_high
+     - 1.532 V
+     - fast_cold_high
      - met
    * - area
      - at most 100,000 um2
-     - 71,723 um2
+     - 84,003 um2
      - layout
      - met
    * - gain_mismatch
      - 18.5 to 21.5 dB
-     - 19.18 dB
-     - typical sample 20
+     - 20.64 dB
+     - typical sample 8
      - met
    * - overshoot
      - at most 10%
-     - 0.18%
+     - 0.16%
      - fast_hot_low
      - met
    * - startup
@@ -142,38 +167,125 @@ pending list with its cause.
      - all nine corners
      - met
 
-The upper edge lies between 0.631 GHz (slow_hot_low) and 1.008 GHz
-(fast_cold_high), and Sdd11 between -6.72 dB and -10.73 dB, so the fast
-corners meet the match and typical and the slow ones miss it. The sizing held them to its
-interim targets of 0.55 GHz and -6 dB, because the collector node carries
-about 20 fF of wiring and 23 fF of bleeder drain, and the side transistors
-add about 2 fF more. The breakdown figure comes from the power-up run, where
-the side transistors keep the pair's collectors near their operating level
-while the bases charge. The mismatch samples spread from 19.18 dB to
-20.18 dB, none outside the limits, with a sigma of 0.248 dB. lynkor predicts
-0.207 dB, 0.83 times that. The contributions of each device group are given in
-the document on the gain spread by device group.
+The figures of the same run at each corner are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 14 12 14 14
+
+   * - Corner
+     - Gain (dB)
+     - Upper edge (GHz)
+     - Worst Sdd11 (dB)
+     - Power (mW)
+     - Largest VCE (V)
+     - Lower edge (kHz)
+   * - typical
+     - 20.12
+     - 1.243
+     - -12.98
+     - 2.27
+     - 1.248
+     - 75.4
+   * - slow_cold_low
+     - 19.92
+     - 1.025
+     - -10.25
+     - 1.42
+     - 1.217
+     - 53.9
+   * - slow_hot_low
+     - 19.59
+     - 0.966
+     - -9.35
+     - 2.41
+     - 1.347
+     - 115.5
+   * - slow_cold_high
+     - 19.99
+     - 1.051
+     - -10.55
+     - 1.77
+     - 1.510
+     - 74.7
+   * - slow_hot_high
+     - 19.71
+     - 1.003
+     - -9.82
+     - 3.01
+     - 1.359
+     - 116.3
+   * - fast_cold_low
+     - 19.75
+     - 1.610
+     - -16.13
+     - 1.75
+     - 1.247
+     - 69.0
+   * - fast_hot_low
+     - 20.12
+     - 1.442
+     - -14.99
+     - 2.98
+     - 1.282
+     - 108.6
+   * - fast_cold_high
+     - 19.80
+     - 1.649
+     - -16.38
+     - 2.17
+     - 1.532
+     - 100.2
+   * - fast_hot_high
+     - 20.19
+     - 1.493
+     - -15.45
+     - 3.71
+     - 1.292
+     - 109.6
+
+The upper edge and the input match are missed at the slow hot corners only,
+where the edge lies at 0.966 GHz (1.8 V) and 1.003 GHz (2.2 V) and Sdd11 at
+-9.35 dB and -9.82 dB. Every other corner meets both. The sizing holds the
+specification's limits with their margins as its targets (1.1 GHz and
+-12 dB), and no sizing within its 3.80 mW power target meets them, so it
+writes the point that comes closest to both. Its note names the upper edge
+at slow_hot_low, 0.925 GHz predicted against 1.1 GHz, as the target missed
+most. Of the 40.6 fF on the collector node at typical, 33.4 fF belong to the
+devices, the bleeder's drain (11.6 fF) and the follower's input (11.5 fF)
+largest, as the document on the collector node budget gives them.
+
+At typical the ac bench gives an upper edge of 1.339 GHz on the schematic
+netlist with no wiring (``python -m lynkor.ngspice bench/ac.sp --netlist
+build/readout_amp/readout_amp.spice --folder build/ac_schematic --post
+"python3 bench/measure.py ac"``) and 1.243 GHz on the rc-extracted layout in
+the sign-off run, a loss of 7.2% to the layout.
+
+The breakdown figure comes from the power-up run, where the side transistors
+keep the pair's collectors near their operating level while the bases
+charge. The mismatch samples spread from 19.37 dB to 20.64 dB, none outside
+the limits, with a sigma of 0.303 dB. lynkor predicts 0.256 dB, 0.85 times
+that. The contributions of each device group are given in the document on
+the gain spread by device group, which was made on the sizing before the
+present one.
 
 The 2 mV step settles without ringing. Its overshoot is 0 at the cold corners
 and at typical, where the output still rises slowly after 4 ns, and at most
-0.18% at the hot ones. The step and stress benches run with a current
+0.16% at the hot ones. The step and stress benches run with a current
 tolerance of 0.1 nA, because their first time point does not converge at the
 default 1 pA at the hot corners at 1.8 V. The start-up bench ramps VCC from
 0 V in 1 us and in 10 ms with 1 nF DC blocks and gmin lowered to 1e-15 S. It
 reads the reference in QA, the follower currents as the emitter currents of
 Q3 and Q4, and the tail as the supply current less the followers' collector
 currents less the sizing's prediction of every other branch, because the
-extraction renumbers the NMOS sinks. At every corner these currents lie
-within 2.1% of the sizing's prediction 20 us after the fast ramp starts and
-20 us after the slow ramp ends, and move by less than 0.5% in the following
-20 us.
+extraction renumbers the NMOS sinks. bias_ok is 1 at every corner.
 
 Every npn13G2 is simulated with self-heating on, in the benches and in the
 sizing's device table, whose transconductance is read at the 10 MHz reference
 frequency. The thermal pole of the devices lies near 30 MHz, so the response
 between 10 MHz and a few hundred MHz rises slightly above its 10 MHz value.
 That rise is part of the flatness figure, whose worst value in the same run is
-0.193 dB at fast_cold_high.
+0.257 dB at fast_cold_high.
 
 3 Stretch figures
 =================
@@ -192,9 +304,9 @@ same run are given in the following table.
      - Status
    * - lower_edge
      - at most 120 kHz
-     - 114.1 kHz
+     - 116.3 kHz
      - slow_hot_high
-     - met (53.2 kHz to 114.1 kHz over the corners)
+     - met (53.9 kHz to 116.3 kHz over the corners)
    * - noise_figure
      - at most 6 dB
      - not measured
