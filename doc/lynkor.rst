@@ -57,7 +57,8 @@ The tool reads only committed files, listed in the following table.
 A missing or malformed file, an unknown section or key, a failed ngspice run
 and an unparsed or missing figure stop the tool with an error. A target that
 keeps less than its margin to the limit is printed as a note and listed in
-sizes.json under ``short_of_limits``.
+sizes.json under ``short_of_limits``, and so is the target that a closest
+point misses most (Section 4).
 
 2 Device table
 ==============
@@ -65,8 +66,11 @@ sizes.json under ``short_of_limits``.
 Six decks, two for each process corner (typ, wcs and bcs, with the MOS,
 resistor, capacitor and HBT models paired as the specification's corners
 pair them), measure every device at -40, 27 and 125 C with self-heating on.
-The NMOS sinks' mirror has decks of its own, so that the operating point of
-the large npn13G2 deck keeps its convergence path.
+The NMOS sinks' mirror and the bleeder copies of other lengths than 1 um
+have decks of their own, so that the operating point of the large npn13G2
+deck keeps its convergence path. With those copies in it, the 125 C
+operating point of that deck needed dynamic gmin stepping at the bcs and wcs
+corners.
 The table is cached under ``build/lynkor/`` and keyed by the checksums of the
 model files and of the table code. The quantities are listed in the following
 table.
@@ -82,9 +86,11 @@ table.
        input resistance, follower output resistance from an ideal source,
        cbe, cbc, cbep and cbcp from the operating point, CBEO and CBCO from
        the model
-   * - sg13_hv_pmos, L of 1 um
-     - VSG of a diode at 10 uA, copy current, saturation voltage and drain
-       capacitance per um at 0.30, 0.45 and 0.60 V
+   * - sg13_hv_pmos, a diode of 5 by 1 um and copies of 10 um at L of 0.5,
+       0.75 and 1 um
+     - VSG of the diode at 10 uA, and for each copy length the copy current,
+       saturation voltage, drain capacitance and output conductance per um at
+       0.30, 0.45 and 0.60 V
    * - sg13_hv_nmos, four fingers of 5.25 um, L of 2 um
      - VGS of a diode at 63 uA, copy current, saturation voltage and drain
        capacitance per um at 0.2, 0.3, 0.4, 0.6, 0.9 and 1.3 V, the
@@ -127,18 +133,23 @@ resistance and self-heating.
        table, where VBE follows the slope of its two lowest rows), mirrored
        by MPC into MND and by finger count into
        the NMOS sinks, whose mirror accuracy the table gives at their drain
-       voltage, and by width into the bleeders and VBB
+       voltage, by width into VBB and by width and length into the
+       bleeders, whose copy of their own length the table gives at their
+       source-drain voltage
    * - Follower
      - G_EF = RL' / (RL' + Rout), Rout = Zout + RA' / (beta + 1),
        RL' = 50 ohm parallel Rf
    * - Gain
-     - A = gm RA' G_EF, RA' = RA parallel the follower's input resistance,
+     - A = gm RA' G_EF, RA' = RA parallel the bleeder's output resistance
+       and the follower's input resistance,
        Sdd21 = 2 A / (1 + Rs / Rb + Rs (1 + A) / Rf)
    * - Input impedance
      - Zin = 1 / ((1 + A) / Rf + 1 / Rb), Rf = (1 + A) / (1 / Rs - 1 / Rb)
    * - Collector node
-     - CA = pair cbc, cbep, cbcp and CBCO, follower cbc, cbep and CBCO,
-       follower cbe and CBEO times (1 - G_EF), bleeder drain and wiring
+     - CA = pair cbc, cbep, cbcp and CBCO, follower cbc, cbep and CBCO times
+       (1 + G_EF RC / RL'), because RC3 swings the follower's collector
+       against A1, follower cbe and CBEO times (1 - G_EF), bleeder drain and
+       wiring
    * - Upper edge
      - first -3 dB point of a four-node half circuit (input, base, collector,
        output) with the fixture, the pads and the wiring; the closed form
@@ -177,16 +188,30 @@ The search walks every combination of the pair's Nx (1 to 4 for each of Q1A
 and Q1B), the follower's Nx (1 to 4) and the follower sinks' fingers (8 to
 40 in steps of 4, with MN7 at 32 and MND at 4), and for each one IC1 upward
 from 60 uA in 5 uA steps until the power target is passed. At each point RA
-is set for the gain target at typical and Rf for a match, the bleed is the
-least that holds the DC window, RA and Rf are set once more at that bleed,
-because the bleed moves the output level and with it the follower sinks'
-current, CF is the smallest that meets the input match target, and C1 the
-smallest unit (at most 8 pF) for the lower edge. The power is held once more
-on the finished point. The
+is set for the gain target at typical and Rf for a match. Each bleeder
+length that fixed.toml allows (0.5 and 1 um, none shorter than the 0.5 um
+for which the hv PMOS keeps its gate rating) is then sized to the end: the
+bleed is the least that holds the DC window, RA and Rf are set once more at
+that bleed, because the bleed moves the output level and with it the
+follower sinks' current, CF is the smallest that meets the input match
+target, and the power is held once more on the finished point. Of the
+lengths that meet every target, the one with the highest worst-corner edge
+is kept. C1 is the smallest unit (at most 8 pF) for the lower edge. The
 first point that meets every target is the least current of its
-combination, and the least over all combinations is taken. An unreachable
-target stops the tool with the constraint and the corner that bound the
-candidate which came closest.
+combination, and the least over all combinations is taken.
+
+Where no point meets the upper edge and input match targets, the tool sizes
+the point that comes closest to both. Each target's shortfall is counted in
+units of its margin to the specification's limit, so that 1 is the limit
+itself, and the point whose larger shortfall is least is taken, with CF
+chosen for the least larger shortfall of its own. The combinations run from
+their highest current down, those of the highest edge bound first, and a
+point whose edge before bleeder and CF cannot beat the closest point yet
+ends its combination. The tool then writes that point and prints a note
+that names the target it misses most, its worst corner and figure, and what
+the last round simulated. A target of power, DC window or gain that no point
+meets still stops the tool with the constraint and the corner that bound
+the candidate which came closest.
 
 Each round netlists the chosen point from annotated copies of the schematics
 and simulates the operating point and the mixed-mode AC of the fixture, with
@@ -198,37 +223,26 @@ capacitances, and the gain, upper edge and input match from their simulated
 values, and solves again, first with the same devices. The tool stops when
 the gain lies within 0.2 dB and the upper edge within 10% of their
 predictions at all three corners and the simulated figures meet the targets,
-after at most three rounds (nine runs), and fails with the last errors
-otherwise.
+or the point is a closest point, after at most three rounds (nine runs), and
+fails with the last errors otherwise.
 
 5 Committed sizing
 ==================
 
 The committed sizing was made by ``make size`` on the committed inputs and
 taken over with ``make adopt``. Its targets are 20 dB at typical, an upper
-edge of 0.55 GHz and an input match of -6 dB at every corner, and 3.80 mW
-(5% under the power limit). The upper edge and input match targets lie below
-the specification's limits, because the collector node of the present
-layout carries about 20 fF of wiring, the bleeder about 23 fF and the side
-transistors QS1 and QS2 about 2 fF, and with them no sizing within the power
-target reaches 1 GHz and -10 dB together. A search with the limits as
-targets stops on the upper edge. With the NMOS sinks the interim targets of
-0.56 GHz and 3.68 mW that the sizing held before had no solution, so the
-edge target moved to 0.55 GHz and the power target to 3.80 mW. No limit
-changed.
+edge of 1.1 GHz and an input match of -12 dB at every corner, and 3.80 mW
+(5% under the power limit), each the specification's limit with its margin.
+No point within the power target meets the edge and match targets, so the
+committed sizing is the closest point. Its note names the upper edge at
+slow_hot_low, 0.925 GHz predicted against 1.1 GHz, as the target missed
+most, with a worst match of -8.89 dB at slow_hot_low. The last round
+simulated 0.928 GHz and -8.87 dB there on the schematic netlist with the
+committed wiring, and every target met at typical and fast_cold_high.
 
-The wiring input comes from the extraction of the layout of the sizing
-before this one. Sized on the wiring of its own layout, whose collector node
-carries 0.9 fF less, the tool chooses Q1A and Q1B at Nx 2 and Q3 and Q4 at
-Nx 3, and on the wiring of that layout it chooses the committed devices
-again. The two points draw supply currents within 2.5% of each other at
-typical. The committed one gave 0.631 GHz and -6.72 dB at slow_hot_low in
-sign-off, and the other 0.603 GHz and -6.30 dB, so the committed one was
-kept.
-
-The side transistors' capacitance is taken at the lowest current of the
-device table, and their share of the tail current follows from VB1 less
-VBW. The chosen point is given in the following table.
+The wiring input comes from the extraction of the signal column layout of
+the same sizing, and sizing again on it gives the same cells. The chosen
+point is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -238,26 +252,26 @@ VBW. The chosen point is given in the following table.
      - Value
      - Devices
    * - IC1 at typical
-     - 0.214 mA
-     - Q1A, Q1B at Nx 1, MN7 at 32 fingers, MPC 26.1 um
+     - 0.223 mA
+     - Q1A, Q1B at Nx 1, MN7 at 32 fingers, MPC 27.4 um
    * - IEF at typical
-     - 0.272 mA
+     - 0.285 mA
      - Q3, Q4 at Nx 2, MN5, MN6 at 20 fingers of 5.25 um by 2 um
    * - Bleed
-     - 62%
-     - MP1, MP2 63.47 um by 1 um
+     - 68%
+     - MP1, MP2 30.48 um by 0.5 um in 6 fingers
    * - RA
-     - 5.90 kohm
-     - rppd 1 um by 22.7 um
+     - 6.27 kohm
+     - rppd 1 um by 24.12 um
    * - Rf
      - 545 ohm
      - rppd 1 um by 1.85 um
    * - Cf
-     - 152 fF
-     - cap_cmim 10.0 um by 10.0 um
+     - 123 fF
+     - cap_cmim 9.0 um by 9.0 um
    * - CA
-     - 58.0 fF
-     - open-loop pole 0.49 GHz
+     - 36.2 fF
+     - open-loop pole 0.85 GHz
    * - Coupling
      - 32.0 pF per side
      - four cap_cmim of 72.98 um
@@ -265,7 +279,7 @@ VBW. The chosen point is given in the following table.
      - 10.51 uA
      - QA at Nx 1, QB1 to QB8 at Nx 8 with RE1 to RE8, RP 40 um
    * - Supply current at typical
-     - 1.09 mA
+     - 1.14 mA
      -
 
 The sizing took two rounds and six ngspice runs beyond the device table,
@@ -283,39 +297,39 @@ prediction at each simulated corner against the run.
      - Worst Sdd11 (dB), predicted / run
    * - 1
      - typical
-     - 20.00 / 20.13
-     - 0.695 / 0.696
-     - -7.52 / -7.44
+     - 20.01 / 20.24
+     - 1.183 / 1.201
+     - -11.58 / -11.57
    * - 1
      - slow_hot_low
-     - 18.96 / 19.44
-     - 0.581 / 0.561
-     - -6.03 / -5.80
+     - 19.16 / 19.70
+     - 0.951 / 0.937
+     - -8.71 / -8.52
    * - 1
      - fast_cold_high
-     - 20.28 / 20.23
-     - 0.838 / 0.884
-     - -8.86 / -9.15
+     - 19.59 / 19.95
+     - 1.539 / 1.578
+     - -14.49 / -14.26
    * - 2
      - typical
-     - 20.01 / 19.97
-     - 0.732 / 0.737
-     - -7.86 / -7.85
+     - 20.01 / 20.00
+     - 1.178 / 1.181
+     - -12.16 / -12.10
    * - 2
      - slow_hot_low
-     - 19.34 / 19.29
-     - 0.593 / 0.595
-     - -6.13 / -6.09
+     - 19.53 / 19.47
+     - 0.924 / 0.928
+     - -8.92 / -8.87
    * - 2
      - fast_cold_high
-     - 20.09 / 20.06
-     - 0.923 / 0.934
-     - -9.58 / -9.67
+     - 19.72 / 19.70
+     - 1.546 / 1.546
+     - -15.45 / -15.11
 
-The relations alone miss the gain at slow_hot_low by 0.48 dB in the first
+The relations alone miss the gain at slow_hot_low by 0.54 dB in the first
 round, where the follower sinks sit close to their saturation voltage, so a
-second round was needed. On this machine ``make size`` took 104 s with the
-device table cached, most of it in the two searches.
+second round was needed. On this machine ``make size`` took 128 s with the
+device table cached, most of it in the searches.
 
 The second methods of ``tests/test_size_methods.py`` hold the tool's
 predictions for the committed sizing against ngspice runs of the netlisted
@@ -332,35 +346,35 @@ functions that the tests call.
      - Run
      - Tolerance
    * - Gain at typical, relations alone
-     - 19.87 dB
-     - 19.97 dB
+     - 19.78 dB
+     - 20.00 dB
      - 0.3 dB
    * - Zin at 10 MHz at typical, relations alone
-     - 50.3 ohm
-     - 49.4 ohm
+     - 51.2 ohm
+     - 49.1 ohm
      - 5 ohm
-   * - Upper edge at typical, CF of 10 um, half circuit
-     - 0.733 GHz
-     - 0.737 GHz
+   * - Upper edge at typical, CF of 9 um, half circuit
+     - 1.161 GHz
+     - 1.181 GHz
      - 10%
    * - Upper edge at typical, CF of 3 um, half circuit
-     - 0.868 GHz
-     - 0.870 GHz
+     - 1.455 GHz
+     - 1.484 GHz
      - 10%
    * - The same two edges, closed form
-     - 0.691 and 0.826 GHz
-     - 0.737 and 0.870 GHz
+     - 1.101 and 1.386 GHz
+     - 1.181 and 1.484 GHz
      - 10%
    * - Power at fast_hot_high, sizes.json against the op bench
-     - 3.586 mW
-     - 3.558 mW
+     - 3.745 mW
+     - 3.724 mW
      - 3%
    * - Tail current at -40 C and 125 C, typical process
-     - 327 and 572 uA
-     - 327 and 570 uA
+     - 342 and 599 uA
+     - 343 and 597 uA
      - 3%
 
-The predicted gain spread of the committed sizing is 0.207 dB, within its
+The predicted gain spread of the committed sizing is 0.256 dB, within its
 budget of 0.35 dB. The shares of the largest devices are given in the
 following table, from sizes.json.
 
@@ -372,25 +386,25 @@ following table, from sizes.json.
      - Share
      - Chain
    * - QA
-     - 0.159 dB
+     - 0.186 dB
      - single instance, delta-VBE of VT ln 64
    * - MPB
-     - 0.095 dB
+     - 0.133 dB
      - reference loop and the mirror into MND
    * - QB
-     - 0.056 dB
+     - 0.066 dB
      - eight instances, each with its own ballast
    * - MND
-     - 0.042 dB
+     - 0.062 dB
      - NMOS diode of the tail and both sinks
    * - MPC
-     - 0.033 dB
+     - 0.047 dB
      - mirror into MND
 
 ``tests/test_matching.py`` holds the prediction against 30 mismatch samples
 of the ac bench at typical (seeds 1 to 30) on the schematic netlist with
 parallel npn13G2 instances merged as the extraction merges them, within a
 factor of 1.5 either way. The 30 samples of the last sign-off run on the
-extracted netlist spread by 0.248 dB, 1.20 times the prediction. Before the
+extracted netlist spread by 0.303 dB, 1.18 times the prediction. Before the
 bias was redesigned the prediction was 0.966 dB and the signed-off samples
 spread by 1.464 dB.
