@@ -92,9 +92,13 @@ the ports.
 
 The capacitance on the collector node at typical is given part by part in
 the document on the collector node budget. Of its 40.6 fF, 7.2 fF are
-wiring (10.3 fF with the bleeder of 63.47 um by 1 um that the sizing
-before the present one chose, and 19.0 fF in the row-and-channel layout
-before that).
+wiring in the rc extraction of sign-off, as ``make wiring`` writes it into
+``design/readout_amp/wiring.json`` (10.3 fF with the bleeder of 63.47 um by
+1 um that the sizing before the present one chose, and 19.0 fF in the
+row-and-channel layout before that). The floorplan's aim of 6 fF is missed
+by 1.2 fF. Most of the node's wiring is the metal of its own devices, which
+for the bleeder of 63.47 um alone was 6.05 fF in a Magic extraction of the
+device by itself.
 
 2 Results
 =========
