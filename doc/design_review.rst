@@ -179,8 +179,9 @@ which is 10.61 uA at the typical operating point.
        slow_cold_low, slow_cold_high and fast_cold_low and 1 at the four hot
        corners, where leakage starts the reference. At typical and
        fast_cold_high the 10 ms ramp of that copy stopped with a time step
-       too small when the reference came on during the ramp. The test of
-       R4 holds the copy at slow_cold_low.
+       too small when the reference came on during the ramp. These figures
+       are of the sizing before the present one. The test of R4 holds the
+       copy at slow_cold_low, where it reads 1 on the present sizing.
 
 3 Second methods of the bench figures
 =====================================
