@@ -342,20 +342,22 @@ so it stands in the pending list with its figure.
    * - rf_doubled_gain
      - RF1 and RF2 drawn 3.97 um long, 1090 ohm in place of 545 ohm
      - gain
-     - caught, 21.71 dB to 23.12 dB, every corner above 21.5 dB
+     - caught, 21.93 dB to 23.06 dB, every corner above 21.5 dB
    * - rf_doubled_input_match
      - the same patch
      - input_match
-     - cannot count, worst Sdd11 -5.08 dB at slow_hot_low
+     - cannot count, worst Sdd11 -6.55 dB at slow_hot_low
    * - cf_removed
-     - CF1 and CF2 removed from schematic and layout
+     - CF1 and CF2 removed from schematic and sizes, so the layout draws
+       none
      - input_match
-     - cannot count, worst Sdd11 -3.62 dB at slow_hot_low
+     - cannot count, worst Sdd11 -5.50 dB at slow_hot_low, every corner
+       above -10 dB
    * - bias_constant
      - RP drawn as fifteen rsil segments and an rppd RQ of 5.3 um in the
        emitter of QA, so the reference current is flat over temperature
      - gain
-     - caught, 16.35 dB at slow_hot_low and 18.30 dB at fast_hot_low,
+     - caught, 16.51 dB at slow_hot_low and 21.81 dB at fast_cold_high,
        6 of 9 corners outside
 
 ``tests/test_faults.py`` applies each patch to a copy of the design. On the
