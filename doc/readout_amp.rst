@@ -327,7 +327,8 @@ stretch limit of 120 kHz is met at every corner.
 
 Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a
 copy of the project, rebuilds with ``make netlist layout`` and judges on its
-row alone. The following table holds the figures of the same sign-off run. A
+row alone. The following table holds the figures of a whole sign-off run of
+the committed design. A
 fault on the input_match row cannot count while that row fails on the design,
 so it stands in the pending list with its figure.
 
