@@ -12,6 +12,7 @@ import textwrap
 from pathlib import Path
 
 from lynkor import devices, ngspice, wiring
+from lynkor.mismatch_share import TERMINALS
 
 ROOT      = Path(__file__).resolve().parent.parent
 NETLIST   = ROOT / "build" / "readout_amp" / "readout_amp.spice"
@@ -42,12 +43,6 @@ class CollectorError(RuntimeError):
 # Parts of the node
 # ----------------------------------------------------------------------------
 
-# Terminal order of each kit device as it stands on an instance line
-TERMINALS = {
-    "npn13g2":      ("c", "b", "e", "bn"),
-    "sg13_hv_pmos": ("d", "g", "s", "b"),
-    "rppd":         ("1", "2", "bn"),
-}
 
 # Device inside each kit subcircuit, as ngspice names it
 INNER = {

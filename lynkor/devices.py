@@ -105,13 +105,7 @@ def deck_text(process):
     # PMOS mirror: a diode at the reference current and copies at three drain
     # voltages. The gate line is shorted in AC because the two bleeders drive it
     # in antiphase, so it is still for a differential signal.
-    lines += [
-        "VPS ps 0 dc 2.0",
-        f"IPD pg 0 dc {PMOS_DIODE_UA * 1e-6:.6g}",
-        "CPG pg ps 1",
-        ".nodeset v(pg)=1.0",
-        f"XPD pg pg ps ps sg13_hv_pmos w={PMOS_WIDTH_UM / 2:g}u l={PMOS_LENGTH_UM:g}u ng=1",
-    ]
+    lines += pmos_diode_lines()
     for index, drain in enumerate(PMOS_DRAIN_V):
         lines += [
             f"VPD{index} pd{index} 0 dc {2.0 - drain:g} ac 1",
@@ -187,13 +181,7 @@ def mos_deck_text(process):
                   f"XN{index} nd{index} ng 0 0 sg13_hv_nmos w={width:g}u l={NMOS_LENGTH_UM:g}u ng={NMOS_FINGERS}"]
 
     # PMOS copies of the further lengths on a diode like the main deck's
-    lines += [
-        "VPS ps 0 dc 2.0",
-        f"IPD pg 0 dc {PMOS_DIODE_UA * 1e-6:.6g}",
-        "CPG pg ps 1",
-        ".nodeset v(pg)=1.0",
-        f"XPD pg pg ps ps sg13_hv_pmos w={PMOS_WIDTH_UM / 2:g}u l={PMOS_LENGTH_UM:g}u ng=1",
-    ]
+    lines += pmos_diode_lines()
     for name, length, drain in pmos_copies():
         lines += [f"VPD{name} pd{name} 0 dc {2.0 - drain:g} ac 1",
                   f"XP{name} pd{name} pg ps ps sg13_hv_pmos w={PMOS_WIDTH_UM:g}u l={length:g}u ng={PMOS_FINGERS}"]
@@ -221,6 +209,17 @@ def mos_deck_text(process):
         lines += ["destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pmos_diode_lines():
+    """The PMOS diode at the reference current that every PMOS copy mirrors."""
+    return [
+        "VPS ps 0 dc 2.0",
+        f"IPD pg 0 dc {PMOS_DIODE_UA * 1e-6:.6g}",
+        "CPG pg ps 1",
+        ".nodeset v(pg)=1.0",
+        f"XPD pg pg ps ps sg13_hv_pmos w={PMOS_WIDTH_UM / 2:g}u l={PMOS_LENGTH_UM:g}u ng=1",
+    ]
 
 
 def pmos_copies():
