@@ -19,8 +19,12 @@ IC1 in MN7 (32 fingers) and the follower currents in MN5 and MN6 (20
 fingers each). MPV, RV and QV make VBB for the bases of the input pair, and
 MP1 and MP2 bleed current from VBP around the collector loads. The
 gain_mismatch row of the specification asks for 18.5 dB to 21.5 dB over 30
-mismatch samples at typical. The last sign-off gave 19.18 dB to 20.18 dB,
-none outside, with a sigma of 0.248 dB.
+mismatch samples at typical. The figures of this document were made on the
+sizing of the row-and-channel layout, with MP1 and MP2 of 63.47 um by 1 um,
+and were not run again on the present sizing. Its sign-off gave 19.18 dB to
+20.18 dB, none outside, with a sigma of 0.248 dB. The sign-off of the
+present sizing gives 19.37 dB to 20.64 dB, none outside, with a sigma of
+0.303 dB.
 
 Until this design the reference set QA against eight QB of Nx 1 on one
 emitter node, and the npn13G2 diode QD set Q7, Q5 and Q6. That sign-off gave
