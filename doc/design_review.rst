@@ -142,7 +142,7 @@ which is 10.61 uA at the typical operating point.
        to its input pad outside C1 and C2. A detector connected directly to
        an input would carry a DC current from the output through Rf.
      - serious
-     - The operating point of the sweep deck on the committed sizing gives
+     - The operating point of the sweep deck on the sizing of that time gives
        INP and OUTP at 0.63 V at typical and from 0.31 V (fast_hot_low) to
        0.90 V (slow_cold_high) over the nine corners. The low end lies below
        the 0.5 V that the port table of the architecture plan (Section 1.1)
