@@ -347,7 +347,7 @@ class Block:
             tail_vds, output_vds, bleeder_vsd = nodes["tail"], nodes["output"], nodes["bleeder_vsd"]
         return currents
 
-    def branch_currents(self, corner, tail_accuracy, load_accuracy, bleeder_accuracy=1.0):
+    def branch_currents(self, corner, tail_accuracy, load_accuracy, bleeder_accuracy):
         s = self.sizing
         reference = self.delta_vbe_current(corner) * self.correction(corner, "reference", 1.0)
         mirror = reference * s.mirror_ratio

@@ -315,6 +315,19 @@ def coupling_side(problem, sizing):
 # Search
 # ----------------------------------------------------------------------------
 
+def device_choices(problem):
+    """(pair Nx, follower Nx, tail fingers, follower sink fingers) of every combination searched."""
+    return problem.combinations or [(p, f, tail, load) for p in PAIR_NX for f in FOLLOWER_NX
+                                    for tail in TAIL_FINGERS for load in LOAD_FINGERS]
+
+
+def candidate(problem, combination, pair_ua):
+    """A candidate of one device choice at one pair current, before RA, bleed and CF are set."""
+    nx_pair, nx_follower, tail_fingers, load_fingers = combination
+    ratio = mirror_ratio(problem, pair_ua, tail_fingers)
+    return Sizing(nx_pair, nx_follower, tail_fingers, load_fingers, ratio, 0.0, 20.0, 2.0, 0.0, 60.0)
+
+
 def search(problem, prefer=None):
     """The candidate of least typical supply current that meets every target.
 
@@ -327,13 +340,11 @@ def search(problem, prefer=None):
         except Infeasible:
             pass
     rejection = Rejection()
-    combinations = problem.combinations or [(p, f, tail, load) for p in PAIR_NX for f in FOLLOWER_NX
-                                            for tail in TAIL_FINGERS for load in LOAD_FINGERS]
+    combinations = device_choices(problem)
     best = None
-    for nx_pair, nx_follower, tail_fingers, load_fingers in combinations:
+    for combination in combinations:
         for pair_ua in PAIR_UA:
-            ratio = mirror_ratio(problem, pair_ua, tail_fingers)
-            sizing = Sizing(nx_pair, nx_follower, tail_fingers, load_fingers, ratio, 0.0, 20.0, 2.0, 0.0, 60.0)
+            sizing = candidate(problem, combination, pair_ua)
             try:
                 block = problem.block(sizing)
                 current = block.currents(problem.typical)["supply"]
@@ -467,12 +478,10 @@ class Closest:
 
 def prepared(problem, combination, rejection):
     """Candidates of one device choice from the highest current down, centred, with their edge bound."""
-    nx_pair, nx_follower, tail_fingers, load_fingers = combination
     for pair_ua in reversed(PAIR_UA):
         current = 0.0
         try:
-            ratio = mirror_ratio(problem, pair_ua, tail_fingers)
-            sizing = Sizing(nx_pair, nx_follower, tail_fingers, load_fingers, ratio, 0.0, 20.0, 2.0, 0.0, 60.0)
+            sizing = candidate(problem, combination, pair_ua)
             block = problem.block(sizing)
             current = block.currents(problem.typical)["supply"]
             if not power_met(problem, block, rejection, current) or not centred(problem, sizing, rejection, current):
@@ -489,8 +498,7 @@ def closest(problem):
     """The candidate closest to the edge and match targets among those that keep power, window and gain."""
     rejection = Rejection()
     keeper = Closest(problem)
-    combinations = problem.combinations or [(p, f, tail, load) for p in PAIR_NX for f in FOLLOWER_NX
-                                            for tail in TAIL_FINGERS for load in LOAD_FINGERS]
+    combinations = device_choices(problem)
 
     # The edge falls with the current, so each device choice runs from its
     # highest current down, and the choices of the highest first bound go
