@@ -133,9 +133,14 @@ resistance and self-heating.
        table, where VBE follows the slope of its two lowest rows), mirrored
        by MPC into MND and by finger count into
        the NMOS sinks, whose mirror accuracy the table gives at their drain
-       voltage, by width into VBB and by width and length into the
-       bleeders, whose copy of their own length the table gives at their
+       voltage, by finger count into MNB and MNW, which draw the VBB and VBW
+       strings through RBB and RBW from VCC, and by width and length into
+       the bleeders, whose copy of their own length the table gives at their
        source-drain voltage
+   * - Bias nodes
+     - VBB = VCC - (I(MNB) + 2 IB) RBB, B1 = VBB - IB RB,
+       TAIL = B1 - VBE(Q1), VBW = VCC - I(MNW) RBW, A1 = VCC - I(RA) RA, so
+       Q1's collector-base voltage does not follow the supply
    * - Follower
      - G_EF = RL' / (RL' + Rout), Rout = Zout + RA' / (beta + 1),
        RL' = 50 ohm parallel Rf
@@ -178,8 +183,22 @@ targets file (0.35 dB), naming the largest share.
 
 The DC window holds at every corner: no npn13G2 above the breakdown row's
 1.6 V VCE, the pair and the follower at 0.30 V VCE or more, the NMOS sinks
-MN7, MN5 and MN6 and the bleeder and MPV 50 mV or more above their
-saturation voltage.
+MN7, MN5, MN6, MNB and MNW and the bleeder 50 mV or more above their
+saturation voltage, and every MOS device within the ratings of the SG13G2
+Process Specification (Sections 2.1, 2.2, 2.4 and 2.5) at the operating
+point: |VGS| and |VDS| at most 1.65 V for lv and 3.3 V for hv devices, and
+no hv NMOS shorter than 0.6 um or hv PMOS shorter than 0.5 um. The window
+also bounds Q1 at power-up. While B1 charges through RB, QS1 holds the tail
+at VBW less its VBE at the full half tail current, and A1 cannot rise above
+VCC, so VCC - VBW + VBE(QS1) must stay under 1.6 V.
+
+The bias strings are sized from the operating point, not searched. RBB is
+the longest that leaves MN7 its 50 mV margin plus three times the tail's
+spread over mismatch at every corner. That spread is the drop across RBB
+times the error of the whole MNB current (the reference, MPB, MPC, MND and
+MNB) and of RBB, with the reference error also raising MN7's saturation
+voltage. RBW is the shortest that puts VBW four thermal voltages under B1 at
+every corner, which holds each side transistor's share under 1%.
 
 4 Procedure
 ===========

@@ -8,6 +8,7 @@ import math
 import tomllib
 from pathlib import Path
 
+from lynkor import ratings
 from lynkor import relations as rel
 
 PAIR_DEVICES    = 2        # Q1A and Q1B on each side
@@ -17,15 +18,25 @@ EMITTER_OHM     = 28.5     # npn13G2 emitter resistance at Nx = 1
 
 PROCESS_OF = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
-# Largest voltage across any two terminals of each MOS device kind
-MOS_RATING_V = {"sg13_hv_pmos": 3.3, "sg13_hv_nmos": 3.3, "sg13_lv_pmos": 1.2, "sg13_lv_nmos": 1.2}
-
-# Shortest gate for which the hv PMOS keeps its gate rating
-MOS_MIN_LENGTH_UM = {"sg13_hv_pmos": 0.5}
-
 
 class DesignError(RuntimeError):
     pass
+
+
+def rating_broken(device, model, length_um, vgs, vds):
+    """What a MOS device breaks of its kind's rating at a bias point, or None."""
+    try:
+        rating = ratings.mos_rating(model)
+    except KeyError as error:
+        raise DesignError(str(error).strip("'\"")) from None
+    where = f"{device} ({model})"
+    if length_um < rating.min_length - 1e-9:
+        return f"{where} is {length_um:g} um long, rated from {rating.min_length:g} um"
+    if abs(vgs) > rating.vgs_v:
+        return f"{where} VGS {vgs:.3f} V beyond its {rating.vgs_v:g} V rating"
+    if abs(vds) > rating.vds_v:
+        return f"{where} VDS {vds:.3f} V beyond its {rating.vds_v:g} V rating"
+    return None
 
 
 class Infeasible(DesignError):
@@ -148,11 +159,11 @@ class Table:
         return self.memory[key]
 
     def vbe(self, corner, nx, current):
-        """VBE of one npn13G2, carried below the table along the slope of its two lowest rows."""
+        """VBE of one npn13G2, carried beyond the table along the slope of its two end rows."""
         rows = self.process(corner)["npn"][corner.key][str(nx)]
-        if current >= rows[0]["ic"] * 0.999:
+        if rows[0]["ic"] * 0.999 <= current <= rows[-1]["ic"] * 1.001:
             return self.npn(corner, nx, current)["vbe"]
-        low, high = rows[0], rows[1]
+        low, high = (rows[0], rows[1]) if current < rows[0]["ic"] else (rows[-2], rows[-1])
         slope = (high["vbe"] - low["vbe"]) / math.log(high["ic"] / low["ic"])
         return low["vbe"] + slope * math.log(current / low["ic"])
 
@@ -236,13 +247,15 @@ class Sizing:
     feedback_side_um: float     # CF side, 0 for none
     coupling_side_um: float     # side of each coupling unit
     bleed_length_um: float = 1.0    # MP1 length
+    base_bias_um: float = 50.0      # RBB length, VCC to VBB
+    side_bias_um: float = 80.0      # RBW length, VCC to VBW
 
 
 def load_fixed(path):
     """Device sizes that the sizing keeps, from a committed file."""
     document = read_toml(path, "file")
-    needed = {"ptat_bias": {"MPA", "MPB", "QA", "QB", "RE", "RCAS", "RP", "MND", "MPV", "RV", "QV", "MPSU", "MNSU",
-                            "MNST", "MPW", "RW", "QW"},
+    needed = {"ptat_bias": {"MPA", "MPB", "QA", "QB", "RE", "RCAS", "RP", "MND", "RBB", "MNB", "RBW", "MNW",
+                            "MPSU", "MNSU", "MNST"},
               "readout_amp": {"RB", "RC", "RA", "RF", "MP", "CF", "coupling", "QS", "SINK"}}
     for cell, names in needed.items():
         entries = document.get(cell)
@@ -317,17 +330,18 @@ class Block:
     # ------------------------------------------------------------------------
 
     def currents(self, corner):
-        """Branch currents in A: reference, mirror, tail, pair, follower, bleeder, VBB branch, supply."""
+        """Branch currents in A: reference, mirror, tail, pair, follower, bleeder, VBB and VBW strings, supply."""
         return self.remember("currents", corner, lambda: self.compute_currents(corner))
 
     def sink(self, corner, vds):
         """Operating data of the NMOS sinks at a drain voltage, from the table's mirror of the same geometry."""
         entry = self.table.process(corner)["nmos"][corner.key]
         diode, sink = self.geometry("MND"), self.geometry("SINK")
-        finger = diode["w_um"] / diode["ng"]
-        if abs(entry["length_um"] - diode["l_um"]) > 1e-9 or abs(entry["finger_um"] - finger) > 1e-9 \
-                or abs(sink["l_um"] - diode["l_um"]) > 1e-9 or abs(sink["finger_um"] - finger) > 1e-9:
-            raise DesignError(f"the NMOS sinks and MND must share the device table's geometry "
+        fingers = [(sink["finger_um"], sink["l_um"])]
+        fingers += [(device["w_um"] / device["ng"], device["l_um"]) for device in map(self.geometry, ("MND", "MNB", "MNW"))]
+        if any(abs(width - entry["finger_um"]) > 1e-9 or abs(length - entry["length_um"]) > 1e-9
+               for width, length in fingers):
+            raise DesignError(f"the NMOS sinks, MND, MNB and MNW must share the device table's geometry "
                               f"({entry['finger_um']:g} um fingers, {entry['length_um']:g} um long)")
         return self.table.nmos_point(corner, vds)
 
@@ -338,16 +352,16 @@ class Block:
     def compute_currents(self, corner):
         # The mirrors' accuracy depends on their drain voltages, which depend
         # on the currents, so the two settle in passes.
-        tail_vds, output_vds, bleeder_vsd = 0.5, 0.6, 0.45
+        drains = {"tail": 0.5, "output": 0.6, "bleeder_vsd": 0.45, "vbb": 1.2, "vbw": 1.1}
         for _ in range(2):
-            currents = self.branch_currents(corner, self.sink(corner, tail_vds)["accuracy"],
-                                            self.sink(corner, output_vds)["accuracy"],
-                                            self.bleeder(corner, bleeder_vsd)["accuracy"])
+            accuracy = {name: self.sink(corner, drains[name])["accuracy"] for name in ("tail", "output", "vbb", "vbw")}
+            accuracy["bleeder"] = self.bleeder(corner, drains["bleeder_vsd"])["accuracy"]
+            currents = self.branch_currents(corner, accuracy)
             nodes = self.node_voltages(corner, currents)
-            tail_vds, output_vds, bleeder_vsd = nodes["tail"], nodes["output"], nodes["bleeder_vsd"]
+            drains = {name: nodes[name] for name in drains}
         return currents
 
-    def branch_currents(self, corner, tail_accuracy, load_accuracy, bleeder_accuracy):
+    def branch_currents(self, corner, accuracy):
         s = self.sizing
         reference = self.delta_vbe_current(corner) * self.correction(corner, "reference", 1.0)
         mirror = reference * s.mirror_ratio
@@ -355,21 +369,22 @@ class Block:
         # MND carries MPC's current, and the sinks copy it by finger count
         diode = mirror
         diode_fingers = self.geometry("MND")["ng"]
-        tail = diode * s.tail_fingers / diode_fingers * tail_accuracy * self.correction(corner, "tail", 1.0)
-        follower = diode * s.load_fingers / diode_fingers * load_accuracy * self.correction(corner, "follower", 1.0)
+        tail = diode * s.tail_fingers / diode_fingers * accuracy["tail"] * self.correction(corner, "tail", 1.0)
+        follower = diode * s.load_fingers / diode_fingers * accuracy["output"] * self.correction(corner, "follower", 1.0)
         pair_beta = self.table.npn(corner, s.nx_pair, tail / 2 / PAIR_DEVICES)["beta"]
         pair = tail / 2 * pair_beta / (pair_beta + 1.0)
 
-        vbb_ratio = self.geometry("MPV")["w_um"] / self.geometry("MPB")["w_um"]
-        branch = reference * vbb_ratio
-        side_ratio = self.geometry("MPW")["w_um"] / self.geometry("MPB")["w_um"]
-        side_bias = reference * side_ratio
-        bleeder = reference * s.bleed_ratio * bleeder_accuracy
-        supply = reference * (2.0 + s.mirror_ratio + vbb_ratio + side_ratio) + 2 * pair + 2 * follower
+        # VBB and VBW hang from VCC on resistors, each fed by its own sink
+        base_string = diode * self.geometry("MNB")["ng"] / diode_fingers * accuracy["vbb"]
+        side_string = diode * self.geometry("MNW")["ng"] / diode_fingers * accuracy["vbw"]
+        bleeder = reference * s.bleed_ratio * accuracy["bleeder"]
+
+        # The pair's base currents reach the tail through RBB
+        supply = reference * (2.0 + s.mirror_ratio) + base_string + side_string + 2 * pair + 2 * follower
         supply += tail / 2 / pair_beta * 2
         supply += self.correction(corner, "supply_a", 0.0)
         return {"reference": reference, "mirror": mirror, "diode": diode, "tail": tail, "pair": pair,
-                "follower": follower, "bleeder": bleeder, "branch": branch, "side_bias": side_bias,
+                "follower": follower, "bleeder": bleeder, "base_string": base_string, "side_string": side_string,
                 "supply": supply, "pair_beta": pair_beta}
 
     def delta_vbe_ratio(self):
@@ -417,18 +432,16 @@ class Block:
         vcc = corner.vdd
         follower = self.table.npn(corner, s.nx_follower, i["follower"])
         pair = self.table.npn(corner, s.nx_pair, i["pair"] / PAIR_DEVICES)
-        qv = self.table.npn(corner, self.geometry("QV")["Nx"], max(i["branch"] - 2 * i["pair"] / i["pair_beta"], 1e-6))
         qa = self.table.npn(corner, self.geometry("QA")["Nx"], i["reference"])
 
         base_current = i["pair"] / i["pair_beta"]
-        vbb = qv["vbe"] + (i["branch"] - 2 * base_current) * self.resistance(corner, "RV")
+        vbb = vcc - (i["base_string"] + 2 * base_current) * self.resistance(corner, "RBB", s.base_bias_um)
         base = vbb - base_current * self.resistance(corner, "RB")
         tail = base - pair["vbe"]
 
         # QS1 and QS2 sit one VBW under the pair's bases, so each carries a
         # share exp(-(base - VBW) / VT) per Nx unit of its side's current
-        qw = self.table.npn(corner, self.geometry("QW")["Nx"], i["side_bias"])
-        vbw = qw["vbe"] + i["side_bias"] * self.resistance(corner, "RW")
+        vbw = vcc - i["side_string"] * self.resistance(corner, "RBW", s.side_bias_um)
         units = self.geometry("QS")["Nx"] / (PAIR_DEVICES * s.nx_pair)
         side_share = units * math.exp(-(base - vbw) / rel.thermal_voltage(corner.temp))
         side_share = side_share / (1.0 + side_share)
@@ -439,20 +452,51 @@ class Block:
 
         vsg = self.table.pmos(corner)["vsg"]
         vbp = vcc - vsg
+        vbn = self.table.process(corner)["nmos"][corner.key]["vgs"]
         count = self.geometry("QB")["count"]
         nc = vbp - i["reference"] * self.resistance(corner, "RCAS")
         ne = i["reference"] * self.resistance(corner, "RP") + i["reference"] / count * self.resistance(corner, "RE")
+
+        # While B1 charges at power-up, QS1 holds the tail at VBW less its
+        # VBE at full current, and A1 cannot rise above VCC
+        side_vbe = self.table.vbe(corner, self.geometry("QS")["Nx"], i["tail"] / 2)
         return {
             "vbb": vbb, "base": base, "tail": tail, "collector": collector, "output": output,
-            "vbw": vbw, "side_share": side_share,
+            "vbw": vbw, "vbn": vbn, "vbp": vbp, "side_share": side_share,
             "collector_current": collector_current,
             "vce": {"Q1": collector - tail, "QS": collector - tail, "Q3": follower_collector - output,
-                    "QA": qa["vbe"], "QB": nc - ne, "QV": qv["vbe"], "QW": qw["vbe"]},
+                    "QA": qa["vbe"], "QB": nc - ne, "Q1 at power-up": vcc - vbw + side_vbe},
             "sinks": {"Q1": collector - tail, "Q3": follower_collector - output},
-            "mos_sinks": {"MN7": tail, "MN5": output},
+            "mos_sinks": {"MN7": tail, "MN5": output, "MNB": vbb, "MNW": vbw},
+            "mos": self.mos_voltages(vcc, vbp, vbn, {"NA": qa["vbe"], "VBB": vbb, "VBW": vbw, "A1": collector,
+                                                     "OUT": output, "TAIL": tail}),
             "bleeder_vsd": vcc - collector,
-            "mpv_vsd": vcc - vbb,
         }
+
+    def mos_voltages(self, vcc, vbp, vbn, nets):
+        """(model, length, VGS, VDS) of every MOS device at the operating point.
+
+        SU sits at VSS once the bias runs, since MNSU holds it against MPSU's
+        small current.
+        """
+        nets = {**nets, "VCC": vcc, "VSS": 0.0, "VBP": vbp, "VBN": vbn, "SU": 0.0}
+        terminals = {
+            "ptat_bias": {"MPA": ("NA", "VBP", "VCC"), "MPB": ("VBP", "VBP", "VCC"), "MPC": ("VBN", "VBP", "VCC"),
+                          "MND": ("VBN", "VBN", "VSS"), "MNB": ("VBB", "VBN", "VSS"), "MNW": ("VBW", "VBN", "VSS"),
+                          "MPSU": ("SU", "VSS", "VCC"), "MNSU": ("SU", "VBN", "VSS"), "MNST": ("VBP", "SU", "VSS")},
+            "readout_amp": {"MP1": ("A1", "VBP", "VCC"), "MN5": ("OUT", "VBN", "VSS"),
+                            "MN7": ("TAIL", "VBN", "VSS")},
+        }
+        geometry = {"MPC": ("MPB", None), "MP1": ("MP", self.sizing.bleed_length_um), "MN5": ("SINK", None),
+                    "MN7": ("SINK", None)}
+        found = {}
+        for devices in terminals.values():
+            for name, (drain, gate, source) in devices.items():
+                fixed, length = geometry.get(name, (name, None))
+                spec = self.geometry(fixed)
+                found[name] = (spec["model"], length or spec["l_um"], nets[gate] - nets[source],
+                               nets[drain] - nets[source])
+        return found
 
     def window(self, corner, vce_max, sink_min, bleeder_margin, sink_margin):
         """The first DC window rule this corner breaks, or None."""
@@ -467,18 +511,13 @@ class Block:
             needed = self.sink(corner, vds)["vdss"] + sink_margin
             if vds < needed:
                 return "saturation", f"{device} VDS {vds:.3f} V below {needed:.3f} V"
-        # No node of the block lies outside the supply, so the supply bounds every MOS voltage
-        for cell in ("ptat_bias", "readout_amp"):
-            for name, entry in self.fixed[cell].items():
-                model = entry.get("model", "")
-                if model.startswith("sg13_") and corner.vdd > MOS_RATING_V.get(model, 0.0):
-                    return "rating", f"{name} ({model}) sees up to {corner.vdd:g} V, rated {MOS_RATING_V.get(model, 0.0):g} V"
+        for device, (model, length, vgs, vds) in n["mos"].items():
+            broken = rating_broken(device, model, length, vgs, vds)
+            if broken:
+                return "rating", broken
         vdss = self.bleeder(corner, n["bleeder_vsd"])["vdss"]
         if n["bleeder_vsd"] < vdss + bleeder_margin:
             return "bleeder", f"MP1 VSD {n['bleeder_vsd']:.3f} V below {vdss + bleeder_margin:.3f} V"
-        vdss = self.table.pmos_point(corner, n["mpv_vsd"])["vdss"]
-        if n["mpv_vsd"] < vdss + bleeder_margin:
-            return "vbb", f"MPV VSD {n['mpv_vsd']:.3f} V below {vdss + bleeder_margin:.3f} V"
         return None
 
     # ------------------------------------------------------------------------

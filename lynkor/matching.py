@@ -250,6 +250,31 @@ def contributors(block, corner, data):
     return [Contributor(name, abs(value)) for name, value in shares.items()]
 
 
+def tail_sigma(block, corner, data):
+    """1-sigma of the tail sink's room above its saturation voltage over mismatch, in V.
+
+    VBB hangs from VCC on RBB, so the tail moves with the whole current of
+    MNB. An error of the reference also raises MN7's current and with it
+    the saturation voltage, which adds to the same side.
+    """
+    bias, sizing = block.fixed["ptat_bias"], block.sizing
+    n, i = block.nodes(corner), block.currents(corner)
+    count = bias["QB"]["count"]
+    delta_vbe = i["reference"] * (block.resistance(corner, "RP") + block.resistance(corner, "RE") / count)
+    loop = rel.thermal_voltage(corner.temp) / delta_vbe
+    mpb = pmos_sigma(data, bias["MPB"]["w_um"], bias["MPB"]["l_um"])
+    reference = math.hypot(loop * npn_sigma(data, 1), loop * npn_sigma(data, count),
+                           loop * pmos_sigma(data, bias["MPA"]["w_um"], bias["MPA"]["l_um"]), loop * mpb,
+                           rppd_sigma(data, bias["RP"]["w_um"], bias["RP"]["l_um"]))
+    mirror = math.hypot(mpb, pmos_sigma(data, sizing.mirror_ratio * bias["MPB"]["w_um"], bias["MPB"]["l_um"]),
+                        nmos_sigma(data, bias["MND"]["w_um"], bias["MND"]["l_um"]),
+                        nmos_sigma(data, bias["MNB"]["w_um"], bias["MNB"]["l_um"]))
+    drop = corner.vdd - n["vbb"]
+    vdss = block.sink(corner, n["tail"])["vdss"]
+    return math.hypot((drop + vdss / 2) * reference, drop * mirror,
+                      drop * rppd_sigma(data, bias["RBB"]["w_um"], sizing.base_bias_um))
+
+
 def spread(found):
     """Total 1-sigma of the gain and the largest contributor."""
     if not found:

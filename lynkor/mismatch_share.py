@@ -119,21 +119,19 @@ GROUPS = (
         role("MP1",  "sg13_hv_pmos", "a1 vbp vcc vcc"),
         role("MP2",  "sg13_hv_pmos", "a2 vbp vcc vcc"),
     )),
-    Group("vbb", "VBB generator", "MPV, RV, QV", (
-        role("MPV",  "sg13_hv_pmos", "vbb vbp vcc vcc"),
-        role("RV",   "rppd",         "vbb xbias_nq vss"),
-        role("QV",   "npn13g2",      "xbias_nq xbias_nq vss vss"),
+    Group("vbb", "VBB string", "RBB, MNB", (
+        role("RBB",  "rppd",         "vcc vbb vss"),
+        role("MNB",  "sg13_hv_nmos", "vbb vbn vss vss"),
     )),
-    Group("side", "side transistors and VBW", "QS1, QS2, MPW, RW, QW", (
+    Group("side", "side transistors and VBW", "QS1, QS2, RBW, MNW", (
         role("QS1",  "npn13g2",      "a1 vbw tail vss"),
         role("QS2",  "npn13g2",      "a2 vbw tail vss"),
-        role("MPW",  "sg13_hv_pmos", "vbw vbp vcc vcc"),
-        role("RW",   "rppd",         "vbw xbias_nw vss"),
-        role("QW",   "npn13g2",      "xbias_nw xbias_nw vss vss"),
+        role("RBW",  "rppd",         "vcc vbw vss"),
+        role("MNW",  "sg13_hv_nmos", "vbw vbn vss vss"),
     )),
     Group("startup", "start-up", "MPSU, MNSU, MNST", (
         role("MPSU", "sg13_hv_pmos", "xbias_su vss vcc vcc"),
-        role("MNSU", "sg13_hv_nmos", "xbias_su vbb vss vss"),
+        role("MNSU", "sg13_hv_nmos", "xbias_su vbn vss vss"),
         role("MNST", "sg13_hv_nmos", "vbp xbias_su vss vss"),
     )),
     Group("resistors", "resistors", "RA1, RA2, RF1, RF2, RB1, RB2, RC3, RC4", (

@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import math
 
+from lynkor import matching, ratings
 from lynkor import relations as rel
-from lynkor.design import MOS_MIN_LENGTH_UM, Block, DesignError, Infeasible, Sizing, drawn_ratio
+from lynkor.design import Block, DesignError, Infeasible, Sizing, drawn_ratio
 
 PAIR_NX      = range(1, 5)
 FOLLOWER_NX  = range(1, 5)
@@ -17,6 +19,7 @@ CF_SIDES_UM  = [2.0 + 0.5 * k for k in range(77)]       # 2 to 40 um
 GAIN_STEPS   = 8
 GAIN_TOLERANCE_DB = 0.002
 BLEEDER_VSD_V     = 0.45                                # where a bleed share is turned into a width
+STRING_MIN_UM     = 2.0                                 # shortest RBB or RBW
 
 
 @dataclasses.dataclass
@@ -114,6 +117,42 @@ def choose_bleed(problem, sizing, pair_a, reference_a):
         if failure is None:
             return sizing, None
     return sizing, failure
+
+
+def choose_strings(problem, sizing):
+    """RBB as long as the tail sink's window allows, and RBW as short as the side transistors' gap allows.
+
+    VBB and VBW follow VCC, so Q1's collector-base voltage does not. The
+    longer RBB, the lower the tail and the wider Q1's collector-base voltage.
+    The tail keeps its margin plus tail_sigmas of its spread over mismatch.
+    """
+    window = problem.targets["window"]
+    data = problem.table.data.get("mismatch")
+    if data is None:
+        raise DesignError("the device table holds no mismatch data, which the tail's window needs")
+    for _ in range(3):
+        block = problem.block(sizing)
+        base_um, side_um = math.inf, 0.0
+        for corner in problem.corners:
+            i, n = block.currents(corner), block.nodes(corner)
+            spread = window["tail_sigmas"] * matching.tail_sigma(block, corner, data)
+            room = n["tail"] - block.sink(corner, n["tail"])["vdss"] - window["sink_vds_margin_v"] - spread
+            ohm = block.resistance(corner, "RBB", sizing.base_bias_um)
+            ohm += room / (i["base_string"] + 2 * i["pair"] / i["pair_beta"])
+            base_um = min(base_um, string_length(problem, block, corner, "RBB", ohm))
+            lower = n["vbw"] - n["base"] + window["side_gap_vt"] * rel.thermal_voltage(corner.temp)
+            ohm = block.resistance(corner, "RBW", sizing.side_bias_um) + lower / i["side_string"]
+            side_um = max(side_um, string_length(problem, block, corner, "RBW", ohm))
+        if base_um <= STRING_MIN_UM or side_um <= STRING_MIN_UM:
+            raise DesignError(f"RBB of {base_um:.2f} um or RBW of {side_um:.2f} um is shorter than "
+                              f"{STRING_MIN_UM:g} um")
+        sizing.base_bias_um, sizing.side_bias_um = base_um, side_um
+    return sizing
+
+
+def string_length(problem, block, corner, name, ohm):
+    spec = block.geometry(name)
+    return problem.table.resistor_length(corner, spec["model"], spec["w_um"], ohm)
 
 
 def broken_window(problem, block):
@@ -217,7 +256,7 @@ def bleeder_lengths(problem):
     if not isinstance(lengths, list) or not lengths \
             or not all(isinstance(length, (int, float)) and not isinstance(length, bool) for length in lengths):
         raise DesignError("the fixed sizes give MP no list of lengths_um")
-    rated = MOS_MIN_LENGTH_UM.get(spec["model"], 0.0)
+    rated = ratings.mos_rating(spec["model"]).min_length
     held = problem.table.pmos_lengths()
     for length in lengths:
         if length < rated - 1e-9:
@@ -256,6 +295,7 @@ def settle(problem, sizing, rejection, current):
     # DC window. The bleeder moves the output level and with it the follower
     # sinks' current, so the gain is centred again at the chosen bleed.
     for _ in range(2):
+        sizing = choose_strings(problem, sizing)
         currents = problem.block(sizing).currents(problem.typical)
         sizing, failure = choose_bleed(problem, sizing, currents["pair"], currents["reference"])
         if failure:
@@ -264,6 +304,7 @@ def settle(problem, sizing, rejection, current):
             return False
         if not centred(problem, sizing, rejection, current):
             return False
+    sizing = choose_strings(problem, sizing)
     block = problem.block(sizing)
     failure = broken_window(problem, block)
     if failure:

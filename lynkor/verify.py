@@ -46,6 +46,8 @@ def realise(sizing, fixed):
     sizing.feedback_um = grid(sizing.feedback_um)
     sizing.feedback_side_um = grid(max(sizing.feedback_side_um, side_min))
     sizing.coupling_side_um = grid(sizing.coupling_side_um)
+    sizing.base_bias_um = grid(sizing.base_bias_um)
+    sizing.side_bias_um = grid(sizing.side_bias_um)
     return sizing
 
 
@@ -75,7 +77,12 @@ def cells(sizing, fixed):
         ptat[f"RE{k}"] = entry(bias["RE"])
     ptat["RP"] = entry(bias["RP"])
     ptat["MPC"] = entry(bias["MPB"], w_um=mirror_w, ng=mirror_ng)
-    for name in ("MND", "MPV", "RV", "QV", "MPSU", "MNSU", "MNST", "MPW", "RW", "QW"):
+    ptat["MND"] = entry(bias["MND"])
+    ptat["RBB"] = entry(bias["RBB"], l_um=sizing.base_bias_um)
+    ptat["MNB"] = entry(bias["MNB"])
+    ptat["RBW"] = entry(bias["RBW"], l_um=sizing.side_bias_um)
+    ptat["MNW"] = entry(bias["MNW"])
+    for name in ("MPSU", "MNSU", "MNST"):
         ptat[name] = entry(bias[name])
 
     block = {}

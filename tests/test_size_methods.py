@@ -107,6 +107,30 @@ def fast_hot_high_power(relations, committed_netlist, tmp_path_factory):
     return ngspice.run(deck, tmp_path_factory.mktemp("op"), figures=["power_mw"])["power_mw"]
 
 # ----------------------------------------------------------------------------
+# Bias nodes
+# ----------------------------------------------------------------------------
+
+NODE_V      = 0.03
+NODE_DECK   = ROOT / "tests" / "cases" / "bias_nodes.sp"
+NODE_NAMES  = {"vbb_v": "vbb", "vbw_v": "vbw", "base_v": "base", "tail_v": "tail", "collector_v": "collector"}
+
+
+@pytest.mark.parametrize("name", ["typical", "slow_hot_low", "slow_cold_high", "fast_hot_high"])
+def test_relations_predict_the_bias_nodes(corrected, committed_netlist, tmp_path, name):
+    problem, sizing = corrected
+    corner = corner_named(problem, name)
+    nodes = problem.block(sizing).nodes(corner)
+    deck = ngspice.compose(NODE_DECK, committed_netlist, vdd=corner.vdd, temp=corner.temp,
+                           corner=verify.MODELS[corner.process])
+    measured = ngspice.run(deck, tmp_path, figures=list(NODE_NAMES))
+    for figure, node in NODE_NAMES.items():
+        assert nodes[node] == pytest.approx(measured[figure], abs=NODE_V), \
+            f"{node} at {name} predicted {nodes[node]:.3f} V, simulated {measured[figure]:.3f} V"
+    gap = (nodes["base"] - nodes["vbw"]) / (measured["base_v"] - measured["vbw_v"])
+    assert 0.8 < gap < 1.25
+
+
+# ----------------------------------------------------------------------------
 # Gain and input impedance
 # ----------------------------------------------------------------------------
 

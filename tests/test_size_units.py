@@ -14,7 +14,7 @@ import sys
 import pytest
 
 from bench_support import CASES, ROOT
-from lynkor import design, devices, relations, search, size, targets, wiring
+from lynkor import design, devices, matching, relations, search, size, targets, wiring
 
 TARGETS = ROOT / "design" / "readout_amp" / "targets.toml"
 SIZES   = ROOT / "design" / "readout_amp" / "sizes.json"
@@ -27,9 +27,9 @@ BLEEDER_MARGIN  = 0.05
 SINK_MARGIN     = 0.05
 STEP_V          = 0.01
 
-LOW_CURRENT  = (2, 4, 32, 24)
-HIGH_CURRENT = (3, 4, 32, 24)
-SHORT_LIST   = [(2, 2, 32, 24), (1, 2, 32, 24)]
+LOW_CURRENT  = (1, 2, 32, 20)
+HIGH_CURRENT = (1, 3, 32, 24)
+SHORT_LIST   = [(1, 3, 32, 24), (1, 2, 32, 24)]
 
 
 def quiet(line):
@@ -221,13 +221,122 @@ def test_bleeder_edge(window, step, rule):
     assert (broken and broken[0]) == rule
 
 
-@pytest.mark.parametrize("rating, rule", [(2.0 - STEP_V, "rating"), (2.0 + STEP_V, None)])
-def test_mos_rating_edge(window, monkeypatch, rating, rule):
-    check, _, _, corner = window
-    assert corner.vdd == 2.0
-    monkeypatch.setitem(design.MOS_RATING_V, "sg13_hv_pmos", rating)
+@pytest.mark.parametrize("vce, rule", [(VCE_MAX + STEP_V, "breakdown"), (VCE_MAX - STEP_V, None)])
+def test_power_up_breakdown_edge(window, vce, rule):
+    check, nodes, _, _ = window
+    nodes["vce"]["Q1 at power-up"] = vce
     broken = check()
     assert (broken and broken[0]) == rule
+    if rule:
+        assert "power-up" in broken[1]
+
+
+# (device, model, length) of one device of each kind, and its kind's rating
+RATED = [("MP1", "sg13_hv_pmos", 0.5, 3.3), ("MN7", "sg13_hv_nmos", 2.0, 3.3),
+         ("MNB", "sg13_lv_nmos", 0.13, 1.65), ("MPC", "sg13_lv_pmos", 0.13, 1.65)]
+
+
+@pytest.mark.parametrize("device, model, length, rating", RATED)
+@pytest.mark.parametrize("terminal", ["VGS", "VDS"])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("step, rule", [(STEP_V, "rating"), (-STEP_V, None)])
+def test_mos_rating_edge(window, device, model, length, rating, terminal, sign, step, rule):
+    check, nodes, _, _ = window
+    voltage = sign * (rating + step)
+    nodes["mos"][device] = (model, length, voltage, 0.1) if terminal == "VGS" else (model, length, 0.1, voltage)
+    broken = check()
+    assert (broken and broken[0]) == rule
+    if rule:
+        assert device in broken[1] and terminal in broken[1]
+
+
+@pytest.mark.parametrize("device, model, rated", [("MP1", "sg13_hv_pmos", 0.5), ("MN7", "sg13_hv_nmos", 0.6)])
+@pytest.mark.parametrize("step, rule", [(-0.01, "rating"), (0.0, None)])
+def test_mos_length_rating_edge(window, device, model, rated, step, rule):
+    check, nodes, _, _ = window
+    _, _, vgs, vds = nodes["mos"][device]
+    nodes["mos"][device] = (model, rated + step, vgs, vds)
+    broken = check()
+    assert (broken and broken[0]) == rule
+    if rule:
+        assert device in broken[1] and "long" in broken[1]
+
+
+def test_committed_mos_voltages_are_read_per_device(window):
+    _, nodes, _, corner = window
+    mos = nodes["mos"]
+    assert mos["MPSU"][2] == pytest.approx(-corner.vdd)
+    assert mos["MP1"][3] == pytest.approx(nodes["collector"] - corner.vdd)
+    assert mos["MN7"][3] == pytest.approx(nodes["tail"])
+    assert mos["MNB"][3] == pytest.approx(nodes["vbb"]) and mos["MNW"][3] == pytest.approx(nodes["vbw"])
+
+
+def test_unknown_mos_model_fails(window):
+    check, nodes, _, _ = window
+    _, length, vgs, vds = nodes["mos"]["MN7"]
+    nodes["mos"]["MN7"] = ("nokit_nmos", length, vgs, vds)
+    with pytest.raises(design.DesignError, match="nokit_nmos"):
+        check()
+
+
+# ----------------------------------------------------------------------------
+# Bias strings
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def strings(committed):
+    problem, sizing = committed
+    chosen = search.choose_strings(problem, dataclasses.replace(sizing))
+    return problem, chosen, problem.block(chosen)
+
+
+def tail_room(problem, block, corner):
+    window = problem.targets["window"]
+    nodes = block.nodes(corner)
+    spread = window["tail_sigmas"] * matching.tail_sigma(block, corner, problem.table.data["mismatch"])
+    return nodes["tail"] - block.sink(corner, nodes["tail"])["vdss"] - window["sink_vds_margin_v"] - spread
+
+
+def side_gap(problem, block, corner):
+    nodes = block.nodes(corner)
+    return (nodes["base"] - nodes["vbw"]) / relations.thermal_voltage(corner.temp) - problem.targets["window"]["side_gap_vt"]
+
+
+def test_base_string_leaves_the_tail_its_room_at_the_tightest_corner(strings):
+    problem, _, block = strings
+    rooms = [tail_room(problem, block, corner) for corner in problem.corners]
+    assert min(rooms) == pytest.approx(0.0, abs=1e-3)
+    assert all(room > -1e-3 for room in rooms)
+
+
+def test_side_string_keeps_the_gap_at_the_tightest_corner(strings):
+    problem, _, block = strings
+    gaps = [side_gap(problem, block, corner) for corner in problem.corners]
+    assert min(gaps) == pytest.approx(0.0, abs=0.02)
+    assert all(gap > -0.02 for gap in gaps)
+
+
+@pytest.mark.parametrize("factor", [0.9, 1.1])
+def test_base_string_length_moves_the_tail_room(strings, factor):
+    problem, chosen, block = strings
+    other = problem.block(dataclasses.replace(chosen, base_bias_um=chosen.base_bias_um * factor))
+    worst = min(problem.corners, key=lambda corner: tail_room(problem, block, corner))
+    moved = tail_room(problem, other, worst)
+    assert (moved > 0) == (factor < 1)
+
+
+def test_committed_strings_are_the_chosen_ones(committed, strings):
+    _, sizing = committed
+    _, chosen, _ = strings
+    assert chosen.base_bias_um == pytest.approx(sizing.base_bias_um, abs=0.02)
+    assert chosen.side_bias_um == pytest.approx(sizing.side_bias_um, abs=0.02)
+
+
+def test_strings_need_the_mismatch_data(committed):
+    problem, sizing = committed
+    table = design.Table({key: value for key, value in problem.table.data.items() if key != "mismatch"})
+    with pytest.raises(design.DesignError, match="mismatch"):
+        search.choose_strings(dataclasses.replace(problem, table=table), dataclasses.replace(sizing))
 
 
 # ----------------------------------------------------------------------------

@@ -655,33 +655,32 @@ def bias_block(outlets, reserved):
     """
     cell = layout.create_cell("bias_block")
     parts = {}
-    parts["QV"]    = bias_npn("QV", ("NQ", "NQ", "VSS"), {"C": False, "E": True}, diode=True)
-    parts["QW"]    = bias_npn("QW", ("NW", "NW", "VSS"), {"C": False, "E": True}, diode=True)
+    parts["MNB"]   = bias_mos("MNB", ("VBB", "VBN"))
+    parts["MNW"]   = bias_mos("MNW", ("VBW", "VBN"))
     parts["MND"]   = bias_mos("MND", ("VBN", "VBN"))
     parts["ARRAY"] = npn_array(["QB%d" % i for i in range(1, 9)], ["RE%d" % i for i in range(1, 9)],
                            ["xbias_ne%d" % i for i in range(1, 9)], "QA", ("NC", "NA", "NE"), "VSS")
-    parts["MNSU"]  = bias_mos("MNSU", ("SU", "VBB"))
+    parts["MNSU"]  = bias_mos("MNSU", ("SU", "VBN"))
     parts["MNST"]  = bias_mos("MNST", ("VBP", "SU"))
     parts["MPA"]   = bias_mos("MPA", ("NA", "VBP"))
     parts["MPB"]   = bias_mos("MPB", ("VBP", "VBP"))
     parts["MPC"]   = bias_mos("MPC", ("VBN", "VBP"))
-    parts["MPV"]   = bias_mos("MPV", ("VBB", "VBP"))
     parts["MPSU"]  = bias_mos("MPSU", ("SU", "VSS"))
-    parts["MPW"]   = bias_mos("MPW", ("VBW", "VBP"))
     parts["RCAS"]  = bias_resistor("RCAS", ("NC", "VBP"), (True, True))
     parts["RP"]    = bias_resistor("RP", ("VSS", "NE"), (True, False))
-    parts["RV"]    = bias_resistor("RV", ("NQ", "VBB"), (True, True))
-    parts["RW"]    = bias_resistor("RW", ("NW", "VBW"), (True, True))
+    parts["RBB"]   = bias_resistor("RBB", ("VCC", "VBB"), (False, True))
+    parts["RBW"]   = bias_resistor("RBW", ("VCC", "VBW"), (False, True))
 
     # rows from the supply rail up
     # RP sits 1 um below the ground rail, which takes its ground end straight up.
     row_p = Row("origin")
-    row_p.pack([parts[n] for n in ("MPSU", "MPV", "MPC", "MPB", "MPA", "MPW")], 0.0, 2.0)
+    row_p.pack([parts[n] for n in ("MPSU", "MPC", "MPB", "MPA")], 0.0, 2.0)
     row_r = Row("centre")
-    row_r.pack([parts["RCAS"], parts["RW"], parts["RV"]], 0.0, 2.0)
+    row_r.pack([parts["RCAS"], parts["RBW"], parts["RBB"]], 0.0, 2.0)
     row_n = Row("top")
-    row_n.pack([parts["QV"], parts["QW"], (parts["MND"], True, 0.0), (parts["RP"], False, 1.0), parts["ARRAY"],
-                (parts["MNSU"], True, 0.0), (parts["MNST"], True, 0.0)], 0.0, 1.5)
+    row_n.pack([(parts["MNB"], True, 0.0), (parts["MNW"], True, 0.0), (parts["MND"], True, 0.0),
+                (parts["RP"], False, 1.0), parts["ARRAY"], (parts["MNSU"], True, 0.0), (parts["MNST"], True, 0.0)],
+               0.0, 1.5)
     rows = (row_p, row_r, row_n)
     width = max(row.right() for row in rows)
 
@@ -762,6 +761,8 @@ def bias_block(outlets, reserved):
             ys.append(ground + 0.6 + outlets.index(net) * BUS_PITCH)
         elif net == "VSS":
             ys.append(ground + 1.3)
+        elif net == "VCC":
+            ys.append(RAIL / 2)
         elif len(where) < 2:
             continue
         xs = [s.x for c in where for s in c.stubs if s.net == net]
@@ -781,6 +782,9 @@ def bias_block(outlets, reserved):
         if net == "VSS":
             via_array(cell, x - TRUNK / 2, ground + 0.4, x + TRUNK / 2, ground + 1.6, M3, M4)
             box(cell, "Metal3", x - TRUNK / 2, ground + 0.4, x + TRUNK / 2, ground + 1.6)
+        elif net == "VCC":
+            via_array(cell, x - TRUNK / 2, 0.4, x + TRUNK / 2, RAIL - 0.9, M3, M4)
+            box(cell, "Metal4", x - TRUNK / 2, 0.4, x + TRUNK / 2, RAIL - 0.9)
         elif net in outlets:
             risers[net] = x
 

@@ -94,19 +94,6 @@ N 1820 0 1820 -55 {lab=VBN}
 N 1820 -55 1880 -55 {lab=VBN}
 N 1880 -170 1880 -55 {lab=VBN}
 N 1880 -55 1880 -30 {lab=VBN}
-N 2180 -230 2180 -250 {lab=VCC}
-N 2180 -200 2250 -200 {lab=VCC}
-N 2140 -200 2120 -200 {lab=VBP}
-N 2180 -170 2180 -145 {lab=VBB}
-N 2180 -145 2180 -120 {lab=VBB}
-N 2180 -145 2200 -145 {lab=VBB}
-N 2180 90 2180 110 {lab=VSS}
-N 2180 60 2200 60 {lab=VSS}
-N 2140 60 2120 60 {lab=NQ}
-N 2120 60 2120 5 {lab=NQ}
-N 2120 5 2180 5 {lab=NQ}
-N 2180 -60 2180 5 {lab=NQ}
-N 2180 5 2180 30 {lab=NQ}
 N 2480 -230 2480 -250 {lab=VCC}
 N 2480 -200 2550 -200 {lab=VCC}
 N 2440 -200 2420 -200 {lab=VSS}
@@ -312,7 +299,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -200 0 0 {name=MPC
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=27.4u
+w=24.15u
 l=1u
 ng=5
 }
@@ -330,35 +317,6 @@ ng=4
 C {lab_pin.sym} 1880 50 0 0 {name=p32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1900 0 0 1 {name=p33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 0 0 0 {name=p34 sig_type=std_logic lab=VBN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 -200 0 0 {name=MPV
-model=sg13_hv_pmos
-spiceprefix=X
-m=1
-w=10u
-l=1u
-ng=2
-}
-C {lab_pin.sym} 2180 -250 0 0 {name=p35 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 2250 -200 0 1 {name=p36 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 2120 -200 0 0 {name=p37 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2200 -145 0 1 {name=p38 sig_type=std_logic lab=VBB}
-C {sg13g2_pr/rppd.sym} 2180 -90 0 0 {name=RV
-model=rppd
-spiceprefix=X
-body=VSS
-m=1
-w=1e-6
-l=95e-6
-b=0
-}
-C {sg13g2_pr/npn13G2.sym} 2160 60 0 0 {name=QV
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 2180 110 0 0 {name=p39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2200 60 0 1 {name=p40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 60 0 0 {name=p41 sig_type=std_logic lab=NQ}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2460 -200 0 0 {name=MPSU
 model=sg13_hv_pmos
 spiceprefix=X
@@ -378,7 +336,7 @@ w=2u
 l=1u
 ng=1
 }
-C {lab_pin.sym} 2420 -60 0 0 {name=p45 sig_type=std_logic lab=VBB}
+C {lab_pin.sym} 2420 -60 0 0 {name=p45 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2480 -10 0 0 {name=p46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2550 -60 0 1 {name=p47 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2660 -60 0 0 {name=MNST
@@ -398,36 +356,50 @@ C {iopin.sym} -300 -360 0 0 {name=p53 lab=VSS}
 C {opin.sym} -300 -320 0 0 {name=p54 lab=VBP}
 C {opin.sym} -300 -280 0 0 {name=p55 lab=VBN}
 C {opin.sym} -300 -240 0 0 {name=p56 lab=VBB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -200 0 0 {name=MPW
-model=sg13_hv_pmos
-spiceprefix=X
-m=1
-w=10u
-l=1u
-ng=2
-}
-C {lab_pin.sym} 3020 -230 0 0 {name=p57 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 3020 -200 0 1 {name=p58 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 2980 -200 0 0 {name=p59 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 3020 -170 0 1 {name=p60 sig_type=std_logic lab=VBW}
-C {sg13g2_pr/rppd.sym} 3020 -90 0 0 {name=RW
+C {opin.sym} -300 -200 0 0 {name=p67 lab=VBW}
+C {sg13g2_pr/rppd.sym} 2180 -150 0 0 {name=RBB
 model=rppd
 spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=65e-6
+l=61.84e-6
 b=0
 }
-C {lab_pin.sym} 3020 -120 0 1 {name=p61 sig_type=std_logic lab=VBW}
-C {lab_pin.sym} 3020 -60 0 1 {name=p62 sig_type=std_logic lab=NW}
-C {sg13g2_pr/npn13G2.sym} 3000 60 0 0 {name=QW
-model=npn13G2
+C {lab_pin.sym} 2180 -180 0 0 {name=p35 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 2180 -120 0 1 {name=p38 sig_type=std_logic lab=VBB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 0 0 0 {name=MNB
+model=sg13_hv_nmos
 spiceprefix=X
-Nx=1
+m=1
+w=10.5u
+l=2u
+ng=2
 }
-C {lab_pin.sym} 3020 30 0 1 {name=p63 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 2980 60 0 0 {name=p64 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 3020 90 0 0 {name=p65 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3020 60 0 1 {name=p66 sig_type=std_logic lab=VSS}
-C {opin.sym} -300 -200 0 0 {name=p67 lab=VBW}
+C {lab_pin.sym} 2180 -30 0 1 {name=p36 sig_type=std_logic lab=VBB}
+C {lab_pin.sym} 2140 0 0 0 {name=p37 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2180 30 0 0 {name=p39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 0 0 1 {name=p40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 3020 -150 0 0 {name=RBW
+model=rppd
+spiceprefix=X
+body=VSS
+m=1
+w=1e-6
+l=87.59e-6
+b=0
+}
+C {lab_pin.sym} 3020 -180 0 0 {name=p57 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3020 -120 0 1 {name=p60 sig_type=std_logic lab=VBW}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=MNW
+model=sg13_hv_nmos
+spiceprefix=X
+m=1
+w=10.5u
+l=2u
+ng=2
+}
+C {lab_pin.sym} 3020 -30 0 1 {name=p58 sig_type=std_logic lab=VBW}
+C {lab_pin.sym} 2980 0 0 0 {name=p59 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3020 30 0 0 {name=p65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 0 0 1 {name=p66 sig_type=std_logic lab=VSS}

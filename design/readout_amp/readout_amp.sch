@@ -153,7 +153,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=24.12e-6
+l=23.97e-6
 b=0
 }
 C {lab_pin.sym} -460 -210 0 0 {name=p5 sig_type=std_logic lab=VCC}
@@ -161,9 +161,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -240 -160 0 0 {name=MP1
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=30.48u
+w=24.5u
 l=0.5u
-ng=6
+ng=5
 }
 C {lab_pin.sym} -220 -210 0 1 {name=p6 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -280 -160 0 0 {name=p7 sig_type=std_logic lab=VBP}
@@ -190,9 +190,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -700 60 0 1 {name=MN5
 model=sg13_hv_nmos
 spiceprefix=X
 m=1
-w=105u
+w=126u
 l=2u
-ng=20
+ng=24
 }
 C {lab_pin.sym} -660 60 0 1 {name=p13 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -720 110 0 0 {name=p14 sig_type=std_logic lab=VSS}
@@ -276,7 +276,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=24.12e-6
+l=23.97e-6
 b=0
 }
 C {lab_pin.sym} 460 -210 0 1 {name=p26 sig_type=std_logic lab=VCC}
@@ -284,9 +284,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 240 -160 0 1 {name=MP2
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=30.48u
+w=24.5u
 l=0.5u
-ng=6
+ng=5
 }
 C {lab_pin.sym} 220 -210 0 0 {name=p27 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 280 -160 0 1 {name=p28 sig_type=std_logic lab=VBP}
@@ -313,9 +313,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 700 60 0 0 {name=MN6
 model=sg13_hv_nmos
 spiceprefix=X
 m=1
-w=105u
+w=126u
 l=2u
-ng=20
+ng=24
 }
 C {lab_pin.sym} 660 60 0 0 {name=p34 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 110 0 1 {name=p35 sig_type=std_logic lab=VSS}
