@@ -87,12 +87,32 @@ def model_lines(corner=TYPICAL):
     ]
 
 
+INCLUDE_LINE = re.compile(r"""^\s*\.inc\w*\s+['"]?([^'"\s]+)""", re.I)
+
+
+def included(lines, folder, parents=()):
+    """Lines with every .include of a file in folder read in, as sign-off reads a deck."""
+    found = []
+    for line in lines:
+        match = INCLUDE_LINE.match(line)
+        path = (Path(folder) / match[1]).resolve() if match else None
+        if path is None or not path.is_file():
+            found.append(line)
+            continue
+        if path in parents:
+            raise SimulationError(f"{path} includes itself through {' and '.join(map(str, parents))}")
+        found += included(path.read_text().splitlines(), path.parent, (*parents, path))
+    return found
+
+
 def compose(bench, netlist, vdd=2.0, temp=27.0, corner=TYPICAL, params=None):
     """A stand-alone deck: models, vdd, temperature, the cell netlist, then the bench body."""
-    title, _, body = Path(bench).read_text().partition("\n")
+    bench = Path(bench).resolve()
+    title, *body = bench.read_text().splitlines()
     lines = [title, *model_lines(corner), f".param vdd={vdd:g}"]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
-    lines += [f".temp {temp:g}", f'.include "{Path(netlist).resolve()}"', body]
+    lines += [f".temp {temp:g}", f'.include "{Path(netlist).resolve()}"']
+    lines += included(body, bench.parent, (bench,))
     return "\n".join(lines)
 
 

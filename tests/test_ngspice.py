@@ -34,6 +34,24 @@ def test_compose_order(tmp_path):
     assert body.index("XDUT  INP  INN  OUTP  OUTN  VCC  VSS  readout_amp") < body.index(".end")
 
 
+def test_compose_reads_includes_of_the_bench_folder_in_line(tmp_path):
+    (tmp_path / "probes.inc").write_text("let first = v(a)\n.include inner.inc\n")
+    (tmp_path / "inner.inc").write_text("let second = v(b)\n")
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* title\n.control\nop\n  .include probes.inc\n.include elsewhere.inc\n.endc\n.end\n")
+    lines = ngspice.compose(bench, tmp_path / "cell.spice").split("\n")
+    body = lines[lines.index(".control"):]
+    assert body == [".control", "op", "let first = v(a)", "let second = v(b)", ".include elsewhere.inc", ".endc", ".end"]
+
+
+def test_compose_refuses_an_include_loop(tmp_path):
+    (tmp_path / "probes.inc").write_text(".include probes.inc\n")
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* title\n.include probes.inc\n.end\n")
+    with pytest.raises(ngspice.SimulationError, match="includes itself"):
+        ngspice.compose(bench, tmp_path / "cell.spice")
+
+
 # ----------------------------------------------------------------------------
 # Runs that fail
 # ----------------------------------------------------------------------------
