@@ -16,8 +16,15 @@ PEAK_WINDOW  = (1e6, 10e9)
 
 AC_FILE      = "ac.txt"
 AC_FIGURES   = ("gain_db", "upper_edge_hz", "s11_worst_db", "peaking_db", "lower_edge_hz")
-STRESS_RUNS  = {"op1": "operating point", "tran1": "step", "tran2": "power-up"}
+STRESS_RUNS  = {"op1": "operating point", "tran1": "step", "tran2": "1 nF power-up",
+                "tran3": "100 nF power-up", "tran4": "1 uF power-up"}
+
+# Device voltage columns are vce_DEVICE, vgs_KIND_DEVICE and vds_KIND_DEVICE.
+# VCE is judged signed and the MOS voltages by their magnitude.
 VCE_PREFIX   = "vce_"
+VCE_FIGURE   = "vce_max_v"
+MOS_PREFIXES = ("vgs_", "vds_")
+MOS_KINDS    = ("lv_nmos", "lv_pmos", "hv_nmos", "hv_pmos")
 
 STEP_FILE    = "step.txt"
 STEP_PEAK    = (1e-9, 4e-9)
@@ -203,6 +210,69 @@ def read_prediction(path):
 
 
 # ----------------------------------------------------------------------------
+# Device voltages
+# ----------------------------------------------------------------------------
+
+def mos_figure(quantity, kind):
+    return f"{quantity}{kind}_max_v"
+
+
+def mos_kind(name, path):
+    """MOS kind of a vgs_ or vds_ column."""
+    rest = name[name.index("_") + 1:]
+    for kind in MOS_KINDS:
+        if rest.startswith(f"{kind}_") and len(rest) > len(kind) + 1:
+            return kind
+    raise Undecided(f"{path} has the column {name}, which names no MOS kind and device")
+
+
+def voltage_columns(names, path):
+    """{figure: [columns]} of the device voltage columns of one data file."""
+    found = {}
+    for name in names:
+        if name.startswith(VCE_PREFIX):
+            found.setdefault(VCE_FIGURE, []).append(name)
+        elif name.startswith(MOS_PREFIXES):
+            quantity = name[:name.index("_") + 1]
+            found.setdefault(mos_figure(quantity, mos_kind(name, path)), []).append(name)
+    return {figure: sorted(names) for figure, names in found.items()}
+
+
+def expected_figures(found):
+    """VCE and both figures of every MOS kind among the columns."""
+    kinds = [kind for kind in MOS_KINDS if any(mos_figure(quantity, kind) in found for quantity in MOS_PREFIXES)]
+    return [VCE_FIGURE, *(mos_figure(quantity, kind) for kind in kinds for quantity in MOS_PREFIXES)]
+
+
+def device_figures(paths, labels):
+    """Largest VCE and largest |VGS| and |VDS| of each MOS kind over the runs, with where the VCE peaks."""
+    columns, peaks, expected = None, {}, [VCE_FIGURE]
+    try:
+        for path, label in zip(paths, labels):
+            table = read_table(path)
+            found = voltage_columns(table[0], path)
+            expected = expected_figures(set(expected) | set(found))
+            for figure in expected_figures(found):
+                if figure not in found:
+                    raise Undecided(f"{path} has no {figure[:-len('max_v')]} column")
+            if columns is not None and found != columns:
+                differing = sorted(set(sum(columns.values(), [])) ^ set(sum(found.values(), [])))
+                raise Undecided(f"{path} and the other runs differ in the columns {', '.join(differing)}")
+            columns = found
+            for figure, names in found.items():
+                for name in names:
+                    values = column(table, name, path)
+                    peak = max(values) if figure == VCE_FIGURE else max(map(abs, values))
+                    if figure not in peaks or peak > peaks[figure][0]:
+                        peaks[figure] = (peak, name, label)
+    except Undecided as error:
+        return {figure: error for figure in expected}, ""
+    _, name, label = peaks[VCE_FIGURE]
+    note = f"largest VCE is on {name[len(VCE_PREFIX):]} in the {label} run"
+    return {figure: peaks[figure][0] for figure in expected}, note
+
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
@@ -241,27 +311,9 @@ def measure_ac(folder):
 
 
 def measure_stress(folder):
-    """Largest VCE over every device and run, or the reason it can't be had."""
-    devices, worst = None, None
-    try:
-        for run, label in STRESS_RUNS.items():
-            path = Path(folder) / f"stress_{run}.txt"
-            names, rows = read_table(path)
-            found = sorted({name for name in names if name.startswith(VCE_PREFIX)})
-            if not found:
-                raise Undecided(f"{path} has no {VCE_PREFIX} column")
-            if devices is not None and found != devices:
-                missing = sorted(set(devices) ^ set(found))
-                raise Undecided(f"{path} and the other runs differ in the columns {', '.join(missing)}")
-            devices = found
-            for name in found:
-                peak = max(column((names, rows), name, path))
-                if worst is None or peak > worst[0]:
-                    worst = (peak, name[len(VCE_PREFIX):], label)
-    except Undecided as error:
-        return {"vce_max_v": error}, ""
-    value, device, label = worst
-    return {"vce_max_v": value}, f"largest VCE is on {device} in the {label} run"
+    """Largest device voltages over every run, or the reason they can't be had."""
+    paths = [Path(folder) / f"stress_{run}.txt" for run in STRESS_RUNS]
+    return device_figures(paths, STRESS_RUNS.values())
 
 
 def measure_step(folder):
@@ -292,7 +344,7 @@ def startup_currents(table, path, rest):
     return {"ie_q3": columns["ie_q3"], "ie_q4": columns["ie_q4"], "ic_qa": columns["ic_qa"], "tail": tail}
 
 
-def measure_startup(folder, corner, prediction_path):
+def startup_bias(folder, corner, prediction_path):
     """1 when every judged current reaches and holds its prediction in both runs."""
     try:
         if not corner:
@@ -321,6 +373,13 @@ def measure_startup(folder, corner, prediction_path):
     if failures:
         return {"bias_ok": 0}, "; ".join(failures)
     return {"bias_ok": 1}, "every judged current holds its prediction in both runs"
+
+
+def measure_startup(folder, corner, prediction_path):
+    """bias_ok and the largest device voltages over both runs."""
+    figures, note = startup_bias(folder, corner, prediction_path)
+    voltages, where = device_figures([Path(folder) / f"startup_{run}.txt" for run in STARTUP_RUNS], STARTUP_RUNS)
+    return figures | voltages, "\n".join(line for line in (note, where) if line)
 
 
 # ----------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 * readout_amp start-up bench
 * ----------------------------------------------------------------------------
-* startup.sp   bias currents after a fast and a slow supply ramp
+* startup.sp   bias currents and device voltages over supply ramps
 * ----------------------------------------------------------------------------
 
 * The supply ramps from 0 V in ramp seconds. The fast run takes 1 us and is
@@ -38,8 +38,8 @@ VSS  VSS  0  0
 * ----------------------------------------------------------------------------
 * Balanced 50 ohm source
 * ----------------------------------------------------------------------------
-* The DC blocks are 1 nF in this bench alone, so the fixture settles in
-* about 1 us and the currents can be judged at 20 us.
+* The DC blocks are 1 nF, so the fixture settles in about 1 us and the
+* currents can be judged at 20 us.
 VEP  EP   0    0
 VEN  EN   0    0
 RSP  EP   SP   50
@@ -71,9 +71,15 @@ RLN  LN    0   50
 * instance XBIAS_XQA of readout_amp itself. On the schematic netlist the
 * same device is xbias.xqa. The NMOS sinks are renumbered by the extraction,
 * so the follower currents are read as the emitter currents of Q3 and Q4 and
-* the tail from the supply current.
+* the tail from the supply current. The nodes are every net that
+* device_voltages.inc probes.
 save @q.xdut.xq3.qnpn13g2[ie] @q.xdut.xq4.qnpn13g2[ie] @q.xdut.xq3.qnpn13g2[ic]
 + @q.xdut.xq4.qnpn13g2[ic] @q.xdut.xbias_xqa.qnpn13g2[ic] i(vcc)
++ v(outp) v(outn) v(vcc) v(vss) v(xdut.a1) v(xdut.a2) v(xdut.tail) v(xdut.c3) v(xdut.c4)
++ v(xdut.vbp) v(xdut.vbn) v(xdut.vbb) v(xdut.vbw) v(xdut.xbias.na) v(xdut.xbias.nc)
++ v(xdut.xbias.nq) v(xdut.xbias.nw) v(xdut.xbias.su)
++ v(xdut.xbias.ne1) v(xdut.xbias.ne2) v(xdut.xbias.ne3) v(xdut.xbias.ne4) v(xdut.xbias.ne5)
++ v(xdut.xbias.ne6) v(xdut.xbias.ne7) v(xdut.xbias.ne8)
 
 * Fast ramp, from all nodes at 0 V
 * A time step of at most 20 ns keeps the integrator from stepping over the
@@ -85,9 +91,10 @@ let ic_q3  = @q.xdut.xq3.qnpn13g2[ic]
 let ic_q4  = @q.xdut.xq4.qnpn13g2[ic]
 let ic_qa  = @q.xdut.xbias_xqa.qnpn13g2[ic]
 let supply = -i(vcc)
+.include device_voltages.inc
 set wr_vecnames
 set wr_singlescale
-wrdata startup_fast.txt ie_q3 ie_q4 ic_q3 ic_q4 ic_qa supply
+wrdata startup_fast.txt all
 
 * Slow ramp
 * The reset drops the save list, and a device current that is not saved
@@ -96,6 +103,11 @@ alterparam ramp=10m
 reset
 save @q.xdut.xq3.qnpn13g2[ie] @q.xdut.xq4.qnpn13g2[ie] @q.xdut.xq3.qnpn13g2[ic]
 + @q.xdut.xq4.qnpn13g2[ic] @q.xdut.xbias_xqa.qnpn13g2[ic] i(vcc)
++ v(outp) v(outn) v(vcc) v(vss) v(xdut.a1) v(xdut.a2) v(xdut.tail) v(xdut.c3) v(xdut.c4)
++ v(xdut.vbp) v(xdut.vbn) v(xdut.vbb) v(xdut.vbw) v(xdut.xbias.na) v(xdut.xbias.nc)
++ v(xdut.xbias.nq) v(xdut.xbias.nw) v(xdut.xbias.su)
++ v(xdut.xbias.ne1) v(xdut.xbias.ne2) v(xdut.xbias.ne3) v(xdut.xbias.ne4) v(xdut.xbias.ne5)
++ v(xdut.xbias.ne6) v(xdut.xbias.ne7) v(xdut.xbias.ne8)
 tran 1u 10.041m 0 10u uic
 let ie_q3  = -@q.xdut.xq3.qnpn13g2[ie]
 let ie_q4  = -@q.xdut.xq4.qnpn13g2[ie]
@@ -103,7 +115,8 @@ let ic_q3  = @q.xdut.xq3.qnpn13g2[ic]
 let ic_q4  = @q.xdut.xq4.qnpn13g2[ic]
 let ic_qa  = @q.xdut.xbias_xqa.qnpn13g2[ic]
 let supply = -i(vcc)
-wrdata startup_slow.txt ie_q3 ie_q4 ic_q3 ic_q4 ic_qa supply
+.include device_voltages.inc
+wrdata startup_slow.txt all
 .endc
 
 .end

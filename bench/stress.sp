@@ -1,11 +1,13 @@
-* readout_amp collector-emitter stress bench
+* readout_amp device stress bench
 * ----------------------------------------------------------------------------
-* stress.sp   largest VCE of every npn13G2 in readout_amp
+* stress.sp   largest device voltages in readout_amp
 * ----------------------------------------------------------------------------
 
-* The supply and the 2 mV input step follow powerup, which the power-up run
-* sets to 1 so that VCC ramps from 0 V and the input stays at rest.
+* The supply and the 2 mV input step follow powerup, which the power-up runs
+* set to 1 so that VCC ramps from 0 V and the input stays at rest. The four
+* DC blocks take the value block, 1 uF at the operating point and the step.
 .param powerup=0
+.param block=1u
 
 * ----------------------------------------------------------------------------
 * Device under test
@@ -25,8 +27,8 @@ VEP  EP   0    dc 0  pwl(0 0 1n 0 1.1n { 1m*(1 - powerup)})
 VEN  EN   0    dc 0  pwl(0 0 1n 0 1.1n {-1m*(1 - powerup)})
 RSP  EP   SP   50
 RSN  EN   SN   50
-CSP  SP   MP   1u
-CSN  SN   MN   1u
+CSP  SP   MP   {block}
+CSN  SN   MN   {block}
 
 * Input current probes
 VIP  MP   INP  0
@@ -43,16 +45,18 @@ COPN OUTN  0  50f
 * ----------------------------------------------------------------------------
 * 50 ohm load
 * ----------------------------------------------------------------------------
-CLP  OUTP  LP  1u
-CLN  OUTN  LN  1u
+CLP  OUTP  LP  {block}
+CLN  OUTN  LN  {block}
 RLP  LP    0   50
 RLN  LN    0   50
 
 * ----------------------------------------------------------------------------
 * Saved nets
 * ----------------------------------------------------------------------------
-.save v(outp) v(outn) v(vss) v(xdut.a1) v(xdut.a2) v(xdut.tail) v(xdut.c3) v(xdut.c4)
-+ v(xdut.vbn) v(xdut.xbias.na) v(xdut.xbias.nc) v(xdut.xbias.ne) v(xdut.xbias.nq) v(xdut.xbias.nw)
+* Every net of device_voltages.inc
+.save v(outp) v(outn) v(vcc) v(vss) v(xdut.a1) v(xdut.a2) v(xdut.tail) v(xdut.c3) v(xdut.c4)
++ v(xdut.vbp) v(xdut.vbn) v(xdut.vbb) v(xdut.vbw) v(xdut.xbias.na) v(xdut.xbias.nc) v(xdut.xbias.ne)
++ v(xdut.xbias.nq) v(xdut.xbias.nw) v(xdut.xbias.su)
 + v(xdut.xbias.ne1) v(xdut.xbias.ne2) v(xdut.xbias.ne3) v(xdut.xbias.ne4) v(xdut.xbias.ne5)
 + v(xdut.xbias.ne6) v(xdut.xbias.ne7) v(xdut.xbias.ne8)
 
@@ -72,40 +76,24 @@ RLN  LN    0   50
 op
 tran 2p 10n 0 10p
 
-* Power-up from all nodes at 0 V, so the DC blocks start discharged. At
-* 125 C this run stops on a time step too small in the VBIC devices at the
-* default reltol, so reltol is tightened for it alone.
+* Power-up from all nodes at 0 V, so the DC blocks start discharged, once
+* with each block value. At 125 C these runs stop on a time step too small
+* in the VBIC devices at the default reltol, so reltol is tightened for them
+* alone.
 alterparam powerup=1
-reset
-option reltol=1e-4
-tran 20n 200u 0 20n uic
+foreach capacitance 1n 100n 1u
+  alterparam block=$capacitance
+  reset
+  option reltol=1e-4
+  tran 20n 200u 0 20n uic
+end
 
-* Plots op1, tran1 and tran2 hold the operating point, the step and the
-* power-up. Each gets the VCE of every npn13G2 and goes to stress_PLOT.txt.
-foreach run op1 tran1 tran2
+* Plots op1 and tran1 hold the operating point and the step, tran2 to tran4
+* the power-up with 1 nF, 100 nF and 1 uF blocks. Each gets the voltages of
+* every device and goes to stress_PLOT.txt.
+foreach run op1 tran1 tran2 tran3 tran4
   setplot $run
-
-  * Collector and emitter of every npn13G2
-  let vce_xq1a       = v(xdut.a1)       - v(xdut.tail)
-  let vce_xq1b       = v(xdut.a1)       - v(xdut.tail)
-  let vce_xq2a       = v(xdut.a2)       - v(xdut.tail)
-  let vce_xq2b       = v(xdut.a2)       - v(xdut.tail)
-  let vce_xqs1       = v(xdut.a1)       - v(xdut.tail)
-  let vce_xqs2       = v(xdut.a2)       - v(xdut.tail)
-  let vce_xq3        = v(xdut.c3)       - v(outn)
-  let vce_xq4        = v(xdut.c4)       - v(outp)
-  let vce_xbias_xqa  = v(xdut.xbias.na) - v(vss)
-  let vce_xbias_xqb1 = v(xdut.xbias.nc) - v(xdut.xbias.ne1)
-  let vce_xbias_xqb2 = v(xdut.xbias.nc) - v(xdut.xbias.ne2)
-  let vce_xbias_xqb3 = v(xdut.xbias.nc) - v(xdut.xbias.ne3)
-  let vce_xbias_xqb4 = v(xdut.xbias.nc) - v(xdut.xbias.ne4)
-  let vce_xbias_xqb5 = v(xdut.xbias.nc) - v(xdut.xbias.ne5)
-  let vce_xbias_xqb6 = v(xdut.xbias.nc) - v(xdut.xbias.ne6)
-  let vce_xbias_xqb7 = v(xdut.xbias.nc) - v(xdut.xbias.ne7)
-  let vce_xbias_xqb8 = v(xdut.xbias.nc) - v(xdut.xbias.ne8)
-  let vce_xbias_xqv  = v(xdut.xbias.nq) - v(vss)
-  let vce_xbias_xqw  = v(xdut.xbias.nw) - v(vss)
-
+  .include device_voltages.inc
   set wr_vecnames
   set wr_singlescale
   wrdata stress_{$run}.txt all

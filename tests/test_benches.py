@@ -6,11 +6,13 @@ import math
 
 import pytest
 
-from bench_support import CASES, run_bench
+from bench_support import CASES, STRESS_STANDIN, run_bench
+from lynkor import ratings
 
 UPPER_EDGE_LIMIT  = 1.0e9
 INPUT_MATCH_LIMIT = -10.0
 BREAKDOWN_LIMIT   = 1.6
+HV_RATING         = ratings.mos_rating("sg13_hv_nmos").vgs_v
 
 AC_FIGURES = ["gain_db", "upper_edge_hz", "s11_worst_db", "peaking_db", "lower_edge_hz"]
 
@@ -51,16 +53,41 @@ def test_gain_and_flatness_of_the_standin(ac_standin):
 # stress
 # ----------------------------------------------------------------------------
 
+STRESS_FIGURES = ["vce_max_v", "vgs_hv_nmos_max_v", "vds_hv_nmos_max_v", "vgs_hv_pmos_max_v", "vds_hv_pmos_max_v"]
+POWERUP_BLOCKS = {"1 nF": 1e-9, "100 nF": 100e-9, "1 uF": 1e-6}
+
+
+def stress(folder, **changes):
+    return run_bench("stress", CASES / "standin_stress.spice", folder, params=STRESS_STANDIN | changes,
+                     figures=STRESS_FIGURES)
+
+
 def test_device_at_1v61_reads_above_the_breakdown_limit(tmp_path):
-    figures = run_bench("stress", CASES / "standin_stress.spice", tmp_path,
-                        params={"vce_first": 1.61, "vce_last": 1.55}, figures=["vce_max_v"])
+    figures = stress(tmp_path, vce_first=1.61, vce_last=1.55)
     assert figures["vce_max_v"] > BREAKDOWN_LIMIT
     assert figures["vce_max_v"] == pytest.approx(1.61, abs=5e-3)
 
 
 @pytest.mark.parametrize("first, last, device", [(1.55, 1.41, "xq1a"), (1.41, 1.55, "xbias_xqv")])
 def test_vce_max_takes_the_larger_of_first_and_last(tmp_path, first, last, device):
-    figures = run_bench("stress", CASES / "standin_stress.spice", tmp_path,
-                        params={"vce_first": first, "vce_last": last}, figures=["vce_max_v"])
+    figures = stress(tmp_path, vce_first=first, vce_last=last)
     assert figures["vce_max_v"] == pytest.approx(max(first, last), abs=5e-3)
     assert f"largest VCE is on {device} " in (tmp_path / "post.log").read_text()
+
+
+@pytest.mark.parametrize("block", list(POWERUP_BLOCKS))
+def test_vce_of_each_power_up_run_is_read(tmp_path, block):
+    figures = stress(tmp_path, vce_powerup=1.62, powerup_block=POWERUP_BLOCKS[block])
+    assert figures["vce_max_v"] == pytest.approx(1.62, abs=1e-4)
+    assert f"largest VCE is on xbias_xqw in the {block} power-up run" in (tmp_path / "post.log").read_text()
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("gate", [3.31, 3.29])
+def test_mos_gate_reads_against_the_hv_rating(tmp_path, kind, gate):
+    # VBN is the gate and drain of XMND, and VBP those of XMPB, so VGS and
+    # VDS both reach the set voltage.
+    figures = stress(tmp_path, **{f"vgs_{kind}": gate})
+    for quantity in ("vgs", "vds"):
+        assert figures[f"{quantity}_hv_{kind}_max_v"] == pytest.approx(gate, abs=1e-4)
+        assert (figures[f"{quantity}_hv_{kind}_max_v"] > HV_RATING) == (gate > HV_RATING)

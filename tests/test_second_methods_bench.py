@@ -2,14 +2,13 @@
 # test_second_methods_bench.py   bench figures against ngspice's own checks
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
 import re
 import sys
 
 import pytest
 
-from bench_support import BENCH, CASES, netlist_schematic, ngspice, run_bench
+from bench_support import BENCH, CASES, STRESS_STANDIN, load_measure, netlist_schematic, ngspice, run_bench
 from lynkor import devices
 
 SP_DECK = CASES / "sdd11_sp.sp"
@@ -20,12 +19,13 @@ BREAKDOWN_LIMIT    = 1.6
 VCE_TOLERANCE_V    = 1e-4
 MAX_WARNINGS       = 100000
 
-# Stand-in cases as (vce_first, vce_last): the devices above the limit
-STANDIN_CASES = {
-    (1.65, 1.41): {"xq1a", "xq1b", "xqs1"},
-    (1.41, 1.65): {"xbias_xqv"},
-    (1.55, 1.41): set(),
-}
+# Stand-in cases as (settings, largest VCE, the devices above the limit)
+STANDIN_CASES = [
+    pytest.param({"vce_first": 1.65, "vce_last": 1.41},        1.65, {"xq1a", "xq1b", "xqs1"}, id="first"),
+    pytest.param({"vce_first": 1.41, "vce_last": 1.65},        1.65, {"xbias_xqv"},            id="last"),
+    pytest.param({"vce_first": 1.55, "vce_last": 1.41},        1.55, set(),                    id="under"),
+    pytest.param({"vce_powerup": 1.65, "powerup_block": 1e-7}, 1.65, {"xbias_xqw"},            id="power-up"),
+]
 
 # Design corner: ff with every part at bcs, 2.2 V and -40 C, where the
 # power-up has run closest to the limit
@@ -34,13 +34,6 @@ DESIGN_CORNER = ("bcs", 2.2, -40)
 VCE_WARNING = re.compile(
     r"Instance: q\.xdut\.(\S+)\.qnpn13g2 Model: \S+ (?:Time: (\S+) )?\|Vce\|=(\S+) has exceeded Vce_max=(\S+)")
 DEVICE_NOTE = re.compile(r"largest VCE is on (\S+) in the")
-
-
-def load_measure():
-    spec = importlib.util.spec_from_file_location("measure", BENCH / "measure.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 measure = load_measure()
@@ -163,15 +156,14 @@ def assert_warnings_agree(case):
         assert case["device"] in at_largest
 
 
-@pytest.mark.parametrize("voltages", list(STANDIN_CASES), ids=lambda pair: f"{pair[0]}V-{pair[1]}V")
-def test_vce_warnings_on_the_standin(voltages, tmp_path):
-    first, last = voltages
+@pytest.mark.parametrize("changes, peak, above", STANDIN_CASES)
+def test_vce_warnings_on_the_standin(changes, peak, above, tmp_path):
     deck = ngspice.compose(BENCH / "stress.sp", CASES / "standin_stress.spice", vdd=2.0, temp=27,
-                           params={"vce_first": first, "vce_last": last})
+                           params=STRESS_STANDIN | changes)
     title, _, body = deck.partition("\n")
     case = stress_run(f"{title}\n.option warn=1 maxwarns={MAX_WARNINGS}\n{body}", tmp_path)
-    assert case["vce_max"] == pytest.approx(max(first, last), abs=5e-3)
-    assert {device for device, _, _ in case["warnings"]} == STANDIN_CASES[voltages]
+    assert case["vce_max"] == pytest.approx(peak, abs=5e-3)
+    assert {device for device, _, _ in case["warnings"]} == above
     assert_warnings_agree(case)
 
 

@@ -7,13 +7,14 @@ import re
 
 import pytest
 
-from bench_support import BENCH, CASES, netlist_schematic, ngspice, run_bench, run_measure
+from bench_support import BENCH, CASES, copy_bench, netlist_schematic, ngspice, run_bench, run_measure
 
 OVERSHOOT_LIMIT = 10.0
 
 STEP_STANDIN     = CASES / "standin_step.spice"
 STARTUP_STANDIN  = CASES / "standin_startup.spice"
 STANDIN_PREDICTION = CASES / "startup_prediction.inc"
+STARTUP_VOLTAGES = ["vce_max_v", "vgs_hv_nmos_max_v", "vds_hv_nmos_max_v", "vgs_hv_pmos_max_v", "vds_hv_pmos_max_v"]
 
 # Damping of the stand-in for 10.5% and 9.5% overshoot on the bench's
 # 100 ps ramp at 1.5 GHz, from overshoot() below
@@ -176,9 +177,14 @@ def standin_prediction(monkeypatch):
     monkeypatch.setenv("LYNKOR_PREDICTION", str(STANDIN_PREDICTION))
 
 
+def startup_figures(folder, **changes):
+    params = {"share_tail": 1, "share_q3": 1, "share_q4": 1, "share_qa": 1, "drift": 0, "drift_slow": 0,
+              "vce_fast": 1.41, "vce_slow": 1.41, "vgs_nmos": 0.6, "vgs_pmos": 0.8} | changes
+    return run_bench("startup", STARTUP_STANDIN, folder, params=params, figures=["bias_ok", *STARTUP_VOLTAGES])
+
+
 def startup(folder, **changes):
-    params = {"share_tail": 1, "share_q3": 1, "share_q4": 1, "share_qa": 1, "drift": 0, "drift_slow": 0} | changes
-    return run_bench("startup", STARTUP_STANDIN, folder, params=params, figures=["bias_ok"])["bias_ok"]
+    return startup_figures(folder, **changes)["bias_ok"]
 
 
 def test_currents_at_their_prediction_read_one(standin_prediction, tmp_path):
@@ -200,6 +206,22 @@ def test_drift_of_one_percent_decides(standin_prediction, tmp_path, drift, expec
     assert startup(tmp_path, drift=drift) == expected
 
 
+@pytest.mark.parametrize("fast, slow, run", [(1.61, 1.41, "fast"), (1.41, 1.61, "slow")])
+def test_vce_of_either_ramp_is_read(standin_prediction, tmp_path, fast, slow, run):
+    figures = startup_figures(tmp_path, vce_fast=fast, vce_slow=slow)
+    assert figures["vce_max_v"] == pytest.approx(1.61, abs=1e-4)
+    assert figures["bias_ok"] == 1
+    assert f"largest VCE is on xbias_xqv in the {run} run" in (tmp_path / "post.log").read_text()
+
+
+def test_mos_gates_are_read_over_the_ramps(standin_prediction, tmp_path):
+    # VBN is the gate and drain of XMND, and VBP those of XMPB
+    figures = startup_figures(tmp_path, vgs_nmos=3.31, vgs_pmos=3.29)
+    assert {name: figures[name] for name in STARTUP_VOLTAGES[1:]} == pytest.approx(
+        {"vgs_hv_nmos_max_v": 3.31, "vds_hv_nmos_max_v": 3.31, "vgs_hv_pmos_max_v": 3.29, "vds_hv_pmos_max_v": 3.29},
+        abs=1e-4)
+
+
 def test_drift_in_the_slow_run_alone_reads_zero(standin_prediction, tmp_path):
     # The slow run's 10 us steps round off the stand-in's kink at the first
     # judged time by about 0.15%, so the drift is set clear of that.
@@ -211,19 +233,22 @@ def test_drift_in_the_slow_run_alone_reads_zero(standin_prediction, tmp_path):
 
 # Columns as the bench writes them, with the stand-in's currents at their
 # prediction. The supply holds the two followers' collector currents, the
-# tail of 0.5 mA and the rest of 20 uA.
+# tail of 0.5 mA and the rest of 20 uA. Device voltages follow the currents.
 STARTUP_COLUMNS = ["ie_q3", "ie_q4", "ic_q3", "ic_q4", "ic_qa", "supply"]
 STANDIN_CURRENTS = [2.5e-4, 2.5e-4, 2.49e-4, 2.49e-4, 1.0e-5, 1.018e-3]
+VOLTAGE_COLUMNS = ["vce_xq3", "vgs_hv_nmos_xmn5", "vds_hv_nmos_xmn5"]
+STANDIN_VOLTAGES = [1.2, 0.8, 1.0]
 
 
 def write_startup(folder, runs=("fast", "slow"), columns=STARTUP_COLUMNS, damage=None, currents=STANDIN_CURRENTS):
     spans = {"fast": (0.0, 41e-6), "slow": (0.0, 10.041e-3)}
     for run in runs:
         start, stop = spans[run]
-        lines = [" time " + " ".join(columns)]
+        values = [*currents[:len(columns)], *STANDIN_VOLTAGES]
+        lines = [" time " + " ".join([*columns, *VOLTAGE_COLUMNS])]
         for k in range(201):
             t = start + (stop - start) * k / 200
-            lines.append(f" {t:.8e} " + " ".join(f"{value:.8e}" for value in currents[:len(columns)]))
+            lines.append(f" {t:.8e} " + " ".join(f"{value:.8e}" for value in values))
         if damage and run == damage[0]:
             lines[damage[1]] = damage[2]
         (folder / f"startup_{run}.txt").write_text("\n".join(lines) + "\n")
@@ -257,8 +282,10 @@ def test_missing_startup_column_fails(standin_prediction, tmp_path):
     assert_undecided(*run_measure("startup", tmp_path), "bias_ok")
 
 
-@pytest.mark.parametrize("damage", [("fast", 50, " 1.0e-05 2.5e-04 garbled 2.49e-04 2.49e-04 1.0e-05 1.018e-03"),
-                                    ("slow", 120, " 6.0e-03 2.5e-04 2.5e-04 2.49e-04 2.49e-04 1.0e-05")])
+@pytest.mark.parametrize("damage", [
+    ("fast", 50,  " 1.0e-05 2.5e-04 garbled 2.49e-04 2.49e-04 1.0e-05 1.018e-03 1.2 0.8 1.0"),
+    ("slow", 120, " 6.0e-03 2.5e-04 2.5e-04 2.49e-04 2.49e-04 1.0e-05 1.2 0.8 1.0"),
+])
 def test_damaged_startup_row_fails(standin_prediction, tmp_path, damage):
     write_startup(tmp_path, damage=damage)
     assert_undecided(*run_measure("startup", tmp_path), "bias_ok")
@@ -313,9 +340,7 @@ def schematic_bench(tmp_path_factory):
     # netlist, and the schematic netlist keeps it inside XBIAS.
     text = (BENCH / "startup.sp").read_text()
     assert text.count("xdut.xbias_xqa") == 4
-    path = tmp_path_factory.mktemp("bench") / "startup.sp"
-    path.write_text(text.replace("xdut.xbias_xqa", "xdut.xbias.xqa"))
-    return path
+    return copy_bench("startup", text.replace("xdut.xbias_xqa", "xdut.xbias.xqa"), tmp_path_factory.mktemp("bench"))
 
 
 def design_startup(bench, netlist, folder, monkeypatch):
