@@ -8,7 +8,8 @@ import sys
 
 import pytest
 
-from bench_support import BENCH, CASES, STRESS_STANDIN, load_measure, netlist_schematic, ngspice, run_bench
+from bench_support import (BENCH, CASES, STRESS_STANDIN, copy_bench, load_measure, netlist_schematic, ngspice,
+                           run_bench)
 from lynkor import devices
 
 SP_DECK = CASES / "sdd11_sp.sp"
@@ -17,7 +18,7 @@ SDD11_TOLERANCE_DB = 0.5
 DIFFERENTIAL_OHM   = 100.0
 BREAKDOWN_LIMIT    = 1.6
 VCE_TOLERANCE_V    = 1e-4
-MAX_WARNINGS       = 100000
+MAX_WARNINGS       = 1000000
 
 # Stand-in cases as (settings, largest VCE, the devices above the limit)
 STANDIN_CASES = [
@@ -31,12 +32,19 @@ STANDIN_CASES = [
 # power-up has run closest to the limit
 DESIGN_CORNER = ("bcs", 2.2, -40)
 
+# Start-up corner slow_cold_high: ss with every part at wcs, 2.2 V and -40 C
+STARTUP_CORNER      = ("wcs", 2.2, -40)
+STARTUP_CORNER_NAME = "slow_cold_high"
+RAISED_VDD          = 2.4
+
 VCE_WARNING = re.compile(
     r"Instance: q\.xdut\.(\S+)\.qnpn13g2 Model: \S+ (?:Time: (\S+) )?\|Vce\|=(\S+) has exceeded Vce_max=(\S+)")
 DEVICE_NOTE = re.compile(r"largest VCE is on (\S+) in the")
 
 
 measure = load_measure()
+
+BENCH_RUNS = {"stress": list(measure.STRESS_RUNS), "startup": list(measure.STARTUP_RUNS)}
 
 # ----------------------------------------------------------------------------
 # Schematic netlist
@@ -96,27 +104,32 @@ def test_zd_error_would_exceed_the_sdd11_tolerance(port_sdd11, factor):
 # vce_max_v against the safe-operating-area warnings
 # ----------------------------------------------------------------------------
 
-def stress_deck(netlist, process, vdd, temp):
-    deck = ngspice.compose(BENCH / "stress.sp", netlist, vdd=vdd, temp=temp, corner=devices.PROCESSES[process])
+def with_warnings(deck):
     title, _, body = deck.partition("\n")
 
     # ngspice prints safe-operating-area warnings only with warn=1, and stops
     # after maxwarns of each kind in an analysis, so the cap is raised far
-    # above the thousand or so lines that a corner can print.
+    # above the hundred thousand or so lines that the stand-in prints over
+    # its three power-up runs.
     return f"{title}\n.option warn=1 maxwarns={MAX_WARNINGS}\n{body}"
 
 
-def bench_peaks(folder):
-    """Largest VCE of each device over the three runs of the bench."""
+def stress_deck(netlist, process, vdd, temp):
+    return with_warnings(ngspice.compose(BENCH / "stress.sp", netlist, vdd=vdd, temp=temp,
+                                         corner=devices.PROCESSES[process]))
+
+
+def bench_peaks(folder, kind):
+    """Largest VCE of each device over every run of the bench."""
     peaks = {}
-    for run in measure.STRESS_RUNS:
-        path = folder / f"stress_{run}.txt"
+    for run in BENCH_RUNS[kind]:
+        path = folder / f"{kind}_{run}.txt"
         table = measure.read_table(path)
         for name in table[0]:
             if name.startswith(measure.VCE_PREFIX):
                 device = name[len(measure.VCE_PREFIX):]
                 peaks[device] = max(peaks.get(device, -math.inf), max(measure.column(table, name, path)))
-    assert peaks, f"no {measure.VCE_PREFIX} column in the stress runs of {folder}"
+    assert peaks, f"no {measure.VCE_PREFIX} column in the {kind} runs of {folder}"
     return peaks
 
 
@@ -130,15 +143,15 @@ def vce_warnings(log):
     return found
 
 
-def stress_run(deck, folder):
-    """Figure, named device, per-device peaks and warnings of one stress run."""
-    figures = ngspice.run(deck, folder, ["vce_max_v"], post=f"{sys.executable} bench/measure.py stress", timeout=300)
+def bench_run(deck, folder, kind="stress"):
+    """Figure, named device, per-device peaks and warnings of one run of a bench."""
+    figures = ngspice.run(deck, folder, ["vce_max_v"], post=f"{sys.executable} bench/measure.py {kind}", timeout=600)
     note = DEVICE_NOTE.search((folder / ngspice.POST_LOG_NAME).read_text())
     assert note, f"measure.py named no device in {folder / ngspice.POST_LOG_NAME}"
     return {
         "vce_max":  figures["vce_max_v"],
         "device":   note[1],
-        "peaks":    bench_peaks(folder),
+        "peaks":    bench_peaks(folder, kind),
         "warnings": vce_warnings(folder / ngspice.LOG_NAME),
     }
 
@@ -160,13 +173,47 @@ def assert_warnings_agree(case):
 def test_vce_warnings_on_the_standin(changes, peak, above, tmp_path):
     deck = ngspice.compose(BENCH / "stress.sp", CASES / "standin_stress.spice", vdd=2.0, temp=27,
                            params=STRESS_STANDIN | changes)
-    title, _, body = deck.partition("\n")
-    case = stress_run(f"{title}\n.option warn=1 maxwarns={MAX_WARNINGS}\n{body}", tmp_path)
+    case = bench_run(with_warnings(deck), tmp_path)
     assert case["vce_max"] == pytest.approx(peak, abs=5e-3)
     assert {device for device, _, _ in case["warnings"]} == above
     assert_warnings_agree(case)
 
 
 def test_vce_warnings_on_the_design(netlist, tmp_path):
-    case = stress_run(stress_deck(netlist, *DESIGN_CORNER), tmp_path)
+    case = bench_run(stress_deck(netlist, *DESIGN_CORNER), tmp_path)
+    assert_warnings_agree(case)
+
+# ----------------------------------------------------------------------------
+# Start-up vce_max_v against the safe-operating-area warnings
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def startup_bench(tmp_path_factory):
+    # The bench probes the reference device by its name in the flat extracted
+    # netlist, and the schematic netlist keeps it inside XBIAS.
+    text = (BENCH / "startup.sp").read_text()
+    assert text.count("xdut.xbias_xqa") == 4
+    return copy_bench("startup", text.replace("xdut.xbias_xqa", "xdut.xbias.xqa"), tmp_path_factory.mktemp("bench"))
+
+
+def startup_case(bench, netlist, vdd, folder, monkeypatch):
+    # bias_ok needs a corner of the prediction to be decided, and the post
+    # step fails on an undecided figure.
+    monkeypatch.setenv("SIGNOFF_CORNER", STARTUP_CORNER_NAME)
+    monkeypatch.delenv("LYNKOR_PREDICTION", raising=False)
+    process, _, temp = STARTUP_CORNER
+    deck = ngspice.compose(bench, netlist, vdd=vdd, temp=temp, corner=devices.PROCESSES[process])
+    return bench_run(with_warnings(deck), folder, "startup")
+
+
+def test_startup_vce_warnings_at_slow_cold_high(startup_bench, netlist, monkeypatch, tmp_path):
+    case = startup_case(startup_bench, netlist, STARTUP_CORNER[1], tmp_path, monkeypatch)
+    assert_warnings_agree(case)
+
+
+def test_startup_vce_warnings_at_a_raised_supply(startup_bench, netlist, monkeypatch, tmp_path):
+    # The corner may stay under the limit and print no warning, so the supply
+    # is raised until the pair passes it and the largest warning is compared.
+    case = startup_case(startup_bench, netlist, RAISED_VDD, tmp_path, monkeypatch)
+    assert case["vce_max"] > BREAKDOWN_LIMIT, f"{RAISED_VDD} V does not take any npn13G2 past the limit"
     assert_warnings_agree(case)
