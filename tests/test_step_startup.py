@@ -326,7 +326,9 @@ def test_garbled_prediction_fails(standin_prediction, monkeypatch, tmp_path, tex
 # Start-up bench on the design
 # ----------------------------------------------------------------------------
 
-SLOW_COLD_LOW = (ngspice.Corner(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs"), 1.8, -40)
+SLOW_COLD_LOW  = (ngspice.Corner(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs"), 1.8, -40)
+SLOW_COLD_HIGH = (ngspice.Corner(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs"), 2.2, -40)
+BREAKDOWN_LIMIT = 1.6
 
 
 @pytest.fixture(scope="module")
@@ -343,13 +345,17 @@ def schematic_bench(tmp_path_factory):
     return copy_bench("startup", text.replace("xdut.xbias_xqa", "xdut.xbias.xqa"), tmp_path_factory.mktemp("bench"))
 
 
-def design_startup(bench, netlist, folder, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold_low")
+def design_figures(bench, netlist, folder, monkeypatch, name="slow_cold_low", setting=SLOW_COLD_LOW):
+    monkeypatch.setenv("SIGNOFF_CORNER", name)
     monkeypatch.delenv("LYNKOR_PREDICTION", raising=False)
-    corner, vdd, temp = SLOW_COLD_LOW
+    corner, vdd, temp = setting
     deck = ngspice.compose(bench, netlist, vdd=vdd, temp=temp, corner=corner)
     post = "python3 bench/measure.py startup"
-    return ngspice.run(deck, folder, ["bias_ok"], post=post, timeout=300)["bias_ok"]
+    return ngspice.run(deck, folder, ["bias_ok", *STARTUP_VOLTAGES], post=post, timeout=300)
+
+
+def design_startup(bench, netlist, folder, monkeypatch):
+    return design_figures(bench, netlist, folder, monkeypatch)["bias_ok"]
 
 
 def test_design_starts_at_slow_cold_low(schematic_bench, netlist, monkeypatch, tmp_path):
@@ -367,3 +373,18 @@ def test_cut_start_up_path_reads_zero(schematic_bench, netlist, monkeypatch, tmp
     cut = tmp_path / "cut.spice"
     cut.write_text(text)
     assert design_startup(schematic_bench, cut, tmp_path / "run", monkeypatch) == 0
+
+
+@pytest.mark.xfail(strict=True, reason="with its 1 nF DC blocks the fast ramp takes XQ1A, XQ1B and XQS1 to 1.642 V "
+                   "at slow_cold_high on the schematic netlist, above the 1.6 V of the startup_breakdown row")
+def test_design_keeps_every_npn_under_the_limit_at_slow_cold_high(schematic_bench, netlist, monkeypatch, tmp_path):
+    figures = design_figures(schematic_bench, netlist, tmp_path, monkeypatch, "slow_cold_high", SLOW_COLD_HIGH)
+    assert figures["bias_ok"] == 1
+    assert figures["vce_max_v"] <= BREAKDOWN_LIMIT
+
+
+@pytest.mark.xfail(strict=True, raises=ngspice.SimulationError,
+                   reason="the bench reads QA as XBIAS_XQA, its name in the flat extracted netlist, so it cannot run "
+                   "on the schematic netlist, and signoff sim --schematic fails on the start-up bench")
+def test_bench_runs_on_the_schematic_netlist(netlist, monkeypatch, tmp_path):
+    design_figures(BENCH / "startup.sp", netlist, tmp_path, monkeypatch)
