@@ -375,8 +375,9 @@ def test_cut_start_up_path_reads_zero(schematic_bench, netlist, monkeypatch, tmp
     assert design_startup(schematic_bench, cut, tmp_path / "run", monkeypatch) == 0
 
 
-@pytest.mark.xfail(strict=True, reason="with its 1 nF DC blocks the fast ramp takes XQ1A, XQ1B and XQS1 to 1.642 V "
-                   "at slow_cold_high on the schematic netlist, above the 1.6 V of the startup_breakdown row")
+@pytest.mark.xfail(strict=True, reason="with its 1 nF DC blocks the fast ramp takes the input pair and the side "
+                   "transistors to 1.642 V at slow_cold_high on the schematic netlist, above the 1.6 V of the "
+                   "startup_breakdown row")
 def test_design_keeps_every_npn_under_the_limit_at_slow_cold_high(schematic_bench, netlist, monkeypatch, tmp_path):
     figures = design_figures(schematic_bench, netlist, tmp_path, monkeypatch, "slow_cold_high", SLOW_COLD_HIGH)
     assert figures["bias_ok"] == 1
