@@ -300,8 +300,10 @@ figures below come from the sign-off run of the drawn version.
        the case no longer fails.
      - ``tests/test_fast_ramp.py`` runs the stress bench with a 0.2 us ramp
        on the schematic netlist at slow_cold_high and holds every npn13G2
-       at 1.6 V or below. No sign-off bench runs ramps under the
-       specification's 1 us.
+       at 1.6 V or below in the power-up with 1 uF blocks. The power-up
+       with 1 nF blocks reaches 1.643 V on the input pair and the side
+       transistors, a listed miss of that test. No sign-off bench runs
+       ramps under the specification's 1 us.
    * - V2
      - The upper edge falls by 4% to 5% and Sdd11 rises by 0.6 dB at every
        corner, because QS1 and QS2 add about 2 fF to 4 fF to each collector
