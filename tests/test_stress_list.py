@@ -93,6 +93,14 @@ def test_probe_list_matches_the_block():
     assert problems + differences(listed, expected_probes(block)) == []
 
 
+def test_every_mos_bulk_sits_on_its_source():
+    # The list probes VGS and VDS alone, which cover the gate and the drain
+    # against the bulk only while the bulk is on the source.
+    block = block_devices()
+    apart = [path for path, (model, nets) in block.items() if MOS_MODEL.fullmatch(model) and nets[3] != nets[2]]
+    assert apart == []
+
+
 def test_both_benches_read_the_probe_list():
     stress, startup = (BENCH / "stress.sp").read_text(), (BENCH / "startup.sp").read_text()
     assert len(INCLUDE_LINE.findall(stress)) == 1
