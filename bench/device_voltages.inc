@@ -23,8 +23,6 @@ let vce_xbias_xqb5          = v(xdut.xbias.nc) - v(xdut.xbias.ne5)
 let vce_xbias_xqb6          = v(xdut.xbias.nc) - v(xdut.xbias.ne6)
 let vce_xbias_xqb7          = v(xdut.xbias.nc) - v(xdut.xbias.ne7)
 let vce_xbias_xqb8          = v(xdut.xbias.nc) - v(xdut.xbias.ne8)
-let vce_xbias_xqv           = v(xdut.xbias.nq) - v(vss)
-let vce_xbias_xqw           = v(xdut.xbias.nw) - v(vss)
 
 * Gate and source of every MOS device
 let vgs_hv_pmos_xmp1        = v(xdut.vbp)      - v(vcc)
@@ -36,11 +34,11 @@ let vgs_hv_pmos_xbias_xmpa  = v(xdut.vbp)      - v(vcc)
 let vgs_hv_pmos_xbias_xmpb  = v(xdut.vbp)      - v(vcc)
 let vgs_hv_pmos_xbias_xmpc  = v(xdut.vbp)      - v(vcc)
 let vgs_hv_nmos_xbias_xmnd  = v(xdut.vbn)      - v(vss)
-let vgs_hv_pmos_xbias_xmpv  = v(xdut.vbp)      - v(vcc)
+let vgs_hv_nmos_xbias_xmnb  = v(xdut.vbn)      - v(vss)
+let vgs_hv_nmos_xbias_xmnw  = v(xdut.vbn)      - v(vss)
 let vgs_hv_pmos_xbias_xmpsu = v(vss)           - v(vcc)
-let vgs_hv_nmos_xbias_xmnsu = v(xdut.vbb)      - v(vss)
+let vgs_hv_nmos_xbias_xmnsu = v(xdut.vbn)      - v(vss)
 let vgs_hv_nmos_xbias_xmnst = v(xdut.xbias.su) - v(vss)
-let vgs_hv_pmos_xbias_xmpw  = v(xdut.vbp)      - v(vcc)
 
 * Drain and source of every MOS device
 let vds_hv_pmos_xmp1        = v(xdut.a1)       - v(vcc)
@@ -52,8 +50,8 @@ let vds_hv_pmos_xbias_xmpa  = v(xdut.xbias.na) - v(vcc)
 let vds_hv_pmos_xbias_xmpb  = v(xdut.vbp)      - v(vcc)
 let vds_hv_pmos_xbias_xmpc  = v(xdut.vbn)      - v(vcc)
 let vds_hv_nmos_xbias_xmnd  = v(xdut.vbn)      - v(vss)
-let vds_hv_pmos_xbias_xmpv  = v(xdut.vbb)      - v(vcc)
+let vds_hv_nmos_xbias_xmnb  = v(xdut.vbb)      - v(vss)
+let vds_hv_nmos_xbias_xmnw  = v(xdut.vbw)      - v(vss)
 let vds_hv_pmos_xbias_xmpsu = v(xdut.xbias.su) - v(vcc)
 let vds_hv_nmos_xbias_xmnsu = v(xdut.xbias.su) - v(vss)
 let vds_hv_nmos_xbias_xmnst = v(xdut.vbp)      - v(vss)
-let vds_hv_pmos_xbias_xmpw  = v(xdut.vbw)      - v(vcc)

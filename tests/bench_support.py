@@ -19,7 +19,7 @@ NETLIST        = ROOT / "build" / "readout_amp" / "readout_amp.spice"
 CONNECTIVITY   = CASES / "readout_amp_connectivity.txt"
 TOP            = "readout_amp"
 
-# Stress stand-in at rest: every VCE under the limit, XQW set in no run and
+# Stress stand-in at rest: every VCE under the limit, XQ4 set in no run and
 # both MOS gates inside the rating
 STRESS_STANDIN = {"vce_first": 1.41, "vce_last": 1.41, "vce_powerup": 1.41, "powerup_block": 1.0,
                   "vgs_nmos": 0.6, "vgs_pmos": 0.8}

@@ -68,7 +68,7 @@ def test_device_at_1v61_reads_above_the_breakdown_limit(tmp_path):
     assert figures["vce_max_v"] == pytest.approx(1.61, abs=5e-3)
 
 
-@pytest.mark.parametrize("first, last, device", [(1.55, 1.41, "xq1a"), (1.41, 1.55, "xbias_xqv")])
+@pytest.mark.parametrize("first, last, device", [(1.55, 1.41, "xq1a"), (1.41, 1.55, "xbias_xqa")])
 def test_vce_max_takes_the_larger_of_first_and_last(tmp_path, first, last, device):
     figures = stress(tmp_path, vce_first=first, vce_last=last)
     assert figures["vce_max_v"] == pytest.approx(max(first, last), abs=5e-3)
@@ -79,7 +79,7 @@ def test_vce_max_takes_the_larger_of_first_and_last(tmp_path, first, last, devic
 def test_vce_of_each_power_up_run_is_read(tmp_path, block):
     figures = stress(tmp_path, vce_powerup=1.62, powerup_block=POWERUP_BLOCKS[block])
     assert figures["vce_max_v"] == pytest.approx(1.62, abs=1e-4)
-    assert f"largest VCE is on xbias_xqw in the {block} power-up run" in (tmp_path / "post.log").read_text()
+    assert f"largest VCE is on xq4 in the {block} power-up run" in (tmp_path / "post.log").read_text()
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])

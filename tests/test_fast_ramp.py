@@ -37,9 +37,6 @@ def fast_run(fast_bench, tmp_path_factory):
     return folder / "run", ngspice.run(deck, folder / "run", ["vce_max_v"], post=post, timeout=600)["vce_max_v"]
 
 
-@pytest.mark.xfail(strict=True, reason="the 1 nF power-up of the stress bench takes the input pair and the side "
-                   "transistors to 1.643 V under the 0.2 us ramp at this corner (1.561 V with 100 nF blocks, "
-                   "1.463 V with 1 uF)")
 def test_fast_ramp_keeps_every_npn_under_the_limit(fast_run):
     _, vce = fast_run
     assert vce <= BREAKDOWN_LIMIT, f"largest VCE {vce:.3f} V under a 0.2 us ramp"

@@ -23,9 +23,9 @@ MAX_WARNINGS       = 1000000
 # Stand-in cases as (settings, largest VCE, the devices above the limit)
 STANDIN_CASES = [
     pytest.param({"vce_first": 1.65, "vce_last": 1.41},        1.65, {"xq1a", "xq1b", "xqs1"}, id="first"),
-    pytest.param({"vce_first": 1.41, "vce_last": 1.65},        1.65, {"xbias_xqv"},            id="last"),
+    pytest.param({"vce_first": 1.41, "vce_last": 1.65},        1.65, {"xbias_xqa"},            id="last"),
     pytest.param({"vce_first": 1.55, "vce_last": 1.41},        1.55, set(),                    id="under"),
-    pytest.param({"vce_powerup": 1.65, "powerup_block": 1e-7}, 1.65, {"xbias_xqw"},            id="power-up"),
+    pytest.param({"vce_powerup": 1.65, "powerup_block": 1e-7}, 1.65, {"xq4"},            id="power-up"),
 ]
 
 # Design corner: ff with every part at bcs, 2.2 V and -40 C, where the
@@ -35,7 +35,10 @@ DESIGN_CORNER = ("bcs", 2.2, -40)
 # Start-up corner slow_cold_high: ss with every part at wcs, 2.2 V and -40 C
 STARTUP_CORNER      = ("wcs", 2.2, -40)
 STARTUP_CORNER_NAME = "slow_cold_high"
-RAISED_VDD          = 2.4
+# VBB and VBW follow the supply, so the pair's VCE does not. The collectors
+# of the QB devices hang from VBP, so theirs does, and they pass 1.6 V near
+# 2.8 V at this corner.
+RAISED_VDD          = 2.9
 
 VCE_WARNING = re.compile(
     r"Instance: q\.xdut\.(\S+)\.qnpn13g2 Model: \S+ (?:Time: (\S+) )?\|Vce\|=(\S+) has exceeded Vce_max=(\S+)")
@@ -213,7 +216,7 @@ def test_startup_vce_warnings_at_slow_cold_high(startup_bench, netlist, monkeypa
 
 def test_startup_vce_warnings_at_a_raised_supply(startup_bench, netlist, monkeypatch, tmp_path):
     # The corner may stay under the limit and print no warning, so the supply
-    # is raised until the pair passes it and the largest warning is compared.
+    # is raised until a device passes it and the largest warning is compared.
     case = startup_case(startup_bench, netlist, RAISED_VDD, tmp_path, monkeypatch)
     assert case["vce_max"] > BREAKDOWN_LIMIT, f"{RAISED_VDD} V does not take any npn13G2 past the limit"
     assert_warnings_agree(case)

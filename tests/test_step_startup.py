@@ -211,7 +211,7 @@ def test_vce_of_either_ramp_is_read(standin_prediction, tmp_path, fast, slow, ru
     figures = startup_figures(tmp_path, vce_fast=fast, vce_slow=slow)
     assert figures["vce_max_v"] == pytest.approx(1.61, abs=1e-4)
     assert figures["bias_ok"] == 1
-    assert f"largest VCE is on xbias_xqv in the {run} run" in (tmp_path / "post.log").read_text()
+    assert f"largest VCE is on xq4 in the {run} run" in (tmp_path / "post.log").read_text()
 
 
 def test_mos_gates_are_read_over_the_ramps(standin_prediction, tmp_path):
@@ -375,9 +375,6 @@ def test_cut_start_up_path_reads_zero(schematic_bench, netlist, monkeypatch, tmp
     assert design_startup(schematic_bench, cut, tmp_path / "run", monkeypatch) == 0
 
 
-@pytest.mark.xfail(strict=True, reason="with its 1 nF DC blocks the fast ramp takes the input pair and the side "
-                   "transistors to 1.642 V at slow_cold_high on the schematic netlist, above the 1.6 V of the "
-                   "startup_breakdown row")
 def test_design_keeps_every_npn_under_the_limit_at_slow_cold_high(schematic_bench, netlist, monkeypatch, tmp_path):
     figures = design_figures(schematic_bench, netlist, tmp_path, monkeypatch, "slow_cold_high", SLOW_COLD_HIGH)
     assert figures["bias_ok"] == 1

@@ -9,10 +9,9 @@
 * time the bench judges, and by drift_slow more in the slow run. The bench
 * sets the shares and both drifts.
 
-* Every other net that device_voltages.inc probes rests at VSS, except NQ
-* in XBIAS, the collector of XQV, at vce_fast in the fast run and vce_slow in
-* the slow one, VBN at vgs_nmos, and VBP at vgs_pmos below VCC, each when VCC
-* is 2 V. Voltage-controlled sources set them, so that the supply current
+* Every other net that device_voltages.inc probes rests at VSS, except C4,
+* the collector of XQ4, at vce_fast in the fast run and vce_slow in the slow
+* one, VBN at vgs_nmos, and VBP at vgs_pmos below VCC, each when VCC is 2 V. Voltage-controlled sources set them, so that the supply current
 * holds the feeds alone.
 
 .param judged={ramp < 1m ? 20u : 10.02m}
@@ -40,6 +39,9 @@ RINN  INN  VSS   50
 ROUP  OUTP VSS   50
 ROUN  OUTN VSS   50
 
+* Device set in each run
+EC4   C4   VSS   VCC  VSS  {(ramp < 1m ? vce_fast : vce_slow)/2}
+
 * MOS gates
 EVBN  VBN  VSS   VCC  VSS  {vgs_nmos/2}
 EVBP  VBP  VSS   VCC  VSS  {1 - vgs_pmos/2}
@@ -48,7 +50,6 @@ EVBP  VBP  VSS   VCC  VSS  {1 - vgs_pmos/2}
 RA1   A1   VSS   10k
 RA2   A2   VSS   10k
 RC3   C3   VSS   10k
-RC4   C4   VSS   10k
 RVBB  VBB  VSS   10k
 RVBW  VBW  VSS   10k
 
@@ -58,9 +59,6 @@ XBIAS VCC  VSS   VBP  VBN  VBB  VBW  bias_standin
 .ends
 
 .subckt bias_standin VCC VSS VBP VBN VBB VBW
-
-* Device set in each run
-ENQ   NQ   VSS   VCC  VSS  {(ramp < 1m ? vce_fast : vce_slow)/2}
 
 * Probed nets at rest
 RNA   NA   VSS   10k
@@ -73,6 +71,5 @@ RNE5  NE5  VSS   10k
 RNE6  NE6  VSS   10k
 RNE7  NE7  VSS   10k
 RNE8  NE8  VSS   10k
-RNW   NW   VSS   10k
 RSU   SU   VSS   10k
 .ends

@@ -5,13 +5,13 @@
 * Every net that the stress bench probes is tied to VSS, except the
 * following, which are set when VCC is 2 V:
 *   A1, the collector of the first npn13G2 in the list, at vce_first
-*   NQ in XBIAS, the collector of XQV near its end, at vce_last
-*   NW in XBIAS, the collector of XQW, at vce_powerup in the power-up run
-*   with blocks of powerup_block and at 0 V in every other run
+*   NA in XBIAS, the collector of XQA in the bias cell, at vce_last
+*   C4, the collector of XQ4, at vce_powerup in the power-up run with
+*   blocks of powerup_block and at 0 V in every other run
 *   VBN, the gate of every NMOS device, at vgs_nmos
 *   VBP, the gate of most PMOS devices, at vgs_pmos below VCC
-* Dividers set A1 and NQ, and voltage-controlled sources the others.
-* npn13G2 devices with their base on their emitter sit across A1, NQ and NW,
+* Dividers set A1 and NA, and voltage-controlled sources the others.
+* npn13G2 devices with their base on their emitter sit across A1, NA and C4,
 * so that ngspice's safe-operating-area check sees the same VCE.
 .subckt readout_amp INP INN OUTP OUTN VCC VSS
 
@@ -22,6 +22,10 @@ XQ1A     A1    TAIL   TAIL   VSS   npn13G2 Nx=1
 XQ1B     A1    TAIL   TAIL   VSS   npn13G2 Nx=1
 XQS1     A1    TAIL   TAIL   VSS   npn13G2 Nx=1
 
+* Device set in one power-up run
+EC4      C4    VSS    VCC    VSS   {powerup > 0.5 ? (abs(block/powerup_block - 1) < 1e-3 ? vce_powerup/2 : 0) : 0}
+XQ4      C4    OUTP   OUTP   VSS   npn13G2 Nx=1
+
 * MOS gates
 EVBN     VBN   VSS    VCC    VSS   {vgs_nmos/2}
 EVBP     VBP   VSS    VCC    VSS   {1 - vgs_pmos/2}
@@ -30,7 +34,6 @@ EVBP     VBP   VSS    VCC    VSS   {1 - vgs_pmos/2}
 RA2      A2    VSS    10k
 RTAIL    TAIL  VSS    10k
 RC3      C3    VSS    10k
-RC4      C4    VSS    10k
 RVBB     VBB   VSS    10k
 RVBW     VBW   VSS    10k
 RINP     INP   VSS    10k
@@ -43,17 +46,12 @@ XBIAS    VCC   VSS    VBP    VBN   VBB   VBW   bias_standin
 
 .subckt bias_standin VCC VSS VBP VBN VBB VBW
 
-* Device near the end of the list
-RNQTOP   VCC   NQ     {(2 - vce_last)*1e5}
-RNQBOT   NQ    VSS    {vce_last*1e5}
-XQV      NQ    VSS    VSS    VSS   npn13G2 Nx=1
-
-* Device set in one power-up run
-ENW      NW    VSS    VCC    VSS   {powerup > 0.5 ? (abs(block/powerup_block - 1) < 1e-3 ? vce_powerup/2 : 0) : 0}
-XQW      NW    VSS    VSS    VSS   npn13G2 Nx=1
+* Device of the bias cell
+RNATOP   VCC   NA     {(2 - vce_last)*1e5}
+RNABOT   NA    VSS    {vce_last*1e5}
+XQA      NA    VSS    VSS    VSS   npn13G2 Nx=1
 
 * Nets at rest
-RNA      NA    VSS    10k
 RNC      NC    VSS    10k
 RNE      NE    VSS    10k
 RNE1     NE1   VSS    10k
