@@ -88,12 +88,12 @@ once more by that swing, as the sizing's relation counts them.
 and they are read as ``@n.xdut.xmp1.nsg13_hv_pmos[cgdol]`` and alike. cdd is
 the intrinsic part alone, without the overlap. The deck
 ``tests/cases/collector_psp_drain.sp`` holds two copies of an hv PMOS bleeder
-of 63.47 um by 1 um in 11 fingers, the bleeder of the sizing before the
-present one, at its typical operating point. With the model's gate and bulk resistances set to zero the
-AC drain capacitance equals the sum of the three outputs (23.48 fF) at
-10 MHz, 1 GHz and 20 GHz. With the kit's resistances the copy gives 24.37 fF
-at 10 MHz, 24.12 fF at 1 GHz and 20.62 fF at 20 GHz. The command therefore
-holds the sum within 10% of the lone copy at 10 MHz.
+of 63.47 um by 1 um in 11 fingers, the bleeder of the row-and-channel sizing
+(Section 3), at its typical operating point. With the model's gate and bulk
+resistances set to zero the AC drain capacitance equals the sum of the three
+outputs (23.48 fF) at 10 MHz, 1 GHz and 20 GHz. With the kit's resistances
+the copy gives 24.37 fF at 10 MHz, 24.12 fF at 1 GHz and 20.62 fF at 20 GHz.
+The command therefore holds the sum within 10% of the lone copy at 10 MHz.
 
 2.3 Checks
 ----------
@@ -122,8 +122,8 @@ line that cannot be read stop it with a message and a non-zero exit.
 3 Results
 =========
 
-The figures below are for the committed sizing (IC1 0.223 mA, RA 6.27 kohm,
-MP1 30.48 um by 0.5 um in 6 fingers) and the rc extraction of the signal
+The figures below are for the committed sizing (IC1 0.2018 mA, RA 6.23 kohm,
+MP1 24.5 um by 0.5 um in 5 fingers) and the rc extraction of the signal
 column layout, made by ``make layout`` and
 ``signoff run signoff/readout_amp.toml --only drc,lvs,pex``. ``make collector``
 writes the table again from the last sign-off extraction, so it follows a new
@@ -131,16 +131,19 @@ layout in one command.
 
 .. include:: collector_node_table.rst
 
-The sizing before the present one, with MP1 of 63.47 um by 1 um and the
-row-and-channel layout, carried 62.0 fF on A1 by the same command, of which
-23.5 fF were the bleeder's drain and 19.0 fF wiring.
+The sizing before the present one, with MP1 of 30.48 um by 0.5 um in
+6 fingers on the signal column layout, carried 40.6 fF on A1 by the same
+command, of which 11.6 fF were the bleeder's drain and 7.19 fF wiring.
+The sizing before that, with MP1 of 63.47 um by 1 um and the row-and-channel
+layout, carried 62.0 fF, of which 23.5 fF were the bleeder's drain and
+19.0 fF wiring.
 
 4 Second method
 ===============
 
 ``tests/test_collector.py`` drives an AC current into A1 of the schematic
 netlist at typical, with the fixture of the ac bench silent and the wiring
-of wiring.json (7.19 fF) as a capacitor on A1 and on A2. The node
+of wiring.json (6.83 fF) as a capacitor on A1 and on A2. The node
 capacitance is the imaginary part of the current over v(A1), divided by
 omega, at 20 GHz. The real part holds the conductance of RA1 and of the
 bleeder and drops out. A 0 V source between A1 and each part gives each
@@ -149,16 +152,17 @@ part's share of the same current. The deck is
 
 The frequency is chosen from what the admittance holds. The pair's bases are
 held by the source through C1, but the feedback through Rf and Cf returns
-part of v(A1) to them (v(B1)/v(A1) is 0.116 + 0.031j at 20 GHz), and the
+part of v(A1) to them (v(B1)/v(A1) is 0.120 + 0.031j at 20 GHz), and the
 pair's transconductance turns its imaginary part into reactive current. Below
 a few GHz the phase lead of Cf makes that current larger. Above a few GHz the
 gate and bulk resistances of the bleeder hide a growing part of its drain
 capacitance (Section 2.2). 20 GHz lies about 23 times above the open-loop
-pole of 0.85 GHz that sizes.json gives.
+pole of 0.89 GHz that sizes.json gives.
 
 The table's figures with the wiring of wiring.json and those of the
-admittance at 20 GHz, from one run of the test on the committed sizing, are
-given in the following table.
+admittance at 20 GHz, from one run of the test on the committed sizing
+(``build/venv/bin/python -m pytest -q tests/test_collector.py -s``, which
+prints both), are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -168,35 +172,36 @@ given in the following table.
      - Table (fF)
      - Admittance (fF)
    * - input pair
-     - 5.75
-     - 7.35
+     - 5.93
+     - 7.37
    * - side transistor
-     - 2.85
-     - 2.56
+     - 2.92
+     - 2.68
    * - follower input
-     - 11.45
-     - 12.24
+     - 11.52
+     - 12.37
    * - bleeder drain
-     - 11.62
-     - 10.37
+     - 9.74
+     - 8.69
    * - collector load
-     - 1.75
-     - 1.75
+     - 1.74
+     - 1.74
    * - devices
-     - 33.42
-     - 34.27
-   * - total with 7.19 fF of wiring
-     - 40.61
-     - 41.46
+     - 31.85
+     - 32.86
+   * - total with 6.83 fF of wiring
+     - 38.68
+     - 39.69
 
-The totals agree within 2.1% and the devices within 2.5%, inside the test's
-20%. The pair carries 1.6 fF more, which its transconductance makes of the
-feedback's return to its bases. The bleeder carries 1.25 fF less, which the
+The totals agree within 2.6% and the devices within 3.1%, inside the test's
+20%. The pair carries 1.44 fF more, which its transconductance makes of the
+feedback's return to its bases. The bleeder carries 1.05 fF less, which the
 gate and bulk resistances hide at 20 GHz (Section 2.2). The follower's
-collector swings against A1 by 0.606 at 10 MHz and by 0.703 at 20 GHz, which
-accounts for most of its 0.8 fF more.
+collector swings against A1 by 0.626 at 10 MHz and by 0.734 at 20 GHz. On
+the 3.55 fF of its base-collector parts in the table, the larger swing
+accounts for about 0.4 fF of its 0.85 fF more.
 
-sizes.json gives CA = 36.2 fF at typical with the same wiring, 4.4 fF below
+sizes.json gives CA = 33.5 fF at typical with the same wiring, 5.2 fF below
 the table. The sizing counts no end capacitance of the collector load, takes
 the bleeder's drain from the device table's copies, and corrects the npn13G2
 parts of CA from the operating point of each round.

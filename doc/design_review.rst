@@ -378,3 +378,111 @@ core loop (a 1 uA step from VBP settles in 56 ns to 84 ns without overshoot)
 or over mismatch (gain sigma 0.241, 0.196 and 0.234 dB at typical,
 slow_hot_low and fast_cold_high on the schematic netlist, none outside). It
 did not run the extracted netlist, which the sign-off run covers.
+
+7 Review of the supply-referenced base bias
+==========================================
+
+The shared review of the bleeder and bias change found Q1 above the npn13G2's
+1.6 V in the start-up fixture (T5 in the following table). Its cause is that
+the collector A1 hangs from VCC while VBB and VBW were referenced to ground,
+so Q1's VCE followed the supply and, while B1 charges through RB at
+power-up, QS1 held the tail one base-to-VBW gap under its operating value.
+VBB and VBW now hang from VCC on RBB and RBW, each drawn by its own NMOS
+sink, and MNSU senses VBN. The change was reviewed once against the
+specification and the changed plan before it was drawn. The reviewer had a
+prototype with RBB of 60 um and RBW of 81.7 um on the committed sizing of
+that time, and worked the operating point, the ac and step benches, the
+stress bench with 1 nF, 100 nF and 1 uF blocks, the start-up bench on both
+ramps and on extra ramps from 100 ns to 30 ms, the common-mode and supply
+transfers and 30 mismatch samples at typical and at slow_hot_low, all on
+schematic netlists at the nine corners. The drawn version is sized by
+lynkor (RBB 61.84 um, RBW 87.59 um, IC1 0.202 mA), and its figures come from
+the sign-off run in the readout_amp results, Section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T5
+     - With the start-up bench's 1 nF blocks and the 1 us ramp, Q1 reached
+       1.642 V at slow_cold_high on the schematic netlist (1.653 V after
+       rc extraction) and 1.635 V at fast_cold_high. The breakdown row read
+       the stress bench with 1 uF blocks only (1.515 V).
+     - serious
+     - The base bias follows the supply, as described above. The start-up
+       bench prints its largest VCE in the project's startup_breakdown row,
+       and the stress bench runs its power-up with 1 nF, 100 nF and 1 uF
+       blocks. The sign-off run gives 1.421 V at slow_hot_high on both
+       benches.
+     - The breakdown and startup_breakdown rows at every corner.
+       ``tests/test_step_startup.py`` holds every npn13G2 under 1.6 V in
+       the start-up bench at slow_cold_high on the schematic netlist, and
+       ``tests/test_second_methods_bench.py`` compares the figure with
+       ngspice's safe-operating-area warnings there and at 2.9 V.
+   * - U1
+     - At slow_hot_low the prototype left MN7 39.6 mV above its saturation
+       voltage against the window's 50 mV, and over 30 mismatch samples of
+       the slow corner's mismatch models its room had a sigma of 22.8 mV
+       (11.5 mV with VBB referenced to ground), with one sample 0.8 mV in
+       triode. The tail now moves with the whole current of MNB times RBB.
+     - serious
+     - lynkor sizes RBB for the sink margin plus three times the tail's
+       spread over mismatch at every corner. The spread counts the drop
+       across RBB times the error of the reference, the mirrors and MNB
+       and of RBB, and the reference error once more through MN7's
+       saturation voltage. It predicts 23.6 mV for the prototype, and the
+       drawn version keeps 115 mV at slow_hot_low by lynkor's operating
+       point. The cost is a collector 33 mV to 76 mV under the base of Q1.
+     - ``tests/test_size_units.py`` holds RBB at the room of the tightest
+       corner, and ``tests/test_tail_spread.py`` compares the predicted
+       spread with 30 mismatch samples at slow_hot_low on the schematic
+       netlist.
+   * - U2
+     - The stress bench probed NQ and NW and the VCE of QV and QW, which
+       the change removes, so ngspice refused it.
+     - moderate
+     - One probe list for both benches, ``bench/device_voltages.inc``,
+       written for the changed cell.
+     - ``tests/test_stress_list.py`` holds the list against the netlist.
+   * - U3
+     - The plan's rule held VBB less VBW, but the side transistors compare
+       with B1, which sits IB RB lower. At slow_hot_low the prototype put
+       B1 only 3.6 VT above VBW, a share of 1.83% for each side transistor.
+     - minor
+     - lynkor holds B1 less VBW at four thermal voltages or more at every
+       corner (a share under 1%), and bounds Q1's VCE at power-up by
+       VCC - VBW + VBE(QS1), so that the gap is not bought with breakdown
+       margin.
+     - ``tests/test_size_units.py`` holds the gap at the tightest corner
+       and the power-up bound 10 mV either side of 1.6 V.
+   * - U4
+     - The plan gave 3.70 mW at fast_hot_high; the prototype drew 3.796 mW.
+     - minor
+     - The sizing holds its 3.80 mW target with the strings' currents.
+       The sign-off run gives 3.686 mW.
+     - The power row.
+   * - U5
+     - The plan's stress and slow-ramp figures counted Q1 alone. The
+       followers reach 1.388 V in the step run and 1.373 V at the
+       operating point at slow_hot_high.
+     - minor
+     - Figures are quoted for every npn13G2, as the benches print them.
+     - The breakdown and startup_breakdown rows.
+   * - U6
+     - The committed bias prediction still held the removed branches, so
+       the start-up bench judged the tail 13 uA to 23 uA high.
+     - minor
+     - ``make size`` writes the prediction with the strings' currents, and
+       the rebuilt check compares it with the committed one.
+     - The rebuilt check and the startup row in every sign-off run.
+
+The review found no fault in start-up (the reference starts at every corner
+on every ramp, and MNSU holds SU at 6.0 mV to 15.9 mV once the bias runs),
+in the common-mode and supply transfers (no peak below 1 GHz), in the step
+(0% overshoot), in the MOS ratings (at most 2.2 V on any terminal pair) or
+over mismatch at typical (gain sigma 0.237 dB against 0.265 dB before).

@@ -15,16 +15,23 @@ each), whose VBE difference across RP sets the reference current. Each QB has
 its own emitter ballast (RE1 to RE8) into RP, so the extraction keeps the
 eight apart. RCAS sits between VBP and the collectors of QB1 to QB8. MPC
 copies the current into the hv NMOS diode MND, which sets the tail current
-IC1 in MN7 (32 fingers) and the follower currents in MN5 and MN6 (20
-fingers each). MPV, RV and QV make VBB for the bases of the input pair, and
-MP1 and MP2 bleed current from VBP around the collector loads. The
-gain_mismatch row of the specification asks for 18.5 dB to 21.5 dB over 30
-mismatch samples at typical. The figures of this document were made on the
-sizing of the row-and-channel layout, with MP1 and MP2 of 63.47 um by 1 um,
-and were not run again on the present sizing. Its sign-off gave 19.18 dB to
-20.18 dB, none outside, with a sigma of 0.248 dB. The sign-off of the
-present sizing gives 19.37 dB to 20.64 dB, none outside, with a sigma of
-0.303 dB.
+IC1 in MN7 (32 fingers) and the follower currents in MN5 and MN6 (24
+fingers each). RBB hangs from VCC and is drawn by the hv NMOS sink MNB from
+VBN, which makes VBB for the bases of the input pair. RBW with its sink MNW
+makes VBW for the side transistors QS1 and QS2 in the same way. MP1 and MP2
+bleed current from VBP around the collector loads. The gain_mismatch row of
+the specification asks for 18.5 dB to 21.5 dB over 30 mismatch samples at
+typical.
+
+The figures of this document were made on the sizing of the row-and-channel
+layout, with MP1 and MP2 of 63.47 um by 1 um, and were not run again on a
+later sizing. That design still made VBB by MPV into RV and the diode QV,
+and VBW by MPW into RW and the diode QW, both referenced to ground, and the
+gate of MNSU sat on VBB. Its sign-off gave 19.18 dB to 20.18 dB, none
+outside, with a sigma of 0.248 dB. The sign-off of the sizing after it gave
+19.37 dB to 20.64 dB, none outside, with a sigma of 0.303 dB. The report of
+the last ``signoff run signoff/readout_amp.toml`` on the present sizing gives
+19.73 dB to 20.65 dB, none outside, with a sigma of 0.216 dB.
 
 Until this design the reference set QA against eight QB of Nx 1 on one
 emitter node, and the npn13G2 diode QD set Q7, Q5 and Q6. That sign-off gave
@@ -57,9 +64,9 @@ call, so every later instance of the netlist takes the numbers drawn for the
 earlier ones. The nominal of the kit's resistor draws is one standard
 deviation, not zero, so a resistor with mm_ok=0 sits one standard deviation
 high, by 0.16% for a resistor of the size of the old RP and by 1.26% for RB1.
-With every instance off the gain of the committed sizing is 20.01 dB, against
-19.98 dB in the plain typical run. The difference goes when
-the resistors take the kit's library without mismatch.
+With every instance off the gain of the row-and-channel sizing is 20.01 dB,
+against 19.98 dB in the plain typical run. The difference goes when the
+resistors take the kit's library without mismatch.
 
 3 Method
 ========
@@ -88,14 +95,21 @@ of 82%.
 4 Results
 =========
 
+The tables of this section name the groups as the command now finds them.
+Their VBB string and VBW rows were measured on the earlier diode branches
+(MPV, RV and QV for VBB, and QS1 and QS2 with MPW, RW and QW for VBW), and
+their start-up row with the gate of MNSU on VBB. No figure of these tables
+was measured on RBB, MNB, RBW or MNW.
+
 4.1 Extracted netlist
 ---------------------
 
 The following table was printed by ``make mismatch-share``, which runs
-``python -m lynkor.mismatch_share`` on the extracted netlist of the committed
-sizing from ``signoff run signoff/readout_amp.toml``, at typical (tt, 2.0 V,
-27 C) with seeds 1 to 30. Its all-on row reproduces the 30 sign-off figures to
-the five printed decimals. The 450 runs took 98 s on four cores.
+``python -m lynkor.mismatch_share`` on the extracted netlist of the
+row-and-channel sizing from ``signoff run signoff/readout_amp.toml``, at
+typical (tt, 2.0 V, 27 C) with seeds 1 to 30. Its all-on row reproduces the
+30 sign-off figures to the five printed decimals. The 450 runs took 98 s on
+four cores.
 
 .. list-table::
    :header-rows: 1
@@ -146,13 +160,13 @@ the five printed decimals. The 450 runs took 98 s on four cores.
      - 0.002
      - 20.01 to 20.02
      - 0.00
-   * - VBB generator
-     - MPV, RV, QV
+   * - VBB string
+     - RBB, MNB
      - 0.008
      - 19.99 to 20.02
      - 0.03
    * - side transistors and VBW
-     - QS1, QS2, MPW, RW, QW
+     - QS1, QS2, RBW, MNW
      - 0.003
      - 20.01 to 20.02
      - 0.01
@@ -186,7 +200,7 @@ the five printed decimals. The 450 runs took 98 s on four cores.
 ---------------------
 
 The following table comes from the same command on the schematic netlist of
-the committed sizing, with the same corner and seeds. Sign-off does not
+the row-and-channel sizing, with the same corner and seeds. Sign-off does not
 simulate this netlist, so its all-on row has no reference. The 450 runs took
 58 s on four cores.
 
@@ -239,13 +253,13 @@ simulate this netlist, so its all-on row has no reference. The 450 runs took
      - 0.004
      - 20.03 to 20.05
      - 0.01
-   * - VBB generator
-     - MPV, RV, QV
+   * - VBB string
+     - RBB, MNB
      - 0.005
      - 20.03 to 20.05
      - 0.03
    * - side transistors and VBW
-     - QS1, QS2, MPW, RW, QW
+     - QS1, QS2, RBW, MNW
      - 0.003
      - 20.03 to 20.05
      - 0.02
@@ -290,20 +304,21 @@ noise.
 
 The reference core carries 51% of the all-on variance after extraction (66%
 on the schematic), the reference mirror MPA and MPB 11%, and MPC with MND 8%.
-Every NMOS sink adds less than 0.01 dB, against 0.68 dB for Q7 before. The
-input pair and the followers, which carry no bias current of the others, now
-show (0.063 dB and 0.040 dB), because the rest has shrunk and Q1A, Q1B at
-Nx 1 carry more emitter resistance than before.
+The tail and follower sinks MN7, MN5 and MN6 add less than 0.01 dB each
+after extraction, against 0.68 dB for Q7 before. The input pair and the
+followers, which carry no bias current of the others, now show (0.063 dB and
+0.040 dB), because the rest has shrunk and Q1A, Q1B at Nx 1 carry more
+emitter resistance than before.
 
 5.2 Merging
 -----------
 
-The extraction holds 159 kit instances where the schematic holds 63, because
-it splits every multi-finger MOS device into one instance per finger. The
-npn13G2 pair Q1A with Q1B is still merged into one instance on each side.
-QB1 to QB8 stay eight instances, each on its own emitter net, and the
-reference core spreads by 0.178 dB after extraction against 0.195 dB on the
-schematic, the same within the noise of 30 samples.
+The extraction of the row-and-channel sizing held 159 kit instances where its
+schematic held 63, because it splits every multi-finger MOS device into one
+instance per finger. The npn13G2 pair Q1A with Q1B is still merged into one
+instance on each side. QB1 to QB8 stay eight instances, each on its own
+emitter net, and the reference core spreads by 0.178 dB after extraction
+against 0.195 dB on the schematic, the same within the noise of 30 samples.
 
 5.3 Before the redesign
 -----------------------

@@ -20,16 +20,32 @@ an emitter ballast of its own into RP), a ratio of 64. MPC copies it into the
 hv NMOS diode MND, which the tail sink MN7 and the follower sinks MN5 and MN6
 mirror by finger count, because an npn13G2 mirror carries the kit's 10% area
 spread per instance into the gain. A side transistor from each collector node to the tail (QS1, QS2),
-biased from VBW 0.1 V to 0.2 V under the pair's bases, carries the tail
-current while the bases charge at power-up and stays nearly off at the
-operating point. The sizes come from the lynkor sizing tool, as the document
-on the tool describes: IC1 0.223 mA with Q1A and Q1B at Nx 1, IEF 0.285 mA,
-68% bleed through MP1 and MP2 of 30.48 um by 0.5 um, RA 6.27 kohm, Rf
-545 ohm, Cf 123 fF and 32 pF per side, for 1.14 mA at typical.
+biased from VBW four thermal voltages or more under the pair's bases, carries
+the tail current while the bases charge at power-up and stays nearly off at
+the operating point.
+
+The pair's bases take their DC from VBB through RB1 and RB2. VBB and VBW hang
+from VCC on the rppd resistors RBB and RBW, each drawn by its own NMOS sink
+(MNB and MNW, two fingers of the sink each), so the bases follow the supply
+as the collectors do. Q1's collector-base voltage therefore does not follow
+VCC. At the operating point of the deck ``tests/cases/bias_nodes.sp`` on the
+schematic netlist, run in the same way at the nine corners, its VCE lies between 0.62 V (fast_hot_high) and 0.81 V
+(fast_cold_low), and its collector sits
+33 mV to 76 mV under its base, because RBB leaves the tail sink its margin
+plus three sigma of its spread over mismatch. With VBB referenced to ground,
+as it was before, the VCE spanned 0.62 V to 1.52 V, and the pair reached
+1.642 V at power-up with 1 nF DC blocks. MNSU senses
+VBN to end the start-up, because VBB sits near VCC while the bias is off.
+
+The sizes come from the lynkor sizing tool, as the document on the tool
+describes: IC1 0.202 mA with Q1A and Q1B at Nx 1, IEF 0.302 mA, 60% bleed
+through MP1 and MP2 of 24.5 um by 0.5 um, RA 6.23 kohm, Rf 545 ohm, Cf
+123 fF, 32 pF per side, RBB 61.84 um and RBW 87.59 um, for 1.13 mA at
+typical.
 
 The layout is drawn by the generator from the kit's PCells and is shown in
 readout_amp_layout.png beside this document. Its bounding box is 302.1 um by
-278.1 um (84,003 um2).
+276.5 um (83,541 um2).
 
 1.1 Ports
 ---------
@@ -40,7 +56,8 @@ netlist of the committed sizing. At typical it was run as
 
 ``python -m lynkor.ngspice tests/cases/startup_dc.sp --netlist build/readout_amp/readout_amp.spice --folder build/startup_dc``
 
-and through the same runner at the other eight corners of the specification.
+and through the same runner with ``--process``, ``--vdd`` and ``--temp`` at
+the other eight corners of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +69,7 @@ and through the same runner at the other eight corners of the specification.
      - Connection
    * - INP, INN
      - input
-     - 0.74 V at typical, 0.43 V (slow_hot_low) to 1.02 V (fast_cold_high)
+     - 0.70 V at typical, 0.42 V (slow_hot_low) to 0.97 V (fast_cold_high)
      - 50 ohm per side through an off-chip DC block
    * - OUTP, OUTN
      - output
@@ -91,14 +108,14 @@ resistor ends, the bleeders and the sinks see about 3 to 5 ohm of wire from
 the ports.
 
 The capacitance on the collector node at typical is given part by part in
-the document on the collector node budget. Of its 40.6 fF, 7.2 fF are
+the document on the collector node budget. Of its 38.7 fF, 6.8 fF are
 wiring in the rc extraction of sign-off, as ``make wiring`` writes it into
-``design/readout_amp/wiring.json`` (10.3 fF with the bleeder of 63.47 um by
-1 um that the sizing before the present one chose, and 19.0 fF in the
-row-and-channel layout before that). The floorplan's aim of 6 fF is missed
-by 1.2 fF. Most of the node's wiring is the metal of its own devices, which
-for the bleeder of 63.47 um alone was 6.05 fF in a Magic extraction of the
-device by itself.
+``design/readout_amp/wiring.json`` (7.2 fF with the bleeder of 30.48 um of
+the sizing before the present one, 10.3 fF with the bleeder of 63.47 um by
+1 um before that, and 19.0 fF in the row-and-channel layout). The
+floorplan's aim of 6 fF is missed by 0.8 fF. Most of the node's wiring is
+the metal of its own devices, which for the bleeder of 63.47 um alone was
+6.05 fF in a Magic extraction of the device by itself.
 
 2 Results
 =========
@@ -122,53 +139,95 @@ stands in the pending list with its cause.
      - Status
    * - gain
      - 18.5 to 21.5 dB
-     - 19.59 dB (20.12 dB at typical)
+     - 19.33 dB (20.14 dB at typical)
      - slow_hot_low
      - met
    * - upper_edge
      - at least 1.0 GHz
-     - 0.966 GHz
+     - 0.977 GHz
      - slow_hot_low
      - missed
    * - input_match
      - at most -10 dB
-     - -9.35 dB
+     - -9.04 dB
      - slow_hot_low
      - missed
    * - flatness
      - at most 1.0 dB
-     - 0.257 dB
-     - fast_cold_high
+     - 0.142 dB
+     - fast_cold_low
      - met
    * - power
      - at most 4.0 mW
-     - 3.71 mW
+     - 3.69 mW
      - fast_hot_high
      - met
    * - breakdown
      - at most 1.6 V
-     - 1.532 V
-     - fast_cold_high
+     - 1.421 V
+     - slow_hot_high
      - met
    * - area
      - at most 100,000 um2
-     - 84,003 um2
+     - 83,541 um2
      - layout
      - met
    * - gain_mismatch
      - 18.5 to 21.5 dB
-     - 20.64 dB
-     - typical sample 8
+     - 20.65 dB
+     - typical sample 6
      - met
    * - overshoot
      - at most 10%
-     - 0.16%
-     - fast_hot_low
+     - 0.011%
+     - fast_hot_high
      - met
    * - startup
      - 1
      - 1 at every corner
      - all nine corners
+     - met
+
+The project's own configuration adds the rows of the following table, from
+the same run. They hold the start-up bench's largest VCE to the npn13G2's
+1.6 V, and the largest |VGS| and |VDS| of each MOS kind of the block to the
+ratings of the SG13G2 Process Specification (Sections 2.4 and 2.5 for the hv
+NMOS and PMOS). The block holds no lv MOS device, so it has no lv rows. VDS
+is held to the VGS rating, which lies below the least drain breakdown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 16 20 10
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - startup_breakdown
+     - at most 1.6 V
+     - 1.421 V
+     - slow_hot_high
+     - met
+   * - stress_vgs_hv_nmos, startup_vgs_hv_nmos
+     - at most 3.3 V
+     - 1.191 V
+     - slow_cold_high
+     - met
+   * - stress_vds_hv_nmos, startup_vds_hv_nmos
+     - at most 3.3 V
+     - 1.883 V
+     - fast_cold_high
+     - met
+   * - stress_vgs_hv_pmos, startup_vgs_hv_pmos
+     - at most 3.3 V
+     - 2.200 V (MPSU, gate on VSS)
+     - every 2.2 V corner
+     - met
+   * - stress_vds_hv_pmos, startup_vds_hv_pmos
+     - at most 3.3 V
+     - 2.189 V
+     - slow_hot_high
      - met
 
 The figures of the same run at each corner are given in the following table.
@@ -185,97 +244,100 @@ The figures of the same run at each corner are given in the following table.
      - Largest VCE (V)
      - Lower edge (kHz)
    * - typical
-     - 20.12
-     - 1.243
-     - -12.98
-     - 2.27
-     - 1.248
-     - 75.4
+     - 20.14
+     - 1.211
+     - -12.63
+     - 2.26
+     - 1.352
+     - 70.7
    * - slow_cold_low
-     - 19.92
-     - 1.025
-     - -10.25
-     - 1.42
-     - 1.217
-     - 53.9
+     - 19.94
+     - 1.005
+     - -10.03
+     - 1.41
+     - 1.362
+     - 51.4
    * - slow_hot_low
-     - 19.59
-     - 0.966
-     - -9.35
-     - 2.41
-     - 1.347
-     - 115.5
+     - 19.33
+     - 0.977
+     - -9.04
+     - 2.37
+     - 1.412
+     - 110.9
    * - slow_cold_high
-     - 19.99
-     - 1.051
-     - -10.55
-     - 1.77
-     - 1.510
-     - 74.7
+     - 20.20
+     - 1.010
+     - -10.46
+     - 1.78
+     - 1.396
+     - 50.8
    * - slow_hot_high
-     - 19.71
-     - 1.003
-     - -9.82
-     - 3.01
-     - 1.359
-     - 116.3
+     - 19.67
+     - 0.984
+     - -9.60
+     - 2.99
+     - 1.420
+     - 110.4
    * - fast_cold_low
-     - 19.75
-     - 1.610
-     - -16.13
-     - 1.75
-     - 1.247
-     - 69.0
+     - 20.00
+     - 1.555
+     - -15.61
+     - 1.74
+     - 1.284
+     - 64.7
    * - fast_hot_low
-     - 20.12
-     - 1.442
-     - -14.99
-     - 2.98
-     - 1.282
-     - 108.6
+     - 19.90
+     - 1.444
+     - -14.51
+     - 2.93
+     - 1.397
+     - 107.9
    * - fast_cold_high
-     - 19.80
-     - 1.649
-     - -16.38
-     - 2.17
-     - 1.532
-     - 100.2
+     - 20.26
+     - 1.560
+     - -15.72
+     - 2.18
+     - 1.320
+     - 63.1
    * - fast_hot_high
      - 20.19
-     - 1.493
-     - -15.45
-     - 3.71
-     - 1.292
-     - 109.6
+     - 1.452
+     - -14.97
+     - 3.69
+     - 1.405
+     - 105.4
 
 The upper edge and the input match are missed at the slow hot corners only,
-where the edge lies at 0.966 GHz (1.8 V) and 1.003 GHz (2.2 V) and Sdd11 at
--9.35 dB and -9.82 dB. Every other corner meets both. The sizing holds the
+where the edge lies at 0.977 GHz (1.8 V) and 0.984 GHz (2.2 V) and Sdd11 at
+-9.04 dB and -9.60 dB. Every other corner meets both. The sizing holds the
 specification's limits with their margins as its targets (1.1 GHz and
 -12 dB), and no sizing within its 3.80 mW power target meets them, so it
-writes the point that comes closest to both. Its note names the upper edge
-at slow_hot_low, 0.925 GHz predicted against 1.1 GHz, as the target missed
-most. Of the 40.6 fF on the collector node at typical, 33.4 fF belong to the
-devices, the bleeder's drain (11.6 fF) and the follower's input (11.5 fF)
-largest, as the document on the collector node budget gives them.
+writes the point that comes closest to both. Its note names the input match
+at slow_hot_low, -8.68 dB predicted against -12 dB, as the target missed
+most, with the edge there at 0.952 GHz. Of the 38.7 fF on the collector node
+at typical, 31.9 fF belong to the devices, the follower's input (11.5 fF)
+and the bleeder's drain (9.7 fF) largest, as the document on the collector
+node budget gives them.
 
-At typical the ac bench gives an upper edge of 1.339 GHz on the schematic
+At typical the ac bench gives an upper edge of 1.337 GHz on the schematic
 netlist with no wiring (``python -m lynkor.ngspice bench/ac.sp --netlist
 build/readout_amp/readout_amp.spice --folder build/ac_schematic --post
-"python3 bench/measure.py ac"``) and 1.243 GHz on the rc-extracted layout in
-the sign-off run, a loss of 7.2% to the layout.
+"python3 bench/measure.py ac"``) and 1.211 GHz on the rc-extracted layout in
+the sign-off run, a loss of 9.4% to the layout.
 
-The breakdown figure comes from the power-up run, where the side transistors
-keep the pair's collectors near their operating level while the bases
-charge. The mismatch samples spread from 19.37 dB to 20.64 dB, none outside
-the limits, with a sigma of 0.303 dB. lynkor predicts 0.256 dB, 0.85 times
-that. The contributions of each device group are given in the document on
-the gain spread by device group, which was made on the sizing before the
-present one.
+The breakdown figure comes from the power-up run with 1 nF blocks at
+slow_hot_high, where the supply has reached about 1.6 V while the bases
+still charge and the tail sink is in triode. The stress bench's power-up
+runs with 100 nF and 1 uF blocks and its step run stay lower. The mismatch
+samples spread from 19.73 dB to 20.65 dB, none outside the limits, with a
+sigma of 0.216 dB. lynkor predicts 0.242 dB, 1.12 times that. The
+contributions of each device group are given in the document on the gain
+spread by device group, which was made on an earlier sizing with the
+diode-referenced base bias.
 
-The 2 mV step settles without ringing. Its overshoot is 0 at the cold corners
-and at typical, where the output still rises slowly after 4 ns, and at most
-0.16% at the hot ones. The step and stress benches run with a current
+The 2 mV step settles without ringing. Its overshoot is 0.011% at
+fast_hot_high and 0 at every other corner, where the output still rises
+slowly after 4 ns. The step and stress benches run with a current
 tolerance of 0.1 nA, because their first time point does not converge at the
 default 1 pA at the hot corners at 1.8 V. The start-up bench ramps VCC from
 0 V in 1 us and in 10 ms with 1 nF DC blocks and gmin lowered to 1e-15 S. It
@@ -289,7 +351,7 @@ sizing's device table, whose transconductance is read at the 10 MHz reference
 frequency. The thermal pole of the devices lies near 30 MHz, so the response
 between 10 MHz and a few hundred MHz rises slightly above its 10 MHz value.
 That rise is part of the flatness figure, whose worst value in the same run is
-0.257 dB at fast_cold_high.
+0.142 dB at fast_cold_low.
 
 3 Stretch figures
 =================
@@ -308,9 +370,9 @@ same run are given in the following table.
      - Status
    * - lower_edge
      - at most 120 kHz
-     - 116.3 kHz
-     - slow_hot_high
-     - met (53.9 kHz to 116.3 kHz over the corners)
+     - 110.9 kHz
+     - slow_hot_low
+     - met (50.8 kHz to 110.9 kHz over the corners)
    * - noise_figure
      - at most 6 dB
      - not measured
@@ -319,7 +381,8 @@ same run are given in the following table.
 
 Each coupling capacitor is four units of the largest cap_cmim the kit allows
 (8 pF), so the lower edge target of the sizing (108 kHz) is met at the cold
-corners and missed at the hot ones, where beta and RB are lowest. The
+and fast hot corners and missed at the slow hot ones, where beta and RB are
+lowest. The
 stretch limit of 120 kHz is met at every corner.
 
 4 Planted faults

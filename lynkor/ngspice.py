@@ -192,19 +192,24 @@ def run(deck, folder, figures=(), post=None, timeout=900.0, pdk_root=PDK_ROOT, r
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run a bench deck on a cell netlist at the typical corner.")
+    parser = argparse.ArgumentParser(description="Run a bench deck on a cell netlist at one process corner.")
     parser.add_argument("bench", help="bench deck, such as bench/ac.sp")
     parser.add_argument("--netlist", default="build/golden/readout_amp.spice")
     parser.add_argument("--folder", required=True, help="run folder")
     parser.add_argument("--vdd", type=float, default=2.0)
     parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--process", choices=("typ", "wcs", "bcs"), default="typ",
+                        help="typ, or every part at wcs (slow) or bcs (fast)")
     parser.add_argument("--post", help="command run in the project root after ngspice")
     parser.add_argument("--figure", action="append", default=[], help="figure that must be printed")
     parser.add_argument("--timeout", type=float, default=900.0, help="seconds")
     arguments = parser.parse_args(argv)
 
     start = time.monotonic()
-    deck = compose(arguments.bench, arguments.netlist, arguments.vdd, arguments.temp)
+    # devices imports this module, so it is read here
+    from lynkor import devices
+    deck = compose(arguments.bench, arguments.netlist, arguments.vdd, arguments.temp,
+                   corner=devices.PROCESSES[arguments.process])
     try:
         values = run(deck, arguments.folder, arguments.figure, arguments.post, arguments.timeout)
     except SimulationError as error:

@@ -99,3 +99,14 @@ def test_error_lines_are_found():
 def test_figures_are_parsed():
     figures = ngspice.figures_of("power_mw = 1.932682e+00\ng_10k               =  -1.711150e-02\nNo. of Data Rows : 1")
     assert figures == {"power_mw": 1.932682, "g_10k": -1.71115e-2}
+
+
+@pytest.mark.parametrize("process, section", [("typ", "mos_tt"), ("wcs", "mos_ss"), ("bcs", "mos_ff")])
+def test_runner_takes_the_process_corner(tmp_path, process, section):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* empty cell\n")
+    code = ngspice.main([str(CASES / "rppd_divider.sp"), "--netlist", str(netlist), "--folder", str(tmp_path / "run"),
+                         "--process", process, "--figure", "r_rppd"])
+    assert code == 0
+    lines = (tmp_path / "run" / "deck.sp").read_text().splitlines()
+    assert f".lib cornerMOShv.lib {section}" in lines

@@ -271,6 +271,20 @@ def test_committed_mos_voltages_are_read_per_device(window):
     assert mos["MNB"][3] == pytest.approx(nodes["vbb"]) and mos["MNW"][3] == pytest.approx(nodes["vbw"])
 
 
+# Devices that the window reads through their twin in the other half
+TWINS = {"MP2": "MP1", "MN6": "MN5"}
+
+
+def test_window_reads_every_mos_device_of_the_block(window):
+    _, nodes, _, _ = window
+    table = (CASES / "readout_amp_connectivity.txt").read_text().splitlines()
+    devices_of_block = {words[1][1:] for words in map(str.split, table)
+                        if len(words) > 2 and words[2].startswith("sg13_")}
+    assert devices_of_block
+    read = {TWINS.get(name, name) for name in devices_of_block}
+    assert read == set(nodes["mos"])
+
+
 def test_unknown_mos_model_fails(window):
     check, nodes, _, _ = window
     _, length, vgs, vds = nodes["mos"]["MN7"]
