@@ -63,10 +63,10 @@ so in the last column.
        four devices at 49% reads 0, a drift of 1.1% in 20 us reads 0, and
        52% and 0.9% read 1. It also runs the bench on the schematic netlist
        at slow_cold_low, where the design reads 1. A copy with the drain of
-       MNST cut read 0 on the sizing before the present one. On the present
-       sizing it starts without its start-up path (at 2.7 us in the fast
-       ramp and at 7.7 ms, VCC 1.39 V, in the slow one) and reads 1, a
-       listed miss of that test.
+       MNST cut read 0 on the sizing before the last two. On the present
+       sizing it starts without its start-up path (QA above half its
+       prediction at 1.4 us in the fast ramp and at 7.3 ms, VCC 1.31 V, in
+       the slow one) and reads 1, a listed miss of that test.
    * - R5
      - The followers reached 1.80 to 1.85 V VCE at power-up with discharged
        output blocks.

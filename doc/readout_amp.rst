@@ -391,9 +391,11 @@ stretch limit of 120 kHz is met at every corner.
 Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a
 copy of the project, rebuilds with ``make netlist layout`` and judges on its
 row alone. The following table holds the figures of a whole sign-off run of
-the committed design. A
-fault on the input_match row cannot count while that row fails on the design,
-so it stands in the pending list with its figure.
+the committed design for the two faults that count. The two on the
+input_match row cannot count while that row fails on the design, so sign-off
+does not simulate them, and they stand in the pending list. Their figures
+come from ``signoff run signoff/readout_amp.toml --only spec`` in a copy of
+the project with each patch applied and its layout rebuilt and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -406,22 +408,23 @@ so it stands in the pending list with its figure.
    * - rf_doubled_gain
      - RF1 and RF2 drawn 3.97 um long, 1090 ohm in place of 545 ohm
      - gain
-     - caught, 21.93 dB to 23.06 dB, every corner above 21.5 dB
+     - caught, 21.62 dB to 23.13 dB, every corner above 21.5 dB
    * - rf_doubled_input_match
      - the same patch
      - input_match
-     - cannot count, worst Sdd11 -6.55 dB at slow_hot_low
+     - cannot count, worst Sdd11 -6.32 dB at slow_hot_low, 6 of 9 corners
+       above -10 dB
    * - cf_removed
      - CF1 and CF2 removed from schematic and sizes, so the layout draws
        none
      - input_match
-     - cannot count, worst Sdd11 -5.50 dB at slow_hot_low, every corner
+     - cannot count, worst Sdd11 -5.38 dB at slow_hot_low, every corner
        above -10 dB
    * - bias_constant
      - RP drawn as fifteen rsil segments and an rppd RQ of 5.3 um in the
        emitter of QA, so the reference current is flat over temperature
      - gain
-     - caught, 16.51 dB at slow_hot_low and 21.81 dB at fast_cold_high,
+     - caught, 16.75 dB at slow_hot_low and 21.90 dB at its highest,
        6 of 9 corners outside
 
 ``tests/test_faults.py`` applies each patch to a copy of the design. On the

@@ -363,8 +363,9 @@ def test_design_starts_at_slow_cold_low(schematic_bench, netlist, monkeypatch, t
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: on the committed sizing the copy with MNST's drain cut starts "
-                   "without its start-up path at slow_cold_low, at 2.7 us in the fast ramp and at 7.7 ms (VCC "
-                   "1.39 V) in the slow one, before the bench judges it, so it reads 1")
+                   "without its start-up path at slow_cold_low, with QA above half its prediction at 1.4 us in "
+                   "the fast ramp and at 7.3 ms (VCC 1.31 V) in the slow one, before the bench judges it, so it "
+                   "reads 1")
 def test_cut_start_up_path_reads_zero(schematic_bench, netlist, monkeypatch, tmp_path):
     # Deliberate test fault: the drain of MNST is moved to a node of its own,
     # so the start-up path can no longer pull VBP low.
