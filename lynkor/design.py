@@ -28,7 +28,7 @@ def rating_broken(device, model, length_um, vgs, vds):
     try:
         rating = ratings.mos_rating(model)
     except KeyError as error:
-        raise DesignError(str(error).strip("'\"")) from None
+        raise DesignError(error.args[0]) from None
     where = f"{device} ({model})"
     if length_um < rating.min_length - 1e-9:
         return f"{where} is {length_um:g} um long, rated from {rating.min_length:g} um"

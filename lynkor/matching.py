@@ -219,9 +219,7 @@ def contributors(block, corner, data):
     bias, amp = fixed["ptat_bias"], fixed["readout_amp"]
     mpb_width = bias["MPB"]["w_um"]
     count = bias["QB"]["count"]
-    delta_vbe = block.currents(corner)["reference"] * (block.resistance(corner, "RP")
-                                                      + block.resistance(corner, "RE") / count)
-    loop = rel.thermal_voltage(corner.temp) / delta_vbe
+    loop = loop_gain(block, corner)
 
     # Gain per relative error of the reference current, of the mirror into
     # MND and of each sink
@@ -250,6 +248,14 @@ def contributors(block, corner, data):
     return [Contributor(name, abs(value)) for name, value in shares.items()]
 
 
+def loop_gain(block, corner):
+    """VT over the delta-VBE, the share of a loop device's error that reaches the reference current."""
+    count = block.fixed["ptat_bias"]["QB"]["count"]
+    delta_vbe = block.currents(corner)["reference"] * (block.resistance(corner, "RP")
+                                                      + block.resistance(corner, "RE") / count)
+    return rel.thermal_voltage(corner.temp) / delta_vbe
+
+
 def tail_sigma(block, corner, data):
     """1-sigma of the tail sink's room above its saturation voltage over mismatch, in V.
 
@@ -257,11 +263,11 @@ def tail_sigma(block, corner, data):
     MNB. An error of the reference also raises MN7's current and with it
     the saturation voltage, which adds to the same side.
     """
+    data = checked(data)
     bias, sizing = block.fixed["ptat_bias"], block.sizing
-    n, i = block.nodes(corner), block.currents(corner)
+    n = block.nodes(corner)
     count = bias["QB"]["count"]
-    delta_vbe = i["reference"] * (block.resistance(corner, "RP") + block.resistance(corner, "RE") / count)
-    loop = rel.thermal_voltage(corner.temp) / delta_vbe
+    loop = loop_gain(block, corner)
     mpb = pmos_sigma(data, bias["MPB"]["w_um"], bias["MPB"]["l_um"])
     reference = math.hypot(loop * npn_sigma(data, 1), loop * npn_sigma(data, count),
                            loop * pmos_sigma(data, bias["MPA"]["w_um"], bias["MPA"]["l_um"]), loop * mpb,

@@ -20,6 +20,8 @@ GAIN_STEPS   = 8
 GAIN_TOLERANCE_DB = 0.002
 BLEEDER_VSD_V     = 0.45                                # where a bleed share is turned into a width
 STRING_MIN_UM     = 2.0                                 # shortest RBB or RBW
+STRING_PASSES     = 10
+STRING_SETTLED_UM = 1e-3                                # a tenth of the drawing grid
 
 
 @dataclasses.dataclass
@@ -130,7 +132,7 @@ def choose_strings(problem, sizing):
     data = problem.table.data.get("mismatch")
     if data is None:
         raise DesignError("the device table holds no mismatch data, which the tail's window needs")
-    for _ in range(3):
+    for _ in range(STRING_PASSES):
         block = problem.block(sizing)
         base_um, side_um = math.inf, 0.0
         for corner in problem.corners:
@@ -146,8 +148,11 @@ def choose_strings(problem, sizing):
         if base_um <= STRING_MIN_UM or side_um <= STRING_MIN_UM:
             raise DesignError(f"RBB of {base_um:.2f} um or RBW of {side_um:.2f} um is shorter than "
                               f"{STRING_MIN_UM:g} um")
+        settled = max(abs(base_um - sizing.base_bias_um), abs(side_um - sizing.side_bias_um)) < STRING_SETTLED_UM
         sizing.base_bias_um, sizing.side_bias_um = base_um, side_um
-    return sizing
+        if settled:
+            return sizing
+    raise DesignError(f"RBB and RBW did not settle within {STRING_PASSES} passes")
 
 
 def string_length(problem, block, corner, name, ohm):
@@ -294,8 +299,9 @@ def settle(problem, sizing, rejection, current):
 
     # DC window. The bleeder moves the output level and with it the follower
     # sinks' current, so the gain is centred again at the chosen bleed.
+    # The strings follow the currents alone, which RA, RF and the bleed leave as they are
+    sizing = choose_strings(problem, sizing)
     for _ in range(2):
-        sizing = choose_strings(problem, sizing)
         currents = problem.block(sizing).currents(problem.typical)
         sizing, failure = choose_bleed(problem, sizing, currents["pair"], currents["reference"])
         if failure:
@@ -304,7 +310,6 @@ def settle(problem, sizing, rejection, current):
             return False
         if not centred(problem, sizing, rejection, current):
             return False
-    sizing = choose_strings(problem, sizing)
     block = problem.block(sizing)
     failure = broken_window(problem, block)
     if failure:
