@@ -122,8 +122,8 @@ line that cannot be read stop it with a message and a non-zero exit.
 3 Results
 =========
 
-The figures below are for the committed sizing (IC1 0.2018 mA, RA 6.23 kohm,
-MP1 24.5 um by 0.5 um in 5 fingers) and the rc extraction of the signal
+The figures below are for the committed sizing (IC1 0.2018 mA, RA 6.32 kohm,
+MP1 25.5 um by 0.5 um in 5 fingers) and the rc extraction of the signal
 column layout, made by ``make layout`` and
 ``signoff run signoff/readout_amp.toml --only drc,lvs,pex``. ``make collector``
 writes the table again from the last sign-off extraction, so it follows a new
@@ -131,8 +131,11 @@ layout in one command.
 
 .. include:: collector_node_table.rst
 
-The sizing before the present one, with MP1 of 30.48 um by 0.5 um in
-6 fingers on the signal column layout, carried 40.6 fF on A1 by the same
+The sizing before the present one, with MP1 of 24.5 um by 0.5 um in 5 fingers,
+carried 38.68 fF on A1 by the same command, of which 9.74 fF were the
+bleeder's drain and 6.83 fF wiring. The one before that, with MP1 of
+30.48 um by 0.5 um in 6 fingers on the signal column layout, carried 40.6 fF
+on A1 by the same
 command, of which 11.6 fF were the bleeder's drain and 7.19 fF wiring.
 The sizing before that, with MP1 of 63.47 um by 1 um and the row-and-channel
 layout, carried 62.0 fF, of which 23.5 fF were the bleeder's drain and
@@ -143,7 +146,7 @@ layout, carried 62.0 fF, of which 23.5 fF were the bleeder's drain and
 
 ``tests/test_collector.py`` drives an AC current into A1 of the schematic
 netlist at typical, with the fixture of the ac bench silent and the wiring
-of wiring.json (6.83 fF) as a capacitor on A1 and on A2. The node
+of wiring.json (6.91 fF) as a capacitor on A1 and on A2. The node
 capacitance is the imaginary part of the current over v(A1), divided by
 omega, at 20 GHz. The real part holds the conductance of RA1 and of the
 bleeder and drops out. A 0 V source between A1 and each part gives each
@@ -157,7 +160,7 @@ pair's transconductance turns its imaginary part into reactive current. Below
 a few GHz the phase lead of Cf makes that current larger. Above a few GHz the
 gate and bulk resistances of the bleeder hide a growing part of its drain
 capacitance (Section 2.2). 20 GHz lies about 23 times above the open-loop
-pole of 0.89 GHz that sizes.json gives.
+pole of 0.87 GHz that sizes.json gives.
 
 The table's figures with the wiring of wiring.json and those of the
 admittance at 20 GHz, from one run of the test on the committed sizing
@@ -172,36 +175,36 @@ prints both), are given in the following table.
      - Table (fF)
      - Admittance (fF)
    * - input pair
-     - 5.93
-     - 7.37
+     - 5.91
+     - 7.35
    * - side transistor
-     - 2.92
-     - 2.68
+     - 2.91
+     - 2.67
    * - follower input
-     - 11.52
-     - 12.37
+     - 11.53
+     - 12.38
    * - bleeder drain
-     - 9.74
-     - 8.69
+     - 10.29
+     - 9.15
    * - collector load
-     - 1.74
-     - 1.74
+     - 1.77
+     - 1.77
    * - devices
-     - 31.85
-     - 32.86
-   * - total with 6.83 fF of wiring
-     - 38.68
-     - 39.69
+     - 32.41
+     - 33.32
+   * - total with 6.91 fF of wiring
+     - 39.32
+     - 40.23
 
-The totals agree within 2.6% and the devices within 3.1%, inside the test's
+The totals agree within 2.3% and the devices within 2.8%, inside the test's
 20%. The pair carries 1.44 fF more, which its transconductance makes of the
-feedback's return to its bases. The bleeder carries 1.05 fF less, which the
+feedback's return to its bases. The bleeder carries 1.14 fF less, which the
 gate and bulk resistances hide at 20 GHz (Section 2.2). The follower's
-collector swings against A1 by 0.626 at 10 MHz and by 0.734 at 20 GHz. On
+collector swings against A1 by 0.627 at 10 MHz and by 0.734 at 20 GHz. On
 the 3.55 fF of its base-collector parts in the table, the larger swing
 accounts for about 0.4 fF of its 0.85 fF more.
 
-sizes.json gives CA = 33.5 fF at typical with the same wiring, 5.2 fF below
+sizes.json gives CA = 34.1 fF at typical with the same wiring, 5.2 fF below
 the table. The sizing counts no end capacitance of the collector load, takes
 the bleeder's drain from the device table's copies, and corrects the npn13G2
 parts of CA from the operating point of each round.

@@ -486,3 +486,114 @@ on every ramp, and MNSU holds SU at 6.0 mV to 15.9 mV once the bias runs),
 in the common-mode and supply transfers (no peak below 1 GHz), in the step
 (0% overshoot), in the MOS ratings (at most 2.2 V on any terminal pair) or
 over mismatch at typical (gain sigma 0.237 dB against 0.265 dB before).
+
+8 Review of the bleeder on its own diode
+=======================================
+
+The upper edge and the input match fail at slow_hot_low, and the bleeder's
+drain is a quarter of the collector node. The change proposed for them moved
+the gates of MP1 and MP2 from VBP to their own hv PMOS diode MPL (1 um wide,
+0.5 um long), fed by one sink finger MNL on VBN, so that the bleeder runs at a
+higher current density and shrinks from 24.5 um to 9.8 um. A first candidate
+with CF of 10 um gave 1.033 GHz and -10.77 dB at slow_hot_low on the schematic
+netlist with the committed wiring, against 0.952 GHz and -8.77 dB for the
+committed design. The change was reviewed once against the specification and
+the changed plan before it was drawn, with operating points, the ac, step,
+stress and start-up benches and 30 mismatch samples (seeds 1 to 30) at
+slow_hot_low, slow_cold_high and the crossings of slow transistors with
+best-case passives at 1.8 V and 125 C (rcbest_slow_hot_low) and at 2.2 V and
+-40 C (rcbest_slow_cold_high), on the schematic netlists of the candidate and
+of the committed design. The findings T1 to T4 of the shared review of the
+lv bleeder are entered with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - An lv bleeder at L 0.2 um sat 80 mV to 117 mV above its saturation
+       voltage at slow_cold_high, its output resistance followed the
+       collector level, and the gain sigma there was 0.451 dB with 2 of 30
+       samples at 18.45 dB.
+     - serious
+     - No lv bleeder is drawn. On the schematic with the committed wiring, an
+       lv bleeder of 9.5 um at L 0.2 um on its own diode gave the same edge
+       as the hv candidate (1.081 GHz at slow_hot_low) and 0.4 dB less gain,
+       and one of 38 um gave 0.865 GHz. lynkor reports each bleeder's and
+       sink's room above saturation in sigmas of its node's spread.
+     - The project rows gain_mismatch_slow_cold_high and
+       gain_mismatch_rcbest_slow_cold_high, and the window room in
+       sizes.json.
+   * - T2
+     - 1.133 GHz at slow_hot_low on the schematic less the 10% to 15% of
+       wire resistance left no edge margin.
+     - serious
+     - Not met. The upper_edge and input_match rows stay pending with their
+       figures, and the attempts are recorded in the readout_amp results.
+     - The upper_edge and input_match rows.
+   * - T3
+     - At rcbest_slow_hot_low the follower sinks were 27.7 mV out of triode,
+       and 14 of 30 samples put one in triode.
+     - moderate
+     - lynkor holds the DC window at rcbest_slow_hot_low as well, which
+       raises the bleed from 60% to 63% of IC1. The window's three sigmas
+       of the node's spread are not held (W1).
+     - ``tests/test_bleeder_window.py`` and the window room in sizes.json.
+   * - T4
+     - Power at fast_hot_high was 3.821 mW nominal, and 1 of 30 samples
+       reached 4.011 mW.
+     - moderate
+     - The project row power_mismatch_fast_hot_high holds 30 samples to the
+       specification's limit. The reviewer's samples of the committed
+       design reached 3.859 mW.
+     - power_mismatch_fast_hot_high.
+   * - W1
+     - MPL at 1 um runs at 1.21 V VSG, so MP1's saturation voltage rises from
+       0.354 V to 0.504 V at slow_hot_low and the bleed falls to 55%. MN5
+       was -16 mV out of saturation at slow_hot_low, -41 mV at fast_hot_low
+       and -68 mV at rcbest_slow_hot_low (committed +72, +110 and +37 mV),
+       and MP1 kept 0.128 V at rcbest_slow_cold_high where three sigmas of
+       the collector level (39 mV) and the margin ask 0.167 V. At
+       slow_hot_low the room VCC - VBE(Q3) - vdss(MN5) - vdss(MP1) is 0.231 V
+       against 0.38 V for both margins and three sigmas on each side. The
+       committed design has 0.380 V. Neither a smaller MPL nor a shorter RA
+       closed it.
+     - blocking
+     - The candidate is not drawn. A bleeder shrinks only by raising its
+       saturation voltage, and the committed one already spends the room
+       that three sigmas on both sides leave, so this route cannot lift the
+       edge within the window.
+     - ``tests/test_bleeder_window.py``, the window room in sizes.json, and
+       the attempts in the readout_amp results.
+   * - W2
+     - The candidate lost 0.28 dB at slow_hot_low. Over 30 samples 2 fell
+       below 18.5 dB there and 18 of 30 at rcbest_slow_hot_low (committed 0
+       and 1, lowest 18.754 dB and 18.388 dB).
+     - serious
+     - The candidate is not drawn. The project row gain_mismatch_slow_hot_low
+       holds the gain over 30 samples there. rcbest_slow_hot_low is not a
+       corner of the configuration yet, and the committed design's sample
+       at 18.388 dB stands as a listed miss.
+     - gain_mismatch_slow_hot_low.
+   * - W3
+     - The probe list and save lists of the stress and start-up benches did
+       not follow MPL, MNL and VBL.
+     - minor
+     - Falls away with the candidate. ``tests/test_stress_list.py`` holds
+       the list against the netlist.
+     - ``tests/test_stress_list.py``.
+
+The review found no fault in start-up at slow_cold_low on both ramps (MP1 at
+73.3 uA from 20 us on), in the MOS ratings at power-up (MPL at most 1.222 V,
+MNL 1.103 V), in the flatness (at most 0.136 dB), the step (0% overshoot) or
+the common-mode gain (-13.3 dB at most). The collector level's sigma over
+mismatch was 34.7 mV at slow_cold_high and 37.5 mV at rcbest_slow_cold_high on
+the committed design, against 51.3 mV and 51.4 mV by lynkor's relation; the
+relation counts the pair's split at the kit's 10% per npn13G2 instance, and
+reads 1.5 times the samples at -40 C and about 1.8 times the MN5 room's
+sigma of 44 mV at slow_hot_low, so it errs on the safe side.

@@ -42,9 +42,13 @@ The tool reads only committed files, listed in the following table.
    * - ``design/readout_amp/targets.toml``
      - Gain at typical, upper and lower edge, input match, power, the DC
        window rules, the fixture and the supply and temperature ranges, each
-       with its margin to the specification's limit
+       with its margin to the specification's limit, and the crossings
+       where only the DC window is held (rcbest_slow_hot_low)
    * - ``signoff/readout_amp.limits.toml``
      - The nine corners and the limits of the binding rows
+   * - ``signoff/readout_amp.toml``
+     - The corners that the project adds, such as the crossing
+       rcbest_slow_cold_high, where every target holds as at the nine
    * - ``design/readout_amp/fixed.toml``
      - Device sizes that the sizing keeps (the bias core, RB, RC3 and RC4)
        and the drawing rules of the sized devices
@@ -192,6 +196,25 @@ also bounds Q1 at power-up. While B1 charges through RB, QS1 holds the tail
 at VBW less its VBE at the full half tail current, and A1 cannot rise above
 VCC, so VCC - VBW + VBE(QS1) must stay under 1.6 V.
 
+A crossing takes each model kind from its own process corner of the table
+(the MOS mirrors from the MOS corner, npn13G2 from the HBT corner, the
+resistors and capacitors from theirs), so it needs no deck of its own. Its
+relations carry the corrections of its HBT corner. The DC window holds at the
+crossings of the targets file as well as at every corner.
+
+Each bleeder and NMOS sink is also given its room above the saturation
+voltage and the margin in sigmas of its node's spread over mismatch. The
+collector level moves with the drop across RA: an error of the reference, of
+MPB or of RA moves the whole drop, MPC, MND, MN7 and the pair's split (the
+kit's 10% per npn13G2 instance over two instances a side) move the pair's
+part, and MP1 the bleeder's part. The follower's output follows the
+collector, and VBB and VBW move with the drop across their strings. The
+least room over all corners and crossings is written to sizes.json as
+``window_room``, and a room under the targets file's node_sigmas (three) is
+noted under ``short_of_limits`` with its device and corner. The spread is
+compared with 30 mismatch samples in the design review, Section 8, where it
+reads 1.5 times the samples at -40 C and about 1.8 times at slow_hot_low.
+
 The bias strings are sized from the operating point, not searched. RBB is
 the longest that leaves MN7 its 50 mV margin plus three times the tail's
 spread over mismatch at every corner. That spread is the drop across RBB
@@ -253,11 +276,15 @@ taken over with ``make adopt``. Its targets are 20 dB at typical, an upper
 edge of 1.1 GHz and an input match of -12 dB at every corner, and 3.80 mW
 (5% under the power limit), each the specification's limit with its margin.
 No point within the power target meets the edge and match targets, so the
-committed sizing is the closest point. Its note names the upper edge at
-slow_hot_low, 0.925 GHz predicted against 1.1 GHz, as the target missed
-most, with a worst match of -8.89 dB at slow_hot_low. The last round
-simulated 0.928 GHz and -8.87 dB there on the schematic netlist with the
-committed wiring, and every target met at typical and fast_cold_high.
+committed sizing is the closest point. Its note names the input match at
+slow_hot_low, -8.64 dB predicted against -12 dB, as the target missed most,
+with a lowest edge of 0.938 GHz there. The last round simulated 0.943 GHz
+and -8.69 dB there on the schematic netlist with the committed wiring, and
+every target met at typical and fast_cold_high. A second note gives the
+window's least room, MN5 at rcbest_slow_hot_low with 0.34 sigma of its
+node's spread, against the three sigmas that the targets ask. The crossing's
+window raised the bleed from 60% to 63% of IC1 and RA from 23.97 um to
+24.34 um against the sizing before it.
 
 The wiring input comes from the extraction of the signal column layout of
 the same sizing, and sizing again on it gives the same cells. The chosen
@@ -271,17 +298,17 @@ point is given in the following table.
      - Value
      - Devices
    * - IC1 at typical
-     - 0.223 mA
-     - Q1A, Q1B at Nx 1, MN7 at 32 fingers, MPC 27.4 um
+     - 0.202 mA
+     - Q1A, Q1B at Nx 1, MN7 at 32 fingers, MPC 24.15 um
    * - IEF at typical
-     - 0.285 mA
-     - Q3, Q4 at Nx 2, MN5, MN6 at 20 fingers of 5.25 um by 2 um
+     - 0.302 mA
+     - Q3, Q4 at Nx 2, MN5, MN6 at 24 fingers of 5.25 um by 2 um
    * - Bleed
-     - 68%
-     - MP1, MP2 30.48 um by 0.5 um in 6 fingers
+     - 63%
+     - MP1, MP2 25.5 um by 0.5 um in 5 fingers
    * - RA
-     - 6.27 kohm
-     - rppd 1 um by 24.12 um
+     - 6.32 kohm
+     - rppd 1 um by 24.34 um
    * - Rf
      - 545 ohm
      - rppd 1 um by 1.85 um
@@ -289,72 +316,35 @@ point is given in the following table.
      - 123 fF
      - cap_cmim 9.0 um by 9.0 um
    * - CA
-     - 36.2 fF
-     - open-loop pole 0.85 GHz
+     - 34.1 fF
+     - open-loop pole 0.87 GHz
    * - Coupling
      - 32.0 pF per side
      - four cap_cmim of 72.98 um
    * - Reference
      - 10.51 uA
      - QA at Nx 1, QB1 to QB8 at Nx 8 with RE1 to RE8, RP 40 um
+   * - Bias strings
+     - RBB 61.84 um, RBW 87.59 um
+     - MNB and MNW at two fingers each
    * - Supply current at typical
-     - 1.14 mA
+     - 1.13 mA
      -
 
 The sizing took two rounds and six ngspice runs beyond the device table,
-whose seven runs were cached. The following table gives, for each round, the
-prediction at each simulated corner against the run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 22 22 23 23
-
-   * - Round
-     - Corner
-     - Gain (dB), predicted / run
-     - Upper edge (GHz), predicted / run
-     - Worst Sdd11 (dB), predicted / run
-   * - 1
-     - typical
-     - 20.01 / 20.24
-     - 1.183 / 1.201
-     - -11.58 / -11.57
-   * - 1
-     - slow_hot_low
-     - 19.16 / 19.70
-     - 0.951 / 0.937
-     - -8.71 / -8.52
-   * - 1
-     - fast_cold_high
-     - 19.59 / 19.95
-     - 1.539 / 1.578
-     - -14.49 / -14.26
-   * - 2
-     - typical
-     - 20.01 / 20.00
-     - 1.178 / 1.181
-     - -12.16 / -12.10
-   * - 2
-     - slow_hot_low
-     - 19.53 / 19.47
-     - 0.924 / 0.928
-     - -8.92 / -8.87
-   * - 2
-     - fast_cold_high
-     - 19.72 / 19.70
-     - 1.546 / 1.546
-     - -15.45 / -15.11
-
-The relations alone miss the gain at slow_hot_low by 0.54 dB in the first
-round, where the follower sinks sit close to their saturation voltage, so a
-second round was needed. On this machine ``make size`` took 128 s with the
-device table cached, most of it in the searches.
+whose seven runs were cached. Its last round simulated 19.99 dB, 1.166 GHz
+and -11.90 dB at typical, 19.25 dB, 0.943 GHz and -8.69 dB at slow_hot_low,
+and 20.07 dB, 1.499 GHz and -14.83 dB at fast_cold_high. On this machine
+``make size`` took 237 s with the device table cached, most of it in the
+searches.
 
 The second methods of ``tests/test_size_methods.py`` hold the tool's
 predictions for the committed sizing against ngspice runs of the netlisted
-schematic with the committed wiring. The following table gives their figures
-from one run of the same comparisons on the committed sizing, made with the
-functions that the tests call.
+schematic with the committed wiring, and all pass on it. The following table
+gives their figures from one run of the same comparisons on an earlier
+committed sizing (IC1 0.223 mA, MP1 30.48 um), made with the functions that
+the tests call. On the present sizing the relations alone give 19.69 dB at
+typical against 19.99 dB simulated.
 
 .. list-table::
    :header-rows: 1
@@ -393,9 +383,10 @@ functions that the tests call.
      - 343 and 597 uA
      - 3%
 
-The predicted gain spread of the committed sizing is 0.256 dB, within its
-budget of 0.35 dB. The shares of the largest devices are given in the
-following table, from sizes.json.
+The predicted gain spread of the committed sizing is 0.243 dB, within its
+budget of 0.35 dB. The bleeders count through the gain's sensitivity to the
+bleed current (0.005 dB each). The shares of the largest devices are given
+in the following table, from sizes.json.
 
 .. list-table::
    :header-rows: 1
@@ -405,19 +396,19 @@ following table, from sizes.json.
      - Share
      - Chain
    * - QA
-     - 0.186 dB
+     - 0.175 dB
      - single instance, delta-VBE of VT ln 64
    * - MPB
-     - 0.133 dB
+     - 0.126 dB
      - reference loop and the mirror into MND
    * - QB
-     - 0.066 dB
+     - 0.062 dB
      - eight instances, each with its own ballast
    * - MND
-     - 0.062 dB
+     - 0.059 dB
      - NMOS diode of the tail and both sinks
    * - MPC
-     - 0.047 dB
+     - 0.048 dB
      - mirror into MND
 
 ``tests/test_matching.py`` holds the prediction against 30 mismatch samples

@@ -38,14 +38,14 @@ as it was before, the VCE spanned 0.62 V to 1.52 V, and the pair reached
 VBN to end the start-up, because VBB sits near VCC while the bias is off.
 
 The sizes come from the lynkor sizing tool, as the document on the tool
-describes: IC1 0.202 mA with Q1A and Q1B at Nx 1, IEF 0.302 mA, 60% bleed
-through MP1 and MP2 of 24.5 um by 0.5 um, RA 6.23 kohm, Rf 545 ohm, Cf
+describes: IC1 0.202 mA with Q1A and Q1B at Nx 1, IEF 0.302 mA, 63% bleed
+through MP1 and MP2 of 25.5 um by 0.5 um, RA 6.32 kohm, Rf 545 ohm, Cf
 123 fF, 32 pF per side, RBB 61.84 um and RBW 87.59 um, for 1.13 mA at
 typical.
 
 The layout is drawn by the generator from the kit's PCells and is shown in
-readout_amp_layout.png beside this document. Its bounding box is 302.1 um by
-276.5 um (83,541 um2).
+readout_amp_layout.png beside this document. Its bounding box is 83,652 um2
+in the sign-off run of Section 2.
 
 1.1 Ports
 ---------
@@ -122,7 +122,9 @@ the metal of its own devices, which for the bleeder of 63.47 um alone was
 
 The following table holds the figures of one whole sign-off run
 (``signoff run signoff/readout_amp.toml``) on the extracted layout of the
-committed sizing, at the nine corners of the specification. The extraction
+committed sizing, at the nine corners of the specification and the project's
+crossing rcbest_slow_cold_high (MOS ss, HBT wcs, resistors and capacitors
+bcs, 2.2 V, -40 C). The extraction
 holds wire resistance and capacitance (parasitics = "rc"), except that Magic
 extracts no resistance in the wires to an npn13G2, as sign-off notes. The
 mismatch row holds 30 fixed-seed samples at typical. A row that is missed
@@ -139,22 +141,22 @@ stands in the pending list with its cause.
      - Status
    * - gain
      - 18.5 to 21.5 dB
-     - 19.33 dB (20.14 dB at typical)
+     - 19.35 dB (20.14 dB at typical)
      - slow_hot_low
      - met
    * - upper_edge
      - at least 1.0 GHz
-     - 0.977 GHz
+     - 0.970 GHz
      - slow_hot_low
      - missed
    * - input_match
      - at most -10 dB
-     - -9.04 dB
+     - -8.99 dB
      - slow_hot_low
      - missed
    * - flatness
      - at most 1.0 dB
-     - 0.142 dB
+     - 0.145 dB
      - fast_cold_low
      - met
    * - power
@@ -164,35 +166,36 @@ stands in the pending list with its cause.
      - met
    * - breakdown
      - at most 1.6 V
-     - 1.421 V
+     - 1.423 V
      - slow_hot_high
      - met
    * - area
      - at most 100,000 um2
-     - 83,541 um2
+     - 83,652 um2
      - layout
      - met
    * - gain_mismatch
      - 18.5 to 21.5 dB
-     - 20.65 dB
-     - typical sample 6
+     - 19.52 dB
+     - typical sample 26
      - met
    * - overshoot
      - at most 10%
-     - 0.011%
+     - 0.008%
      - fast_hot_high
      - met
    * - startup
      - 1
      - 1 at every corner
-     - all nine corners
+     - all ten corners
      - met
 
 The project's own configuration adds the rows of the following table, from
 the same run. They hold the start-up bench's largest VCE to the npn13G2's
-1.6 V, and the largest |VGS| and |VDS| of each MOS kind of the block to the
+1.6 V, the largest |VGS| and |VDS| of each MOS kind of the block to the
 ratings of the SG13G2 Process Specification (Sections 2.4 and 2.5 for the hv
-NMOS and PMOS). The block holds no lv MOS device, so it has no lv rows. VDS
+NMOS and PMOS), and the gain and power over 30 fixed-seed mismatch samples
+at the corners where they spread furthest from their limits. The block holds no lv MOS device, so it has no lv rows. VDS
 is held to the VGS rating, which lies below the least drain breakdown.
 
 .. list-table::
@@ -206,13 +209,13 @@ is held to the VGS rating, which lies below the least drain breakdown.
      - Status
    * - startup_breakdown
      - at most 1.6 V
-     - 1.421 V
+     - 1.423 V
      - slow_hot_high
      - met
    * - stress_vgs_hv_nmos, startup_vgs_hv_nmos
      - at most 3.3 V
-     - 1.191 V
-     - slow_cold_high
+     - 1.193 V
+     - rcbest_slow_cold_high
      - met
    * - stress_vds_hv_nmos, startup_vds_hv_nmos
      - at most 3.3 V
@@ -228,6 +231,26 @@ is held to the VGS rating, which lies below the least drain breakdown.
      - at most 3.3 V
      - 2.189 V
      - slow_hot_high
+     - met
+   * - gain_mismatch_slow_cold_high
+     - 18.5 to 21.5 dB
+     - 19.52 dB (sigma 0.256 dB)
+     - sample 26
+     - met
+   * - gain_mismatch_rcbest_slow_cold_high
+     - 18.5 to 21.5 dB
+     - 19.17 dB (sigma 0.221 dB)
+     - sample 26
+     - met
+   * - gain_mismatch_slow_hot_low
+     - 18.5 to 21.5 dB
+     - 18.88 dB (sigma 0.190 dB)
+     - sample 26
+     - met
+   * - power_mismatch_fast_hot_high
+     - at most 4.0 mW
+     - 3.84 mW (sigma 0.102 mW)
+     - sample 6
      - met
 
 The figures of the same run at each corner are given in the following table.
@@ -245,79 +268,87 @@ The figures of the same run at each corner are given in the following table.
      - Lower edge (kHz)
    * - typical
      - 20.14
-     - 1.211
-     - -12.63
+     - 1.201
+     - -12.46
      - 2.26
-     - 1.352
+     - 1.353
      - 70.7
    * - slow_cold_low
-     - 19.94
-     - 1.005
-     - -10.03
-     - 1.41
-     - 1.362
-     - 51.4
+     - 19.95
+     - 0.995
+     - -9.91
+     - 1.42
+     - 1.364
+     - 51.3
    * - slow_hot_low
-     - 19.33
-     - 0.977
-     - -9.04
-     - 2.37
-     - 1.412
-     - 110.9
+     - 19.35
+     - 0.970
+     - -8.99
+     - 2.38
+     - 1.414
+     - 110.7
    * - slow_cold_high
-     - 20.20
-     - 1.010
-     - -10.46
+     - 20.22
+     - 0.999
+     - -10.33
      - 1.78
-     - 1.396
+     - 1.402
      - 50.8
    * - slow_hot_high
-     - 19.67
-     - 0.984
-     - -9.60
+     - 19.69
+     - 0.974
+     - -9.51
      - 2.99
-     - 1.420
-     - 110.4
+     - 1.423
+     - 110.2
    * - fast_cold_low
-     - 20.00
-     - 1.555
-     - -15.61
+     - 19.94
+     - 1.546
+     - -15.46
      - 1.74
      - 1.284
-     - 64.7
+     - 65.1
    * - fast_hot_low
-     - 19.90
-     - 1.444
-     - -14.51
-     - 2.93
-     - 1.397
-     - 107.9
+     - 19.87
+     - 1.437
+     - -14.39
+     - 2.94
+     - 1.399
+     - 108.2
    * - fast_cold_high
-     - 20.26
-     - 1.560
-     - -15.72
+     - 20.23
+     - 1.549
+     - -15.58
      - 2.18
-     - 1.320
-     - 63.1
+     - 1.321
+     - 63.3
    * - fast_hot_high
-     - 20.19
-     - 1.452
-     - -14.97
+     - 20.17
+     - 1.442
+     - -14.81
      - 3.69
-     - 1.405
-     - 105.4
+     - 1.407
+     - 105.6
+   * - rcbest_slow_cold_high
+     - 19.76
+     - 1.344
+     - -12.88
+     - 2.16
+     - 1.329
+     - 82.2
 
-The upper edge and the input match are missed at the slow hot corners only,
-where the edge lies at 0.977 GHz (1.8 V) and 0.984 GHz (2.2 V) and Sdd11 at
--9.04 dB and -9.60 dB. Every other corner meets both. The sizing holds the
-specification's limits with their margins as its targets (1.1 GHz and
--12 dB), and no sizing within its 3.80 mW power target meets them, so it
-writes the point that comes closest to both. Its note names the input match
-at slow_hot_low, -8.68 dB predicted against -12 dB, as the target missed
-most, with the edge there at 0.952 GHz. Of the 38.7 fF on the collector node
-at typical, 31.9 fF belong to the devices, the follower's input (11.5 fF)
-and the bleeder's drain (9.7 fF) largest, as the document on the collector
-node budget gives them.
+The upper edge is missed at the four slow corners, at 0.970 GHz
+(slow_hot_low) to 0.999 GHz (slow_cold_high), and the input match at the
+slow hot corners and slow_cold_low, at -8.99 dB to -9.91 dB. The other corners
+meet both. The sizing holds the specification's limits with their margins as
+its targets (1.1 GHz and -12 dB), and no sizing within its 3.80 mW power
+target meets them, so it writes the point that comes closest to both. Its
+note names the input match at slow_hot_low, -8.64 dB predicted against
+-12 dB, as the target missed most, with the edge there at 0.938 GHz. The
+sizing before this one met the edge at the cold slow corners (1.005 GHz and
+1.010 GHz). The DC window at the crossing rcbest_slow_hot_low raised its
+bleed from 60% to 63% and MP1 from 24.5 um to 25.5 um, which cost 0.7% of
+the edge, and the attempts to win it back are recorded in Section 2.1.
 
 At typical the ac bench gives an upper edge of 1.337 GHz on the schematic
 netlist with no wiring (``python -m lynkor.ngspice bench/ac.sp --netlist
@@ -329,13 +360,13 @@ The breakdown figure comes from the power-up run with 1 nF blocks at
 slow_hot_high, where the supply has reached about 1.6 V while the bases
 still charge and the tail sink is in triode. The stress bench's power-up
 runs with 100 nF and 1 uF blocks and its step run stay lower. The mismatch
-samples spread from 19.73 dB to 20.65 dB, none outside the limits, with a
-sigma of 0.216 dB. lynkor predicts 0.242 dB, 1.12 times that. The
+samples at typical spread from 19.52 dB to 20.48 dB, none outside the limits,
+with a sigma of 0.228 dB. lynkor predicts 0.243 dB, 1.06 times that. The
 contributions of each device group are given in the document on the gain
 spread by device group, which was made on an earlier sizing with the
 diode-referenced base bias.
 
-The 2 mV step settles without ringing. Its overshoot is 0.011% at
+The 2 mV step settles without ringing. Its overshoot is 0.008% at
 fast_hot_high and 0 at every other corner, where the output still rises
 slowly after 4 ns. The step and stress benches run with a current
 tolerance of 0.1 nA, because their first time point does not converge at the
@@ -351,7 +382,49 @@ sizing's device table, whose transconductance is read at the 10 MHz reference
 frequency. The thermal pole of the devices lies near 30 MHz, so the response
 between 10 MHz and a few hundred MHz rises slightly above its 10 MHz value.
 That rise is part of the flatness figure, whose worst value in the same run is
-0.142 dB at fast_cold_low.
+0.145 dB at fast_cold_low.
+
+2.1 Upper edge and input match
+------------------------------
+
+The upper edge and the input match bind at slow_hot_low, where the
+collector node's pole sets both. Three attempts at that node, each on the
+schematic netlist with the committed wiring on every node and with the ac
+fixture, are given in the following table (runs of the design review,
+Section 8, and of the study before it). The committed design on the same
+netlist gives 0.952 GHz and -8.77 dB there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Attempt
+     - Edge at slow_hot_low (GHz)
+     - Sdd11 at slow_hot_low (dB)
+     - Why it is not drawn
+   * - hv bleeder of 9.8 um on its own 1 um diode, CF 10 um
+     - 1.033
+     - -10.77
+     - MN5 is out of saturation at slow_hot_low, fast_hot_low and
+       rcbest_slow_hot_low, and 2 of 30 mismatch samples fall under 18.5 dB
+       at slow_hot_low (W1, W2)
+   * - lv bleeder of 9.5 um at L 0.2 um on its own lv diode
+     - 1.081
+     - -9.55
+     - 0.4 dB less gain from its output resistance, a saturation voltage
+       that spreads the gain at -40 C (T1), and the lv ratings
+   * - lv bleeder of 38 um at L 0.2 um on its own lv diode
+     - 0.865
+     - -7.22
+     - its gate-drain overlap (0.39 fF per um against 0.16 fF for the hv
+       device) outweighs the shorter gate
+
+The binding constraint is the DC window at slow_hot_low. A bleeder carries
+its share of IC1 in less width only at a higher saturation voltage, and the
+room VCC - VBE(Q3) - vdss(MN5) - vdss(MP1) there was 0.380 V on the committed
+design, which both margins and three sigmas of each node's spread already
+use (design review, Section 8, W1). Both rows stay pending with their
+figures.
 
 3 Stretch figures
 =================

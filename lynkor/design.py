@@ -76,14 +76,53 @@ def drawn_ratio(ratio, reference_um):
 
 @dataclasses.dataclass(frozen=True)
 class Corner:
+    """A corner, with the table's process of each model where they differ (a crossing).
+
+    process names the MOS models, and the search keeps its corrections
+    under the HBT's process, which the relations follow most.
+    """
     name: str
     process: str
     vdd: float
     temp: float
+    res: str = None
+    cap: str = None
+    hbt: str = None
 
     @property
     def key(self):
         return f"{self.temp:g}"
+
+    def model(self, kind):
+        """The table's process of one model kind: mos, res, cap or hbt."""
+        return self.process if kind == "mos" else (getattr(self, kind) or self.process)
+
+    @property
+    def crossing(self):
+        return any(self.model(kind) != self.process for kind in ("res", "cap", "hbt"))
+
+
+def corner_of(entry, where):
+    """A corner from a [[corner]] table of a limits or configuration file."""
+    if not isinstance(entry, dict):
+        raise DesignError(f"{where}: a corner is not a table")
+    process = PROCESS_OF.get(entry.get("process"))
+    if process is None:
+        raise DesignError(f"{where}: corner {entry.get('name')} has an unknown process {entry.get('process')!r}")
+    picks = {}
+    for model in ("res", "cap", "hbt"):
+        value = entry.get(model, process)
+        if value not in PROCESS_OF.values():
+            raise DesignError(f"{where}: corner {entry.get('name')} has an unknown {model} corner {value!r}")
+        picks[model] = value
+    for key in ("vdd", "temp"):
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DesignError(f"{where}: corner {entry.get('name')} needs a number for {key}, not {value!r}")
+    if not isinstance(entry.get("name"), str) or not entry["name"]:
+        raise DesignError(f"{where}: a corner has no name")
+    mixed = {model: pick for model, pick in picks.items() if pick != process}
+    return Corner(entry["name"], process, float(entry["vdd"]), float(entry["temp"]), **mixed)
 
 
 def read_toml(path, what):
@@ -99,15 +138,7 @@ def read_toml(path, what):
 def load_limits(path):
     """Corners and binding rows of the locked limits file."""
     document = read_toml(path, "limits file")
-    corners = []
-    for entry in document.get("corner", []):
-        process = PROCESS_OF.get(entry.get("process"))
-        if process is None:
-            raise DesignError(f"{path}: corner {entry.get('name')} has an unknown process {entry.get('process')!r}")
-        for model in ("res", "cap", "hbt"):
-            if entry.get(model, process) != process:
-                raise DesignError(f"{path}: corner {entry['name']} mixes {model} {entry[model]} with {entry['process']}")
-        corners.append(Corner(entry["name"], process, float(entry["vdd"]), float(entry["temp"])))
+    corners = [corner_of(entry, path) for entry in document.get("corner", [])]
     if not corners:
         raise DesignError(f"{path}: no corner")
     rows = {spec["name"]: spec for spec in document.get("spec", [])}
@@ -115,6 +146,17 @@ def load_limits(path):
         if needed not in rows:
             raise DesignError(f"{path}: no [[spec]] row named {needed}")
     return corners, rows
+
+
+def load_project_corners(path, known):
+    """Corners that the project's own sign-off configuration adds to the specification's."""
+    document = read_toml(path, "sign-off configuration")
+    corners = [corner_of(entry, path) for entry in document.get("corner", [])]
+    names = [corner.name for corner in known + corners]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise DesignError(f"{path}: corner {', '.join(twice)} is named twice")
+    return corners
 
 
 # ----------------------------------------------------------------------------
@@ -127,7 +169,20 @@ class Table:
         self.memory = {}
 
     def process(self, corner):
-        return self.data["processes"][corner.process]
+        """The table's entries of a corner, each kind from its own model's process."""
+        processes = self.data["processes"]
+        if not corner.crossing:
+            return processes[corner.process]
+        key = ("process", corner.process, corner.res, corner.cap, corner.hbt)
+        if key not in self.memory:
+            self.memory[key] = {
+                **processes[corner.model("mos")],
+                "npn": processes[corner.model("hbt")]["npn"],
+                "rppd": processes[corner.model("res")]["rppd"],
+                "rhigh": processes[corner.model("res")]["rhigh"],
+                "cmim": processes[corner.model("cap")]["cmim"],
+            }
+        return self.memory[key]
 
     def npn(self, corner, nx, current):
         """Small-signal data of one npn13G2 at a collector current, log-interpolated."""
@@ -150,7 +205,7 @@ class Table:
 
     def npn_rows(self, corner, nx):
         """Currents and interpolation values of one Nx at a corner, prepared once."""
-        key = ("npn", corner.process, corner.key, nx)
+        key = ("npn", corner.model("hbt"), corner.key, nx)
         if key not in self.memory:
             rows = self.process(corner)["npn"][corner.key][str(nx)]
             names = list(rows[0])
@@ -283,7 +338,7 @@ class Block:
     def with_scale(self, corner, name, factor):
         """The same block with one correction of a corner's process scaled."""
         corrections = {process: dict(values) for process, values in self.corrections.items()}
-        entry = corrections.setdefault(corner.process, {})
+        entry = corrections.setdefault(corner.model("hbt"), {})
         entry[name] = entry.get(name, 1.0) * factor
         return Block(self.sizing, self.fixed, self.table, self.targets, self.wiring, corrections)
 
@@ -292,7 +347,7 @@ class Block:
                      self.wiring, self.corrections)
 
     def correction(self, corner, name, default):
-        return self.corrections.get(corner.process, {}).get(name, default)
+        return self.corrections.get(corner.model("hbt"), {}).get(name, default)
 
     def remember(self, kind, corner, compute):
         key = (kind, corner.name)
@@ -377,7 +432,7 @@ class Block:
         # VBB and VBW hang from VCC on resistors, each fed by its own sink
         base_string = diode * self.geometry("MNB")["ng"] / diode_fingers * accuracy["vbb"]
         side_string = diode * self.geometry("MNW")["ng"] / diode_fingers * accuracy["vbw"]
-        bleeder = reference * s.bleed_ratio * accuracy["bleeder"]
+        bleeder = reference * s.bleed_ratio * accuracy["bleeder"] * self.correction(corner, "bleeder", 1.0)
 
         # The pair's base currents reach the tail through RBB
         supply = reference * (2.0 + s.mirror_ratio) + base_string + side_string + 2 * pair + 2 * follower

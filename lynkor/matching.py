@@ -21,6 +21,7 @@ SEED        = 1
 TEMPERATURE = 27.0
 
 NPN_NX      = (1, 4, 8)
+NPN_PAIR    = 2             # Q1A and Q1B of one half
 NPN_VBE     = 0.78
 PMOS_SIZES  = ((5.0, 1.0, 1), (20.0, 1.0, 2))
 PMOS_VSG    = 1.0
@@ -193,7 +194,7 @@ def sensitivities(block, corner, step=0.02):
     """Change of the 10 MHz gain in dB per unit relative change of each current and resistor."""
     base = block.small_signal(corner)["sdd21_db"]
     result = {}
-    for name in ("tail", "follower", "reference"):
+    for name in ("tail", "follower", "reference", "bleeder"):
         changed = block.with_scale(corner, name, 1.0 + step)
         result[name] = (changed.small_signal(corner)["sdd21_db"] - base) / math.log(1.0 + step)
     for name, field in (("collector", "collector_um"), ("feedback", "feedback_um")):
@@ -240,6 +241,8 @@ def contributors(block, corner, data):
         "MN7": s["tail"] * nmos_sigma(data, tail_width, sink_length),
         "MN5": s["follower"] / 2 * nmos_sigma(data, load_width, sink_length),
         "MN6": s["follower"] / 2 * nmos_sigma(data, load_width, sink_length),
+        "MP1": s["bleeder"] / 2 * pmos_sigma(data, sizing.bleed_ratio * mpb_width, sizing.bleed_length_um),
+        "MP2": s["bleeder"] / 2 * pmos_sigma(data, sizing.bleed_ratio * mpb_width, sizing.bleed_length_um),
         "RA1": s["collector"] / 2 * rppd_sigma(data, block.geometry("RA")["w_um"], sizing.collector_um),
         "RA2": s["collector"] / 2 * rppd_sigma(data, block.geometry("RA")["w_um"], sizing.collector_um),
         "RF1": s["feedback"] / 2 * rppd_sigma(data, block.geometry("RF")["w_um"], sizing.feedback_um),
@@ -256,6 +259,20 @@ def loop_gain(block, corner):
     return rel.thermal_voltage(corner.temp) / delta_vbe
 
 
+def bias_spreads(block, corner, data):
+    """Relative 1-sigma of the reference current and of the mirror from MPB into MND."""
+    bias, sizing = block.fixed["ptat_bias"], block.sizing
+    count = bias["QB"]["count"]
+    loop = loop_gain(block, corner)
+    mpb = pmos_sigma(data, bias["MPB"]["w_um"], bias["MPB"]["l_um"])
+    reference = math.hypot(loop * npn_sigma(data, 1), loop * npn_sigma(data, count),
+                           loop * pmos_sigma(data, bias["MPA"]["w_um"], bias["MPA"]["l_um"]), loop * mpb,
+                           rppd_sigma(data, bias["RP"]["w_um"], bias["RP"]["l_um"]))
+    mirror = math.hypot(mpb, pmos_sigma(data, sizing.mirror_ratio * bias["MPB"]["w_um"], bias["MPB"]["l_um"]),
+                        nmos_sigma(data, bias["MND"]["w_um"], bias["MND"]["l_um"]))
+    return reference, mirror
+
+
 def tail_sigma(block, corner, data):
     """1-sigma of the tail sink's room above its saturation voltage over mismatch, in V.
 
@@ -266,19 +283,64 @@ def tail_sigma(block, corner, data):
     data = checked(data)
     bias, sizing = block.fixed["ptat_bias"], block.sizing
     n = block.nodes(corner)
-    count = bias["QB"]["count"]
-    loop = loop_gain(block, corner)
-    mpb = pmos_sigma(data, bias["MPB"]["w_um"], bias["MPB"]["l_um"])
-    reference = math.hypot(loop * npn_sigma(data, 1), loop * npn_sigma(data, count),
-                           loop * pmos_sigma(data, bias["MPA"]["w_um"], bias["MPA"]["l_um"]), loop * mpb,
-                           rppd_sigma(data, bias["RP"]["w_um"], bias["RP"]["l_um"]))
-    mirror = math.hypot(mpb, pmos_sigma(data, sizing.mirror_ratio * bias["MPB"]["w_um"], bias["MPB"]["l_um"]),
-                        nmos_sigma(data, bias["MND"]["w_um"], bias["MND"]["l_um"]),
-                        nmos_sigma(data, bias["MNB"]["w_um"], bias["MNB"]["l_um"]))
+    reference, mirror = bias_spreads(block, corner, data)
+    mirror = math.hypot(mirror, nmos_sigma(data, bias["MNB"]["w_um"], bias["MNB"]["l_um"]))
     drop = corner.vdd - n["vbb"]
     vdss = block.sink(corner, n["tail"])["vdss"]
     return math.hypot((drop + vdss / 2) * reference, drop * mirror,
                       drop * rppd_sigma(data, bias["RBB"]["w_um"], sizing.base_bias_um))
+
+
+def collector_sigma(block, corner, data):
+    """1-sigma of the collector level of one half over mismatch, in V.
+
+    RA drops the pair's current less the bleeder's. An error of the
+    reference, of MPB, which both mirror, or of RA moves the whole drop.
+    MPC, MND, the tail sink and the pair's split move the pair's part, and
+    MP1 the bleeder's part.
+    """
+    data = checked(data)
+    bias, amp, sizing = block.fixed["ptat_bias"], block.fixed["readout_amp"], block.sizing
+    i, n = block.currents(corner), block.nodes(corner)
+    reference, _ = bias_spreads(block, corner, data)
+    ra = block.collector_ohm(corner)
+    drop = corner.vdd - n["collector"]
+    mpb_width = bias["MPB"]["w_um"]
+    tail_width = sizing.tail_fingers * amp["SINK"]["finger_um"]
+    pair = math.hypot(pmos_sigma(data, sizing.mirror_ratio * mpb_width, bias["MPB"]["l_um"]),
+                      nmos_sigma(data, bias["MND"]["w_um"], bias["MND"]["l_um"]),
+                      nmos_sigma(data, tail_width, amp["SINK"]["l_um"]),
+                      npn_sigma(data, NPN_PAIR) / math.sqrt(2))
+    bleeder = pmos_sigma(data, sizing.bleed_ratio * mpb_width, sizing.bleed_length_um)
+    common = math.hypot(reference, pmos_sigma(data, mpb_width, bias["MPB"]["l_um"]),
+                        rppd_sigma(data, block.geometry("RA")["w_um"], sizing.collector_um))
+    return math.hypot(drop * common, i["pair"] * ra * pair, i["bleeder"] * ra * bleeder)
+
+
+def string_sigma(block, corner, data, resistor, sink, length_um):
+    """1-sigma of a node hung from VCC on a resistor and drawn by its own sink, in V."""
+    reference, mirror = bias_spreads(block, corner, data)
+    geometry = block.geometry(sink)
+    mirror = math.hypot(mirror, nmos_sigma(data, geometry["w_um"], geometry["l_um"]))
+    drop = corner.vdd - block.nodes(corner)["vbw" if resistor == "RBW" else "vbb"]
+    return drop * math.hypot(reference, mirror, rppd_sigma(data, block.geometry(resistor)["w_um"], length_um))
+
+
+def node_sigmas(block, corner, data):
+    """1-sigma over mismatch of the drain node of the bleeder and of every MOS sink, in V.
+
+    The follower moves its output with the collector.
+    """
+    data = checked(data)
+    sizing = block.sizing
+    collector = collector_sigma(block, corner, data)
+    return {
+        "MP1": collector,
+        "MN5": math.hypot(collector, rel.thermal_voltage(corner.temp) * npn_sigma(data, 1)),
+        "MN7": tail_sigma(block, corner, data),
+        "MNB": string_sigma(block, corner, data, "RBB", "MNB", sizing.base_bias_um),
+        "MNW": string_sigma(block, corner, data, "RBW", "MNW", sizing.side_bias_um),
+    }
 
 
 def spread(found):

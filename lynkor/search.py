@@ -35,6 +35,12 @@ class Problem:
     rows: dict
     corrections: dict = dataclasses.field(default_factory=dict)
     combinations: list = None
+    crossings: list = dataclasses.field(default_factory=list)
+
+    @property
+    def window_corners(self):
+        """Every corner, and the crossings where only the DC window is held."""
+        return list(self.corners) + list(self.crossings)
 
     def narrowed(self, sizing):
         """The same problem with only the device choices of one sizing."""
@@ -121,12 +127,39 @@ def choose_bleed(problem, sizing, pair_a, reference_a):
     return sizing, failure
 
 
+def least_room(problem, block, devices=None):
+    """(sigmas, device, corner) of the bleeder or sink with the least room above saturation over its node's spread.
+
+    The room is the node's voltage above the device's saturation voltage and
+    its margin, in sigmas of the node's spread over mismatch.
+    """
+    window = problem.targets["window"]
+    data = problem.table.data.get("mismatch")
+    if data is None:
+        raise DesignError("the device table holds no mismatch data, which the DC window needs")
+    least = None
+    for corner in problem.window_corners:
+        nodes = block.nodes(corner)
+        spreads = matching.node_sigmas(block, corner, data)
+        rooms = {"MP1": nodes["bleeder_vsd"] - block.bleeder(corner, nodes["bleeder_vsd"])["vdss"]
+                 - window["bleeder_margin_v"]}
+        for device, vds in nodes["mos_sinks"].items():
+            rooms[device] = vds - block.sink(corner, vds)["vdss"] - window["sink_vds_margin_v"]
+        for device, room in rooms.items():
+            if devices is not None and device not in devices:
+                continue
+            sigmas = room / spreads[device]
+            if least is None or sigmas < least[0]:
+                least = (sigmas, device, corner.name)
+    return least
+
+
 def choose_strings(problem, sizing):
     """RBB as long as the tail sink's window allows, and RBW as short as the side transistors' gap allows.
 
     VBB and VBW follow VCC, so Q1's collector-base voltage does not. The
     longer RBB, the lower the tail and the wider Q1's collector-base voltage.
-    The tail keeps its margin plus tail_sigmas of its spread over mismatch.
+    The tail keeps its margin plus node_sigmas of its spread over mismatch.
     """
     window = problem.targets["window"]
     data = problem.table.data.get("mismatch")
@@ -135,9 +168,9 @@ def choose_strings(problem, sizing):
     for _ in range(STRING_PASSES):
         block = problem.block(sizing)
         base_um, side_um = math.inf, 0.0
-        for corner in problem.corners:
+        for corner in problem.window_corners:
             i, n = block.currents(corner), block.nodes(corner)
-            spread = window["tail_sigmas"] * matching.tail_sigma(block, corner, data)
+            spread = window["node_sigmas"] * matching.tail_sigma(block, corner, data)
             room = n["tail"] - block.sink(corner, n["tail"])["vdss"] - window["sink_vds_margin_v"] - spread
             ohm = block.resistance(corner, "RBB", sizing.base_bias_um)
             ohm += room / (i["base_string"] + 2 * i["pair"] / i["pair_beta"])
@@ -163,7 +196,7 @@ def string_length(problem, block, corner, name, ohm):
 def broken_window(problem, block):
     """(corner, rule, detail) of the first DC window rule that a block breaks, or None."""
     window, vce_max = problem.targets["window"], problem.rows["breakdown"]["max"]
-    for corner in problem.corners:
+    for corner in problem.window_corners:
         broken = block.window(corner, vce_max, window["sink_vce_min_v"], window["bleeder_margin_v"],
                               window["sink_vds_margin_v"])
         if broken:
@@ -350,7 +383,7 @@ def coupling_side(problem, sizing):
     for corner in problem.corners:
         sizing.coupling_side_um = largest
         ss = problem.block(sizing).small_signal(corner)
-        correction = problem.corrections.get(corner.process, {}).get("lower_edge", 1.0)
+        correction = problem.corrections.get(corner.model("hbt"), {}).get("lower_edge", 1.0)
         farad = rel.coupling_for_lower_edge(t["lower_edge"]["target_hz"] / correction, ss["base_ohm"])
         needed = max(needed, problem.table.mim_side(corner, farad / unit["units"]))
     sizing.coupling_side_um = min(needed, largest)

@@ -12,11 +12,12 @@ from pathlib import Path
 
 from lynkor import devices, matching, targets as targets_module, verify
 from lynkor import relations as rel
-from lynkor.design import DesignError, Sizing, Table, load_fixed, load_limits
-from lynkor.search import Problem, match_frequencies, size_search
+from lynkor.design import DesignError, Sizing, Table, corner_of, load_fixed, load_limits, load_project_corners
+from lynkor.search import Problem, least_room, match_frequencies, size_search
 
 ROOT            = verify.ROOT
 LIMITS          = "signoff/readout_amp.limits.toml"
+CONFIGURATION   = "signoff/readout_amp.toml"
 FIXED           = "design/readout_amp/fixed.toml"
 WIRING          = "design/readout_amp/wiring.json"
 CACHE           = "build/lynkor"
@@ -67,10 +68,16 @@ def problem_for(targets_path, root=ROOT, log=print):
     except targets_module.TargetsError as error:
         raise SizeError(str(error)) from None
     corners, rows = load_limits(root / LIMITS)
+    corners += load_project_corners(root / CONFIGURATION, corners)
+    crossings = [corner_of(entry, targets_path) for entry in targets["crossing"]]
+    names = [corner.name for corner in corners + crossings]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SizeError(f"{targets_path}: crossing {', '.join(twice)} is already a corner")
     fixed = load_fixed(root / FIXED)
     wiring = load_wiring(root / WIRING)
     table_data, _ = devices.load_or_build(root / CACHE, log=log)
-    return Problem(Table(table_data), fixed, targets, wiring, corners, rows), table_data
+    return Problem(Table(table_data), fixed, targets, wiring, corners, rows, crossings=crossings), table_data
 
 
 def committed(sizes_path, targets_path, root=ROOT, corrected=True):
@@ -111,7 +118,7 @@ def predict(block, corner, frequencies):
 
 def update_corrections(problem, sizing, corner, simulated, predicted, frequencies):
     """Carry this corner's simulation errors into the relations of its process."""
-    entry = problem.corrections.setdefault(corner.process, {})
+    entry = problem.corrections.setdefault(corner.model("hbt"), {})
 
     # Each current is held against a prediction that already carries the
     # corrections before it, so that no error is counted twice.
@@ -224,6 +231,13 @@ def size(targets_path, output, include, root=ROOT, log=print):
     if over:
         log(f"lynkor: note: {over}")
         short = [*short, over]
+    room = least_room(problem, block)
+    wanted = targets["window"]["node_sigmas"]
+    if room[0] < wanted:
+        line = (f"the DC window keeps {room[1]} {room[0]:.2f} sigma of its node's spread above saturation at "
+                f"{room[2]}, not {wanted:g}")
+        log(f"lynkor: note: {line}")
+        short = [*short, line]
     document = sizes_document(targets_path, problem, block, sizing, history, runs, table_data, short, frequencies, root,
                               shares)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
@@ -271,7 +285,7 @@ def sizes_document(targets_path, problem, block, sizing, history, runs, table_da
                                                                    "lower_edge_hz", "power_mw")}
     return {
         "generator": "lynkor size (python -m lynkor size design/readout_amp/targets.toml); generated, do not edit",
-        "inputs": [relative(targets_path), LIMITS, FIXED, WIRING, "the kit's npn13G2, rppd, rhigh, cap_cmim, "
+        "inputs": [relative(targets_path), LIMITS, CONFIGURATION, FIXED, WIRING, "the kit's npn13G2, rppd, rhigh, cap_cmim, "
                    f"sg13_hv_pmos and sg13_hv_nmos models and their mismatch models (checksum {table_data['models']})"],
         "ngspice_runs": {"verification": runs, "device_table": devices.TABLE_RUNS, "rounds": len(history)},
         "short_of_limits": short,
@@ -290,6 +304,8 @@ def sizes_document(targets_path, problem, block, sizing, history, runs, table_da
             "coupling_pf": rounded(block.coupling_f(typical) * 1e12),
             "supply_ma": rounded(currents["supply"] * 1e3),
         },
+        "window_room": dict(zip(("sigmas", "device", "corner"), (rounded(room[0]), *room[1:])))
+        if (room := least_room(problem, block)) else None,
         "predicted": corners,
         "gain_spread": gain_spread(shares, problem.targets),
         "rounds": history,

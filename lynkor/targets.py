@@ -15,7 +15,7 @@ SCHEMA = {
     "power":       {"target_mw": (float, True), "margin": (float, True)},
     "window":      {"sink_vce_min_v": (float, True), "bleeder_margin_v": (float, True),
                     "sink_vds_margin_v": (float, True), "side_gap_vt": (float, True),
-                    "tail_sigmas": (float, True)},
+                    "node_sigmas": (float, True)},
     "fixture":     {"source_ohm": (float, True), "load_ohm": (float, True), "pad_f": (float, True)},
     "supply":      {"nominal_v": (float, True), "min_v": (float, True), "max_v": (float, True)},
     "temperature": {"min_c": (float, True), "max_c": (float, True)},
@@ -43,7 +43,7 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise TargetsError(f"{path}: not valid TOML ({error})") from None
 
-    unknown = sorted(set(document) - set(SCHEMA))
+    unknown = sorted(set(document) - set(SCHEMA) - {"crossing"})
     if unknown:
         raise TargetsError(f"{path}: unknown section {', '.join(unknown)}")
     targets = {}
@@ -69,6 +69,10 @@ def load(path):
                 raise TargetsError(f"{path}: [{section}] {key} must be {kind.__name__}, not {value!r}")
             values[key] = value
         targets[section] = values
+    crossings = document.get("crossing", [])
+    if not isinstance(crossings, list) or not all(isinstance(entry, dict) for entry in crossings):
+        raise TargetsError(f"{path}: crossing must be an array of [[crossing]] tables")
+    targets["crossing"] = crossings
     check(path, targets)
     return targets
 

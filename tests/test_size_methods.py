@@ -134,9 +134,6 @@ def test_relations_predict_the_bias_nodes(corrected, committed_netlist, tmp_path
 # Gain and input impedance
 # ----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the committed sizing the relations alone give 19.691 dB "
-                   "at typical against 19.999 dB simulated, 0.308 dB low; the error barely moves with Q1's "
-                   "collector-base voltage (0.323 dB with RBB at 45 um)")
 def test_relations_predict_the_gain_at_typical(relations, committed_netlist, simulated):
     problem, sizing = relations
     predicted = problem.block(sizing).small_signal(problem.typical)["sdd21_db"]

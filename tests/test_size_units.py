@@ -307,7 +307,7 @@ def strings(committed):
 def tail_room(problem, block, corner):
     window = problem.targets["window"]
     nodes = block.nodes(corner)
-    spread = window["tail_sigmas"] * matching.tail_sigma(block, corner, problem.table.data["mismatch"])
+    spread = window["node_sigmas"] * matching.tail_sigma(block, corner, problem.table.data["mismatch"])
     return nodes["tail"] - block.sink(corner, nodes["tail"])["vdss"] - window["sink_vds_margin_v"] - spread
 
 

@@ -153,7 +153,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=23.97e-6
+l=24.34e-6
 b=0
 }
 C {lab_pin.sym} -460 -210 0 0 {name=p5 sig_type=std_logic lab=VCC}
@@ -161,7 +161,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -240 -160 0 0 {name=MP1
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=24.5u
+w=25.5u
 l=0.5u
 ng=5
 }
@@ -276,7 +276,7 @@ spiceprefix=X
 body=VSS
 m=1
 w=1e-6
-l=23.97e-6
+l=24.34e-6
 b=0
 }
 C {lab_pin.sym} 460 -210 0 1 {name=p26 sig_type=std_logic lab=VCC}
@@ -284,7 +284,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 240 -160 0 1 {name=MP2
 model=sg13_hv_pmos
 spiceprefix=X
 m=1
-w=24.5u
+w=25.5u
 l=0.5u
 ng=5
 }

@@ -32,7 +32,7 @@ The Makefile exports `PDK=ihp-sg13g2`, because the machine's own environment nam
 
 ## 3 Sign-off
 
-`signoff run signoff/readout_amp.toml` runs DRC, LVS and extraction and simulates every bench on the extracted netlist at the nine corners of the specification and over mismatch. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Every figure that is not met yet and every part that is not built yet stands as a row in `signoff/pending`, which `make` and CI print.
+`signoff run signoff/readout_amp.toml` runs DRC, LVS and extraction and simulates every bench on the extracted netlist at the nine corners of the specification, at the project's crossing corner rcbest_slow_cold_high and over mismatch. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Every figure that is not met yet and every part that is not built yet stands as a row in `signoff/pending`, which `make` and CI print.
 
 ## 4 Repository
 
