@@ -152,6 +152,16 @@ def test_least_room_refuses_a_table_without_mismatch_data(committed):
         search.least_room(dataclasses.replace(problem, table=table), problem.block(sizing))
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the committed sizing keeps MN5 0.34 sigma of its node's spread "
+                   "above saturation at rcbest_slow_hot_low, not the three that the targets ask; the bleeder at "
+                   "-40 C and the follower sinks at 125 C and 1.8 V share one collector level (design review, "
+                   "Section 8, W1)")
+def test_committed_window_keeps_its_sigmas(committed):
+    problem, sizing = committed
+    sigmas, device, corner = search.least_room(problem, problem.block(sizing))
+    assert sigmas >= problem.targets["window"]["node_sigmas"], f"{device} {sigmas:.2f} sigma at {corner}"
+
+
 # ----------------------------------------------------------------------------
 # Rows of the project
 # ----------------------------------------------------------------------------
