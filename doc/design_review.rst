@@ -543,7 +543,7 @@ lv bleeder are entered with them.
      - lynkor holds the DC window at rcbest_slow_hot_low as well, which
        raises the bleed from 60% to 63% of IC1. The window's three sigmas
        of the node's spread are not held (W1).
-     - ``tests/test_bleeder_window.py`` and the window room in sizes.json.
+     - ``tests/test_size_units.py`` and the window room in sizes.json.
    * - T4
      - Power at fast_hot_high was 3.821 mW nominal, and 1 of 30 samples
        reached 4.011 mW.
@@ -568,7 +568,7 @@ lv bleeder are entered with them.
        saturation voltage, and the committed one already spends the room
        that three sigmas on both sides leave, so this route cannot lift the
        edge within the window.
-     - ``tests/test_bleeder_window.py``, the window room in sizes.json, and
+     - ``tests/test_size_units.py``, the window room in sizes.json, and
        the attempts in the readout_amp results.
    * - W2
      - The candidate lost 0.28 dB at slow_hot_low. Over 30 samples 2 fell

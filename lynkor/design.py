@@ -148,12 +148,17 @@ def load_limits(path):
     return corners, rows
 
 
+def named_twice(corners):
+    """Names that more than one of the corners carries, sorted."""
+    names = [corner.name for corner in corners]
+    return sorted({name for name in names if names.count(name) > 1})
+
+
 def load_project_corners(path, known):
     """Corners that the project's own sign-off configuration adds to the specification's."""
     document = read_toml(path, "sign-off configuration")
     corners = [corner_of(entry, path) for entry in document.get("corner", [])]
-    names = [corner.name for corner in known + corners]
-    twice = sorted({name for name in names if names.count(name) > 1})
+    twice = named_twice(known + corners)
     if twice:
         raise DesignError(f"{path}: corner {', '.join(twice)} is named twice")
     return corners
@@ -553,26 +558,35 @@ class Block:
                                nets[drain] - nets[source])
         return found
 
+    def saturation(self, corner):
+        """(drain voltage, saturation voltage) of every MOS sink and of the bleeder MP1."""
+        n = self.nodes(corner)
+        found = {device: (vds, self.sink(corner, vds)["vdss"]) for device, vds in n["mos_sinks"].items()}
+        found["MP1"] = (n["bleeder_vsd"], self.bleeder(corner, n["bleeder_vsd"])["vdss"])
+        return found
+
     def window(self, corner, vce_max, sink_min, bleeder_margin, sink_margin):
         """The first DC window rule this corner breaks, or None."""
         n = self.nodes(corner)
+        saturation = self.saturation(corner)
         for device, vce in n["vce"].items():
             if vce > vce_max:
                 return "breakdown", f"{device} VCE {vce:.3f} V above {vce_max:g} V"
         for device, vce in n["sinks"].items():
             if vce < sink_min:
                 return "saturation", f"{device} VCE {vce:.3f} V below {sink_min:g} V"
-        for device, vds in n["mos_sinks"].items():
-            needed = self.sink(corner, vds)["vdss"] + sink_margin
+        for device in n["mos_sinks"]:
+            vds, vdss = saturation[device]
+            needed = vdss + sink_margin
             if vds < needed:
                 return "saturation", f"{device} VDS {vds:.3f} V below {needed:.3f} V"
         for device, (model, length, vgs, vds) in n["mos"].items():
             broken = rating_broken(device, model, length, vgs, vds)
             if broken:
                 return "rating", broken
-        vdss = self.bleeder(corner, n["bleeder_vsd"])["vdss"]
-        if n["bleeder_vsd"] < vdss + bleeder_margin:
-            return "bleeder", f"MP1 VSD {n['bleeder_vsd']:.3f} V below {vdss + bleeder_margin:.3f} V"
+        vsd, vdss = saturation["MP1"]
+        if vsd < vdss + bleeder_margin:
+            return "bleeder", f"MP1 VSD {vsd:.3f} V below {vdss + bleeder_margin:.3f} V"
         return None
 
     # ------------------------------------------------------------------------

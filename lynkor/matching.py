@@ -317,12 +317,12 @@ def collector_sigma(block, corner, data):
     return math.hypot(drop * common, i["pair"] * ra * pair, i["bleeder"] * ra * bleeder)
 
 
-def string_sigma(block, corner, data, resistor, sink, length_um):
+def string_sigma(block, corner, data, node, resistor, sink, length_um):
     """1-sigma of a node hung from VCC on a resistor and drawn by its own sink, in V."""
     reference, mirror = bias_spreads(block, corner, data)
     geometry = block.geometry(sink)
     mirror = math.hypot(mirror, nmos_sigma(data, geometry["w_um"], geometry["l_um"]))
-    drop = corner.vdd - block.nodes(corner)["vbw" if resistor == "RBW" else "vbb"]
+    drop = corner.vdd - block.nodes(corner)[node]
     return drop * math.hypot(reference, mirror, rppd_sigma(data, block.geometry(resistor)["w_um"], length_um))
 
 
@@ -338,8 +338,8 @@ def node_sigmas(block, corner, data):
         "MP1": collector,
         "MN5": math.hypot(collector, rel.thermal_voltage(corner.temp) * npn_sigma(data, 1)),
         "MN7": tail_sigma(block, corner, data),
-        "MNB": string_sigma(block, corner, data, "RBB", "MNB", sizing.base_bias_um),
-        "MNW": string_sigma(block, corner, data, "RBW", "MNW", sizing.side_bias_um),
+        "MNB": string_sigma(block, corner, data, "vbb", "RBB", "MNB", sizing.base_bias_um),
+        "MNW": string_sigma(block, corner, data, "vbw", "RBW", "MNW", sizing.side_bias_um),
     }
 
 

@@ -139,16 +139,12 @@ def least_room(problem, block, devices=None):
         raise DesignError("the device table holds no mismatch data, which the DC window needs")
     least = None
     for corner in problem.window_corners:
-        nodes = block.nodes(corner)
         spreads = matching.node_sigmas(block, corner, data)
-        rooms = {"MP1": nodes["bleeder_vsd"] - block.bleeder(corner, nodes["bleeder_vsd"])["vdss"]
-                 - window["bleeder_margin_v"]}
-        for device, vds in nodes["mos_sinks"].items():
-            rooms[device] = vds - block.sink(corner, vds)["vdss"] - window["sink_vds_margin_v"]
-        for device, room in rooms.items():
+        for device, (vds, vdss) in block.saturation(corner).items():
             if devices is not None and device not in devices:
                 continue
-            sigmas = room / spreads[device]
+            margin = window["bleeder_margin_v"] if device == "MP1" else window["sink_vds_margin_v"]
+            sigmas = (vds - vdss - margin) / spreads[device]
             if least is None or sigmas < least[0]:
                 least = (sigmas, device, corner.name)
     return least

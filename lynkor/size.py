@@ -12,7 +12,8 @@ from pathlib import Path
 
 from lynkor import devices, matching, targets as targets_module, verify
 from lynkor import relations as rel
-from lynkor.design import DesignError, Sizing, Table, corner_of, load_fixed, load_limits, load_project_corners
+from lynkor.design import (DesignError, Sizing, Table, corner_of, load_fixed, load_limits, load_project_corners,
+                           named_twice)
 from lynkor.search import Problem, least_room, match_frequencies, size_search
 
 ROOT            = verify.ROOT
@@ -70,8 +71,7 @@ def problem_for(targets_path, root=ROOT, log=print):
     corners, rows = load_limits(root / LIMITS)
     corners += load_project_corners(root / CONFIGURATION, corners)
     crossings = [corner_of(entry, targets_path) for entry in targets["crossing"]]
-    names = [corner.name for corner in corners + crossings]
-    twice = sorted({name for name in names if names.count(name) > 1})
+    twice = named_twice(corners + crossings)
     if twice:
         raise SizeError(f"{targets_path}: crossing {', '.join(twice)} is already a corner")
     fixed = load_fixed(root / FIXED)
@@ -239,7 +239,7 @@ def size(targets_path, output, include, root=ROOT, log=print):
         log(f"lynkor: note: {line}")
         short = [*short, line]
     document = sizes_document(targets_path, problem, block, sizing, history, runs, table_data, short, frequencies, root,
-                              shares)
+                              shares, room)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(json.dumps(document, indent=2) + "\n")
     Path(include).write_text(bias_include(problem, block))
@@ -274,7 +274,7 @@ def rounded(value, digits=4):
 
 
 def sizes_document(targets_path, problem, block, sizing, history, runs, table_data, short, frequencies, root,
-                   shares=()):
+                   shares=(), room=None):
     typical = problem.typical
     currents = block.currents(typical)
     small = block.small_signal(typical)
@@ -304,8 +304,7 @@ def sizes_document(targets_path, problem, block, sizing, history, runs, table_da
             "coupling_pf": rounded(block.coupling_f(typical) * 1e12),
             "supply_ma": rounded(currents["supply"] * 1e3),
         },
-        "window_room": dict(zip(("sigmas", "device", "corner"), (rounded(room[0]), *room[1:])))
-        if (room := least_room(problem, block)) else None,
+        "window_room": dict(zip(("sigmas", "device", "corner"), (rounded(room[0]), *room[1:]))) if room else None,
         "predicted": corners,
         "gain_spread": gain_spread(shares, problem.targets),
         "rounds": history,
