@@ -940,3 +940,6 @@ def test_mismatch_rows_hold_the_extreme_corners():
             assert (row["min"], row["max"]) == (18.5, 21.5)
         else:
             assert row["max"] == 4.0
+    row = rows["startup_breakdown_mismatch"]
+    assert (row["figure"], row["corners"], row["samples"], row["max"]) == (
+        "startup.vce_max_v", ["slow_hot_high", "fast_hot_high"], 30, 1.6)
