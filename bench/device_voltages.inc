@@ -10,8 +10,8 @@ let vce_xq1a                = v(xdut.a1)       - v(xdut.tail)
 let vce_xq1b                = v(xdut.a1)       - v(xdut.tail)
 let vce_xq2a                = v(xdut.a2)       - v(xdut.tail)
 let vce_xq2b                = v(xdut.a2)       - v(xdut.tail)
-let vce_xqs1                = v(xdut.a1)       - v(xdut.tail)
-let vce_xqs2                = v(xdut.a2)       - v(xdut.tail)
+let vce_xqs1                = v(xdut.a1)       - v(xdut.es1)
+let vce_xqs2                = v(xdut.a2)       - v(xdut.es2)
 let vce_xq3                 = v(xdut.c3)       - v(outn)
 let vce_xq4                 = v(xdut.c4)       - v(outp)
 let vce_xbias_xqa           = v(xdut.xbias.na) - v(vss)

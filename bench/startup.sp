@@ -77,7 +77,7 @@ save @q.xdut.xq3.qnpn13g2[ie] @q.xdut.xq4.qnpn13g2[ie] @q.xdut.xq3.qnpn13g2[ic]
 + @q.xdut.xq4.qnpn13g2[ic] @q.xdut.xbias_xqa.qnpn13g2[ic] i(vcc)
 + v(outp) v(outn) v(vcc) v(vss) v(xdut.a1) v(xdut.a2) v(xdut.tail) v(xdut.c3) v(xdut.c4)
 + v(xdut.vbp) v(xdut.vbn) v(xdut.vbb) v(xdut.vbw) v(xdut.xbias.na) v(xdut.xbias.nc)
-+ v(xdut.xbias.su)
++ v(xdut.xbias.su) v(xdut.es1) v(xdut.es2)
 + v(xdut.xbias.ne1) v(xdut.xbias.ne2) v(xdut.xbias.ne3) v(xdut.xbias.ne4) v(xdut.xbias.ne5)
 + v(xdut.xbias.ne6) v(xdut.xbias.ne7) v(xdut.xbias.ne8)
 
@@ -105,7 +105,7 @@ save @q.xdut.xq3.qnpn13g2[ie] @q.xdut.xq4.qnpn13g2[ie] @q.xdut.xq3.qnpn13g2[ic]
 + @q.xdut.xq4.qnpn13g2[ic] @q.xdut.xbias_xqa.qnpn13g2[ic] i(vcc)
 + v(outp) v(outn) v(vcc) v(vss) v(xdut.a1) v(xdut.a2) v(xdut.tail) v(xdut.c3) v(xdut.c4)
 + v(xdut.vbp) v(xdut.vbn) v(xdut.vbb) v(xdut.vbw) v(xdut.xbias.na) v(xdut.xbias.nc)
-+ v(xdut.xbias.su)
++ v(xdut.xbias.su) v(xdut.es1) v(xdut.es2)
 + v(xdut.xbias.ne1) v(xdut.xbias.ne2) v(xdut.xbias.ne3) v(xdut.xbias.ne4) v(xdut.xbias.ne5)
 + v(xdut.xbias.ne6) v(xdut.xbias.ne7) v(xdut.xbias.ne8)
 tran 1u 10.041m 0 10u uic

@@ -56,7 +56,7 @@ RLN  LN    0   50
 * Every net of device_voltages.inc
 .save v(outp) v(outn) v(vcc) v(vss) v(xdut.a1) v(xdut.a2) v(xdut.tail) v(xdut.c3) v(xdut.c4)
 + v(xdut.vbp) v(xdut.vbn) v(xdut.vbb) v(xdut.vbw) v(xdut.xbias.na) v(xdut.xbias.nc) v(xdut.xbias.ne)
-+ v(xdut.xbias.su)
++ v(xdut.xbias.su) v(xdut.es1) v(xdut.es2)
 + v(xdut.xbias.ne1) v(xdut.xbias.ne2) v(xdut.xbias.ne3) v(xdut.xbias.ne4) v(xdut.xbias.ne5)
 + v(xdut.xbias.ne6) v(xdut.xbias.ne7) v(xdut.xbias.ne8)
 

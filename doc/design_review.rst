@@ -217,8 +217,9 @@ one run of that module.
 ==============================
 
 Two circuit faults were found when the sign-off run of the first cut was
-read. The following table holds them with their failing case, severity, fix
-and the run that covers each.
+read, and a third (G3) in mismatch samples of the start-up bench. The
+following table holds them with their failing case, severity, fix and the run
+that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +259,12 @@ and the run that covers each.
        2.5% of it at the operating point.
      - The breakdown row at all nine corners, 1.489 V at fast_hot_high
        after extraction, and the start-up bench's 1 us and 10 ms ramps.
+   * - G3
+     - Q3 reached 1.678 V at power-up in 2 of 30 samples at
+       slow_hot_high, because unballasted QS1 and QS2 split the tail.
+     - moderate
+     - Emitter ballasts RS1 and RS2, and a sizing rule on Q3's power-up VCE.
+     - startup_breakdown_mismatch.
 
 5 Review of the side transistors
 ================================

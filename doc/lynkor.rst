@@ -50,8 +50,8 @@ The tool reads only committed files, listed in the following table.
      - The corners that the project adds, such as the crossing
        rcbest_slow_cold_high, where every target holds as at the nine
    * - ``design/readout_amp/fixed.toml``
-     - Device sizes that the sizing keeps (the bias core, RB, RC3 and RC4)
-       and the drawing rules of the sized devices
+     - Device sizes that the sizing keeps (the bias core, RB, RC3 and RC4, RS1
+       and RS2) and the drawing rules of the sized devices
    * - ``design/readout_amp/wiring.json``
      - Wiring capacitance of the collector, base, input and output nodes,
        the mean of both halves
@@ -192,9 +192,23 @@ saturation voltage, and every MOS device within the ratings of the SG13G2
 Process Specification (Sections 2.1, 2.2, 2.4 and 2.5) at the operating
 point: |VGS| and |VDS| at most 1.65 V for lv and 3.3 V for hv devices, and
 no hv NMOS shorter than 0.6 um or hv PMOS shorter than 0.5 um. The window
-also bounds Q1 at power-up. While B1 charges through RB, QS1 holds the tail
-at VBW less its VBE at the full half tail current, and A1 cannot rise above
-VCC, so VCC - VBW + VBE(QS1) must stay under 1.6 V.
+also bounds Q1 and Q3 at power-up. While B1 charges through RB, QS1 holds
+the tail at VBW less its VBE and the drop across its emitter ballast RS1 at
+the full half tail current, and A1 cannot rise above VCC, so VCC - VBW +
+VBE(QS1) + RS1 IC1 must stay under 1.6 V. QS1 and QS2 then share the whole
+tail as their mismatch says, and the side that carries more pulls its
+collector node, and with it the follower's emitter, further down. Q3's VCE at
+power-up is therefore its operating value plus RA times the excess share, at
+node_sigmas of the split. The split's 1-sigma is the kit's npn13G2 spread per
+instance over the square root of 2, divided by 1 + gm RS1. On the committed
+sizing the rule gives 1.520 V at slow_hot_high and 1.422 V at fast_hot_high,
+against 1.524 V and 1.490 V for the mean plus three sigmas of the 30 samples
+of the startup_breakdown_mismatch row in the sign-off run of the readout_amp
+results. The row's figure is the largest VCE of every npn13G2 in each sample,
+so its mean lies above the nominal value of either follower. With RS1 and RS2
+taken out of the rule it gives 1.739 V at slow_hot_high, against 1.673 V for
+the same statistic of the block without the ballasts (``signoff sim
+signoff/readout_amp.toml startup --corner slow_hot_high --samples 30``).
 
 A crossing takes each model kind from its own process corner of the table
 (the MOS mirrors from the MOS corner, npn13G2 from the HBT corner, the

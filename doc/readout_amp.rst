@@ -22,7 +22,10 @@ mirror by finger count, because an npn13G2 mirror carries the kit's 10% area
 spread per instance into the gain. A side transistor from each collector node to the tail (QS1, QS2),
 biased from VBW four thermal voltages or more under the pair's bases, carries
 the tail current while the bases charge at power-up and stays nearly off at
-the operating point.
+the operating point. Each has an emitter ballast of rppd (RS1, RS2), so that
+the two share the tail at power-up more evenly than their mismatch alone
+would let them, and neither pulls its collector node and follower output far
+down while the follower's collector sits at VCC.
 
 The pair's bases take their DC from VBB through RB1 and RB2. VBB and VBW hang
 from VCC on the rppd resistors RBB and RBW, each drawn by its own NMOS sink
@@ -100,9 +103,10 @@ cross quad at the block's axis, with the collectors facing the gap between
 its rows. The collector node A1 is drawn on Metal1 alone and joins the base
 of Q3 to the collector of Q1A, with one link down to QS1 and one up to the
 drain comb of MP1 and the head of RA1. Each base node runs round the far
-side of the pair, so that B1 never comes near A1. The follower sink MN5 is
-turned over under the follower, MN7 sits under the axis, and the other half
-is the mirror image. The bias block sits at the bottom between a supply rail
+side of the pair, so that B1 never comes near A1. The ballast RS1 lies on
+its side beside QS1, away from the axis, where the tail bus reaches it. The
+follower sink MN5 is turned over under the follower, MN7 sits under the axis,
+and the other half is the mirror image. The bias block sits at the bottom between a supply rail
 of its own and the ground rail. VCC and VSS run as wide rails, so that the
 resistor ends, the bleeders and the sinks see about 3 to 5 ohm of wire from
 the ports.
@@ -141,7 +145,7 @@ stands in the pending list with its cause.
      - Status
    * - gain
      - 18.5 to 21.5 dB
-     - 19.35 dB (20.14 dB at typical)
+     - 19.34 dB (20.13 dB at typical)
      - slow_hot_low
      - met
    * - upper_edge
@@ -151,7 +155,7 @@ stands in the pending list with its cause.
      - missed
    * - input_match
      - at most -10 dB
-     - -8.99 dB
+     - -8.98 dB
      - slow_hot_low
      - missed
    * - flatness
@@ -166,7 +170,7 @@ stands in the pending list with its cause.
      - met
    * - breakdown
      - at most 1.6 V
-     - 1.423 V
+     - 1.438 V
      - slow_hot_high
      - met
    * - area
@@ -176,8 +180,8 @@ stands in the pending list with its cause.
      - met
    * - gain_mismatch
      - 18.5 to 21.5 dB
-     - 19.52 dB
-     - typical sample 26
+     - 19.41 dB
+     - typical sample 11
      - met
    * - overshoot
      - at most 10%
@@ -194,8 +198,8 @@ The project's own configuration adds the rows of the following table, from
 the same run. They hold the start-up bench's largest VCE to the npn13G2's
 1.6 V, the largest |VGS| and |VDS| of each MOS kind of the block to the
 ratings of the SG13G2 Process Specification (Sections 2.4 and 2.5 for the hv
-NMOS and PMOS), and the gain and power over 30 fixed-seed mismatch samples
-at the corners where they spread furthest from their limits. The block holds no lv MOS device, so it has no lv rows. VDS
+NMOS and PMOS), and the gain, power and start-up VCE over 30 fixed-seed
+mismatch samples at the corners where they spread furthest from their limits. The block holds no lv MOS device, so it has no lv rows. VDS
 is held to the VGS rating, which lies below the least drain breakdown.
 
 .. list-table::
@@ -209,7 +213,7 @@ is held to the VGS rating, which lies below the least drain breakdown.
      - Status
    * - startup_breakdown
      - at most 1.6 V
-     - 1.423 V
+     - 1.437 V
      - slow_hot_high
      - met
    * - stress_vgs_hv_nmos, startup_vgs_hv_nmos
@@ -234,23 +238,28 @@ is held to the VGS rating, which lies below the least drain breakdown.
      - met
    * - gain_mismatch_slow_cold_high
      - 18.5 to 21.5 dB
-     - 19.52 dB (sigma 0.256 dB)
-     - sample 26
+     - 19.36 dB (sigma 0.305 dB)
+     - sample 11
      - met
    * - gain_mismatch_rcbest_slow_cold_high
      - 18.5 to 21.5 dB
-     - 19.17 dB (sigma 0.221 dB)
-     - sample 26
+     - 19.01 dB (sigma 0.265 dB)
+     - sample 11
      - met
    * - gain_mismatch_slow_hot_low
      - 18.5 to 21.5 dB
-     - 18.88 dB (sigma 0.190 dB)
-     - sample 26
+     - 18.71 dB (sigma 0.223 dB)
+     - sample 11
+     - met
+   * - startup_breakdown_mismatch
+     - at most 1.6 V
+     - 1.526 V (Q3, sigma 0.027 V)
+     - slow_hot_high sample 23
      - met
    * - power_mismatch_fast_hot_high
      - at most 4.0 mW
-     - 3.84 mW (sigma 0.102 mW)
-     - sample 6
+     - 3.84 mW (sigma 0.096 mW)
+     - sample 4
      - met
 
 The figures of the same run at each corner are given in the following table.
@@ -267,79 +276,79 @@ The figures of the same run at each corner are given in the following table.
      - Largest VCE (V)
      - Lower edge (kHz)
    * - typical
-     - 20.14
+     - 20.13
      - 1.201
      - -12.46
      - 2.26
-     - 1.353
+     - 1.359
      - 70.7
    * - slow_cold_low
      - 19.95
      - 0.995
      - -9.91
      - 1.42
-     - 1.364
+     - 1.372
      - 51.3
    * - slow_hot_low
-     - 19.35
+     - 19.34
      - 0.970
-     - -8.99
+     - -8.98
      - 2.38
-     - 1.414
+     - 1.429
      - 110.7
    * - slow_cold_high
-     - 20.22
+     - 20.21
      - 0.999
      - -10.33
      - 1.78
-     - 1.402
+     - 1.412
      - 50.8
    * - slow_hot_high
-     - 19.69
+     - 19.68
      - 0.974
-     - -9.51
+     - -9.50
      - 2.99
-     - 1.423
+     - 1.438
      - 110.2
    * - fast_cold_low
      - 19.94
      - 1.546
      - -15.46
      - 1.74
-     - 1.284
+     - 1.286
      - 65.1
    * - fast_hot_low
      - 19.87
      - 1.437
      - -14.39
      - 2.94
-     - 1.399
+     - 1.412
      - 108.2
    * - fast_cold_high
      - 20.23
      - 1.549
      - -15.58
      - 2.18
-     - 1.321
+     - 1.323
      - 63.3
    * - fast_hot_high
      - 20.17
      - 1.442
      - -14.81
      - 3.69
-     - 1.407
+     - 1.420
      - 105.6
    * - rcbest_slow_cold_high
      - 19.76
      - 1.344
      - -12.88
      - 2.16
-     - 1.329
+     - 1.352
      - 82.2
 
 The upper edge is missed at the four slow corners, at 0.970 GHz
 (slow_hot_low) to 0.999 GHz (slow_cold_high), and the input match at the
-slow hot corners and slow_cold_low, at -8.99 dB to -9.91 dB. The other corners
+slow hot corners and slow_cold_low, at -8.98 dB to -9.91 dB. The other corners
 meet both. The sizing holds the specification's limits with their margins as
 its targets (1.1 GHz and -12 dB), and no sizing within its 3.80 mW power
 target meets them, so it writes the point that comes closest to both. Its
@@ -350,18 +359,21 @@ sizing before this one met the edge at the cold slow corners (1.005 GHz and
 bleed from 60% to 63% and MP1 from 24.5 um to 25.5 um, which cost 0.7% of
 the edge, and the attempts to win it back are recorded in Section 2.1.
 
-At typical the ac bench gives an upper edge of 1.337 GHz on the schematic
+At typical the ac bench gives an upper edge of 1.322 GHz on the schematic
 netlist with no wiring (``python -m lynkor.ngspice bench/ac.sp --netlist
 build/readout_amp/readout_amp.spice --folder build/ac_schematic --post
-"python3 bench/measure.py ac"``) and 1.211 GHz on the rc-extracted layout in
-the sign-off run, a loss of 9.4% to the layout.
+"python3 bench/measure.py ac"``) and 1.201 GHz on the rc-extracted layout in
+the sign-off run, a loss of 9.1% to the layout.
 
 The breakdown figure comes from the power-up run with 1 nF blocks at
 slow_hot_high, where the supply has reached about 1.6 V while the bases
 still charge and the tail sink is in triode. The stress bench's power-up
-runs with 100 nF and 1 uF blocks and its step run stay lower. The mismatch
-samples at typical spread from 19.52 dB to 20.48 dB, none outside the limits,
-with a sigma of 0.228 dB. lynkor predicts 0.243 dB, 1.06 times that. The
+runs with 100 nF and 1 uF blocks and its step run stay lower. Over 30
+mismatch samples the start-up bench's largest VCE reaches 1.526 V on Q3 at
+slow_hot_high (sigma 0.027 V) and 1.471 V at fast_hot_high, where the side
+transistors carry the whole tail while the bases charge. The mismatch
+samples at typical spread from 19.41 dB to 20.50 dB, none outside the limits,
+with a sigma of 0.258 dB. lynkor predicts 0.243 dB, 0.94 times that. The
 contributions of each device group are given in the document on the gain
 spread by device group, which was made on an earlier sizing with the
 diode-referenced base bias.

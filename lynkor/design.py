@@ -316,7 +316,7 @@ def load_fixed(path):
     document = read_toml(path, "file")
     needed = {"ptat_bias": {"MPA", "MPB", "QA", "QB", "RE", "RCAS", "RP", "MND", "RBB", "MNB", "RBW", "MNW",
                             "MPSU", "MNSU", "MNST"},
-              "readout_amp": {"RB", "RC", "RA", "RF", "MP", "CF", "coupling", "QS", "SINK"}}
+              "readout_amp": {"RB", "RC", "RA", "RF", "MP", "CF", "coupling", "QS", "RS", "SINK"}}
     for cell, names in needed.items():
         entries = document.get(cell)
         if not isinstance(entries, dict):
@@ -499,8 +499,9 @@ class Block:
         base = vbb - base_current * self.resistance(corner, "RB")
         tail = base - pair["vbe"]
 
-        # QS1 and QS2 sit one VBW under the pair's bases, so each carries a
-        # share exp(-(base - VBW) / VT) per Nx unit of its side's current
+        # QS1 and QS2 sit one VBW under the pair's bases, so each carries at
+        # most a share exp(-(base - VBW) / VT) per Nx unit of its side's
+        # current, less the little that RS1 and RS2 drop at that share
         vbw = vcc - i["side_string"] * self.resistance(corner, "RBW", s.side_bias_um)
         units = self.geometry("QS")["Nx"] / (PAIR_DEVICES * s.nx_pair)
         side_share = units * math.exp(-(base - vbw) / rel.thermal_voltage(corner.temp))
@@ -518,14 +519,16 @@ class Block:
         ne = i["reference"] * self.resistance(corner, "RP") + i["reference"] / count * self.resistance(corner, "RE")
 
         # While B1 charges at power-up, QS1 holds the tail at VBW less its
-        # VBE at full current, and A1 cannot rise above VCC
-        side_vbe = self.table.vbe(corner, self.geometry("QS")["Nx"], i["tail"] / 2)
+        # VBE and the drop on RS1 at half the tail, and A1 cannot rise above
+        # VCC
+        side_drop = (self.table.vbe(corner, self.geometry("QS")["Nx"], i["tail"] / 2)
+                     + i["tail"] / 2 * self.resistance(corner, "RS"))
         return {
             "vbb": vbb, "base": base, "tail": tail, "collector": collector, "output": output,
             "vbw": vbw, "vbn": vbn, "vbp": vbp, "side_share": side_share,
             "collector_current": collector_current,
             "vce": {"Q1": collector - tail, "QS": collector - tail, "Q3": follower_collector - output,
-                    "QA": qa["vbe"], "QB": nc - ne, "Q1 at power-up": vcc - vbw + side_vbe},
+                    "QA": qa["vbe"], "QB": nc - ne, "Q1 at power-up": vcc - vbw + side_drop},
             "sinks": {"Q1": collector - tail, "Q3": follower_collector - output},
             "mos_sinks": {"MN7": tail, "MN5": output, "MNB": vbb, "MNW": vbw},
             "mos": self.mos_voltages(vcc, vbp, vbn, {"NA": qa["vbe"], "VBB": vbb, "VBW": vbw, "A1": collector,

@@ -343,6 +343,19 @@ def node_sigmas(block, corner, data):
     }
 
 
+def side_split_sigma(block, corner, data):
+    """1-sigma of one side transistor's share of the tail at power-up, relative to half the tail.
+
+    QS1 and QS2 share the whole tail while the pair's bases charge, so the
+    share follows the difference of their two instances, which RS1 and RS2
+    divide by 1 + gm RS.
+    """
+    data = checked(data)
+    half = block.currents(corner)["tail"] / 2
+    degeneration = 1.0 + half / rel.thermal_voltage(corner.temp) * block.resistance(corner, "RS")
+    return npn_sigma(data, 1) / math.sqrt(2) / degeneration
+
+
 def spread(found):
     """Total 1-sigma of the gain and the largest contributor."""
     if not found:

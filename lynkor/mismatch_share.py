@@ -123,9 +123,11 @@ GROUPS = (
         role("RBB",  "rppd",         "vcc vbb vss"),
         role("MNB",  "sg13_hv_nmos", "vbb vbn vss vss"),
     )),
-    Group("side", "side transistors and VBW", "QS1, QS2, RBW, MNW", (
-        role("QS1",  "npn13g2",      "a1 vbw tail vss"),
-        role("QS2",  "npn13g2",      "a2 vbw tail vss"),
+    Group("side", "side transistors and VBW", "QS1, QS2, RS1, RS2, RBW, MNW", (
+        role("QS1",  "npn13g2",      "a1 vbw es1 vss"),
+        role("QS2",  "npn13g2",      "a2 vbw es2 vss"),
+        role("RS1",  "rppd",         "es1 tail vss"),
+        role("RS2",  "rppd",         "es2 tail vss"),
         role("RBW",  "rppd",         "vcc vbw vss"),
         role("MNW",  "sg13_hv_nmos", "vbw vbn vss vss"),
     )),

@@ -192,12 +192,29 @@ def string_length(problem, block, corner, name, ohm):
 def broken_window(problem, block):
     """(corner, rule, detail) of the first DC window rule that a block breaks, or None."""
     window, vce_max = problem.targets["window"], problem.rows["breakdown"]["max"]
+    data = problem.table.data.get("mismatch")
+    if data is None:
+        raise DesignError("the device table holds no mismatch data, which the followers' power-up needs")
     for corner in problem.window_corners:
         broken = block.window(corner, vce_max, window["sink_vce_min_v"], window["bleeder_margin_v"],
                               window["sink_vds_margin_v"])
         if broken:
             return (corner.name, *broken)
+        vce = follower_power_up(block, corner, data, window["node_sigmas"])
+        if vce > vce_max:
+            return (corner.name, "breakdown", f"Q3 at power-up VCE {vce:.3f} V above {vce_max:g} V with "
+                                              f"{window['node_sigmas']:g} sigma of the side transistors' split")
     return None
+
+
+def follower_power_up(block, corner, data, sigmas):
+    """VCE of Q3 at power-up, when QS1 carries its share of the whole tail at sigmas of its split.
+
+    At its nominal share QS1 carries what the pair carries at the operating
+    point, so RA drops as much and only the excess share adds to Q3's VCE.
+    """
+    excess = sigmas * matching.side_split_sigma(block, corner, data) * block.currents(corner)["tail"] / 2
+    return block.nodes(corner)["vce"]["Q3"] + excess * block.collector_ohm(corner)
 
 
 def match_frequencies(targets):

@@ -102,6 +102,8 @@ def cells(sizing, fixed):
         block[name] = entry(amp["MP"], w_um=bleed_w, l_um=sizing.bleed_length_um, ng=bleed_ng)
     for name in ("QS1", "QS2"):
         block[name] = entry(amp["QS"])
+    for name in ("RS1", "RS2"):
+        block[name] = entry(amp["RS"])
     for name in ("RC3", "RC4"):
         block[name] = entry(amp["RC"])
     for name in ("Q3", "Q4"):

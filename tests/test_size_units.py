@@ -29,8 +29,8 @@ BLEEDER_MARGIN  = 0.05
 SINK_MARGIN     = 0.05
 STEP_V          = 0.01
 
-LOW_CURRENT  = (1, 2, 32, 20)
-HIGH_CURRENT = (1, 3, 32, 24)
+LOW_CURRENT  = (1, 3, 32, 24)
+HIGH_CURRENT = (1, 2, 32, 20)
 SHORT_LIST   = [(1, 3, 32, 24), (1, 2, 32, 24)]
 
 
@@ -231,6 +231,71 @@ def test_power_up_breakdown_edge(window, vce, rule):
     assert (broken and broken[0]) == rule
     if rule:
         assert "power-up" in broken[1]
+
+
+# ----------------------------------------------------------------------------
+# Followers at power-up
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def power_up(committed, monkeypatch):
+    """The committed sizing held at slow_hot_high alone, with Q3's operating VCE set by a test."""
+    problem, sizing = committed
+    corner = next(c for c in problem.corners if c.name == "slow_hot_high")
+    single = dataclasses.replace(problem, corners=[corner], crossings=[])
+    block = single.block(sizing)
+    nodes = copy.deepcopy(block.nodes(corner))
+    monkeypatch.setattr(block, "nodes", lambda at: nodes)
+    data = problem.table.data["mismatch"]
+    excess = search.follower_power_up(block, corner, data, 3.0) - nodes["vce"]["Q3"]
+    return single, block, corner, nodes, excess
+
+
+def test_follower_power_up_adds_the_split_to_the_operating_vce(power_up):
+    _, block, corner, nodes, excess = power_up
+    data = block.table.data["mismatch"]
+    half = block.currents(corner)["tail"] / 2
+    expected = 3.0 * matching.side_split_sigma(block, corner, data) * half * block.collector_ohm(corner)
+    assert excess == pytest.approx(expected) and excess > 0
+    assert search.follower_power_up(block, corner, data, 0.0) == pytest.approx(nodes["vce"]["Q3"])
+
+
+@pytest.mark.parametrize("step, rule", [(STEP_V, "breakdown"), (-STEP_V, None)])
+def test_follower_power_up_edge(power_up, step, rule):
+    single, block, _, nodes, excess = power_up
+    nodes["vce"]["Q3"] = nodes["sinks"]["Q3"] = VCE_MAX - excess + step
+    broken = search.broken_window(single, block)
+    assert (broken and broken[1]) == rule
+    if rule:
+        assert "Q3 at power-up" in broken[2]
+
+
+def test_follower_power_up_without_mismatch_data_fails(power_up):
+    single, block, _, _, _ = power_up
+    table = copy.copy(single.table)
+    table.data = {key: value for key, value in single.table.data.items() if key != "mismatch"}
+    with pytest.raises(design.DesignError, match="mismatch data"):
+        search.broken_window(dataclasses.replace(single, table=table), block)
+
+
+def test_side_ballast_divides_the_split(power_up, monkeypatch):
+    _, block, corner, _, _ = power_up
+    data = block.table.data["mismatch"]
+    bare = matching.npn_sigma(data, 1) / math.sqrt(2)
+    resistance = block.resistance
+    for gm_rs in (0.0, 1.0, 3.0):
+        ohm = gm_rs * relations.thermal_voltage(corner.temp) / (block.currents(corner)["tail"] / 2)
+        monkeypatch.setattr(block, "resistance",
+                            lambda at, name, length=None: ohm if name == "RS" else resistance(at, name, length))
+        assert matching.side_split_sigma(block, corner, data) == pytest.approx(bare / (1.0 + gm_rs))
+
+
+def test_side_split_of_garbled_data_fails(power_up):
+    _, block, corner, _, _ = power_up
+    data = copy.deepcopy(block.table.data["mismatch"])
+    data["npn"]["1"]["sigma"] = float("nan")
+    with pytest.raises(matching.MatchingError):
+        matching.side_split_sigma(block, corner, data)
 
 
 # (device, model, length) of one device of each kind, and its kind's rating

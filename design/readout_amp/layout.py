@@ -428,6 +428,22 @@ def bias_resistor(name, nets, up):
     return device
 
 
+def side_ballast(name):
+    """Resistor on its side with a Metal2 pad on its near (A) and far (B) head"""
+    device = Device(name)
+    spec = size(name)
+    core = pcell(spec["model"], {"w": um(spec["w_um"]), "l": um(spec["l_um"]), "b": spec["b"]})
+    device.cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans(pya.DTrans.R270, 0, 0)))
+    y = -spec["w_um"] / 2
+    far, near = -0.28, spec["l_um"] + 0.28
+    for x in (far, near):
+        box(device.cell, "Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+        square(device.cell, "Via1", x, y, VIA)
+    device.pins["A"] = pya.DBox(near - 0.15, y - 0.25, near + 0.15, y + 0.25)
+    device.pins["B"] = pya.DBox(far - 0.15, y - 0.25, far + 0.15, y + 0.25)
+    return device
+
+
 def npn_array(names, ballasts, ballast_nets, centre, nets, centre_emitter):
     """Three by three npn13G2 array, each outer emitter with its own ballast"""
     collector, base, emitter = nets
@@ -806,11 +822,13 @@ def bias_block(outlets, reserved):
 # block's vertical axis and half 2 is its mirror image.
 HALVES = (
     {"mirror": False, "input": "INP", "output": "OUTN", "base": "B1", "collector": "A1",
-     "pair": ("Q1A", "Q1B"), "side": "QS1", "follower": "Q3", "follower_load": "RC3",
+     "pair": ("Q1A", "Q1B"), "side": "QS1", "side_ballast": "RS1", "side_emitter": "ES1",
+     "follower": "Q3", "follower_load": "RC3",
      "load": "RA1", "bleeder": "MP1", "sink": "MN5", "base_bias": "RB1",
      "feedback": ("RF1", "CF1"), "coupling": ("C1_1", "C1_2", "C1_3", "C1_4")},
     {"mirror": True, "input": "INN", "output": "OUTP", "base": "B2", "collector": "A2",
-     "pair": ("Q2A", "Q2B"), "side": "QS2", "follower": "Q4", "follower_load": "RC4",
+     "pair": ("Q2A", "Q2B"), "side": "QS2", "side_ballast": "RS2", "side_emitter": "ES2",
+     "follower": "Q4", "follower_load": "RC4",
      "load": "RA2", "bleeder": "MP2", "sink": "MN6", "base_bias": "RB2",
      "feedback": ("RF2", "CF2"), "coupling": ("C2_1", "C2_2", "C2_3", "C2_4")},
 )
@@ -888,6 +906,7 @@ class Column:
             "pair_a":        npn(pair_a),
             "pair_b":        npn(pair_b),
             "side":          npn(half["side"]),
+            "side_ballast":  side_ballast(half["side_ballast"]),
             "follower":      npn(half["follower"]),
             "bleeder":       mos(half["bleeder"]),
             "sink":          mos(half["sink"]),
@@ -1088,7 +1107,7 @@ class Column:
         return bottom, source.left - 1.0
 
     # ------------------------------------------------------------------
-    # Side transistor base
+    # Side transistor base and ballast
     # ------------------------------------------------------------------
 
     def side_base(self):
@@ -1098,6 +1117,18 @@ class Column:
         x = base.right - 0.3
         y = bar_stack(frame, base, x, -1, M4)
         self.side_point = (x, y)
+
+    def place_side_ballast(self):
+        """Side transistor's emitter ballast outside its ring, away from the axis"""
+        frame, ballast = self.frame, self.devices["side_ballast"]
+        emitter, ring = self.side.pin("E"), self.side.bbox()
+        y = emitter.center().y
+        x = grid(ring.left - 0.6 - ballast.bbox().right)
+        self.ballast = frame.place(ballast, pya.DTrans(x, grid(y - ballast.pins["A"].center().y)))
+        near = self.ballast.pin("A")
+        frame.box("Metal2", near.left, y - 0.15, emitter.left + 0.3, y + 0.15)
+        frame.label("Metal2.text", self.half["side_emitter"], near.center().x, y)
+        self.x_tail = self.ballast.pin("B").center().x
 
     # ------------------------------------------------------------------
     # Feedback tile
@@ -1234,7 +1265,7 @@ def pair_links(top, columns):
     y_top = first.pair_a.pin("E").center().y
     y_bottom = first.pair_b.pin("E").center().y
     xs_top = [c.frame.x(c.pair_a.pin("E").center().x) for c in columns]
-    xs_bottom = [c.frame.x(p.pin("E").center().x) for c in columns for p in (c.pair_b, c.side)]
+    xs_bottom = [c.frame.x(x) for c in columns for x in (c.pair_b.pin("E").center().x, c.x_tail)]
     for y, xs in ((y_top, xs_top), (y_bottom, xs_bottom)):
         for x in xs:
             square(top, "Via2", x, y, VIA)
@@ -1279,6 +1310,7 @@ def build():
         column.collector()
         column.place_upper()
         column.side_base()
+        column.place_side_ballast()
     for index, column in enumerate(columns):
         column.base(index)
     tail_top = pair_links(top, columns)

@@ -406,7 +406,18 @@ Nx=1
 }
 C {lab_pin.sym} -460 670 0 1 {name=p54 sig_type=std_logic lab=A1}
 C {lab_pin.sym} -500 700 0 0 {name=p55 sig_type=std_logic lab=VBW}
-C {lab_pin.sym} -460 730 0 1 {name=p56 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -460 730 0 1 {name=p56 sig_type=std_logic lab=ES1}
+C {sg13g2_pr/rppd.sym} -380 790 0 0 {name=RS1
+model=rppd
+spiceprefix=X
+body=VSS
+m=1
+w=1e-6
+l=0.5e-6
+b=0
+}
+C {lab_pin.sym} -380 760 0 0 {name=p63 sig_type=std_logic lab=ES1}
+C {lab_pin.sym} -380 820 0 0 {name=p64 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -460 700 0 1 {name=p57 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 480 700 0 0 {name=QS2
 model=npn13G2
@@ -415,6 +426,17 @@ Nx=1
 }
 C {lab_pin.sym} 500 670 0 1 {name=p58 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 460 700 0 0 {name=p59 sig_type=std_logic lab=VBW}
-C {lab_pin.sym} 500 730 0 1 {name=p60 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 500 730 0 1 {name=p60 sig_type=std_logic lab=ES2}
+C {sg13g2_pr/rppd.sym} 580 790 0 0 {name=RS2
+model=rppd
+spiceprefix=X
+body=VSS
+m=1
+w=1e-6
+l=0.5e-6
+b=0
+}
+C {lab_pin.sym} 580 760 0 0 {name=p65 sig_type=std_logic lab=ES2}
+C {lab_pin.sym} 580 820 0 0 {name=p66 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 500 700 0 1 {name=p61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -300 450 0 1 {name=p62 sig_type=std_logic lab=VBW}

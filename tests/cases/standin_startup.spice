@@ -52,6 +52,8 @@ RA2   A2   VSS   10k
 RC3   C3   VSS   10k
 RVBB  VBB  VSS   10k
 RVBW  VBW  VSS   10k
+RES1  ES1  VSS   10k
+RES2  ES2  VSS   10k
 
 XBIAS VCC  VSS   VBP  VBN  VBB  VBW  bias_standin
 

@@ -20,7 +20,7 @@ RA1TOP   VCC   A1     {(2 - vce_first)*1e5}
 RA1BOT   A1    VSS    {vce_first*1e5}
 XQ1A     A1    TAIL   TAIL   VSS   npn13G2 Nx=1
 XQ1B     A1    TAIL   TAIL   VSS   npn13G2 Nx=1
-XQS1     A1    TAIL   TAIL   VSS   npn13G2 Nx=1
+XQS1     A1    ES1    ES1    VSS   npn13G2 Nx=1
 
 * Device set in one power-up run
 EC4      C4    VSS    VCC    VSS   {powerup > 0.5 ? (abs(block/powerup_block - 1) < 1e-3 ? vce_powerup/2 : 0) : 0}
@@ -36,6 +36,8 @@ RTAIL    TAIL  VSS    10k
 RC3      C3    VSS    10k
 RVBB     VBB   VSS    10k
 RVBW     VBW   VSS    10k
+RES1     ES1   VSS    10k
+RES2     ES2   VSS    10k
 RINP     INP   VSS    10k
 RINN     INN   VSS    10k
 ROUTP    OUTP  VSS    10k
