@@ -73,15 +73,15 @@ the other eight corners of the specification.
    * - INP, INN
      - input
      - 0.70 V at typical, 0.42 V (slow_hot_low) to 0.97 V (fast_cold_high)
-     - 50 ohm per side through an off-chip DC block
+     - 50 ohm per side through an off-chip DC block of 1 uF
    * - OUTP, OUTN
      - output
      - equal to the inputs
-     - 50 ohm per side through an off-chip DC block
+     - 50 ohm per side through an off-chip DC block of 1 uF
    * - VCC
      - supply
      - 2.0 V nominal, 1.8 V to 2.2 V
-     - 
+     - must rise from 0 V in 1 us or longer
    * - VSS
      - ground
      - 0 V
@@ -91,7 +91,8 @@ Rf runs from each output to its input pad outside C1 and C2, so INP rests at
 the level of OUTN and INN at the level of OUTP. A source with a DC path to
 ground, such as a detector connected directly, would draw a DC current from
 the output through Rf. Each input must therefore be connected through an
-off-chip DC block.
+off-chip DC block. The lower edge of Section 3 is that of 1 uF blocks, the
+value of the ac bench, and smaller blocks raise it.
 
 1.2 Floorplan
 -------------
@@ -388,6 +389,11 @@ reads the reference in QA, the follower currents as the emitter currents of
 Q3 and Q4, and the tail as the supply current less the followers' collector
 currents less the sizing's prediction of every other branch, because the
 extraction renumbers the NMOS sinks. bias_ok is 1 at every corner.
+
+The step is one of 2 mV differential source EMF, and every figure of this
+section is a small-signal figure. Each follower is class A and sinks IEF
+(0.302 mA at typical) into its load, so each output can fall no more than IEF
+times its load below its rest level.
 
 Every npn13G2 is simulated with self-heating on, in the benches and in the
 sizing's device table, whose transconductance is read at the 10 MHz reference
