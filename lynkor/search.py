@@ -127,6 +127,13 @@ def choose_bleed(problem, sizing, pair_a, reference_a):
     return sizing, failure
 
 
+def mismatch_data(problem, user):
+    data = problem.table.data.get("mismatch")
+    if data is None:
+        raise DesignError(f"the device table holds no mismatch data, which {user} needs")
+    return data
+
+
 def least_room(problem, block, devices=None):
     """(sigmas, device, corner) of the bleeder or sink with the least room above saturation over its node's spread.
 
@@ -134,9 +141,7 @@ def least_room(problem, block, devices=None):
     its margin, in sigmas of the node's spread over mismatch.
     """
     window = problem.targets["window"]
-    data = problem.table.data.get("mismatch")
-    if data is None:
-        raise DesignError("the device table holds no mismatch data, which the DC window needs")
+    data = mismatch_data(problem, "the DC window")
     least = None
     for corner in problem.window_corners:
         spreads = matching.node_sigmas(block, corner, data)
@@ -158,9 +163,7 @@ def choose_strings(problem, sizing):
     The tail keeps its margin plus node_sigmas of its spread over mismatch.
     """
     window = problem.targets["window"]
-    data = problem.table.data.get("mismatch")
-    if data is None:
-        raise DesignError("the device table holds no mismatch data, which the tail's window needs")
+    data = mismatch_data(problem, "the tail's window")
     for _ in range(STRING_PASSES):
         block = problem.block(sizing)
         base_um, side_um = math.inf, 0.0
@@ -192,9 +195,7 @@ def string_length(problem, block, corner, name, ohm):
 def broken_window(problem, block):
     """(corner, rule, detail) of the first DC window rule that a block breaks, or None."""
     window, vce_max = problem.targets["window"], problem.rows["breakdown"]["max"]
-    data = problem.table.data.get("mismatch")
-    if data is None:
-        raise DesignError("the device table holds no mismatch data, which the followers' power-up needs")
+    data = mismatch_data(problem, "the followers' power-up")
     for corner in problem.window_corners:
         broken = block.window(corner, vce_max, window["sink_vce_min_v"], window["bleeder_margin_v"],
                               window["sink_vds_margin_v"])
